@@ -1,0 +1,183 @@
+..  ============================================================================
+..  design_review.rst: findings against the plan and what covers each
+..  ============================================================================
+
+=======================
+ilex-ager design review
+=======================
+
+1. Scope
+========
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Their findings, and the cases of a second review that read the plan and the
+specification without simulating, are kept here with the failing case, the
+severity, the fix or the reason for none, and the test or run that covers each.
+A finding whose part is not built yet points at its row of the pending list
+(``signoff/pending``).
+
+2. Findings of the first review
+===============================
+
+The findings of the first review are given in the table below, most serious first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Checking every midpoint of the 7 x 7 shipped grid costs 84 transients per
+       side state in the first round, and uncapped rounds grow an axis to 49 points,
+       about 78 min on 2 cores for fresh and aged.
+     - critical
+     - Refinement is the separate ``char --refine`` step outside CI, with two rounds
+       and at most six added points per axis. Its grids are committed in
+       ``grids/<corner>.toml`` and CI simulates them without a search.
+     - ``tests/test_grid.py`` (cap of six points, ``char`` without ``--refine``
+       adds no point) and the CI wall time printed by ``.ci/run``.
+   * - 2
+     - ngspice ignores ``OMP_NUM_THREADS`` and starts two threads, so ``--jobs``
+       equal to the cores runs twice as many threads.
+     - serious
+     - Every run folder gets a ``.spiceinit`` with ``set num_threads=1``.
+     - ``tests/test_spice.py::test_spiceinit_holds_one_thread``.
+   * - 3
+     - Cell-centre error is about the sum of the two edge errors, so edges that
+       pass at half the bound leave centres at 0.98 to 1.2 of the bound.
+     - serious
+     - Refinement simulates edge midpoints and cell centres (a doubled grid) and holds
+       both to half the bound (2.5 % or 1 ps).
+     - ``tests/test_grid.py`` (a case just past and just inside half the bound, a
+       centre miss inserting on both axes) and sign-off's arcs check between points.
+   * - 4
+     - Shifts set only by ``alterparam`` leave the aged netlist that sign-off
+       includes at zero (clkinv_8 cell_rise 5.9 % off with 50 mV).
+     - critical
+     - Each netlist is a subcircuit whose ``dvth_<device>`` defaults hold its own
+       shifts, and decks change sets with ``alterparam`` on the subcircuit.
+     - Fresh netlists: ``tests/test_netlist.py`` includes one written netlist alone
+       and reproduces a table point. Aged netlists: not built yet
+       (``ilex-ager:build:age``).
+   * - 5
+     - Yosys cannot map the adder with the six cells (ABC skips three-state and
+       two-output cells and crashes on one-cell libraries).
+     - critical
+     - ``extract_fa`` and a techmap of ``$fa`` onto fa_1, nand2_1 in the libraries,
+       and ``extract`` for libraries without either.
+     - Not built yet (``ilex-ager:build:yosys-mapping``).
+   * - 6
+     - The three_state_disable output floats and never crosses 50 % (ebufn_4 with
+       A = 1 drifted to 1.93 V in 20 ns).
+     - serious
+     - The disable arc is a named exception measured at a 10 % move under a stated
+       resistor. The second review changed the tabulated event (section 3, case 4).
+     - Not built yet (``ilex-ager:build:cell:sky130_fd_sc_hd__ebufn_4``).
+   * - 7
+     - ``--duty`` meant stress duty in ``vth`` and signal probability in ``age``,
+       and devices with no stressing vector divided zero by zero.
+     - serious
+     - ``--duty`` is the stress duty everywhere, ``--signal-probability`` is a
+       separate option, and an unstressed device has zero shift.
+     - Not built yet (``ilex-ager:build:age``).
+   * - 8
+     - Merge by mean keeps the faster arc, because the largest load dominates the mean.
+     - serious
+     - Worse arc per point on shared grids, and a stop on crossing arcs. Until the
+       rule is built, ``merge`` stops with exit 2 on any repeated cell.
+     - ``tests/test_liberty_merge.py`` (a repeated cell fails). The rule itself is not
+       built yet (``ilex-ager:build:merge-worse-arc``).
+   * - 9
+     - Planted faults through the aged corner cost a rebuild each, and a 1.7
+       exponent makes ngspice abort, which is no catch.
+     - serious
+     - Each ``[[fault]]`` runs a short own test, and ``age`` rejects a shift above VDD.
+     - Not built yet (``ilex-ager:build:fault:*``).
+   * - 10
+     - Aged-not-faster fails on a correct library at slow slews (o2bb2ai_1 A1_N to Y
+       111.47 ps fresh, 110.14 ps aged at 1.5 ns and 0.5 fF).
+     - serious
+     - The check covers the fastest-slew row of each cell_rise table.
+     - Not built yet (``ilex-ager:build:aged-corner``).
+   * - 11
+     - Slowest-side-state tables overstate a path run in a fast state (a21oi_2 B1 to
+       Y 114.8 ps against 151.7 ps).
+     - serious
+     - The path run puts every stage in the side state its table holds and records
+       the vector. The characteriser keeps the slowest state of each point.
+     - ``tests/test_logic.py::test_slowest_state_both_orders``. Timed paths are not
+       built yet (``ilex-ager:build:timed-paths``).
+   * - 12
+     - The three-state capacitance was compared with a single-bias AC value, which
+       misses charge over swing by 11 % to 22 %.
+     - serious
+     - The second simulation is the mean AC capacitance over a 0 to VDD bias sweep
+       in the same state. Input pins use the same comparison now.
+     - ``tests/test_capacitance.py`` (an input pin of a21oi_2). The ebufn_4 pin is not
+       built yet (``ilex-ager:build:ebufn_4-driver-off-capacitance``).
+   * - 13
+     - There are 45 side states, not 41. The parse budget of 0.7 of liberty-parser's
+       time was missed by an untuned probe.
+     - minor
+     - Counts corrected in the plan. The parse budget is at most liberty-parser's time.
+     - ``tests/test_logic.py::test_a21oi_side_states`` counts the states of a21oi_2.
+       The parse benchmark is not built yet (``ilex-ager:build:roundtrip``).
+   * - 14
+     - Budgets that held: model load, memory, a vth sweep and sign-off time.
+     - none
+     - None needed.
+     - The figures in the README, each naming its run.
+
+3. Cases of the second review
+=============================
+
+The second review read the plan and the specification without simulating. Its
+cases are given in the table below, each with what this project found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A unit slip in ``age`` passes 40 uV where the model gives 40 mV, the aged
+       tables are practically fresh, and every check still passes, because sign-off
+       and the timed path simulate the same netlist and no check ties the netlist
+       to the model.
+     - serious
+     - A test will simulate an aged cell's operating point and compare every pMOS's
+       signed gate offset with its aging.csv sum, and the sign-flip patch will also
+       be applied to the cell netlist writer.
+     - Not built yet (``ilex-ager:build:age``, ``ilex-ager:build:fault:shift-sign``).
+   * - 2
+     - A parser that drops a repeated leakage_power group or an internal_power table
+       still passes a roundtrip, because both models lack it, and the peer compares
+       only timing values.
+     - serious
+     - The peer compare will count and compare every number of every group.
+     - Not built yet (``ilex-ager:build:roundtrip``).
+   * - 3
+     - Arc A (0 and 10 fF, 50 and 100 ps) is at least arc B (0, 5 and 10 fF, 48, 90
+       and 98 ps) on A's grid, so the rule keeps A, which interpolates to 75 ps where
+       B was simulated at 90 ps (17 % optimistic).
+     - serious
+     - Duplicate arcs will be compared at every point of the union of both grids,
+       and merge stops where neither is at least the other everywhere.
+     - Not built yet (``ilex-ager:build:merge-worse-arc``). Until then merge stops on
+       every repeated cell.
+   * - 4
+     - The disable delay ends when a pull resistor has moved the released output 10 %,
+       about 0.105 R C after the driver turns off (105 ps at 10 kOhm and 100 fF), while
+       its second simulation ends at the driver-current event.
+     - serious
+     - The tabulated disable delay will be the driver-current event, checked at a
+       large load against the output-voltage run less the computed RC time.
+     - Not built yet (``ilex-ager:build:cell:sky130_fd_sc_hd__ebufn_4``).

@@ -1,0 +1,196 @@
+# ==============================================================================
+# grid.py: index grids, refinement and the grids file
+# ==============================================================================
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ilex_ager.errors import InputError
+from ilex_ager.liberty.interpolate import interpolate
+
+# Half the sign-off bound between grid points (5% or 2 ps)
+HALF_BOUND_FRACTION = 0.025
+HALF_BOUND_PS       = 1.0
+MAX_ROUNDS          = 2
+MAX_ADDED_PER_AXIS  = 6
+
+
+@dataclass
+class Grid:
+    index_1: list
+    index_2: list
+    added_1: int = 0
+    added_2: int = 0
+
+    def shape(self):
+        return len(self.index_1), len(self.index_2)
+
+
+@dataclass
+class Miss:
+    table: str
+    position: tuple
+    simulated: float
+    interpolated: float
+    bound: float
+
+    @property
+    def error(self):
+        return abs(self.simulated - self.interpolated)
+
+
+@dataclass
+class Review:
+    misses: list = field(default_factory=list)
+    insert_1: dict = field(default_factory=dict)
+    insert_2: dict = field(default_factory=dict)
+    worst_ratio: float = 0.0
+
+
+# ------------------------------------------------------------------------------
+# Doubled grid: every edge midpoint and cell centre
+# ------------------------------------------------------------------------------
+
+def doubled(axis):
+    axis = [float(value) for value in axis]
+    result = []
+    for low, high in zip(axis, axis[1:]):
+        result += [low, (low + high) / 2]
+    return result + [axis[-1]]
+
+
+def coarse(values):
+    return values[::2, ::2]
+
+
+def half_bound(value, time_unit_ps):
+    """Half the sign-off bound at one value, in library time units."""
+    return max(HALF_BOUND_FRACTION * abs(value), HALF_BOUND_PS / time_unit_ps)
+
+
+def review(grid, fine_tables, time_unit_ps):
+    """Compare each midpoint and centre of a doubled-grid run with the bilinear value."""
+    index_1 = np.asarray(grid.index_1, float)
+    index_2 = np.asarray(grid.index_2, float)
+    fine_1 = doubled(grid.index_1)
+    fine_2 = doubled(grid.index_2)
+    result = Review()
+    for name, fine in fine_tables.items():
+        fine = np.asarray(fine, float)
+        if fine.shape != (len(fine_1), len(fine_2)):
+            raise InputError(f"{name}: doubled-grid table has shape {fine.shape}, "
+                             f"expected {(len(fine_1), len(fine_2))}")
+        table = coarse(fine)
+        for row, slew in enumerate(fine_1):
+            for column, load in enumerate(fine_2):
+                if row % 2 == 0 and column % 2 == 0:
+                    continue
+                simulated = fine[row, column]
+                estimate = interpolate(index_1, index_2, table, slew, load)
+                bound = half_bound(simulated, time_unit_ps)
+                error = abs(simulated - estimate)
+                result.worst_ratio = max(result.worst_ratio, error / bound)
+                if error <= bound:
+                    continue
+                miss = Miss(name, (row, column), simulated, estimate, bound)
+                result.misses.append(miss)
+                if row % 2 == 1:
+                    interval = row // 2
+                    result.insert_1[interval] = max(result.insert_1.get(interval, 0.0), error / bound)
+                if column % 2 == 1:
+                    interval = column // 2
+                    result.insert_2[interval] = max(result.insert_2.get(interval, 0.0), error / bound)
+    return result
+
+
+def _insert(axis, intervals, room):
+    """Add the midpoints of the worst intervals, at most `room` of them."""
+    chosen = sorted(intervals, key=lambda interval: (-intervals[interval], interval))[:max(room, 0)]
+    points = list(axis)
+    for interval in chosen:
+        points.append((axis[interval] + axis[interval + 1]) / 2)
+    return sorted(points), len(chosen)
+
+
+def refined(grid, result):
+    """Grid with the midpoints that the review asks for, within the cap per axis."""
+    index_1, count_1 = _insert(grid.index_1, result.insert_1, MAX_ADDED_PER_AXIS - grid.added_1)
+    index_2, count_2 = _insert(grid.index_2, result.insert_2, MAX_ADDED_PER_AXIS - grid.added_2)
+    return Grid(index_1, index_2, grid.added_1 + count_1, grid.added_2 + count_2)
+
+
+def table_on(grid, parent, parent_values):
+    """Values of a refined grid taken from a doubled-grid run of its parent."""
+    fine_1 = doubled(parent.index_1)
+    fine_2 = doubled(parent.index_2)
+    rows = [fine_1.index(value) for value in grid.index_1]
+    columns = [fine_2.index(value) for value in grid.index_2]
+    return np.asarray(parent_values)[np.ix_(rows, columns)]
+
+
+# ------------------------------------------------------------------------------
+# Grids file
+# ------------------------------------------------------------------------------
+
+def table_key(cell, output, pin):
+    return f"{cell}/{output}/{pin}"
+
+
+def read_grids(path):
+    path = Path(path)
+    if not path.is_file():
+        return {}
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path}: {error}") from None
+    grids = {}
+    for entry in data.get("table", []):
+        try:
+            key = table_key(entry["cell"], entry["output"], entry["related_pin"])
+            grid = Grid([float(value) for value in entry["index_1"]],
+                        [float(value) for value in entry["index_2"]],
+                        int(entry.get("added_1", 0)), int(entry.get("added_2", 0)))
+        except (KeyError, TypeError, ValueError) as error:
+            raise InputError(f"{path}: bad table entry ({error})") from None
+        for axis in (grid.index_1, grid.index_2):
+            if len(axis) < 2 or any(high <= low for low, high in zip(axis, axis[1:])):
+                raise InputError(f"{path}: {key} has an axis that is not strictly increasing")
+        grids[key] = grid
+    return grids
+
+
+def write_grids(path, corner_name, grids, notes):
+    lines = [
+        "# " + "=" * 78,
+        f"# {Path(path).name}: refined index grids of corner {corner_name}",
+        "# " + "=" * 78,
+        "",
+        f"# Generated by `ilex-ager char cells.toml --corner {corner_name} --refine`.",
+        "# Rerun that command to change it. Each table notes the largest error between points",
+        "# of its last doubled-grid run, as a share of half the sign-off bound.",
+    ]
+    for key in sorted(grids):
+        cell, output, pin = key.split("/")
+        grid = grids[key]
+        lines += [
+            "",
+            "[[table]]",
+            f'cell        = "{cell}"',
+            f'output      = "{output}"',
+            f'related_pin = "{pin}"',
+            f"index_1     = [{', '.join(repr(value) for value in grid.index_1)}]",
+            f"index_2     = [{', '.join(repr(value) for value in grid.index_2)}]",
+            f"added_1     = {grid.added_1}",
+            f"added_2     = {grid.added_2}",
+            f"worst_ratio = {notes.get(key, 0.0):.3f}",
+        ]
+    text = "\n".join(lines) + "\n"
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".tmp")
+    temporary.write_text(text)
+    temporary.replace(path)

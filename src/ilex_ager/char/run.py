@@ -1,0 +1,437 @@
+# ==============================================================================
+# run.py: characterise the cells of cells.toml at one corner
+# ==============================================================================
+
+import os
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ilex_ager import kit
+from ilex_ager.char import decks, grid as grids
+from ilex_ager.char.library import Arc, Cell, Pin, cell_group, header, library_name, template_name
+from ilex_ager.char.logic import parse_function, side_states, slowest, vectors
+from ilex_ager.errors import CheckError, InputError
+from ilex_ager.kit.header import read_shipped
+from ilex_ager.liberty.writer import write_file
+from ilex_ager.spice import read_results, run_jobs
+
+SIGNIFICANT     = 7
+LEVEL_TOLERANCE = 0.02
+LOGIC_TOLERANCE = 0.10
+MEASURES        = ("delay_first", "slew_first", "delay_second", "slew_second")
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def read_cells(path):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"cell list not found: {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path}: {error}") from None
+    names = [entry.get("name") for entry in data.get("cell", [])]
+    if not names or not all(isinstance(name, str) and name for name in names):
+        raise InputError(f"{path}: needs [[cell]] entries, each with a name")
+    if len(set(names)) != len(names):
+        raise InputError(f"{path}: a cell is listed twice")
+    return names
+
+
+@dataclass
+class ArcPlan:
+    cell:   str
+    output: str
+    pin:    str
+    states: list
+    grid:   object
+    key:    str = ""
+
+    def __post_init__(self):
+        self.key = grids.table_key(self.cell, self.output, self.pin)
+
+
+@dataclass
+class Context:
+    corner:      object
+    header:      object
+    facts:       dict
+    subcircuits: dict
+    netlists:    dict
+    runs:        Path
+    workers:     int
+    shift_sets:  list = field(default_factory=lambda: [None])
+
+
+def rounded(value):
+    """Value in library units, cut to the digits that ngspice printed."""
+    return float(f"{value:.{SIGNIFICANT}g}")
+
+
+# ------------------------------------------------------------------------------
+# Function check and pin capacitance
+# ------------------------------------------------------------------------------
+
+def check_logic(facts, values, vdd, folder):
+    functions = {output: parse_function(text) for output, text in facts.outputs.items()}
+    for index, vector in enumerate(vectors(facts.inputs)):
+        for output, function in functions.items():
+            level = values[f"logic {index} {output}"]
+            expected = vdd if function.evaluate(vector) else 0.0
+            if abs(level - expected) > LOGIC_TOLERANCE * vdd:
+                state = " ".join(f"{pin}={int(bit)}" for pin, bit in vector.items())
+                raise CheckError(f"{facts.name}: {output} is {level:.3f} V at {state}, "
+                                 f"function gives {expected:.2f} V (run {folder})")
+
+
+def pin_capacitance(facts, values, vdd, capacitance_unit, folder):
+    """Rise and fall capacitance of each input in the side state with the largest mean."""
+    result = {}
+    for pin in facts.inputs:
+        best = None
+        for index, vector in enumerate(vectors(facts.inputs)):
+            if vector[pin]:
+                continue
+            rise = rounded(-values[f"charge_rise {pin} {index}"] / vdd / capacitance_unit)
+            fall = rounded(values[f"charge_fall {pin} {index}"] / vdd / capacitance_unit)
+            if rise <= 0 or fall <= 0:
+                raise CheckError(f"{facts.name}/{pin}: charge has the wrong sign (run {folder})")
+            others = {name: level for name, level in vector.items() if name != pin}
+            candidate = (rise + fall) / 2, rise, fall, others
+            if best is None or candidate[0] > best[0]:
+                best = candidate
+        result[pin] = best
+    return result
+
+
+def cell_keys(facts):
+    keys = []
+    for index, vector in enumerate(vectors(facts.inputs)):
+        keys += [f"logic {index} {output}" for output in facts.outputs]
+        for pin in facts.inputs:
+            if not vector[pin]:
+                keys += [f"charge_rise {pin} {index}", f"charge_fall {pin} {index}"]
+    return keys
+
+
+# ------------------------------------------------------------------------------
+# Arc tables
+# ------------------------------------------------------------------------------
+
+def arc_plans(facts, stored, context):
+    plans = []
+    for output, text in facts.outputs.items():
+        if output in facts.three_state:
+            raise InputError(f"{facts.name}/{output}: three-state arcs are not built yet")
+        function = parse_function(text)
+        for pin in facts.inputs:
+            if pin not in function.names():
+                continue
+            states = side_states(function, facts.inputs, pin)
+            if not states:
+                continue
+            key = grids.table_key(facts.name, output, pin)
+            if key in stored:
+                start = stored[key]
+            elif (output, pin) in facts.grids:
+                index_1, index_2 = facts.grids[(output, pin)]
+                start = grids.Grid(index_1, index_2)
+            else:
+                raise InputError(f"{facts.name}: no grid for {pin} to {output}")
+            plans.append(ArcPlan(facts.name, output, pin, states, start))
+    return plans
+
+
+def arc_job_for(plan, context, slews, loads, state_indices, name):
+    states = [(index, plan.states[index]) for index in state_indices]
+    subcircuit = context.subcircuits[plan.cell]
+    return decks.arc_job(name, subcircuit, context.netlists[plan.cell], context.facts[plan.cell].inputs,
+                         plan.pin, plan.output, states, context.shift_sets, slews, loads,
+                         context.corner, context.header)
+
+
+def arc_keys(state_indices, sets, shape):
+    keys = []
+    for state in state_indices:
+        for set_index in range(sets):
+            for row in range(shape[0]):
+                for column in range(shape[1]):
+                    suffix = f"{state} {set_index} {row} {column}"
+                    keys += [f"{measure} {suffix}" for measure in MEASURES]
+                    keys += [f"level_first {suffix}", f"level_second {suffix}"]
+    return keys
+
+
+def state_tables(plan, values, state_indices, shape, context, folder):
+    """Measured tables of each side state of set 0, in library units."""
+    vdd = context.corner.vdd
+    time_unit = context.header.time_unit
+    result = {}
+    for state_index in state_indices:
+        state = plan.states[state_index]
+        edges = decks.EDGES[state.sense]
+        tables = {name: np.zeros(shape) for name in MEASURES}
+        for row in range(shape[0]):
+            for column in range(shape[1]):
+                suffix = f"{state_index} 0 {row} {column}"
+                for name in MEASURES:
+                    tables[name][row, column] = rounded(values[f"{name} {suffix}"] / time_unit)
+                first_rail = vdd if edges["first"] == "rise" else 0.0
+                for edge, rail in (("first", first_rail), ("second", vdd - first_rail)):
+                    level = values[f"level_{edge} {suffix}"]
+                    if abs(level - rail) > LEVEL_TOLERANCE * vdd:
+                        raise CheckError(f"{plan.key}: output at {level:.3f} V, not settled at the end "
+                                         f"of the {edge} edge, point {row},{column} (run {folder})")
+        for name in ("slew_first", "slew_second"):
+            tables[name] = np.vectorize(rounded)(tables[name] / context.header.slew_derate)
+        result[state_index] = {
+            f"cell_{edges['first']}": tables["delay_first"],
+            f"{edges['first']}_transition": tables["slew_first"],
+            f"cell_{edges['second']}": tables["delay_second"],
+            f"{edges['second']}_transition": tables["slew_second"],
+        }
+    return result
+
+
+def slowest_by_sense(plan, tables_by_state):
+    """Tables of each sense, each point from the slowest side state of that sense."""
+    result = {}
+    for sense in ("positive_unate", "negative_unate"):
+        indices = [index for index in tables_by_state if plan.states[index].sense == sense]
+        if not indices:
+            continue
+        tables = {}
+        chosen = {}
+        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            tables[name], chosen[name] = slowest({index: tables_by_state[index][name] for index in indices})
+        result[sense] = (tables, chosen)
+    return result
+
+
+def simulate_arcs(plans, context, label, doubled=False, split=False):
+    """Run every plan's grid (or doubled grid) and return slowest tables by plan key."""
+    jobs = []
+    expectations = {}
+    for plan in plans:
+        slews = grids.doubled(plan.grid.index_1) if doubled else list(plan.grid.index_1)
+        loads = grids.doubled(plan.grid.index_2) if doubled else list(plan.grid.index_2)
+        shape = (len(slews), len(loads))
+        groups = [[index] for index in range(len(plan.states))] if split else [list(range(len(plan.states)))]
+        for group in groups:
+            suffix = f"_s{group[0]}" if split else ""
+            name = f"{label}_{plan.cell}_{plan.output}_{plan.pin}{suffix}"
+            jobs.append(arc_job_for(plan, context, slews, loads, group, name))
+            expectations[name] = (plan, group, shape)
+
+    outcomes = run_jobs(jobs, context.runs, context.workers)
+    per_plan = {}
+    failures = {}
+    for name, (plan, group, shape) in expectations.items():
+        outcome = outcomes[name]
+        try:
+            values = read_results(outcome, arc_keys(group, len(context.shift_sets), shape))
+            per_plan.setdefault(plan.key, {}).update(
+                state_tables(plan, values, group, shape, context, outcome.folder))
+        except CheckError as error:
+            failures[plan.key] = str(error)
+    results = {}
+    for plan in plans:
+        if plan.key in failures:
+            continue
+        results[plan.key] = slowest_by_sense(plan, per_plan[plan.key])
+    return results, failures
+
+
+# ------------------------------------------------------------------------------
+# Refinement
+# ------------------------------------------------------------------------------
+
+def _flatten(by_sense):
+    return {f"{sense}/{name}": table for sense, (tables, _) in by_sense.items()
+            for name, table in tables.items()}
+
+
+def refine(plans, context):
+    """Grow each plan's grid where the bilinear value misses half the bound."""
+    time_unit_ps = context.header.time_unit / 1e-12
+    final = {}
+    failures = {}
+    notes = {}
+    active = list(plans)
+    for round_number in range(1, grids.MAX_ROUNDS + 2):
+        if not active:
+            break
+        results, failed = simulate_arcs(active, context, f"refine{round_number}", doubled=True, split=True)
+        failures.update(failed)
+        still = []
+        for plan in active:
+            if plan.key not in results:
+                continue
+            review = grids.review(plan.grid, _flatten(results[plan.key]), time_unit_ps)
+            notes[plan.key] = review.worst_ratio
+            coarse_tables = {sense: ({name: grids.coarse(table) for name, table in tables.items()}, None)
+                             for sense, (tables, _) in results[plan.key].items()}
+            print(f"refine: round {round_number} {plan.key} grid {plan.grid.shape()} "
+                  f"worst {review.worst_ratio:.2f} of half the bound, {len(review.misses)} misses",
+                  file=sys.stderr)
+            if not review.misses:
+                final[plan.key] = (plan, coarse_tables)
+                continue
+            bigger = grids.refined(plan.grid, review)
+            if round_number > grids.MAX_ROUNDS or bigger.shape() == plan.grid.shape():
+                worst = max(review.misses, key=lambda miss: miss.error / miss.bound)
+                failures[plan.key] = (f"{plan.key}: {len(review.misses)} points still miss half the bound "
+                                      f"after refinement, worst {worst.table} at {worst.position} "
+                                      f"off by {worst.error * time_unit_ps:.2f} ps "
+                                      f"({worst.error / worst.bound:.2f} of half the bound)")
+                final[plan.key] = (plan, coarse_tables)
+                continue
+            plan.grid = bigger
+            still.append(plan)
+        active = still
+    return final, failures, notes
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def ngspice_version():
+    try:
+        text = subprocess.run(["ngspice", "-v"], capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL).stdout
+    except OSError as error:
+        raise CheckError(f"ngspice does not run: {error}") from None
+    for line in text.splitlines():
+        if "ngspice-" in line:
+            return line.strip(" *")
+    raise CheckError("ngspice printed no version")
+
+
+def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=None, grids_path=None,
+                 shifts=None, variant="fresh"):
+    names = read_cells(cells_path)
+    corner = kit.corner(corner_name)
+    header_facts, facts = read_shipped(kit.shipped_liberty(corner), names)
+    grids_path = Path(grids_path) if grids_path else Path("grids") / f"{corner.name}.toml"
+    stored = {} if refine_grid else grids.read_grids(grids_path)
+    out = Path(out_dir)
+    (out / "netlists").mkdir(parents=True, exist_ok=True)
+    shifts = shifts or {}
+
+    # Netlists
+    subcircuits = {name: kit.read_subcircuit(name) for name in names}
+    netlists = {name: kit.write_subcircuit(subcircuits[name], shifts.get(name)) for name in names}
+    for name, text in netlists.items():
+        (out / "netlists" / f"{name}.sp").write_text(text)
+    context = Context(corner, header_facts, facts, subcircuits, netlists, out / "runs",
+                      workers or os.cpu_count() or 1)
+    failures = {}
+
+    # Function check and pin capacitance, before any timing run
+    jobs = [decks.cell_job(f"cell_{name}", subcircuits[name], netlists[name], facts[name].inputs,
+                           list(facts[name].outputs), list(vectors(facts[name].inputs)), corner, header_facts)
+            for name in names]
+    outcomes = run_jobs(jobs, context.runs, context.workers)
+    capacitances = {}
+    for name in names:
+        outcome = outcomes[f"cell_{name}"]
+        try:
+            values = read_results(outcome, cell_keys(facts[name]))
+            check_logic(facts[name], values, corner.vdd, outcome.folder)
+            capacitances[name] = pin_capacitance(facts[name], values, corner.vdd,
+                                                 header_facts.capacitance_unit, outcome.folder)
+        except CheckError as error:
+            failures[name] = str(error)
+
+    # Arcs
+    plans = [plan for name in names if name not in failures for plan in arc_plans(facts[name], stored, context)]
+    if refine_grid:
+        final, arc_failures, notes = refine(plans, context)
+        grids.write_grids(grids_path, corner.name, {key: plan.grid for key, (plan, _) in final.items()}, notes)
+        tables = {key: result for key, (_, result) in final.items()}
+    else:
+        tables, arc_failures = simulate_arcs(plans, context, "arc")
+    for key, message in arc_failures.items():
+        failures.setdefault(key.split("/")[0], message)
+
+    # Libraries
+    written = []
+    templates_by_cell = {}
+    cells = {}
+    for name in names:
+        if name in failures:
+            continue
+        cell = Cell(name, kit.cell_area(name), [])
+        for pin in facts[name].inputs:
+            _, rise, fall, _ = capacitances[name][pin]
+            cell.pins.append(Pin(pin, "input", rise_capacitance=rise, fall_capacitance=fall))
+        for output, function in facts[name].outputs.items():
+            pin = Pin(output, "output", function=function)
+            for plan in plans:
+                if plan.cell != name or plan.output != output:
+                    continue
+                for sense, (arc_tables, _) in tables[plan.key].items():
+                    pin.arcs.append(Arc(plan.pin, sense, list(plan.grid.index_1), list(plan.grid.index_2),
+                                        arc_tables))
+            cell.pins.append(pin)
+        cells[name] = cell
+        templates_by_cell[name] = {template_name(arc) for pin in cell.pins for arc in pin.arcs}
+
+    for name, cell in cells.items():
+        library = header(library_name(corner.name, variant), corner, header_facts, templates_by_cell[name])
+        library.add(cell_group(cell))
+        write_file(library, out / f"{name}.lib")
+        written.append(name)
+
+    write_manifest(out, corner, header_facts, names, written, failures, plans, capacitances, context)
+    for name, message in failures.items():
+        print(f"char: {name} left out: {message}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def write_manifest(out, corner, header_facts, names, written, failures, plans, capacitances, context):
+    lines = [
+        "# manifest.toml: written by ilex-ager char",
+        "",
+        f'kit          = "{kit.PDK_VARIANT}/{kit.LIBRARY}"',
+        f'corner       = "{corner.name}"',
+        f'section      = "{corner.section}"',
+        f"vdd          = {corner.vdd!r}",
+        f"temperature  = {corner.temp!r}",
+        f'ngspice      = "{ngspice_version()}"',
+        f"time_unit_s  = {header_facts.time_unit!r}",
+        f"delay_pct    = {{ rise = {header_facts.output_threshold['rise']!r}, "
+        f"fall = {header_facts.output_threshold['fall']!r} }}",
+        f"slew_pct     = [{header_facts.slew_lower['rise']!r}, {header_facts.slew_upper['rise']!r}]",
+        f"cells        = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in names)}]",
+        f"written      = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in written)}]",
+    ]
+    for name, message in failures.items():
+        lines += ["", "[[failure]]", f'cell    = "{name}"', f"message = {_quote(message)}"]
+    for plan in plans:
+        lines += ["", "[[arc]]", f'table   = "{plan.key}"',
+                  f"index_1 = [{', '.join(repr(value) for value in plan.grid.index_1)}]",
+                  f"index_2 = [{', '.join(repr(value) for value in plan.grid.index_2)}]",
+                  f"states  = [{', '.join(_quote(state.sense + ' ' + state.label()) for state in plan.states)}]"]
+    for name, pins in capacitances.items():
+        for pin, (_, rise, fall, others) in pins.items():
+            state = " ".join(f"{other}={int(level)}" for other, level in others.items()) or "-"
+            lines += ["", "[[capacitance]]", f'pin   = "{name}/{pin}"', f"rise  = {rise!r}",
+                      f"fall  = {fall!r}", f"state = {_quote(state)}"]
+    for set_index, shifts in enumerate(context.shift_sets):
+        if shifts:
+            lines += ["", "[[gate_source_set]]", f"index = {set_index}"]
+    (out / "manifest.toml").write_text("\n".join(lines) + "\n")
+
+
+def _quote(text):
+    return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'

@@ -1,0 +1,190 @@
+# ==============================================================================
+# kit: sky130A corners, device models, cell netlists and headers
+# ==============================================================================
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from ilex_ager.errors import InputError
+
+PDK_VARIANT = "sky130A"
+LIBRARY     = "sky130_fd_sc_hd"
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    name:    str
+    section: str
+    vdd:     float
+    temp:    float
+    shipped: str
+
+    @property
+    def process(self):
+        return self.section
+
+
+# Only corners that have passed the gates are listed here.
+CORNERS = {
+    "tt_1v80_25C": Corner("tt_1v80_25C", "tt", 1.80, 25.0, "sky130_fd_sc_hd__tt_025C_1v80.lib"),
+}
+
+
+def corner(name):
+    if name not in CORNERS:
+        known = ", ".join(sorted(CORNERS))
+        raise InputError(f"unknown corner '{name}' (known: {known})")
+    return CORNERS[name]
+
+
+# ------------------------------------------------------------------------------
+# Paths
+# ------------------------------------------------------------------------------
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise InputError("PDK_ROOT is not set")
+    path = Path(root) / PDK_VARIANT
+    if not path.is_dir():
+        raise InputError(f"PDK_ROOT holds no {PDK_VARIANT}: {path}")
+    return path
+
+
+def device_models():
+    path = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise InputError(f"device models not found: {path}")
+    return path
+
+
+def shipped_liberty(corner_info):
+    path = pdk_root() / "libs.ref" / LIBRARY / "lib" / corner_info.shipped
+    if not path.is_file():
+        raise InputError(f"shipped Liberty not found: {path}")
+    return path
+
+
+def cell_spice():
+    path = pdk_root() / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice"
+    if not path.is_file():
+        raise InputError(f"cell netlists not found: {path}")
+    return path
+
+
+def cell_lef():
+    path = pdk_root() / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef"
+    if not path.is_file():
+        raise InputError(f"cell LEF not found: {path}")
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Cell netlists
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Device:
+    name:  str
+    nodes: list
+    model: str
+    rest:  list
+
+    @property
+    def is_pmos(self):
+        return "pfet" in self.model
+
+
+@dataclass
+class Subcircuit:
+    name:    str
+    ports:   list
+    devices: list
+
+    def pmos(self):
+        return [device for device in self.devices if device.is_pmos]
+
+
+def read_subcircuit(cell, path=None):
+    path = Path(path) if path else cell_spice()
+    text = path.read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise InputError(f"unknown cell '{cell}': no subcircuit in {path.name}")
+    lines = []
+    for line in match.group(1).splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    ports = lines[0].split()
+    devices = []
+    for line in lines[1:]:
+        fields = line.split()
+        if not fields[0].upper().startswith("X") or len(fields) < 6:
+            raise InputError(f"{cell}: unexpected netlist line '{line}'")
+        devices.append(Device(fields[0], fields[1:5], fields[5], fields[6:]))
+    return Subcircuit(cell, ports, devices)
+
+
+SUPPLY_PORTS = ("VGND", "VNB", "VPB", "VPWR")
+
+
+def shift_parameter_name(device_name):
+    return f"dvth_{device_name}"
+
+
+def shift_parameter(device):
+    return shift_parameter_name(device.name)
+
+
+def write_subcircuit(subcircuit, shifts=None):
+    """Subcircuit text with a gate source and a dvth_<device> parameter per pMOS."""
+    shifts = shifts or {}
+    unknown = set(shifts) - {device.name for device in subcircuit.pmos()}
+    if unknown:
+        raise InputError(f"{subcircuit.name}: shifts for unknown devices {sorted(unknown)}")
+    parameters = " ".join(f"{shift_parameter(device)}={shifts.get(device.name, 0.0)!r}"
+                          for device in subcircuit.pmos())
+    lines = [f"* {subcircuit.name}: kit netlist with one gate source per pMOS",
+             f".subckt {subcircuit.name} {' '.join(subcircuit.ports)}"]
+    if parameters:
+        lines.append(f"+ {parameters}")
+
+    # Devices
+    sources = []
+    for device in subcircuit.devices:
+        drain, gate, source, body = device.nodes
+        if device.is_pmos:
+            inner = f"{gate}_{shift_parameter(device)}"
+            sources.append(f"V{shift_parameter(device)} {inner} {gate} dc {{{shift_parameter(device)}}}")
+            gate = inner
+        lines.append(" ".join([device.name, drain, gate, source, body, device.model, *device.rest]))
+
+    # Gate sources raise the inner gate, so |Vgs| falls by the shift
+    lines.extend(sources)
+    lines.append(f".ends {subcircuit.name}")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Cell area from the LEF
+# ------------------------------------------------------------------------------
+
+def cell_area(cell, path=None):
+    path = Path(path) if path else cell_lef()
+    text = path.read_text()
+    match = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$",
+                      text, re.M | re.S)
+    if not match:
+        raise InputError(f"unknown cell '{cell}': no MACRO in {path.name}")
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", match.group(1), re.M)
+    if not size:
+        raise InputError(f"{cell}: no SIZE in its LEF macro")
+    return round(float(size.group(1)) * float(size.group(2)), 6)

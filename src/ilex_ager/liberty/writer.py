@@ -1,0 +1,109 @@
+# ==============================================================================
+# writer.py: the in-memory model back to Liberty text
+# ==============================================================================
+
+import os
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from ilex_ager.errors import InputError
+from ilex_ager.liberty.model import INTEGER, Attribute, Complex, Group, Item
+
+INDENT = "    "
+
+
+def _number(text):
+    if INTEGER.fullmatch(text):
+        return str(int(text))
+    return repr(float(text))
+
+
+def _row(values):
+    return '"' + ", ".join(repr(float(value)) for value in values) + '"'
+
+
+def format_value(kind, text):
+    """Text of one attribute value or complex item."""
+    if kind == "string":
+        return f'"{text}"'
+    if kind == "number":
+        return _number(text)
+    return text
+
+
+def _complex_lines(statement, indent):
+    if not isinstance(statement.values, np.ndarray):
+        items = ", ".join(format_value(item.kind, item.text) for item in statement.values)
+        return [f"{indent}{statement.name} ({items}) ;"]
+
+    array = statement.values
+    if array.ndim <= 1:
+        return [f"{indent}{statement.name} ({_row(array.reshape(-1))}) ;"]
+
+    rows = array.reshape(-1, array.shape[-1])
+    head = f"{indent}{statement.name} ("
+    continued = indent + INDENT
+    lines = [head + _row(rows[0]) + ", \\"]
+    lines.extend(f"{continued}{_row(row)}, \\" for row in rows[1:])
+    lines[-1] = lines[-1][:-len(", \\")] + ") ;"
+    return lines
+
+
+def _group_lines(group, depth, lines):
+    indent = INDENT * depth
+    names = ", ".join(f'"{name}"' for name in group.names)
+    lines.append(f"{indent}{group.type} ({names}) {{")
+
+    inner = indent + INDENT
+    for statement in group.statements:
+        if isinstance(statement, Group):
+            _group_lines(statement, depth + 1, lines)
+        elif isinstance(statement, Attribute):
+            lines.append(f"{inner}{statement.name} : {format_value(statement.kind, statement.value)} ;")
+        elif isinstance(statement, Complex):
+            lines.extend(_complex_lines(statement, inner))
+        else:
+            raise TypeError(f"not a Liberty statement: {statement!r}")
+
+    lines.append(f"{indent}}}")
+
+
+def format_group(group, depth=0):
+    """Liberty text of a group, with a trailing newline."""
+    lines = []
+    _group_lines(group, depth, lines)
+    return "\n".join(lines) + "\n"
+
+
+def format_statement(statement):
+    """One statement as it would be written at the top of a file."""
+    if isinstance(statement, Group):
+        return format_group(statement).rstrip("\n")
+    if isinstance(statement, Attribute):
+        return f"{statement.name} : {format_value(statement.kind, statement.value)} ;"
+    if isinstance(statement, Item):
+        return format_value(statement.kind, statement.text)
+    return "\n".join(_complex_lines(statement, ""))
+
+
+def write_file(group, path):
+    """Write a library through a temporary file in the target folder."""
+    path = Path(path)
+    text = format_group(group)
+
+    folder = path.parent if str(path.parent) else Path(".")
+    try:
+        handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=folder)
+    except OSError as error:
+        raise InputError(f"{path}: cannot write ({error.strerror})") from None
+
+    try:
+        with os.fdopen(handle, "w", encoding="utf-8") as stream:
+            stream.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+    return path

@@ -1,0 +1,8 @@
+library (broken) {
+    cell (bad_attribute) {
+        pin (A) {
+            direction : input ;
+            capacitance : 1.2.3 ;
+        }
+    }
+}

@@ -1,0 +1,4 @@
+/* a cell on its own is not a library */
+cell (lonely) {
+    area : 1.0 ;
+}

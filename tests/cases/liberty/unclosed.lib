@@ -1,0 +1,8 @@
+library (broken) {
+    time_unit : "1ns" ;
+    cell (open_cell) {
+        area : 1.0 ;
+        pin (A) {
+            direction : input ;
+    }
+}

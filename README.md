@@ -1,0 +1,86 @@
+# ilex-ager
+
+ilex-ager writes fresh and NBTI-aged Liberty libraries for sky130_fd_sc_hd cells
+from its own ngspice runs, and reads, edits and merges Liberty with its own parser.
+Every table comes from a simulation of the kit's cell netlist with the kit's
+device models (libs.tech/combined). The shipped Liberty of a corner is read only
+for its units, thresholds, driver waveform, index grids, functions and pin
+directions, and no table value of it is copied.
+
+## 1 Set-up
+
+The tools below must be on the machine. Python packages come from PyPI.
+
+| Tool | Use |
+|---|---|
+| Python 3.11 | the package, with lark and NumPy |
+| ngspice 45 | every simulation |
+| sky130A in `$PDK_ROOT` | device models, cell netlists, shipped Liberty and LEF |
+| `signoff` | the project's sign-off (see section 4) |
+| OpenSTA (`sta`) and Yosys | read by `signoff` |
+
+On a fresh machine, the main job (characterise the cells of `cells.toml` at
+tt_1v80_25C and merge them) is installed and run with:
+
+    python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && .venv/bin/ilex-ager char cells.toml --corner tt_1v80_25C -o build/tt_1v80_25C && .venv/bin/ilex-ager merge build/tt_1v80_25C/*.lib -o build/tt_1v80_25C.lib
+
+The tests are run with:
+
+    .venv/bin/python -m pytest -q
+
+CI runs `.ci/run`, which installs into a fresh environment, runs the tests,
+characterises the CI sample on the committed grids, prints `signoff/pending` and
+runs `signoff run signoff/ilex.toml`.
+
+## 2 Commands
+
+The commands built so far are given in the table below. Each exits 0 on success,
+1 when a check or a run fails, and 2 on bad input.
+
+| Command | Does |
+|---|---|
+| `ilex-ager char cells.toml --corner C -o DIR [--refine] [--jobs N]` | characterises the listed cells, one Liberty file per cell, the simulated netlists and `manifest.toml` |
+| `ilex-ager merge LIB... -o OUT` | joins libraries of one corner whose cells do not repeat |
+
+`char --refine` searches each table's grid (edge midpoints and cell centres held to
+half the sign-off bound, two rounds, at most six added points per axis) and
+rewrites `grids/<corner>.toml`. Without it, `char` simulates the committed grid and
+adds no point.
+
+## 3 Method
+
+Each deck is one ngspice control script for one cell and related pin. It loops
+over side states, gate-source sets, input slews and loads in one session, so the
+device models are loaded once. The input is a straight ramp whose full swing is
+the slew divided by the slew-threshold span (0.6 for 20 % to 80 %). One transient
+carries a rising and a falling input edge. Before the grid, one long run at the
+largest load sets the time each edge is given to settle, and every point checks
+that the output reached its rail. A measure that fails stops the cell with its run
+folder named, and no value is defaulted.
+
+Side states come from the output's function: every assignment of the other inputs
+under which the output follows the input. Each table point holds the slowest state
+of its sense. Before any timing run, a DC run over all input vectors checks the
+netlist against the function. Input capacitance is charge over swing on one rising
+and one falling ramp, with the other inputs in the state that gives the largest
+mean, which `manifest.toml` records.
+
+Every netlist is a subcircuit with a `dvth_<device>` parameter per pMOS, driving a
+DC source in series with its gate. The defaults are zero for fresh cells.
+
+## 4 Sign-off
+
+`signoff` is a tool that the project needs: the command installed on the machine
+(`signoff help`). CI runs `signoff run signoff/ilex.toml` on what it has just
+built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item stands on `signoff/pending` with its reason. The configuration
+includes `signoff/ilex.limits.toml`, a locked copy of the specification's limits.
+
+Each corner reads the committed merged library `libraries/<corner>.lib`, and
+`[[rebuilt]]` compares each committed per-cell file under `libraries/<corner>/`
+with the one CI has just built. The merged file must be the merge of the per-cell
+files, which `.ci/run` checks with `cmp`.
+
+## 5 Measured figures
+
+The figures below name the run that made them.
