@@ -3,12 +3,10 @@
 # ==============================================================================
 
 import re
-import subprocess
 import tomllib
 
 import numpy as np
 
-from ilex_ager import kit
 from ilex_ager.liberty.parser import parse_library
 
 CELL      = "sky130_fd_sc_hd__a21oi_2"
@@ -17,15 +15,7 @@ FREQUENCY = 1e6
 STEPS     = 36
 
 # Small-signal capacitance at each DC bias of the pin, the others held in one state
-DECK = """* {cell} {pin} AC capacitance over a bias sweep
-.lib "{models}" tt
-.include "{netlist}"
-.temp 25
-vpwr VPWR 0 1.8
-vgnd VGND 0 0
-vpb VPB 0 1.8
-vnb VNB 0 0
-{sources}
+DECK = """{sources}
 xdut A1 A2 B1 VGND VNB VPB VPWR Y {cell}
 cload Y 0 1f
 .control
@@ -44,7 +34,7 @@ quit
 """
 
 
-def test_capacitance_against_bias_swept_ac(small_char, tmp_path):
+def test_capacitance_against_bias_swept_ac(small_char, run_deck):
     manifest = tomllib.loads((small_char / "manifest.toml").read_text())
     (entry,) = [item for item in manifest["capacitance"] if item["pin"] == f"{CELL}/{PIN}"]
     levels = dict(field.split("=") for field in entry["state"].split())
@@ -52,15 +42,12 @@ def test_capacitance_against_bias_swept_ac(small_char, tmp_path):
     sources += [f"v{name} {name} 0 dc {1.8 if level == '1' else 0.0}" for name, level in levels.items()]
 
     step = 1.8 / STEPS
-    deck = DECK.format(cell=CELL, pin=PIN, models=kit.device_models(),
-                       netlist=small_char / "netlists" / f"{CELL}.sp", sources="\n".join(sources),
-                       top=1.8 + step / 2, step=step, frequency=FREQUENCY)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    (tmp_path / "ac.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=tmp_path, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout[-2000:]
+    body = DECK.format(cell=CELL, pin=PIN, sources="\n".join(sources), top=1.8 + step / 2, step=step,
+                       frequency=FREQUENCY)
+    printed = run_deck(f"{CELL} {PIN} AC capacitance over a bias sweep",
+                       small_char / "netlists" / f"{CELL}.sp", body)
     points = [(float(bias), float(value)) for bias, value in
-              re.findall(r"^cap ([-+0-9.eE]+) = ([-+0-9.eE]+)$", run.stdout, re.M)]
+              re.findall(r"^cap ([-+0-9.eE]+) = ([-+0-9.eE]+)$", printed, re.M)]
     assert len(points) == STEPS + 1
     biases, values = np.array(points).T
     mean_ac = np.trapezoid(values, biases) / 1.8 / 1e-12

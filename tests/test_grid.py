@@ -128,3 +128,23 @@ def test_char_without_refine_adds_no_point():
     assert plan.grid.index_1 == [0.01, 1.5]
     assert plan.states[0].sense == "negative_unate"
     assert parse_function(facts.outputs["Y"]).evaluate({"A": False})
+
+
+@pytest.mark.parametrize("offsets", [(0.0021, 0.0019), (0.0019, 0.0021)])
+def test_whole_bound_after_last_round(offsets):
+    # Half the bound is 1 ps here; a miss counts against the grid only past 2 ps
+    grid = grids.Grid([0.0, 1.0, 2.0], [0.0, 1.0])
+    fine = doubled_run(grid)
+    fine[1, 0] += offsets[0]
+    fine[3, 0] += offsets[1]
+    worst = grids.beyond_bound(grids.review(grid, {"cell_rise": fine}, NS_PER_PS))
+    assert worst is not None
+    assert worst.position == ((1, 0) if offsets[0] > offsets[1] else (3, 0))
+
+
+def test_within_whole_bound_passes():
+    grid = grids.Grid([0.0, 1.0], [0.0, 1.0])
+    fine = doubled_run(grid)
+    fine[1, 1] += 0.0019
+    result = grids.review(grid, {"cell_rise": fine}, NS_PER_PS)
+    assert result.misses and grids.beyond_bound(result) is None

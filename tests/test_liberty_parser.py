@@ -2,27 +2,22 @@
 # test_liberty_parser.py: Liberty parsing, cell selection and syntax errors
 # ==============================================================================
 
-import os
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from ilex_ager import kit
 from ilex_ager.errors import InputError
 from ilex_ager.liberty import Attribute, Item, parse_library, parse_text
 
 CASES   = Path(__file__).parent / "cases" / "liberty"
 TINY    = CASES / "tiny.lib"
-SHIPPED = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 INVERTER = "sky130_fd_sc_hd__clkinv_8"
 
 
 def shipped_path():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT must name the kit install"
-    path = Path(root) / SHIPPED
-    assert path.is_file(), f"{path} is missing"
-    return path
+    return kit.shipped_liberty(kit.corner("tt_1v80_25C"))
 
 
 @pytest.fixture(scope="module")

@@ -2,28 +2,23 @@
 # test_liberty_writer.py: write and read back, model equality and differences
 # ==============================================================================
 
-import os
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from ilex_ager import kit
 from ilex_ager.errors import InputError
 from ilex_ager.liberty import (Attribute, Complex, Group, Item, compare, format_group,
                                parse_library, parse_text, write_file)
 
 CASES   = Path(__file__).parent / "cases" / "liberty"
 TINY    = CASES / "tiny.lib"
-SHIPPED = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CELLS   = ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__dfrtp_1"]
 
 
 def shipped_path():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT must name the kit install"
-    path = Path(root) / SHIPPED
-    assert path.is_file(), f"{path} is missing"
-    return path
+    return kit.shipped_liberty(kit.corner("tt_1v80_25C"))
 
 
 # ------------------------------------------------------------------------------

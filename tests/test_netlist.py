@@ -3,28 +3,18 @@
 # ==============================================================================
 
 import re
-import subprocess
 
 import pytest
 
-from ilex_ager import kit
+from ilex_ager.errors import InputError
 from ilex_ager.kit import read_subcircuit, write_subcircuit
 from ilex_ager.liberty.interpolate import interpolate
 from ilex_ager.liberty.parser import parse_library
-from ilex_ager.errors import InputError
 
 CELL = "sky130_fd_sc_hd__clkinv_8"
 
-# One point of the small grid, with a plain deck and no control script
-DECK = """* {cell} alone, slew {slew} ns, load {load} pF
-.lib "{models}" tt
-.include "{netlist}"
-.temp 25
-vpwr VPWR 0 1.8
-vgnd VGND 0 0
-vpb VPB 0 1.8
-vnb VNB 0 0
-vin A 0 pwl(0 0 20p 0 {edge_end}p 1.8 {fall_start}p 1.8 {fall_end}p 0)
+# One point of the small grid, with no control script
+DECK = """vin A 0 pwl(0 0 20p 0 {edge_end}p 1.8 {fall_start}p 1.8 {fall_end}p 0)
 xdut A VGND VNB VPB VPWR Y {cell}
 cload Y 0 {load}p
 .tran 1p {stop}p 0 5p
@@ -41,25 +31,21 @@ def measured(text, name):
     return float(match.group(1))
 
 
-def test_netlist_alone_reproduces_table_point(small_char, tmp_path):
+def test_netlist_alone_reproduces_table_point(small_char, run_deck):
     library = parse_library(small_char / f"{CELL}.lib")
     timing = library.groups("cell")[0].group("pin", "Y").groups("timing")[0]
     slew, load = 0.2, 0.05
     ramp = slew / 0.6 * 1000
-    deck = DECK.format(cell=CELL, slew=slew, load=load, models=kit.device_models(),
-                       netlist=small_char / "netlists" / f"{CELL}.sp",
-                       edge_end=20 + ramp, fall_start=2020 + ramp, fall_end=2020 + 2 * ramp,
-                       stop=4020 + 2 * ramp)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    (tmp_path / "alone.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "alone.sp"], cwd=tmp_path, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout[-2000:]
+    body = DECK.format(cell=CELL, load=load, edge_end=20 + ramp, fall_start=2020 + ramp,
+                       fall_end=2020 + 2 * ramp, stop=4020 + 2 * ramp)
+    printed = run_deck(f"{CELL} alone, slew {slew} ns, load {load} pF",
+                       small_char / "netlists" / f"{CELL}.sp", body)
 
     for name in ("cell_rise", "cell_fall"):
         table = timing.groups(name)[0]
         expected = interpolate(table.complex("index_1"), table.complex("index_2"),
                                table.complex("values"), slew, load)
-        alone = measured(run.stdout, name) * 1e9
+        alone = measured(printed, name) * 1e9
         assert abs(alone - expected) <= max(0.005 * expected, 0.0005), (name, alone, expected)
 
 

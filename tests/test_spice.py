@@ -51,3 +51,10 @@ def test_empty_results_fail():
 def test_ngspice_exit_status_fails():
     with pytest.raises(CheckError, match="exited 1"):
         read_results(outcome_of("delay 0 = 1e-11\n", status=1), ["delay 0"])
+
+
+def test_every_run_folder_has_one_thread(small_char):
+    folders = [path for path in (small_char / "runs").iterdir() if path.is_dir()]
+    assert len(folders) == 6
+    for folder in folders:
+        assert "set num_threads=1" in (folder / ".spiceinit").read_text().splitlines()

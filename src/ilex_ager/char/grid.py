@@ -106,6 +106,17 @@ def review(grid, fine_tables, time_unit_ps):
     return result
 
 
+def beyond_bound(result):
+    """Worst miss of the whole sign-off bound (twice the half bound), or None."""
+    worst = None
+    for miss in result.misses:
+        if miss.error <= 2 * miss.bound:
+            continue
+        if worst is None or miss.error / miss.bound > worst.error / worst.bound:
+            worst = miss
+    return worst
+
+
 def _insert(axis, intervals, room):
     """Add the midpoints of the worst intervals, at most `room` of them."""
     chosen = sorted(intervals, key=lambda interval: (-intervals[interval], interval))[:max(room, 0)]

@@ -50,11 +50,12 @@ def template_name(table):
     return f"delay_{len(table.index_1)}x{len(table.index_2)}"
 
 
-def header(name, corner, facts, templates):
+def header(name, corner, facts, templates, comment):
     """Library group with units and thresholds of the shipped header and no cells."""
     library = Group.new("library", [name])
     add = library.add
     add(Complex.of("technology", Item("cmos", "word")))
+    add(Attribute.string("comment", comment))
     add(Attribute.string("delay_model", "table_lookup"))
     add(Attribute.string("time_unit", facts.time_text))
     add(Attribute.string("voltage_unit", facts.voltage_text))

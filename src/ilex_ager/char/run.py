@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import resource
 import subprocess
 import sys
 import tomllib
@@ -11,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ilex_ager import kit
+from ilex_ager import __version__, kit
 from ilex_ager.char import decks, grid as grids
 from ilex_ager.char.library import Arc, Cell, Pin, cell_group, header, library_name, template_name
 from ilex_ager.char.logic import parse_function, side_states, slowest, vectors
@@ -287,11 +288,13 @@ def refine(plans, context):
                 continue
             bigger = grids.refined(plan.grid, review)
             if round_number > grids.MAX_ROUNDS or bigger.shape() == plan.grid.shape():
-                worst = max(review.misses, key=lambda miss: miss.error / miss.bound)
-                failures[plan.key] = (f"{plan.key}: {len(review.misses)} points still miss half the bound "
-                                      f"after refinement, worst {worst.table} at {worst.position} "
-                                      f"off by {worst.error * time_unit_ps:.2f} ps "
-                                      f"({worst.error / worst.bound:.2f} of half the bound)")
+                # Half the bound is the target; only a miss of the whole bound drops the cell
+                worst = grids.beyond_bound(review)
+                if worst is not None:
+                    failures[plan.key] = (f"{plan.key}: misses the sign-off bound between points after "
+                                          f"refinement, worst {worst.table} at {worst.position} off by "
+                                          f"{worst.error * time_unit_ps:.2f} ps "
+                                          f"({worst.error / worst.bound / 2:.2f} of the bound)")
                 final[plan.key] = (plan, coarse_tables)
                 continue
             plan.grid = bigger
@@ -303,6 +306,11 @@ def refine(plans, context):
 # ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
+
+def _child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
 
 def ngspice_version():
     try:
@@ -359,7 +367,12 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
         grids.write_grids(grids_path, corner.name, {key: plan.grid for key, (plan, _) in final.items()}, notes)
         tables = {key: result for key, (_, result) in final.items()}
     else:
+        before = _child_cpu()
         tables, arc_failures = simulate_arcs(plans, context, "arc")
+        points = sum(len(plan.states) * len(plan.grid.index_1) * len(plan.grid.index_2) for plan in plans)
+        seconds = _child_cpu() - before
+        print(f"char: {points} table points in {len(plans)} arc decks, {seconds:.1f} CPU-s of ngspice, "
+              f"{seconds / max(points, 1):.3f} CPU-s per point with model loads", file=sys.stderr)
     for key, message in arc_failures.items():
         failures.setdefault(key.split("/")[0], message)
 
@@ -386,8 +399,11 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
         cells[name] = cell
         templates_by_cell[name] = {template_name(arc) for pin in cell.pins for arc in pin.arcs}
 
+    made_by = (f"Made by ilex-ager {__version__} char --corner {corner.name} from its own ngspice runs "
+               f"({ngspice_version()}), grids {'searched by --refine' if refine_grid else grids_path.as_posix()}")
     for name, cell in cells.items():
-        library = header(library_name(corner.name, variant), corner, header_facts, templates_by_cell[name])
+        library = header(library_name(corner.name, variant), corner, header_facts, templates_by_cell[name],
+                         made_by)
         library.add(cell_group(cell))
         write_file(library, out / f"{name}.lib")
         written.append(name)

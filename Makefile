@@ -1,0 +1,25 @@
+# ==============================================================================
+# Makefile: committed libraries and grids of ilex-ager
+# ==============================================================================
+
+CORNER  ?= tt_1v80_25C
+JOBS    ?= $(shell nproc)
+ILEX    ?= ilex-ager
+
+.PHONY: libraries grids test
+
+# Committed per-cell files and their merge, on the committed grids
+libraries:
+	rm -rf build/$(CORNER)
+	$(ILEX) char cells.toml --corner $(CORNER) -o build/$(CORNER) --jobs $(JOBS)
+	rm -rf libraries/$(CORNER)
+	mkdir -p libraries/$(CORNER)
+	cp build/$(CORNER)/*.lib libraries/$(CORNER)/
+	$(ILEX) merge libraries/$(CORNER)/*.lib -o libraries/$(CORNER).lib
+
+# Grid search, outside CI; rewrites grids/$(CORNER).toml
+grids:
+	$(ILEX) char cells.toml --corner $(CORNER) -o build/refine/$(CORNER) --refine --jobs $(JOBS)
+
+test:
+	python -m pytest -q
