@@ -320,7 +320,7 @@ def ngspice_version():
         raise CheckError(f"ngspice does not run: {error}") from None
     for line in text.splitlines():
         if "ngspice-" in line:
-            return line.strip(" *")
+            return line.strip(" *").split()[0]
     raise CheckError("ngspice printed no version")
 
 
@@ -425,9 +425,11 @@ def write_manifest(out, corner, header_facts, names, written, failures, plans, c
         f"temperature  = {corner.temp!r}",
         f'ngspice      = "{ngspice_version()}"',
         f"time_unit_s  = {header_facts.time_unit!r}",
-        f"delay_pct    = {{ rise = {header_facts.output_threshold['rise']!r}, "
-        f"fall = {header_facts.output_threshold['fall']!r} }}",
-        f"slew_pct     = [{header_facts.slew_lower['rise']!r}, {header_facts.slew_upper['rise']!r}]",
+        f"input_pct    = {_pair(header_facts.input_threshold)}",
+        f"output_pct   = {_pair(header_facts.output_threshold)}",
+        f"slew_low_pct = {_pair(header_facts.slew_lower)}",
+        f"slew_top_pct = {_pair(header_facts.slew_upper)}",
+        f"slew_derate  = {header_facts.slew_derate!r}",
         f"cells        = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in names)}]",
         f"written      = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in written)}]",
     ]
@@ -444,9 +446,17 @@ def write_manifest(out, corner, header_facts, names, written, failures, plans, c
             lines += ["", "[[capacitance]]", f'pin   = "{name}/{pin}"', f"rise  = {rise!r}",
                       f"fall  = {fall!r}", f"state = {_quote(state)}"]
     for set_index, shifts in enumerate(context.shift_sets):
-        if shifts:
-            lines += ["", "[[gate_source_set]]", f"index = {set_index}"]
+        lines += ["", "[[gate_source_set]]", f"index  = {set_index}"]
+        if shifts is None:
+            lines.append('shifts = "netlist defaults"')
+        else:
+            lines.append("shifts = { " + ", ".join(f"{device} = {value!r}" for device, value in
+                                                   sorted(shifts.items())) + " }")
     (out / "manifest.toml").write_text("\n".join(lines) + "\n")
+
+
+def _pair(values):
+    return f"{{ rise = {values['rise']!r}, fall = {values['fall']!r} }}"
 
 
 def _quote(text):
