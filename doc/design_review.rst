@@ -178,6 +178,13 @@ cases are given in the table below, each with what this project found.
        about 0.105 R C after the driver turns off (105 ps at 10 kOhm and 100 fF), while
        its second simulation ends at the driver-current event.
      - serious
-     - The tabulated disable delay will be the driver-current event, checked at a
-       large load against the output-voltage run less the computed RC time.
+     - Held in part. In stand-alone ngspice-45 runs of the kit's ebufn_4 netlist at tt
+       and 25 C (A = 1, TE_B slew 50 ps, 10 kOhm to ground, decks not kept), the 10 %
+       move came 10.4, 63.6 and 117.1 ps after TE_B at 5, 50 and 100 fF, within 6 % of
+       ln(1/0.9) R C, while the current of the output pMOS devices had already fallen
+       to 10 %. The current at the Z pin is no driver event either, because the cell's
+       own 9 to 10 fF at Z discharges through the pin (128 ps at 5 fF). The enabled
+       output sat 383 mV low with 10 kOhm. The disable delay will be tabulated at the
+       output stage's channel current falling to 10 % of its enabled value, and checked
+       at a large load against the output-voltage run less the computed RC time.
      - Not built yet (``ilex-ager:build:cell:sky130_fd_sc_hd__ebufn_4``).

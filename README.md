@@ -84,3 +84,14 @@ files, which `.ci/run` checks with `cmp`.
 ## 5 Measured figures
 
 The figures below name the run that made them.
+
+| Figure | Value | Run |
+|---|---|---|
+| Kit median error of delays and slews, tt_1v80_25C, plain netlists | 9.52 % (limit 25 %) | `.ci/run` on commit 38c369e, sign-off figure `kit_median_error_tt_1v80_25C_plain_pct` |
+| Worst delay or slew error against sign-off's ngspice runs | 0.52 of the bound (a21oi_2 A1 to Y rise between grid points, 111.63 ps against 114.62 ps) | the same run, report of the arcs check |
+| ngspice CPU time per table point | 0.224 CPU-s (949 points in 4 arc decks, 212.7 CPU-s, model loads included) | the same run, the `char` summary line |
+| CI wall time | 188 s on 8 cores | the same run |
+| Worst error between points after refinement | 0.75 of the bound (clkinv_8, 1.49 of half the bound) | `ilex-ager char cells.toml --corner tt_1v80_25C --refine` on commit ba16dbe, noted in `grids/tt_1v80_25C.toml` |
+
+Sign-off compares one point between grid points of each table, so the refinement
+figure above, taken over every edge midpoint and cell centre, is the wider one.
