@@ -34,7 +34,8 @@ def small_char(tmp_path_factory):
     grids = root / "grids.toml"
     grids.write_text("".join(
         f'[[table]]\ncell = "{cell}"\noutput = "Y"\nrelated_pin = "{pin}"\n'
-        f"index_1 = [0.05, 0.2]\nindex_2 = [0.005, 0.05]\n\n" for cell, pin in SMALL_ARCS))
+        f"index_1 = [0.05, 0.2]\nindex_2 = [0.005, 0.05]\nadded_1 = 0\nadded_2 = 0\n"
+        f"verdict = \"pass\"\nworst_ps = 0.0\nworst_pct = 0.0\nworst_ratio = 0.0\n\n" for cell, pin in SMALL_ARCS))
     out = root / "out"
     assert characterise(cells, "tt_1v80_25C", out, grids_path=grids) == 0
     return out

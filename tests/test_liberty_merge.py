@@ -109,3 +109,13 @@ def test_header_drops_cells():
     library = parse_library(TINY)
     assert header(library).groups("cell") == []
     assert len(library.groups("cell")) == 2
+
+
+def test_differing_comments_are_joined():
+    first, second = inverter(), latch()
+    first.set_attribute("comment", "run one")
+    second.set_attribute("comment", "run two")
+    assert merge([first, second]).attribute("comment") == "run one; run two"
+
+    second.set_attribute("comment", "run one")
+    assert merge([first, second]).attribute("comment") == "run one"

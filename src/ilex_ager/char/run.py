@@ -140,7 +140,9 @@ def arc_plans(facts, stored, context):
             if not states:
                 continue
             key = grids.table_key(facts.name, output, pin)
-            if key in stored:
+            if stored is not None:
+                if key not in stored:
+                    raise InputError(f"grids file has no table {key} (run char --refine)")
                 start = stored[key]
             elif (output, pin) in facts.grids:
                 index_1, index_2 = facts.grids[(output, pin)]
@@ -265,7 +267,6 @@ def refine(plans, context):
     time_unit_ps = context.header.time_unit / 1e-12
     final = {}
     failures = {}
-    notes = {}
     active = list(plans)
     for round_number in range(1, grids.MAX_ROUNDS + 2):
         if not active:
@@ -277,30 +278,33 @@ def refine(plans, context):
             if plan.key not in results:
                 continue
             review = grids.review(plan.grid, _flatten(results[plan.key]), time_unit_ps)
-            notes[plan.key] = review.worst_ratio
-            coarse_tables = {sense: ({name: grids.coarse(table) for name, table in tables.items()}, None)
-                             for sense, (tables, _) in results[plan.key].items()}
+            coarse_tables = {sense: ({name: grids.coarse(table) for name, table in tables.items()},
+                                     {name: {(row // 2, column // 2): state
+                                             for (row, column), state in points.items()
+                                             if row % 2 == 0 and column % 2 == 0}
+                                      for name, points in chosen.items()})
+                             for sense, (tables, chosen) in results[plan.key].items()}
             print(f"refine: round {round_number} {plan.key} grid {plan.grid.shape()} "
                   f"worst {review.worst_ratio:.2f} of half the bound, {len(review.misses)} misses",
                   file=sys.stderr)
-            if not review.misses:
-                final[plan.key] = (plan, coarse_tables)
-                continue
-            bigger = grids.refined(plan.grid, review)
-            if round_number > grids.MAX_ROUNDS or bigger.shape() == plan.grid.shape():
-                # Half the bound is the target; only a miss of the whole bound drops the cell
-                worst = grids.beyond_bound(review)
-                if worst is not None:
-                    failures[plan.key] = (f"{plan.key}: misses the sign-off bound between points after "
-                                          f"refinement, worst {worst.table} at {worst.position} off by "
-                                          f"{worst.error * time_unit_ps:.2f} ps "
-                                          f"({worst.error / worst.bound / 2:.2f} of the bound)")
+            bigger = grids.refined(plan.grid, review) if review.misses else plan.grid
+            if bigger.shape() == plan.grid.shape() or round_number > grids.MAX_ROUNDS:
+                # Half the bound is the target; a miss of the whole bound drops the cell
+                plan.grid = grids.judged(plan.grid, review, time_unit_ps)
+                if plan.grid.verdict == "miss":
+                    failures[plan.key] = miss_message(plan)
                 final[plan.key] = (plan, coarse_tables)
                 continue
             plan.grid = bigger
             still.append(plan)
         active = still
-    return final, failures, notes
+    return final, failures
+
+
+def miss_message(plan):
+    grid = plan.grid
+    return (f"{plan.key}: misses the sign-off bound between grid points by {grid.worst_ps:.2f} ps "
+            f"({grid.worst_pct:.1f} %, {grid.worst_ratio / 2:.2f} of the bound) after refinement")
 
 
 # ------------------------------------------------------------------------------
@@ -329,8 +333,8 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
     names = read_cells(cells_path)
     corner = kit.corner(corner_name)
     header_facts, facts = read_shipped(kit.shipped_liberty(corner), names)
-    grids_path = Path(grids_path) if grids_path else Path("grids") / f"{corner.name}.toml"
-    stored = {} if refine_grid else grids.read_grids(grids_path)
+    grids_path = Path(grids_path) if grids_path else Path(cells_path).parent / "grids" / f"{corner.name}.toml"
+    stored = None if refine_grid else grids.read_grids(grids_path)
     out = Path(out_dir)
     (out / "netlists").mkdir(parents=True, exist_ok=True)
     shifts = shifts or {}
@@ -363,12 +367,15 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
     # Arcs
     plans = [plan for name in names if name not in failures for plan in arc_plans(facts[name], stored, context)]
     if refine_grid:
-        final, arc_failures, notes = refine(plans, context)
-        grids.write_grids(grids_path, corner.name, {key: plan.grid for key, (plan, _) in final.items()}, notes)
+        final, arc_failures = refine(plans, context)
+        grids.write_grids(grids_path, corner.name, {key: plan.grid for key, (plan, _) in final.items()})
         tables = {key: result for key, (_, result) in final.items()}
     else:
+        recorded = {plan.key: miss_message(plan) for plan in plans if plan.grid.verdict == "miss"}
+        plans = [plan for plan in plans if plan.cell not in {key.split("/")[0] for key in recorded}]
         before = _child_cpu()
         tables, arc_failures = simulate_arcs(plans, context, "arc")
+        arc_failures.update(recorded)
         points = sum(len(plan.states) * len(plan.grid.index_1) * len(plan.grid.index_2) for plan in plans)
         seconds = _child_cpu() - before
         print(f"char: {points} table points in {len(plans)} arc decks, {seconds:.1f} CPU-s of ngspice, "
@@ -400,7 +407,7 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
         templates_by_cell[name] = {template_name(arc) for pin in cell.pins for arc in pin.arcs}
 
     made_by = (f"Made by ilex-ager {__version__} char --corner {corner.name} from its own ngspice runs "
-               f"({ngspice_version()}), grids {'searched by --refine' if refine_grid else grids_path.as_posix()}")
+               f"({ngspice_version()}), grids {'searched by --refine' if refine_grid else grids_path.name}")
     for name, cell in cells.items():
         library = header(library_name(corner.name, variant), corner, header_facts, templates_by_cell[name],
                          made_by)
@@ -408,13 +415,31 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
         write_file(library, out / f"{name}.lib")
         written.append(name)
 
-    write_manifest(out, corner, header_facts, names, written, failures, plans, capacitances, context)
+    write_manifest(out, corner, header_facts, names, written, failures, plans, capacitances, context, tables)
     for name, message in failures.items():
         print(f"char: {name} left out: {message}", file=sys.stderr)
     return 1 if failures else 0
 
 
-def write_manifest(out, corner, header_facts, names, written, failures, plans, capacitances, context):
+def state_summary(plan, by_sense):
+    """Side state that wins most points of each table, and points where delay and slew differ."""
+    lines = []
+    for sense, (_, chosen) in by_sense.items():
+        for name, points in chosen.items():
+            counts = {}
+            for state in points.values():
+                counts[state] = counts.get(state, 0) + 1
+            winner = max(sorted(counts), key=lambda state: counts[state])
+            lines.append(f"{sense} {name}: {plan.states[winner].label()} at {counts[winner]} of {len(points)}")
+        for edge in ("rise", "fall"):
+            delay = chosen[f"cell_{edge}"]
+            slew = chosen[f"{edge}_transition"]
+            split = sum(1 for point in delay if delay[point] != slew[point])
+            lines.append(f"{sense} {edge}: delay and slew from different states at {split} points")
+    return lines
+
+
+def write_manifest(out, corner, header_facts, names, written, failures, plans, capacitances, context, tables):
     lines = [
         "# manifest.toml: written by ilex-ager char",
         "",
@@ -440,6 +465,8 @@ def write_manifest(out, corner, header_facts, names, written, failures, plans, c
                   f"index_1 = [{', '.join(repr(value) for value in plan.grid.index_1)}]",
                   f"index_2 = [{', '.join(repr(value) for value in plan.grid.index_2)}]",
                   f"states  = [{', '.join(_quote(state.sense + ' ' + state.label()) for state in plan.states)}]"]
+        if plan.key in tables:
+            lines.append(f"slowest = [{', '.join(_quote(line) for line in state_summary(plan, tables[plan.key]))}]")
     for name, pins in capacitances.items():
         for pin, (_, rise, fall, others) in pins.items():
             state = " ".join(f"{other}={int(level)}" for other, level in others.items()) or "-"

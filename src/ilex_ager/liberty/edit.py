@@ -122,6 +122,12 @@ def merge(libraries):
             for template in library.groups(template_type):
                 _add_template(merged, template, label)
 
+    # Inputs from different runs keep every comment, so none claims all the cells
+    comments = list(dict.fromkeys(library.attribute("comment") for library, _ in loaded
+                                  if library.attribute("comment") is not None))
+    if len(comments) > 1:
+        merged.set_attribute("comment", Attribute.string("comment", "; ".join(comments)))
+
     owners = {}
     for library, label in loaded:
         for cell in library.groups("cell"):
