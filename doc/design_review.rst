@@ -188,3 +188,74 @@ cases are given in the table below, each with what this project found.
        output stage's channel current falling to 10 % of its enabled value, and checked
        at a large load against the output-voltage run less the computed RC time.
      - Not built yet (``ilex-ager:build:cell:sky130_fd_sc_hd__ebufn_4``).
+
+4. Review of the changes made in the first step
+===============================================
+
+The changes that the first step made to the plan's rules were reviewed by one
+reviewer who had no part in them, with the specification, the plan and a list of
+the changes. The faults found are given in the table below. The settle time of
+each transient, the charge-over-swing capacitance and the slowest-state tables of
+clkinv_8 and a21oi_2 held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The verdict of ``char --refine`` was printed once and lost. A table left over
+       the bound was still written to the grids file, and every later ``char``
+       simulated it and wrote its cell.
+     - serious
+     - Each table of ``grids/<corner>.toml`` carries its verdict and its worst error
+       in ps, in percent and as a share of half the bound. ``char`` leaves out a cell
+       with a recorded miss and names the error, and an entry without a verdict is
+       rejected.
+     - ``tests/test_char.py``, ``tests/test_grid.py`` (verdict round trip, entry
+       without a verdict).
+   * - 2
+     - The refinement target is half the bound, but within the plan's two rounds and
+       six points per axis clkinv_8 and a21oi_2 B1 to Y stay at 1.49 and 1.17 of it.
+       The plan's rule would leave both cells out. Keeping tables up to the whole
+       bound leaves no margin, and the worst point of an interval is not always its
+       midpoint (1.9 % larger error at 1.017 ns than at the midpoint of 0.65 to
+       1.5 ns for a logarithmic delay).
+     - serious
+     - A table over the whole bound (5 % or 2 ps) after the last round leaves its cell
+       out. A table between half and the whole bound is kept, stated with its error
+       in the grids file and the README, and listed on the pending list as a miss of
+       the refinement target.
+     - ``tests/test_grid.py`` (a miss just past the whole bound, in both orders), the
+       rows ``ilex-ager:refine-target:*`` of the pending list, and sign-off's arcs
+       check between points.
+   * - 3
+     - A missing grids file, or a table missing from it, fell back to the shipped
+       grid, and the library comment still named the file.
+     - serious
+     - Without ``--refine`` both are errors (exit 2). The default file is found beside
+       the cell list, and the comment names the file only by name.
+     - ``tests/test_grid.py`` (missing file, missing table).
+   * - 4
+     - ``merge`` kept the first input's comment, so a merge of two runs named one.
+     - minor
+     - Differing comments are joined.
+     - ``tests/test_liberty_merge.py::test_differing_comments_are_joined``.
+   * - 5
+     - The side state chosen at each point was discarded, although the timed-path run
+       needs it, and delay and slew of one point could come from different states.
+     - minor
+     - ``manifest.toml`` records, for each table, the state that wins most points and
+       the number of points whose delay and slew come from different states.
+     - The ``slowest`` entries of ``manifest.toml``. A check on them waits for the
+       two-stage cells (``ilex-ager:build:ci-sample``).
+   * - 6
+     - ``merge`` exits 2 on a repeated cell, which is valid input.
+     - minor
+     - None. Exit 2 with a message is the behaviour asked for until the worse-arc rule
+       is built.
+     - ``tests/test_cli.py::test_repeated_cell_exits_2``.

@@ -1,6 +1,6 @@
 library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
     technology (cmos) ;
-    comment : "Made by ilex-ager 0.1.0 char --corner tt_1v80_25C from its own ngspice runs (ngspice-45), grids grids/tt_1v80_25C.toml" ;
+    comment : "Made by ilex-ager 0.1.0 char --corner tt_1v80_25C from its own ngspice runs (ngspice-45), grids tt_1v80_25C.toml" ;
     delay_model : "table_lookup" ;
     time_unit : "1ns" ;
     voltage_unit : "1V" ;

@@ -44,8 +44,11 @@ The commands built so far are given in the table below. Each exits 0 on success,
 
 `char --refine` searches each table's grid (edge midpoints and cell centres held to
 half the sign-off bound, two rounds, at most six added points per axis) and
-rewrites `grids/<corner>.toml`. Without it, `char` simulates the committed grid and
-adds no point.
+rewrites `grids/<corner>.toml` (`make grids`). A table whose error between points
+still passes the whole bound after the last round gets the verdict `miss` there,
+and its cell is left out. Without `--refine`, `char` simulates the committed grid,
+adds no point, and stops with exit 2 when the file or one of its tables is missing.
+`make libraries` rebuilds the committed libraries of section 4.
 
 ## 3 Method
 
@@ -90,8 +93,21 @@ The figures below name the run that made them.
 | Kit median error of delays and slews, tt_1v80_25C, plain netlists | 9.52 % (limit 25 %) | `.ci/run` on commit 38c369e, sign-off figure `kit_median_error_tt_1v80_25C_plain_pct` |
 | Worst delay or slew error against sign-off's ngspice runs | 0.52 of the bound (a21oi_2 A1 to Y rise between grid points, 111.63 ps against 114.62 ps) | the same run, report of the arcs check |
 | ngspice CPU time per table point | 0.224 CPU-s (949 points in 4 arc decks, 212.7 CPU-s, model loads included) | the same run, the `char` summary line |
-| CI wall time | 188 s on 8 cores | the same run |
-| Worst error between points after refinement | 0.75 of the bound (clkinv_8, 1.49 of half the bound) | `ilex-ager char cells.toml --corner tt_1v80_25C --refine` on commit ba16dbe, noted in `grids/tt_1v80_25C.toml` |
+| CI wall time | 188 s on 8 cores, 248 s on 2 cores | the same run, and `.ci/run` on commit 38c369e under `taskset -c 0,1` |
 
-Sign-off compares one point between grid points of each table, so the refinement
-figure above, taken over every edge midpoint and cell centre, is the wider one.
+The grid search, `ilex-ager char cells.toml --corner tt_1v80_25C --refine` on commit
+c171369, simulated every edge midpoint and cell centre of each final grid. Its worst
+errors between points are given in the table below, as they stand in
+`grids/tt_1v80_25C.toml`. Half the bound (2.5 % or 1 ps) is the target of the
+search, and two tables stay above it within the plan's two rounds and six added
+points per axis. Both are inside the whole bound and listed on the pending list.
+
+| Table | Grid | Worst error | Share of half the bound |
+|---|---|---|---|
+| clkinv_8 A to Y | 13 x 13 | 2.49 ps (3.7 %) | 1.49 |
+| a21oi_2 A1 to Y | 11 x 13 | 1.39 ps (2.2 %) | 0.88 |
+| a21oi_2 A2 to Y | 10 x 13 | 1.10 ps (2.5 %) | 0.99 |
+| a21oi_2 B1 to Y | 13 x 13 | 1.17 ps (5.1 %) | 1.17 |
+
+Sign-off compares one point between grid points of each table, so the search above
+covers far more points than its arcs check.
