@@ -2,6 +2,9 @@
 # errors.py: exceptions that map onto command exit codes
 # ==============================================================================
 
+import tomllib
+from pathlib import Path
+
 
 class InputError(Exception):
     """Bad input: a missing file, a syntax error, an unknown name (exit 2)."""
@@ -13,3 +16,14 @@ class CheckError(Exception):
     """A check or a run that the command makes has failed (exit 1)."""
 
     exit_code = 1
+
+
+def read_toml(path, what):
+    """Contents of a TOML input file; a missing or garbled file is bad input."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{what} not found: {path}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path}: {error}") from None

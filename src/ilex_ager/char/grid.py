@@ -2,13 +2,12 @@
 # grid.py: index grids, refinement and the grids file
 # ==============================================================================
 
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from ilex_ager.errors import InputError
+from ilex_ager.errors import InputError, read_toml
 from ilex_ager.liberty.interpolate import interpolate
 
 # Half the sign-off bound between grid points (5% or 2 ps)
@@ -173,12 +172,7 @@ def table_key(cell, output, pin):
 
 def read_grids(path):
     path = Path(path)
-    if not path.is_file():
-        raise InputError(f"grids file not found: {path} (run char --refine to make it)")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(f"{path}: {error}") from None
+    data = read_toml(path, "grids file (run char --refine to make it)")
     grids = {}
     for entry in data.get("table", []):
         try:

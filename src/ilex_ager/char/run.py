@@ -6,7 +6,6 @@ import os
 import resource
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,7 +15,7 @@ from ilex_ager import __version__, kit
 from ilex_ager.char import decks, grid as grids
 from ilex_ager.char.library import Arc, Cell, Pin, cell_group, header, library_name, template_name
 from ilex_ager.char.logic import parse_function, side_states, slowest, vectors
-from ilex_ager.errors import CheckError, InputError
+from ilex_ager.errors import CheckError, InputError, read_toml
 from ilex_ager.kit.header import read_shipped
 from ilex_ager.liberty.writer import write_file
 from ilex_ager.spice import read_results, run_jobs
@@ -33,12 +32,7 @@ MEASURES        = ("delay_first", "slew_first", "delay_second", "slew_second")
 
 def read_cells(path):
     path = Path(path)
-    if not path.is_file():
-        raise InputError(f"cell list not found: {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(f"{path}: {error}") from None
+    data = read_toml(path, "cell list")
     names = [entry.get("name") for entry in data.get("cell", [])]
     if not names or not all(isinstance(name, str) and name for name in names):
         raise InputError(f"{path}: needs [[cell]] entries, each with a name")
