@@ -88,13 +88,6 @@ def test_wrong_shape_fails():
         grids.review(grid, {"cell_rise": np.zeros((2, 2))}, NS_PER_PS)
 
 
-def test_table_on_refined_grid():
-    parent = grids.Grid([0.0, 1.0, 2.0], [0.0, 2.0])
-    child = grids.Grid([0.0, 0.5, 1.0, 2.0], [0.0, 1.0, 2.0])
-    values = grids.table_on(child, parent, doubled_run(parent))
-    assert np.allclose(values, planar(child.index_1, child.index_2))
-
-
 # ------------------------------------------------------------------------------
 # Grids file and char without --refine
 # ------------------------------------------------------------------------------
@@ -137,12 +130,12 @@ def test_grids_file_garbled_fails(tmp_path):
 def test_char_without_refine_adds_no_point():
     facts = CellFacts("cellx", ["A"], {"Y": "(!A)"}, grids={("Y", "A"): ([0.01, 1.5], [0.0005, 0.1])})
     stored = {"cellx/Y/A": grids.Grid([0.01, 0.1, 1.5], [0.0005, 0.01, 0.1], 1, 1)}
-    (plan,) = arc_plans(facts, stored, None)
+    (plan,) = arc_plans(facts, stored)
     assert plan.grid.index_1 == [0.01, 0.1, 1.5] and plan.grid.index_2 == [0.0005, 0.01, 0.1]
-    (plan,) = arc_plans(facts, None, None)
+    (plan,) = arc_plans(facts, None)
     assert plan.grid.index_1 == [0.01, 1.5]
     with pytest.raises(InputError, match="no table"):
-        arc_plans(facts, {}, None)
+        arc_plans(facts, {})
     assert plan.states[0].sense == "negative_unate"
     assert parse_function(facts.outputs["Y"]).evaluate({"A": False})
 

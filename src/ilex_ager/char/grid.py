@@ -153,15 +153,6 @@ def refined(grid, result):
     return Grid(index_1, index_2, grid.added_1 + count_1, grid.added_2 + count_2)
 
 
-def table_on(grid, parent, parent_values):
-    """Values of a refined grid taken from a doubled-grid run of its parent."""
-    fine_1 = doubled(parent.index_1)
-    fine_2 = doubled(parent.index_2)
-    rows = [fine_1.index(value) for value in grid.index_1]
-    columns = [fine_2.index(value) for value in grid.index_2]
-    return np.asarray(parent_values)[np.ix_(rows, columns)]
-
-
 # ------------------------------------------------------------------------------
 # Grids file
 # ------------------------------------------------------------------------------

@@ -22,7 +22,6 @@ class Arc:
     index_1:     list
     index_2:     list
     tables:      dict
-    states:      dict = field(default_factory=dict)
 
 
 @dataclass

@@ -121,7 +121,7 @@ def cell_keys(facts):
 # Arc tables
 # ------------------------------------------------------------------------------
 
-def arc_plans(facts, stored, context):
+def arc_plans(facts, stored):
     plans = []
     for output, text in facts.outputs.items():
         if output in facts.three_state:
@@ -170,7 +170,9 @@ def arc_keys(state_indices, sets, shape):
 def state_tables(plan, values, state_indices, shape, context, folder):
     """Measured tables of each side state of set 0, in library units."""
     vdd = context.corner.vdd
-    time_unit = context.header.time_unit
+    scales = {"delay_first": context.header.time_unit, "delay_second": context.header.time_unit,
+              "slew_first": context.header.time_unit * context.header.slew_derate,
+              "slew_second": context.header.time_unit * context.header.slew_derate}
     result = {}
     for state_index in state_indices:
         state = plan.states[state_index]
@@ -180,15 +182,13 @@ def state_tables(plan, values, state_indices, shape, context, folder):
             for column in range(shape[1]):
                 suffix = f"{state_index} 0 {row} {column}"
                 for name in MEASURES:
-                    tables[name][row, column] = rounded(values[f"{name} {suffix}"] / time_unit)
+                    tables[name][row, column] = rounded(values[f"{name} {suffix}"] / scales[name])
                 first_rail = vdd if edges["first"] == "rise" else 0.0
                 for edge, rail in (("first", first_rail), ("second", vdd - first_rail)):
                     level = values[f"level_{edge} {suffix}"]
                     if abs(level - rail) > LEVEL_TOLERANCE * vdd:
                         raise CheckError(f"{plan.key}: output at {level:.3f} V, not settled at the end "
                                          f"of the {edge} edge, point {row},{column} (run {folder})")
-        for name in ("slew_first", "slew_second"):
-            tables[name] = np.vectorize(rounded)(tables[name] / context.header.slew_derate)
         result[state_index] = {
             f"cell_{edges['first']}": tables["delay_first"],
             f"{edges['first']}_transition": tables["slew_first"],
@@ -256,6 +256,14 @@ def _flatten(by_sense):
             for name, table in tables.items()}
 
 
+def _coarse_result(tables, chosen):
+    """Tables and chosen states of the grid points of a doubled-grid run."""
+    points = {name: {(row // 2, column // 2): state for (row, column), state in states.items()
+                     if row % 2 == 0 and column % 2 == 0}
+              for name, states in chosen.items()}
+    return {name: grids.coarse(table) for name, table in tables.items()}, points
+
+
 def refine(plans, context):
     """Grow each plan's grid where the bilinear value misses half the bound."""
     time_unit_ps = context.header.time_unit / 1e-12
@@ -272,11 +280,7 @@ def refine(plans, context):
             if plan.key not in results:
                 continue
             review = grids.review(plan.grid, _flatten(results[plan.key]), time_unit_ps)
-            coarse_tables = {sense: ({name: grids.coarse(table) for name, table in tables.items()},
-                                     {name: {(row // 2, column // 2): state
-                                             for (row, column), state in points.items()
-                                             if row % 2 == 0 and column % 2 == 0}
-                                      for name, points in chosen.items()})
+            coarse_tables = {sense: _coarse_result(tables, chosen)
                              for sense, (tables, chosen) in results[plan.key].items()}
             print(f"refine: round {round_number} {plan.key} grid {plan.grid.shape()} "
                   f"worst {review.worst_ratio:.2f} of half the bound, {len(review.misses)} misses",
@@ -359,7 +363,7 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
             failures[name] = str(error)
 
     # Arcs
-    plans = [plan for name in names if name not in failures for plan in arc_plans(facts[name], stored, context)]
+    plans = [plan for name in names if name not in failures for plan in arc_plans(facts[name], stored)]
     if refine_grid:
         final, arc_failures = refine(plans, context)
         grids.write_grids(grids_path, corner.name, {key: plan.grid for key, (plan, _) in final.items()})
