@@ -30,12 +30,6 @@ library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
     voltage_map ("VNB", 0.0) ;
     voltage_map ("VPB", 1.8) ;
     voltage_map ("VPWR", 1.8) ;
-    lu_table_template ("delay_10x13") {
-        variable_1 : input_net_transition ;
-        variable_2 : total_output_net_capacitance ;
-        index_1 ("1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0") ;
-        index_2 ("1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 11.0, 12.0, 13.0") ;
-    }
     lu_table_template ("delay_11x13") {
         variable_1 : input_net_transition ;
         variable_2 : total_output_net_capacitance ;
@@ -105,43 +99,43 @@ library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
                 cell_rise ("delay_11x13") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.20239249999999998, 0.282311, 0.46652699999999997, 0.650743, 1.0753715, 1.5") ;
                     index_2 ("0.0005, 0.00088011, 0.00126022, 0.00221827, 0.00317632, 0.00559103, 0.00800574, 0.014091870000000001, 0.020178, 0.0355178, 0.0508576, 0.0895208, 0.128184") ;
-                    values ("0.0430044, 0.0464601, 0.0498631, 0.0581592, 0.066135, 0.0856203, 0.104625, 0.151659, 0.198214, 0.314863, 0.431174, 0.723911, 1.01645", \
-                        "0.0475703, 0.0508991, 0.0542281, 0.0623796, 0.0703966, 0.0900995, 0.109347, 0.156839, 0.203674, 0.320681, 0.437168, 0.730103, 1.02273", \
-                        "0.0598893, 0.0631152, 0.066263, 0.0741843, 0.081959, 0.101388, 0.120587, 0.168294, 0.215408, 0.332954, 0.449759, 0.743097, 1.03591", \
-                        "0.072875, 0.0764281, 0.0797599, 0.087729, 0.09542, 0.114605, 0.133627, 0.181158, 0.228297, 0.346068, 0.463086, 0.756757, 1.04975", \
-                        "0.0834821, 0.087499, 0.0913215, 0.10038, 0.108629, 0.127858, 0.146766, 0.194105, 0.241168, 0.358969, 0.476091, 0.769983, 1.06312", \
-                        "0.104667, 0.109556, 0.114152, 0.124822, 0.134594, 0.156901, 0.177047, 0.224256, 0.271146, 0.388813, 0.505982, 0.800141, 1.09349", \
-                        "0.122522, 0.128339, 0.133763, 0.146176, 0.157349, 0.182286, 0.204566, 0.254522, 0.301372, 0.418909, 0.536044, 0.830287, 1.12376", \
-                        "0.156459, 0.164179, 0.171349, 0.187624, 0.202031, 0.233262, 0.260161, 0.318603, 0.370188, 0.488735, 0.605827, 0.900081, 1.19368", \
-                        "0.185175, 0.194438, 0.203054, 0.222607, 0.239894, 0.277058, 0.308566, 0.375194, 0.432472, 0.558624, 0.675872, 0.970189, 1.26384", \
-                        "0.243891, 0.255769, 0.266854, 0.292111, 0.314536, 0.362915, 0.403764, 0.488322, 0.558438, 0.706591, 0.835345, 1.1322, 1.42605", \
-                        "0.29889, 0.312636, 0.325484, 0.354864, 0.381068, 0.437934, 0.486209, 0.586211, 0.668334, 0.83759, 0.980769, 1.29405, 1.58842") ;
+                    values ("0.0454858, 0.0489483, 0.0523282, 0.060568, 0.0685389, 0.0879322, 0.106777, 0.15362, 0.200049, 0.316504, 0.432694, 0.725244, 1.01767", \
+                        "0.0501114, 0.053434, 0.056714, 0.0648293, 0.0727869, 0.0923731, 0.111522, 0.158851, 0.20556, 0.322373, 0.438736, 0.73148, 1.02399", \
+                        "0.0627487, 0.0659331, 0.069075, 0.0769053, 0.084644, 0.103947, 0.123041, 0.170566, 0.217552, 0.334885, 0.45155, 0.744678, 1.03737", \
+                        "0.0764628, 0.0797764, 0.0829586, 0.0907252, 0.0983602, 0.117396, 0.13631, 0.183649, 0.230641, 0.34819, 0.465058, 0.758502, 1.05136", \
+                        "0.0877261, 0.0915322, 0.0951889, 0.103882, 0.111773, 0.130761, 0.149544, 0.196691, 0.243605, 0.361175, 0.478145, 0.771805, 1.06479", \
+                        "0.109978, 0.114557, 0.118895, 0.129075, 0.138498, 0.160248, 0.179964, 0.22691, 0.273656, 0.391072, 0.508092, 0.802012, 1.09522", \
+                        "0.128671, 0.134104, 0.139207, 0.151004, 0.161735, 0.185982, 0.207849, 0.257198, 0.303893, 0.421185, 0.538162, 0.832168, 1.1255", \
+                        "0.163572, 0.170871, 0.177683, 0.193252, 0.207134, 0.237498, 0.263881, 0.321602, 0.372804, 0.490986, 0.607928, 0.901952, 1.19541", \
+                        "0.192228, 0.201123, 0.209424, 0.228349, 0.245162, 0.281497, 0.31247, 0.378336, 0.435207, 0.560813, 0.677925, 0.97203, 1.26555", \
+                        "0.248744, 0.260488, 0.271462, 0.296495, 0.318735, 0.36675, 0.407308, 0.491346, 0.561127, 0.708806, 0.837301, 1.13393, 1.42768", \
+                        "0.301211, 0.31499, 0.327872, 0.35732, 0.383574, 0.440502, 0.488787, 0.588687, 0.670668, 0.83964, 0.982632, 1.29564, 1.58995") ;
                 }
                 rise_transition ("delay_11x13") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.20239249999999998, 0.282311, 0.46652699999999997, 0.650743, 1.0753715, 1.5") ;
                     index_2 ("0.0005, 0.00088011, 0.00126022, 0.00221827, 0.00317632, 0.00559103, 0.00800574, 0.014091870000000001, 0.020178, 0.0355178, 0.0508576, 0.0895208, 0.128184") ;
-                    values ("0.0277544, 0.0316924, 0.0357032, 0.0456441, 0.0556959, 0.0808442, 0.105938, 0.169224, 0.232447, 0.39174, 0.551009, 0.952408, 1.35379", \
-                        "0.0279038, 0.0318074, 0.0357181, 0.045738, 0.0557066, 0.0808094, 0.105963, 0.169216, 0.232449, 0.39174, 0.551009, 0.952409, 1.3538", \
-                        "0.0283328, 0.0321694, 0.0360227, 0.0457955, 0.0557803, 0.0808573, 0.105941, 0.169227, 0.232436, 0.391729, 0.551002, 0.952404, 1.35379", \
-                        "0.0317223, 0.0351538, 0.0385976, 0.047534, 0.0568065, 0.0810448, 0.106007, 0.169222, 0.232445, 0.391735, 0.551005, 0.952405, 1.35379", \
-                        "0.0366549, 0.0396804, 0.0428534, 0.0511475, 0.0599214, 0.0828739, 0.106704, 0.169225, 0.232449, 0.391739, 0.551008, 0.952407, 1.3538", \
-                        "0.0461428, 0.049577, 0.0530098, 0.0616898, 0.0701057, 0.0906684, 0.1128, 0.171613, 0.232771, 0.391739, 0.551008, 0.952409, 1.3538", \
-                        "0.0556297, 0.0591381, 0.062722, 0.0715595, 0.0802553, 0.101567, 0.121825, 0.177494, 0.236444, 0.391768, 0.551001, 0.952407, 1.3538", \
-                        "0.0765381, 0.0804764, 0.0844196, 0.093963, 0.103166, 0.125423, 0.146781, 0.198606, 0.25236, 0.398719, 0.552505, 0.952406, 1.35379", \
-                        "0.0956454, 0.100021, 0.104326, 0.114811, 0.124817, 0.148451, 0.170767, 0.224152, 0.275508, 0.413118, 0.560955, 0.952462, 1.35379", \
-                        "0.133849, 0.139022, 0.144174, 0.156728, 0.1687, 0.196443, 0.221782, 0.279803, 0.333826, 0.463729, 0.598331, 0.967398, 1.35635", \
-                        "0.166279, 0.172046, 0.177806, 0.19214, 0.205865, 0.23779, 0.266587, 0.330751, 0.388492, 0.523013, 0.651855, 0.99956, 1.37385") ;
+                    values ("0.0277244, 0.031685, 0.0356304, 0.0456417, 0.0556258, 0.0808047, 0.105947, 0.169223, 0.232427, 0.391733, 0.551007, 0.952409, 1.3538", \
+                        "0.0277708, 0.0317111, 0.0356777, 0.0456418, 0.0556355, 0.0808092, 0.10593, 0.169227, 0.232433, 0.391733, 0.551006, 0.952408, 1.3538", \
+                        "0.0279993, 0.0318886, 0.0358144, 0.0457337, 0.055694, 0.0808274, 0.105947, 0.169209, 0.232445, 0.39174, 0.551008, 0.952408, 1.35379", \
+                        "0.0304179, 0.0339392, 0.0375327, 0.046754, 0.056234, 0.0809495, 0.105981, 0.169222, 0.232437, 0.391738, 0.551007, 0.952408, 1.35379", \
+                        "0.0345502, 0.0377773, 0.0411346, 0.0498678, 0.0588801, 0.0823185, 0.106383, 0.169238, 0.23243, 0.391732, 0.551003, 0.952406, 1.35379", \
+                        "0.0430126, 0.0467501, 0.0504282, 0.0595148, 0.068071, 0.0893727, 0.111852, 0.171225, 0.232655, 0.391737, 0.551007, 0.952406, 1.35379", \
+                        "0.0515654, 0.0554035, 0.05922, 0.068513, 0.0775932, 0.0995514, 0.120352, 0.176713, 0.23603, 0.391763, 0.551009, 0.952409, 1.3538", \
+                        "0.0710549, 0.0753551, 0.0795704, 0.0897052, 0.0993334, 0.122449, 0.144398, 0.197038, 0.25133, 0.398323, 0.552354, 0.952407, 1.3538", \
+                        "0.0896146, 0.0943407, 0.0989462, 0.109979, 0.120451, 0.144967, 0.167808, 0.222106, 0.273965, 0.412395, 0.560575, 0.952447, 1.3538", \
+                        "0.128717, 0.13416, 0.139506, 0.152493, 0.164708, 0.192994, 0.21868, 0.277375, 0.331831, 0.462437, 0.597529, 0.967099, 1.35626", \
+                        "0.16338, 0.169215, 0.175049, 0.189492, 0.203286, 0.235276, 0.264158, 0.328574, 0.386554, 0.52157, 0.650762, 0.999054, 1.37359") ;
                 }
                 cell_fall ("delay_11x13") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.20239249999999998, 0.282311, 0.46652699999999997, 0.650743, 1.0753715, 1.5") ;
                     index_2 ("0.0005, 0.00088011, 0.00126022, 0.00221827, 0.00317632, 0.00559103, 0.00800574, 0.014091870000000001, 0.020178, 0.0355178, 0.0508576, 0.0895208, 0.128184") ;
-                    values ("0.0206438, 0.0220093, 0.0232252, 0.0263299, 0.0292466, 0.036404, 0.0432876, 0.0602146, 0.0768557, 0.118365, 0.159646, 0.263387, 0.366972", \
-                        "0.0249719, 0.0262572, 0.0275673, 0.0305856, 0.0335643, 0.0407277, 0.0476571, 0.064612, 0.081272, 0.122804, 0.164095, 0.267845, 0.371434", \
-                        "0.0347706, 0.0362322, 0.0377477, 0.0410399, 0.0441645, 0.0511606, 0.0580548, 0.0750437, 0.0917369, 0.13331, 0.174621, 0.278393, 0.381991", \
-                        "0.0422633, 0.0443319, 0.0460447, 0.05033, 0.0542385, 0.062781, 0.0703287, 0.087279, 0.103952, 0.145535, 0.186855, 0.290636, 0.394241", \
-                        "0.0476937, 0.0500414, 0.0521186, 0.0571264, 0.0617006, 0.0718468, 0.0807282, 0.0996479, 0.116298, 0.157837, 0.199145, 0.30292, 0.406522", \
-                        "0.0559346, 0.0589209, 0.0615605, 0.0680196, 0.0739225, 0.0869599, 0.0984139, 0.122746, 0.143234, 0.186429, 0.22765, 0.331342, 0.434911", \
-                        "0.0607939, 0.0641869, 0.0674927, 0.0750091, 0.0820118, 0.0975387, 0.111085, 0.139981, 0.164231, 0.214352, 0.256367, 0.359895, 0.463396", \
+                    values ("0.0208276, 0.0221339, 0.0234002, 0.0264643, 0.0294017, 0.0364842, 0.0433241, 0.0602146, 0.0768557, 0.118365, 0.159646, 0.263387, 0.366972", \
+                        "0.0250387, 0.0263321, 0.0275987, 0.0306697, 0.0336353, 0.0407757, 0.0476784, 0.064612, 0.081272, 0.122804, 0.164095, 0.267845, 0.371434", \
+                        "0.0348883, 0.0363887, 0.0378227, 0.041151, 0.0441869, 0.0511743, 0.0580557, 0.0750437, 0.0917369, 0.13331, 0.174621, 0.278393, 0.381991", \
+                        "0.0424222, 0.044345, 0.0461729, 0.0503783, 0.0542297, 0.0628179, 0.0703244, 0.087279, 0.103952, 0.145535, 0.186855, 0.290636, 0.394241", \
+                        "0.0478406, 0.0500754, 0.052225, 0.0571983, 0.0617459, 0.071857, 0.0807282, 0.0996479, 0.116298, 0.157837, 0.199145, 0.30292, 0.406522", \
+                        "0.0560391, 0.0589335, 0.0616329, 0.0680304, 0.073889, 0.0869747, 0.0984139, 0.122746, 0.143234, 0.186429, 0.22765, 0.331342, 0.434911", \
+                        "0.060856, 0.0642396, 0.0674779, 0.0750366, 0.0819738, 0.0975387, 0.111085, 0.139981, 0.164231, 0.214352, 0.256367, 0.359895, 0.463396", \
                         "0.065255, 0.0696406, 0.0738406, 0.0836219, 0.0925748, 0.112729, 0.130356, 0.167943, 0.199418, 0.264128, 0.317063, 0.426157, 0.529384", \
                         "0.0644946, 0.0696565, 0.0745791, 0.0861701, 0.0968266, 0.120794, 0.141769, 0.186543, 0.224042, 0.301003, 0.363735, 0.490636, 0.595798", \
                         "0.0525708, 0.0591818, 0.0655502, 0.08051, 0.0942862, 0.125335, 0.152602, 0.210909, 0.259799, 0.360093, 0.441619, 0.605469, 0.737454", \
@@ -150,13 +144,13 @@ library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
                 fall_transition ("delay_11x13") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.20239249999999998, 0.282311, 0.46652699999999997, 0.650743, 1.0753715, 1.5") ;
                     index_2 ("0.0005, 0.00088011, 0.00126022, 0.00221827, 0.00317632, 0.00559103, 0.00800574, 0.014091870000000001, 0.020178, 0.0355178, 0.0508576, 0.0895208, 0.128184") ;
-                    values ("0.0157992, 0.0168276, 0.0185076, 0.0218922, 0.0253015, 0.0338949, 0.0424092, 0.0641247, 0.0858159, 0.140655, 0.195527, 0.333872, 0.472209", \
-                        "0.0154174, 0.0167439, 0.0178954, 0.0214564, 0.0250073, 0.0338192, 0.0424458, 0.0641059, 0.0857893, 0.14064, 0.195527, 0.333863, 0.472212", \
-                        "0.0193315, 0.0205538, 0.0215878, 0.0242354, 0.0271897, 0.0349814, 0.042999, 0.0640411, 0.0857625, 0.140647, 0.195529, 0.333867, 0.472209", \
-                        "0.0241434, 0.0253465, 0.0271376, 0.0305553, 0.0336706, 0.0405172, 0.0475325, 0.0663486, 0.0866699, 0.14063, 0.195515, 0.333866, 0.472216", \
-                        "0.0284456, 0.0301616, 0.0318847, 0.035747, 0.0394682, 0.0474879, 0.0545113, 0.0716294, 0.0902667, 0.141295, 0.195522, 0.333873, 0.472214", \
-                        "0.0374359, 0.0397686, 0.0420377, 0.0469151, 0.0512678, 0.0611725, 0.0697167, 0.0884217, 0.104787, 0.149653, 0.199135, 0.333866, 0.472216", \
-                        "0.0457205, 0.0484319, 0.0510535, 0.0568549, 0.0620692, 0.0734019, 0.0832633, 0.104326, 0.122442, 0.163934, 0.209212, 0.335971, 0.472207", \
+                    values ("0.0153218, 0.0167081, 0.0181064, 0.0216067, 0.0250696, 0.0337172, 0.0423438, 0.0641247, 0.0858159, 0.140655, 0.195527, 0.333872, 0.472209", \
+                        "0.015002, 0.0164233, 0.0177996, 0.0214337, 0.0249149, 0.0337089, 0.042361, 0.0641059, 0.0857893, 0.14064, 0.195527, 0.333863, 0.472212", \
+                        "0.0190834, 0.0202459, 0.021336, 0.0241997, 0.0271043, 0.0348372, 0.0429698, 0.0640411, 0.0857625, 0.140647, 0.195529, 0.333867, 0.472209", \
+                        "0.0235481, 0.0252137, 0.0267377, 0.0301926, 0.033545, 0.0405948, 0.0475337, 0.0663486, 0.0866699, 0.14063, 0.195515, 0.333866, 0.472216", \
+                        "0.0279906, 0.0298364, 0.0315908, 0.035538, 0.0391745, 0.0474267, 0.0545113, 0.0716294, 0.0902667, 0.141295, 0.195522, 0.333873, 0.472214", \
+                        "0.037312, 0.0396771, 0.0417773, 0.0468194, 0.0512863, 0.0611443, 0.0697167, 0.0884217, 0.104787, 0.149653, 0.199135, 0.333866, 0.472216", \
+                        "0.0455978, 0.0483837, 0.0509754, 0.056789, 0.0620271, 0.0734019, 0.0832633, 0.104326, 0.122442, 0.163934, 0.209212, 0.335971, 0.472207", \
                         "0.0622548, 0.0658622, 0.0691699, 0.0768383, 0.0835948, 0.0982915, 0.11068, 0.136755, 0.158679, 0.205087, 0.245637, 0.356689, 0.48082", \
                         "0.0766749, 0.0809965, 0.0850722, 0.0942411, 0.102424, 0.119961, 0.134723, 0.165334, 0.190639, 0.243268, 0.287898, 0.390562, 0.504174", \
                         "0.105518, 0.111323, 0.11672, 0.128966, 0.139831, 0.16303, 0.182451, 0.222203, 0.254537, 0.320163, 0.374194, 0.487824, 0.588162", \
@@ -167,58 +161,62 @@ library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
                 related_pin : "A2" ;
                 timing_sense : negative_unate ;
                 timing_type : combinational ;
-                cell_rise ("delay_10x13") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.20239249999999998, 0.282311, 0.46652699999999997, 0.650743, 1.0753715, 1.5") ;
+                cell_rise ("delay_11x13") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.20239249999999998, 0.282311, 0.46652699999999997, 0.650743, 1.0753715, 1.5") ;
                     index_2 ("0.0005, 0.00088011, 0.00126022, 0.00221827, 0.00317632, 0.00559103, 0.00800574, 0.014091870000000001, 0.020178, 0.0355178, 0.0508576, 0.0895208, 0.128184") ;
-                    values ("0.060347, 0.063422, 0.0665833, 0.0742945, 0.0819144, 0.100822, 0.119482, 0.166119, 0.212488, 0.328954, 0.445197, 0.737873, 1.0305", \
-                        "0.0656175, 0.0687567, 0.0719681, 0.07971, 0.0874085, 0.106453, 0.125229, 0.172054, 0.218536, 0.335147, 0.45146, 0.744217, 1.03677", \
-                        "0.0780486, 0.0812415, 0.0843006, 0.0921129, 0.099746, 0.118813, 0.13766, 0.184651, 0.231274, 0.34812, 0.46457, 0.7575, 1.05014", \
-                        "0.105238, 0.10842, 0.111529, 0.119346, 0.126932, 0.14591, 0.164701, 0.211653, 0.258318, 0.375334, 0.491934, 0.785106, 1.07788", \
-                        "0.130777, 0.134701, 0.138495, 0.147539, 0.156174, 0.176543, 0.195384, 0.242304, 0.288947, 0.405976, 0.52263, 0.815938, 1.10881", \
-                        "0.153389, 0.157807, 0.162066, 0.172218, 0.181779, 0.204173, 0.224933, 0.272836, 0.319501, 0.436548, 0.553224, 0.84661, 1.13955", \
-                        "0.197578, 0.20318, 0.208494, 0.221204, 0.233046, 0.260068, 0.28451, 0.339621, 0.389471, 0.50694, 0.623708, 0.91723, 1.21027", \
-                        "0.234991, 0.241588, 0.247967, 0.263084, 0.277059, 0.308687, 0.336807, 0.398874, 0.453831, 0.577135, 0.694116, 0.987838, 1.28098", \
-                        "0.308745, 0.317375, 0.325663, 0.345263, 0.363393, 0.40431, 0.440328, 0.517881, 0.584328, 0.728085, 0.854766, 1.15045, 1.44392", \
-                        "0.374844, 0.384901, 0.394585, 0.417609, 0.438922, 0.487219, 0.529792, 0.621199, 0.698534, 0.861892, 1.00233, 1.31262, 1.60667") ;
+                    values ("0.0633277, 0.066425, 0.0694888, 0.0771077, 0.0846322, 0.103306, 0.121846, 0.168085, 0.21433, 0.330595, 0.446715, 0.739205, 1.03161", \
+                        "0.0683802, 0.071503, 0.0745907, 0.0822882, 0.0898918, 0.108772, 0.12744, 0.17407, 0.220428, 0.336837, 0.453026, 0.745592, 1.03803", \
+                        "0.0810761, 0.0841717, 0.0872468, 0.0949182, 0.102498, 0.121403, 0.140141, 0.186934, 0.233424, 0.350051, 0.46636, 0.759077, 1.05159", \
+                        "0.0951263, 0.0981918, 0.101249, 0.108872, 0.116422, 0.135273, 0.153972, 0.200765, 0.247292, 0.364032, 0.480428, 0.773274, 1.06585", \
+                        "0.108648, 0.111765, 0.114852, 0.122471, 0.13002, 0.148819, 0.167485, 0.214236, 0.260756, 0.377537, 0.493984, 0.786923, 1.07955", \
+                        "0.135107, 0.138808, 0.14244, 0.151268, 0.1597, 0.17956, 0.198248, 0.244953, 0.291446, 0.408235, 0.524733, 0.817805, 1.11053", \
+                        "0.158181, 0.1624, 0.166452, 0.176311, 0.185604, 0.207585, 0.228029, 0.2755, 0.322014, 0.438817, 0.555338, 0.848487, 1.14128", \
+                        "0.203031, 0.208462, 0.213644, 0.225908, 0.23743, 0.263921, 0.287972, 0.342503, 0.392016, 0.509186, 0.625805, 0.919095, 1.212", \
+                        "0.24058, 0.246999, 0.253224, 0.267975, 0.281656, 0.31271, 0.340451, 0.401895, 0.456494, 0.579322, 0.696167, 0.989673, 1.28268", \
+                        "0.313082, 0.321663, 0.329847, 0.349303, 0.367317, 0.407932, 0.443699, 0.520813, 0.586963, 0.730276, 0.856708, 1.15218, 1.44554", \
+                        "0.377332, 0.387408, 0.397098, 0.420109, 0.44148, 0.489782, 0.532362, 0.623641, 0.70084, 0.863929, 1.00418, 1.31421, 1.6082") ;
                 }
-                rise_transition ("delay_10x13") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.20239249999999998, 0.282311, 0.46652699999999997, 0.650743, 1.0753715, 1.5") ;
+                rise_transition ("delay_11x13") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.20239249999999998, 0.282311, 0.46652699999999997, 0.650743, 1.0753715, 1.5") ;
                     index_2 ("0.0005, 0.00088011, 0.00126022, 0.00221827, 0.00317632, 0.00559103, 0.00800574, 0.014091870000000001, 0.020178, 0.0355178, 0.0508576, 0.0895208, 0.128184") ;
-                    values ("0.0411303, 0.0451689, 0.0492065, 0.0592888, 0.0693905, 0.0946274, 0.119901, 0.183332, 0.246689, 0.406204, 0.56562, 0.967251, 1.36878", \
-                        "0.0411297, 0.04513, 0.0491762, 0.0593096, 0.0693886, 0.0946264, 0.119901, 0.183331, 0.246691, 0.406207, 0.565618, 0.96725, 1.36878", \
-                        "0.0413148, 0.045317, 0.0493045, 0.0593294, 0.0693681, 0.0946791, 0.119863, 0.183345, 0.246695, 0.406211, 0.565625, 0.967254, 1.36879", \
-                        "0.045586, 0.0492151, 0.05283, 0.0620207, 0.0714255, 0.0954286, 0.120058, 0.183344, 0.246699, 0.406212, 0.565626, 0.967254, 1.36879", \
-                        "0.0547075, 0.0583052, 0.0619161, 0.0704617, 0.0790444, 0.101373, 0.124522, 0.184732, 0.246785, 0.406213, 0.565625, 0.967254, 1.36878", \
-                        "0.0633566, 0.0671473, 0.0708715, 0.079991, 0.0888727, 0.110251, 0.131994, 0.189591, 0.249567, 0.406219, 0.565622, 0.967252, 1.36878", \
-                        "0.0835376, 0.0876472, 0.0916657, 0.101432, 0.11081, 0.133465, 0.155213, 0.208221, 0.263651, 0.411983, 0.566683, 0.967249, 1.36878", \
-                        "0.102497, 0.107024, 0.111388, 0.122001, 0.132075, 0.156027, 0.178592, 0.232657, 0.284888, 0.425233, 0.574316, 0.967267, 1.36878", \
-                        "0.140582, 0.146117, 0.151467, 0.164257, 0.176281, 0.20398, 0.22928, 0.287605, 0.342025, 0.473176, 0.609792, 0.981055, 1.37097", \
-                        "0.172307, 0.178808, 0.185111, 0.20007, 0.214015, 0.245858, 0.274478, 0.338481, 0.396362, 0.53158, 0.661397, 1.01209, 1.38768") ;
+                    values ("0.041068, 0.0451007, 0.0491273, 0.0592264, 0.0693118, 0.0946272, 0.119884, 0.183341, 0.246699, 0.406213, 0.565624, 0.967251, 1.36878", \
+                        "0.0410878, 0.0451088, 0.0491226, 0.0592392, 0.0693087, 0.0946141, 0.119887, 0.183342, 0.246699, 0.406213, 0.565625, 0.967252, 1.36878", \
+                        "0.041132, 0.0451407, 0.0491647, 0.0592609, 0.0693125, 0.0946307, 0.119876, 0.183334, 0.246689, 0.406205, 0.565618, 0.96725, 1.36878", \
+                        "0.0417027, 0.0455849, 0.0494987, 0.0594422, 0.0694479, 0.0946486, 0.119873, 0.183335, 0.246689, 0.406206, 0.565618, 0.967249, 1.36878", \
+                        "0.0443821, 0.0480968, 0.0518165, 0.0612604, 0.0707672, 0.09507, 0.120005, 0.183343, 0.246683, 0.406203, 0.565619, 0.96725, 1.36878", \
+                        "0.0527162, 0.0564442, 0.060119, 0.0688527, 0.0776389, 0.100462, 0.123844, 0.184452, 0.246746, 0.406207, 0.565623, 0.967252, 1.36878", \
+                        "0.0607825, 0.0646216, 0.0684822, 0.0778359, 0.0869688, 0.108773, 0.13081, 0.189001, 0.249227, 0.406218, 0.565625, 0.967254, 1.36879", \
+                        "0.0798584, 0.0840965, 0.0881917, 0.0982855, 0.107928, 0.131096, 0.153246, 0.20688, 0.262781, 0.411643, 0.566566, 0.967254, 1.36878", \
+                        "0.0982731, 0.102939, 0.107423, 0.118303, 0.128663, 0.15313, 0.176102, 0.230866, 0.283532, 0.424593, 0.573988, 0.967265, 1.36878", \
+                        "0.136837, 0.142451, 0.147872, 0.160841, 0.172954, 0.200947, 0.226545, 0.285365, 0.340167, 0.471983, 0.609031, 0.980777, 1.37089", \
+                        "0.169998, 0.176505, 0.182784, 0.197745, 0.211686, 0.243582, 0.272237, 0.336427, 0.394542, 0.530205, 0.660345, 1.0116, 1.38743") ;
                 }
-                cell_fall ("delay_10x13") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.20239249999999998, 0.282311, 0.46652699999999997, 0.650743, 1.0753715, 1.5") ;
+                cell_fall ("delay_11x13") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.20239249999999998, 0.282311, 0.46652699999999997, 0.650743, 1.0753715, 1.5") ;
                     index_2 ("0.0005, 0.00088011, 0.00126022, 0.00221827, 0.00317632, 0.00559103, 0.00800574, 0.014091870000000001, 0.020178, 0.0355178, 0.0508576, 0.0895208, 0.128184") ;
-                    values ("0.0237529, 0.0250522, 0.0263836, 0.0293948, 0.0323664, 0.0394822, 0.0463838, 0.0632929, 0.0799296, 0.121436, 0.162716, 0.266454, 0.370039", \
-                        "0.0281971, 0.0294145, 0.0306586, 0.0337547, 0.0367278, 0.0438543, 0.0507602, 0.0677003, 0.0843449, 0.125863, 0.167147, 0.270891, 0.374478", \
-                        "0.0365564, 0.038038, 0.0394177, 0.0426254, 0.0457025, 0.05284, 0.0597467, 0.0767489, 0.0934315, 0.134996, 0.176302, 0.280069, 0.383665", \
-                        "0.0499472, 0.0518548, 0.05358, 0.0578114, 0.0617359, 0.0706495, 0.0786837, 0.0971201, 0.1141, 0.155851, 0.197247, 0.301115, 0.404755", \
-                        "0.059505, 0.0618212, 0.0641764, 0.0695216, 0.0744456, 0.0855042, 0.0953201, 0.116896, 0.136062, 0.179619, 0.221192, 0.325253, 0.428977", \
-                        "0.0655387, 0.0684375, 0.0711096, 0.0775392, 0.0833778, 0.0965369, 0.108101, 0.133063, 0.154594, 0.202055, 0.244917, 0.349264, 0.453106", \
-                        "0.0725454, 0.0762967, 0.0798917, 0.0882909, 0.095998, 0.113338, 0.1285, 0.160839, 0.188102, 0.24527, 0.294369, 0.404111, 0.508379", \
+                    values ("0.0240241, 0.0253191, 0.0265764, 0.0296189, 0.0325412, 0.0396154, 0.0464749, 0.0632929, 0.0799296, 0.121436, 0.162716, 0.266454, 0.370039", \
+                        "0.0281367, 0.0294325, 0.0306916, 0.0337637, 0.0367114, 0.0438431, 0.0507493, 0.0677003, 0.0843449, 0.125863, 0.167147, 0.270891, 0.374478", \
+                        "0.0366548, 0.0380561, 0.0394166, 0.0426466, 0.0457051, 0.0528335, 0.0597512, 0.0767489, 0.0934315, 0.134996, 0.176302, 0.280069, 0.383665", \
+                        "0.0441757, 0.0457896, 0.0473617, 0.0510533, 0.0544946, 0.0624786, 0.0698472, 0.0870643, 0.103803, 0.145449, 0.186794, 0.290603, 0.394219", \
+                        "0.0500145, 0.0519017, 0.05367, 0.0578912, 0.0617562, 0.0706277, 0.0786837, 0.0971201, 0.1141, 0.155851, 0.197247, 0.301115, 0.404755", \
+                        "0.0595061, 0.0618907, 0.0641707, 0.0695504, 0.0744354, 0.0854996, 0.0953201, 0.116896, 0.136062, 0.179619, 0.221192, 0.325253, 0.428977", \
+                        "0.0655933, 0.0684252, 0.071148, 0.0775223, 0.0834018, 0.0965369, 0.108101, 0.133063, 0.154594, 0.202055, 0.244917, 0.349264, 0.453106", \
+                        "0.0725516, 0.0762967, 0.0798917, 0.0882909, 0.095998, 0.113338, 0.1285, 0.160839, 0.188102, 0.24527, 0.294369, 0.404111, 0.508379", \
                         "0.073855, 0.0783612, 0.0826744, 0.0928128, 0.102141, 0.123035, 0.141318, 0.180211, 0.212729, 0.279854, 0.335658, 0.455721, 0.563151", \
                         "0.0656785, 0.0716713, 0.077396, 0.0908807, 0.103294, 0.131151, 0.155477, 0.207143, 0.250174, 0.337986, 0.409324, 0.554929, 0.678003", \
                         "0.0491294, 0.0562961, 0.0631924, 0.0794394, 0.0944137, 0.128042, 0.157454, 0.219882, 0.27185, 0.377557, 0.462897, 0.634156, 0.774035") ;
                 }
-                fall_transition ("delay_10x13") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.20239249999999998, 0.282311, 0.46652699999999997, 0.650743, 1.0753715, 1.5") ;
+                fall_transition ("delay_11x13") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.20239249999999998, 0.282311, 0.46652699999999997, 0.650743, 1.0753715, 1.5") ;
                     index_2 ("0.0005, 0.00088011, 0.00126022, 0.00221827, 0.00317632, 0.00559103, 0.00800574, 0.014091870000000001, 0.020178, 0.0355178, 0.0508576, 0.0895208, 0.128184") ;
-                    values ("0.0157076, 0.017131, 0.0181883, 0.0216881, 0.0251762, 0.0338455, 0.0424639, 0.0640911, 0.0858053, 0.140628, 0.195523, 0.333859, 0.472214", \
-                        "0.0153095, 0.0169339, 0.0182921, 0.0217829, 0.0252359, 0.0337594, 0.0424053, 0.0640734, 0.0858319, 0.140645, 0.195508, 0.333871, 0.472216", \
-                        "0.0175426, 0.0187096, 0.0200434, 0.0232564, 0.0263889, 0.0345446, 0.0427055, 0.0640965, 0.0858191, 0.140654, 0.195521, 0.333873, 0.472213", \
-                        "0.0250103, 0.0264954, 0.0277492, 0.0310318, 0.0342888, 0.0419156, 0.049391, 0.0684493, 0.0884643, 0.141239, 0.195536, 0.333867, 0.472209", \
-                        "0.0332003, 0.0349216, 0.0364206, 0.0402748, 0.0437246, 0.052127, 0.0600399, 0.0788108, 0.0971482, 0.146155, 0.198012, 0.333886, 0.472217", \
-                        "0.0407741, 0.0426851, 0.0445484, 0.0488119, 0.0528065, 0.0620292, 0.0704972, 0.0901057, 0.108663, 0.154692, 0.203935, 0.335656, 0.472233", \
-                        "0.0566278, 0.0590293, 0.0612828, 0.0666904, 0.07167, 0.0829345, 0.0929586, 0.115189, 0.135147, 0.181732, 0.226722, 0.348059, 0.478209", \
+                    values ("0.015259, 0.0166654, 0.0180768, 0.0215932, 0.0250732, 0.0336906, 0.0423906, 0.0640911, 0.0858053, 0.140628, 0.195523, 0.333859, 0.472214", \
+                        "0.0151107, 0.0165466, 0.0179721, 0.0214744, 0.0249978, 0.0337272, 0.0423511, 0.0640734, 0.0858319, 0.140645, 0.195508, 0.333871, 0.472216", \
+                        "0.0173176, 0.0185242, 0.0197569, 0.0229091, 0.0261656, 0.0344203, 0.0427346, 0.0640965, 0.0858191, 0.140654, 0.195521, 0.333873, 0.472213", \
+                        "0.0209747, 0.0222489, 0.0235862, 0.0267816, 0.0298936, 0.0375085, 0.0453012, 0.0654761, 0.0864641, 0.140635, 0.195514, 0.333866, 0.472216", \
+                        "0.0247458, 0.0261548, 0.0275035, 0.0308518, 0.0340625, 0.0418979, 0.049391, 0.0684493, 0.0884643, 0.141239, 0.195536, 0.333867, 0.472209", \
+                        "0.0330609, 0.0347275, 0.036268, 0.0400996, 0.0436786, 0.0521704, 0.0600399, 0.0788108, 0.0971482, 0.146155, 0.198012, 0.333886, 0.472217", \
+                        "0.0407237, 0.0426014, 0.0444348, 0.0487591, 0.0527458, 0.0620292, 0.0704972, 0.0901057, 0.108663, 0.154692, 0.203935, 0.335656, 0.472233", \
+                        "0.0566144, 0.0590293, 0.0612828, 0.0666904, 0.07167, 0.0829345, 0.0929586, 0.115189, 0.135147, 0.181732, 0.226722, 0.348059, 0.478209", \
                         "0.0709155, 0.0736936, 0.0764402, 0.0828172, 0.088656, 0.101791, 0.113336, 0.13838, 0.160226, 0.209293, 0.255029, 0.369028, 0.492189", \
                         "0.100359, 0.104087, 0.107618, 0.115915, 0.123519, 0.140404, 0.155072, 0.186231, 0.212598, 0.268993, 0.318599, 0.433735, 0.545496", \
                         "0.126691, 0.131139, 0.135373, 0.145348, 0.154448, 0.174629, 0.192043, 0.228738, 0.259361, 0.323328, 0.377891, 0.499185, 0.612433") ;
@@ -231,14 +229,14 @@ library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
                 cell_rise ("delay_13x13") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.20239249999999998, 0.282311, 0.46652699999999997, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5") ;
                     index_2 ("0.0005, 0.00088011, 0.00126022, 0.00221827, 0.00317632, 0.00559103, 0.00800574, 0.014091870000000001, 0.020178, 0.0355178, 0.0508576, 0.0895208, 0.128184") ;
-                    values ("0.0484606, 0.0517616, 0.0549755, 0.0628873, 0.070719, 0.0899465, 0.108852, 0.155829, 0.202361, 0.318983, 0.435266, 0.727935, 1.02042", \
-                        "0.0522785, 0.0554613, 0.0586276, 0.0666016, 0.0743568, 0.0936874, 0.112717, 0.159972, 0.20672, 0.323672, 0.440133, 0.733016, 1.02559", \
-                        "0.063701, 0.06693, 0.0699717, 0.0777576, 0.085436, 0.104571, 0.123516, 0.170791, 0.21767, 0.334976, 0.451698, 0.744961, 1.03773", \
-                        "0.0783012, 0.0813609, 0.08438, 0.0920163, 0.0996098, 0.118553, 0.137363, 0.184445, 0.231256, 0.348602, 0.465438, 0.758949, 1.05188", \
-                        "0.0925951, 0.0960794, 0.0993159, 0.106842, 0.114297, 0.133069, 0.151766, 0.198658, 0.245358, 0.362607, 0.479455, 0.773083, 1.06612", \
-                        "0.11975, 0.124126, 0.12825, 0.138016, 0.147021, 0.167436, 0.18583, 0.23234, 0.278795, 0.395707, 0.51243, 0.806057, 1.0992", \
-                        "0.142516, 0.147609, 0.152506, 0.163994, 0.174638, 0.198613, 0.21972, 0.266634, 0.312866, 0.429434, 0.545971, 0.839426, 1.13256", \
-                        "0.186151, 0.192749, 0.199031, 0.213927, 0.227616, 0.258471, 0.285525, 0.343527, 0.392529, 0.508317, 0.624396, 0.917268, 1.21017", \
+                    values ("0.0488565, 0.0520968, 0.0552986, 0.0632321, 0.0710192, 0.0902461, 0.109137, 0.156005, 0.202381, 0.318983, 0.435266, 0.727935, 1.02042", \
+                        "0.0524434, 0.055646, 0.058818, 0.0667093, 0.0744912, 0.0937906, 0.112798, 0.160017, 0.206721, 0.323672, 0.440133, 0.733016, 1.0256", \
+                        "0.0638567, 0.0669776, 0.0700822, 0.0778267, 0.0854982, 0.104618, 0.123552, 0.170806, 0.21767, 0.334976, 0.451698, 0.744961, 1.03773", \
+                        "0.0783851, 0.0814194, 0.0844555, 0.0920696, 0.0996484, 0.118581, 0.137384, 0.18445, 0.231256, 0.348602, 0.465438, 0.758949, 1.05188", \
+                        "0.0927459, 0.0961449, 0.0993804, 0.106865, 0.114306, 0.133087, 0.151777, 0.198658, 0.245358, 0.362607, 0.479455, 0.773083, 1.06612", \
+                        "0.119813, 0.124159, 0.128261, 0.138035, 0.147067, 0.167458, 0.185827, 0.23234, 0.278795, 0.395707, 0.51243, 0.806057, 1.0992", \
+                        "0.142504, 0.14759, 0.152476, 0.164024, 0.174686, 0.198614, 0.21972, 0.266634, 0.312866, 0.429434, 0.545971, 0.839426, 1.13256", \
+                        "0.186151, 0.192749, 0.19906, 0.213927, 0.227616, 0.258471, 0.285525, 0.343527, 0.392529, 0.508317, 0.624396, 0.917268, 1.21017", \
                         "0.223432, 0.231134, 0.238511, 0.256028, 0.272198, 0.308677, 0.340721, 0.409215, 0.466863, 0.588062, 0.703681, 0.995894, 1.28846", \
                         "0.262107, 0.270818, 0.279244, 0.29922, 0.31776, 0.359662, 0.396576, 0.475581, 0.541975, 0.679183, 0.795697, 1.08712, 1.37925", \
                         "0.297945, 0.307544, 0.316813, 0.338823, 0.359327, 0.405881, 0.44701, 0.535247, 0.609436, 0.762415, 0.888097, 1.1788, 1.47047", \
@@ -248,14 +246,14 @@ library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
                 rise_transition ("delay_13x13") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.20239249999999998, 0.282311, 0.46652699999999997, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5") ;
                     index_2 ("0.0005, 0.00088011, 0.00126022, 0.00221827, 0.00317632, 0.00559103, 0.00800574, 0.014091870000000001, 0.020178, 0.0355178, 0.0508576, 0.0895208, 0.128184") ;
-                    values ("0.0411563, 0.0451692, 0.0491615, 0.0593133, 0.0693587, 0.0946444, 0.1199, 0.183337, 0.246688, 0.406204, 0.565619, 0.967251, 1.36878", \
-                        "0.0411067, 0.0451558, 0.049183, 0.0592424, 0.0693497, 0.0946708, 0.11986, 0.183346, 0.246691, 0.406207, 0.565624, 0.967253, 1.36879", \
-                        "0.0406461, 0.0447728, 0.0488757, 0.0591161, 0.0692055, 0.0946469, 0.119876, 0.183346, 0.24668, 0.406205, 0.565619, 0.96725, 1.36878", \
-                        "0.0437208, 0.0472896, 0.0508419, 0.060174, 0.0696066, 0.0944161, 0.119815, 0.183345, 0.246684, 0.406202, 0.565618, 0.967251, 1.36878", \
-                        "0.0490774, 0.052286, 0.0555497, 0.0641377, 0.0728808, 0.0959661, 0.120032, 0.183325, 0.24668, 0.406203, 0.565619, 0.967251, 1.36878", \
-                        "0.0610578, 0.0654161, 0.0694499, 0.0783184, 0.0857825, 0.105819, 0.12721, 0.185132, 0.246639, 0.406212, 0.565625, 0.967254, 1.36878", \
-                        "0.0709101, 0.0756506, 0.0800922, 0.0905196, 0.100008, 0.120282, 0.139585, 0.192794, 0.250418, 0.406193, 0.565624, 0.967252, 1.36878", \
-                        "0.091471, 0.0972788, 0.10273, 0.115337, 0.126792, 0.152166, 0.174427, 0.2224, 0.272709, 0.413687, 0.566264, 0.967249, 1.36878", \
+                    values ("0.0410085, 0.0450478, 0.049077, 0.0592005, 0.0692843, 0.0946106, 0.119853, 0.183324, 0.246696, 0.406204, 0.565619, 0.967251, 1.36878", \
+                        "0.0409541, 0.045006, 0.0490442, 0.0591776, 0.0692739, 0.0946061, 0.11985, 0.183327, 0.246691, 0.406207, 0.565624, 0.967253, 1.36879", \
+                        "0.0404809, 0.0446441, 0.0487732, 0.0590255, 0.0691841, 0.0945905, 0.119853, 0.183319, 0.24668, 0.406205, 0.565619, 0.96725, 1.36878", \
+                        "0.0435296, 0.0470982, 0.0507241, 0.0600247, 0.0695324, 0.0943635, 0.119798, 0.183325, 0.246684, 0.406202, 0.565618, 0.967251, 1.36878", \
+                        "0.0489791, 0.0521858, 0.0554747, 0.0639834, 0.0727826, 0.0959041, 0.120013, 0.183307, 0.24668, 0.406203, 0.565619, 0.967251, 1.36878", \
+                        "0.0609889, 0.0652407, 0.0693099, 0.0783204, 0.0857311, 0.105758, 0.127175, 0.185132, 0.246639, 0.406212, 0.565625, 0.967254, 1.36878", \
+                        "0.0708246, 0.0755092, 0.0800392, 0.0904603, 0.100008, 0.120279, 0.139585, 0.192794, 0.250418, 0.406193, 0.565624, 0.967252, 1.36878", \
+                        "0.091471, 0.0972788, 0.102742, 0.115337, 0.126792, 0.152166, 0.174427, 0.2224, 0.272709, 0.413687, 0.566264, 0.967249, 1.36878", \
                         "0.108833, 0.115765, 0.122209, 0.137036, 0.150286, 0.179525, 0.204727, 0.258875, 0.305441, 0.434182, 0.576867, 0.967252, 1.36879", \
                         "0.126345, 0.134234, 0.141711, 0.158816, 0.174208, 0.207611, 0.236211, 0.296617, 0.348035, 0.46738, 0.600073, 0.971143, 1.36878", \
                         "0.141919, 0.150759, 0.159083, 0.178233, 0.195452, 0.232863, 0.264698, 0.331297, 0.387148, 0.506987, 0.631194, 0.984643, 1.36988", \
@@ -265,13 +263,13 @@ library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
                 cell_fall ("delay_13x13") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.20239249999999998, 0.282311, 0.46652699999999997, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5") ;
                     index_2 ("0.0005, 0.00088011, 0.00126022, 0.00221827, 0.00317632, 0.00559103, 0.00800574, 0.014091870000000001, 0.020178, 0.0355178, 0.0508576, 0.0895208, 0.128184") ;
-                    values ("0.0108094, 0.011475, 0.0122407, 0.0140905, 0.0155575, 0.0196852, 0.023659, 0.0335051, 0.0433194, 0.0680093, 0.0926771, 0.154828, 0.216969", \
-                        "0.0149886, 0.0159705, 0.0167772, 0.018634, 0.0203612, 0.024583, 0.0286127, 0.0385186, 0.0483638, 0.073091, 0.0977763, 0.159951, 0.222096", \
-                        "0.0193809, 0.0210148, 0.0223623, 0.0256997, 0.0284711, 0.0345343, 0.0395308, 0.0499268, 0.0598211, 0.0845909, 0.1093, 0.17149, 0.233656", \
-                        "0.0219605, 0.0239071, 0.0259421, 0.0302471, 0.034003, 0.0420568, 0.0486729, 0.0621464, 0.0730484, 0.0978296, 0.122531, 0.184726, 0.24689", \
-                        "0.0231736, 0.0255505, 0.0279949, 0.0332108, 0.0377835, 0.0474517, 0.0554365, 0.0716615, 0.0847137, 0.111134, 0.135804, 0.197974, 0.260125", \
-                        "0.0233817, 0.026804, 0.0298564, 0.036791, 0.0428174, 0.0556735, 0.0662993, 0.0877801, 0.105017, 0.139253, 0.166567, 0.22862, 0.290707", \
-                        "0.0217469, 0.0258184, 0.0295552, 0.0378412, 0.0451602, 0.0605996, 0.0734139, 0.0993177, 0.120062, 0.161133, 0.193752, 0.259433, 0.321409", \
+                    values ("0.0107265, 0.0114764, 0.0121874, 0.0139385, 0.015612, 0.0196728, 0.023644, 0.0334955, 0.0433119, 0.0680093, 0.0926771, 0.154828, 0.216969", \
+                        "0.0146515, 0.0156563, 0.0165823, 0.018655, 0.0203998, 0.0245425, 0.0285691, 0.0385182, 0.0483638, 0.073091, 0.0977763, 0.159951, 0.222096", \
+                        "0.019185, 0.0207866, 0.0222632, 0.0255651, 0.0284424, 0.0344972, 0.0395086, 0.0499091, 0.0598211, 0.0845909, 0.1093, 0.17149, 0.233656", \
+                        "0.0217166, 0.0238244, 0.0257801, 0.0301633, 0.03397, 0.0420215, 0.0486725, 0.0621478, 0.0730484, 0.0978296, 0.122531, 0.184726, 0.24689", \
+                        "0.0229529, 0.0254861, 0.0278437, 0.0331116, 0.0377091, 0.0474099, 0.0554365, 0.0716568, 0.0847137, 0.111134, 0.135804, 0.197974, 0.260125", \
+                        "0.0232917, 0.0266622, 0.0297687, 0.0367075, 0.0427852, 0.055645, 0.066278, 0.0877801, 0.105017, 0.139253, 0.166567, 0.22862, 0.290707", \
+                        "0.0217431, 0.025706, 0.0294816, 0.0377904, 0.0451356, 0.0605953, 0.0734139, 0.0993177, 0.120062, 0.161133, 0.193752, 0.259433, 0.321409", \
                         "0.0140746, 0.0194169, 0.0243177, 0.0353959, 0.0450344, 0.0654855, 0.082436, 0.116758, 0.144234, 0.198478, 0.241333, 0.325701, 0.392623", \
                         "0.00345887, 0.00975115, 0.0156571, 0.0289643, 0.0405514, 0.0651707, 0.0856145, 0.126967, 0.160062, 0.225366, 0.27685, 0.377825, 0.457562", \
                         "-0.0110752, -0.00360495, 0.00316821, 0.0186912, 0.0322874, 0.0611061, 0.0850128, 0.133404, 0.172183, 0.248644, 0.308862, 0.426683, 0.519423", \
@@ -282,13 +280,13 @@ library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
                 fall_transition ("delay_13x13") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.20239249999999998, 0.282311, 0.46652699999999997, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5") ;
                     index_2 ("0.0005, 0.00088011, 0.00126022, 0.00221827, 0.00317632, 0.00559103, 0.00800574, 0.014091870000000001, 0.020178, 0.0355178, 0.0508576, 0.0895208, 0.128184") ;
-                    values ("0.00703069, 0.00810285, 0.00932491, 0.0111758, 0.0136529, 0.0189731, 0.0243563, 0.0373223, 0.0502168, 0.0826195, 0.11497, 0.196635, 0.278294", \
-                        "0.0100555, 0.0106037, 0.0110435, 0.0125716, 0.0146269, 0.0194278, 0.0243999, 0.037373, 0.0501748, 0.0826216, 0.114987, 0.196627, 0.278288", \
-                        "0.0174624, 0.0180288, 0.0186024, 0.0201925, 0.0216362, 0.0249165, 0.0287811, 0.0393155, 0.0510079, 0.0826107, 0.114985, 0.196644, 0.278298", \
-                        "0.0246919, 0.0253204, 0.0260042, 0.0277398, 0.0294499, 0.033479, 0.0371968, 0.0458126, 0.0557691, 0.0841174, 0.115084, 0.196636, 0.278295", \
-                        "0.0309496, 0.0316434, 0.0324742, 0.0344336, 0.0362927, 0.0408532, 0.0450774, 0.0544947, 0.0629992, 0.0885229, 0.117278, 0.196625, 0.278289", \
-                        "0.0434023, 0.0442345, 0.0453174, 0.047698, 0.0500986, 0.0556802, 0.0609312, 0.0724461, 0.0824792, 0.104605, 0.129028, 0.200199, 0.278467", \
-                        "0.0544345, 0.0555235, 0.056645, 0.0594745, 0.0622703, 0.0688438, 0.0749114, 0.0882545, 0.0998401, 0.124554, 0.146247, 0.210284, 0.283133", \
+                    values ("0.00702545, 0.00799475, 0.00893396, 0.0112945, 0.0135511, 0.0190075, 0.0242837, 0.0373145, 0.0502381, 0.0826195, 0.11497, 0.196635, 0.278294", \
+                        "0.00959212, 0.0101033, 0.0107244, 0.0125018, 0.0143982, 0.0193044, 0.0243143, 0.0373221, 0.0501748, 0.0826216, 0.114987, 0.196627, 0.278288", \
+                        "0.017403, 0.0179719, 0.0185423, 0.020017, 0.0214716, 0.0248531, 0.0285905, 0.0393268, 0.0510079, 0.0826107, 0.114985, 0.196644, 0.278298", \
+                        "0.0244817, 0.0251449, 0.0258213, 0.0275419, 0.0292318, 0.0333068, 0.0370721, 0.0458276, 0.0557691, 0.0841174, 0.115084, 0.196636, 0.278295", \
+                        "0.0306999, 0.0314731, 0.0322437, 0.0341881, 0.0361137, 0.0406966, 0.0449342, 0.0544026, 0.0629992, 0.0885229, 0.117278, 0.196625, 0.278289", \
+                        "0.0432541, 0.0442107, 0.0451814, 0.0476238, 0.0500231, 0.0556813, 0.0608418, 0.0724461, 0.0824792, 0.104605, 0.129028, 0.200199, 0.278467", \
+                        "0.054387, 0.0554518, 0.0566024, 0.0594672, 0.0622505, 0.0688592, 0.0749114, 0.0882545, 0.0998401, 0.124554, 0.146247, 0.210284, 0.283133", \
                         "0.0769359, 0.0783422, 0.0797509, 0.0833393, 0.0868918, 0.0953343, 0.103078, 0.120061, 0.134697, 0.165479, 0.191305, 0.247132, 0.30931", \
                         "0.09709, 0.0986741, 0.100309, 0.104519, 0.108697, 0.118703, 0.127842, 0.147971, 0.165152, 0.201177, 0.231156, 0.2932, 0.348054", \
                         "0.118466, 0.120237, 0.122092, 0.126917, 0.131727, 0.143273, 0.153869, 0.177109, 0.196968, 0.238341, 0.272572, 0.342945, 0.40112", \

@@ -9,8 +9,14 @@ NETLIST = "cell.sp"
 
 # Settle window: a long run at the largest load sets the time each edge is given
 SETTLE_WINDOW = 40e-9
+SETTLE_SHORT  = 5e-9
 SETTLE_FACTOR = 6.0
 SETTLE_FLOOR  = 3e-10
+
+# Transient step: a tenth of the output edge expected at the point, 0.1 to 5 ps
+STEP_MAX     = 5e-12
+STEP_MIN     = 1e-13
+STEP_DIVISOR = 10
 
 # Pin capacitance stimulus
 CHARGE_SLEW  = 0.1
@@ -68,6 +74,16 @@ def thresholds(header, vdd, sense):
 # Arc deck
 # ------------------------------------------------------------------------------
 
+def _settle_run(name, edge, ramp, load, window, output, vdd, levels):
+    """One edge from DC at one grid corner, measuring the output transition."""
+    start, end = (0.0, vdd) if edge == "first" else (vdd, 0.0)
+    return template("arc_settle.sp").substitute(
+        name=name, load=number(load), start=number(start), end=number(end), ramp=number(ramp),
+        stop=number(2e-11 + ramp + window), step=number(min(STEP_MAX, ramp / STEP_DIVISOR)),
+        output=output, edge=levels[edge], slew_from=levels[f"{edge}_from"],
+        slew_to=levels[f"{edge}_to"]).rstrip()
+
+
 def arc_job(name, subcircuit, netlist, inputs, pin, output, states, shift_sets, slews, loads, corner,
             header):
     """One deck for one related pin and output, looping sets, states, slews and loads.
@@ -80,6 +96,9 @@ def arc_job(name, subcircuit, netlist, inputs, pin, output, states, shift_sets, 
     slews_seconds = [slew * header.time_unit for slew in slews]
     loads_farads = [load * header.capacitance_unit for load in loads]
     ramp_min = min(slews_seconds) / ramp_fraction
+    ramp_max = max(slews_seconds) / ramp_fraction
+    load_min = min(loads_farads)
+    load_max = max(loads_farads)
     sides = "\n".join(f"v{port} {port} 0 dc 0" for port in inputs if port != pin)
     body = []
     for set_index, shifts in enumerate(shift_sets):
@@ -88,18 +107,23 @@ def arc_job(name, subcircuit, netlist, inputs, pin, output, states, shift_sets, 
             body.append(_set_alters(subcircuit.name, shifts))
         for state_index, state in states:
             levels = thresholds(header, vdd, state.sense)
+            corners = (("load", ramp_min, load_max, SETTLE_WINDOW), ("base", ramp_min, load_min, SETTLE_SHORT),
+                       ("ramp", ramp_max, load_min, SETTLE_SHORT))
+            settle = [_settle_run(f"edge_{name}_{edge}", edge, ramp, load, window, output, vdd, levels)
+                      for name, ramp, load, window in corners for edge in ("first", "second")]
             body.append(template("arc_state.sp").substitute(
                 label=f"set {set_index}, side state {state_index}: {state.label()}",
                 alters=_side_alters(state.others, vdd),
+                settle="\n".join(settle),
                 key=f"{state_index} {set_index}",
                 pin=pin, output=output, vdd=number(vdd),
-                load_max=number(max(loads_farads)),
-                ramp_min=number(ramp_min),
-                settle_window=number(SETTLE_WINDOW),
-                settle_stop=number(2e-11 + 2 * (ramp_min + SETTLE_WINDOW)),
+                load_min=number(load_min), load_max=number(load_max),
+                load_span=number(load_max - load_min or 1.0),
+                ramp_min=number(ramp_min), ramp_span=number(ramp_max - ramp_min or 1.0),
                 settle_factor=number(SETTLE_FACTOR),
                 settle_floor=number(SETTLE_FLOOR),
                 ramp_fraction=number(ramp_fraction),
+                step_max=number(STEP_MAX), step_min=number(STEP_MIN), step_divisor=number(STEP_DIVISOR),
                 **levels,
             ).rstrip())
 

@@ -66,6 +66,15 @@ class Context:
     shift_sets:  list = field(default_factory=lambda: [None])
 
 
+def make_context(names, corner, runs, workers=None, shifts=None):
+    """Shipped facts and written netlists of the named cells at one corner."""
+    header_facts, facts = read_shipped(kit.shipped_liberty(corner), names)
+    shifts = shifts or {}
+    subcircuits = {name: kit.read_subcircuit(name) for name in names}
+    netlists = {name: kit.write_subcircuit(subcircuits[name], shifts.get(name)) for name in names}
+    return Context(corner, header_facts, facts, subcircuits, netlists, Path(runs), workers or os.cpu_count() or 1)
+
+
 def rounded(value):
     """Value in library units, cut to the digits that ngspice printed."""
     return float(f"{value:.{SIGNIFICANT}g}")
@@ -163,7 +172,7 @@ def arc_keys(state_indices, sets, shape):
                 for column in range(shape[1]):
                     suffix = f"{state} {set_index} {row} {column}"
                     keys += [f"{measure} {suffix}" for measure in MEASURES]
-                    keys += [f"level_first {suffix}", f"level_second {suffix}"]
+                    keys += [f"level_first {suffix}", f"level_second {suffix}", f"step {suffix}"]
     return keys
 
 
@@ -330,24 +339,20 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
                  shifts=None, variant="fresh"):
     names = read_cells(cells_path)
     corner = kit.corner(corner_name)
-    header_facts, facts = read_shipped(kit.shipped_liberty(corner), names)
     grids_path = Path(grids_path) if grids_path else Path(cells_path).parent / "grids" / f"{corner.name}.toml"
-    stored = None if refine_grid else grids.read_grids(grids_path)
     out = Path(out_dir)
-    (out / "netlists").mkdir(parents=True, exist_ok=True)
-    shifts = shifts or {}
+    context = make_context(names, corner, out / "runs", workers, shifts)
+    header_facts, facts, subcircuits = context.header, context.facts, context.subcircuits
+    stored = None if refine_grid else grids.read_grids(grids_path)
 
     # Netlists
-    subcircuits = {name: kit.read_subcircuit(name) for name in names}
-    netlists = {name: kit.write_subcircuit(subcircuits[name], shifts.get(name)) for name in names}
-    for name, text in netlists.items():
+    (out / "netlists").mkdir(parents=True, exist_ok=True)
+    for name, text in context.netlists.items():
         (out / "netlists" / f"{name}.sp").write_text(text)
-    context = Context(corner, header_facts, facts, subcircuits, netlists, out / "runs",
-                      workers or os.cpu_count() or 1)
     failures = {}
 
     # Function check and pin capacitance, before any timing run
-    jobs = [decks.cell_job(f"cell_{name}", subcircuits[name], netlists[name], facts[name].inputs,
+    jobs = [decks.cell_job(f"cell_{name}", subcircuits[name], context.netlists[name], facts[name].inputs,
                            list(facts[name].outputs), list(vectors(facts[name].inputs)), corner, header_facts)
             for name in names]
     outcomes = run_jobs(jobs, context.runs, context.workers)
