@@ -187,6 +187,7 @@ cases are given in the table below, each with what this project found.
        output sat 383 mV low with 10 kOhm. The disable delay will be tabulated at the
        output stage's channel current falling to 10 % of its enabled value, and checked
        at a large load against the output-voltage run less the computed RC time.
+       Findings 18 and 19 of section 5 replaced this fix.
      - Not built yet (``ilex-ager:build:cell:sky130_fd_sc_hd__ebufn_4``).
 
 4. Review of the changes made in the first step
@@ -259,3 +260,94 @@ clkinv_8 and a21oi_2 held.
      - None. Exit 2 with a message is the behaviour asked for until the worse-arc rule
        is built.
      - ``tests/test_cli.py::test_repeated_cell_exits_2``.
+
+5. Findings of the probe and review after the first step
+========================================================
+
+The first step's libraries were probed with direct ngspice runs at points that no
+grid held, and one fresh reviewer then worked cases through the changed plan. The
+findings keep the numbers of the plan's review record and are given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - a21oi_2 A1 to Y at slew 0.333738 ns and load 1.46418 fF. The one-pulse deck
+       started the rising-output edge before the series pull-up node had settled.
+       The library gave rise_transition 70.70 ps and cell_rise 147.13 ps against
+       66.91 ps and 153.80 ps from DC (1.13 and 0.87 of the bound), and A1 and A2
+       cell_rise were up to 5.0 % optimistic over the grid.
+     - critical
+     - Each edge of a point is its own transient from the DC operating point of its
+       initial input state, in the same deck and session (``arc_state.sp``). The grids
+       and libraries of tt_1v80_25C were made again with these decks.
+     - ``tests/test_arc_deck.py``: the deck's cell_rise and rise_transition of A1 to
+       Y at the smallest slew and load against a stand-alone run of that edge from
+       DC (1 %), and the survivor point run with the project's deck against the
+       committed library through the project's interpolation (5 % or 2 ps).
+   * - 16
+     - clkinv_8 at 0.01 ns and 0.5 fF. With a 5 ps maximum step the transitions
+       were 12 % to 17 % long against a 0.1 ps step.
+     - serious
+     - Each side state first runs both edges alone at three corners of its table
+       (fastest slew at the largest and smallest load, slowest slew at the smallest
+       load), which give the output transition expected at every point. The maximum
+       step is a tenth of it, from 0.1 ps to 5 ps.
+     - ``tests/test_arc_deck.py::test_smallest_corner_against_fine_step``, at the
+       smallest slew and load of every table, every side state and both edges
+       (1 % or 0.1 ps).
+   * - 17
+     - ebufn_4 with TE_B high floats Z at 1.344 V (A = 1) or 0.448 V (A = 0), so an
+       enable edge from a plain DC state starts beyond the delay threshold and the
+       measure fails.
+     - critical
+     - The operating point of an enable edge holds the output at the other rail
+       through a switched conductance released just before the edge.
+     - Not built yet (``ilex-ager:build:cell:sky130_fd_sc_hd__ebufn_4``).
+   * - 18
+     - ebufn_4 with a capacitive load draws 2.37 pA of enabled current, so 10 % of it
+       is never crossed after the gate-coupling spike and every disable point fails.
+     - critical
+     - A stated DC pull towards the opposite rail, held within 1 % of the rail by the
+       enabled driver; the current is summed over the output fingers and the last
+       downward 10 % crossing after the spike is taken. This replaces the fix of
+       case 4 of section 3.
+     - Not built yet (``ilex-ager:build:cell:sky130_fd_sc_hd__ebufn_4``).
+   * - 19
+     - The resistor-and-voltage cross-check of the disable delay gave −264 ps at
+       100 kOhm and 219.7 fF and −436 ps at 30 kOhm, errors the size of the delays.
+     - serious
+     - The second simulation is the time at which the output-stage gate crosses its
+       constant-current Vth, within a stated bound tight enough to catch a factor
+       of 2. This replaces the check named in case 4 of section 3.
+     - Not built yet (``ilex-ager:build:cell:sky130_fd_sc_hd__ebufn_4``).
+   * - 20
+     - A parser that drops ``three_state`` or the numberless ``define`` statements
+       passes a numbers-only peer comparison, because the writer and the second parse
+       agree on the loss.
+     - serious
+     - The peer comparison covers every group's type, names and count and every
+       attribute's name and value.
+     - Not built yet (``ilex-ager:build:roundtrip``).
+   * - 21
+     - The shipped clkinv_8 tables on their 7 x 7 grid and on its 4 x 4 sub-grid
+       cross in every table under the strict union-grid rule, so merge stops on
+       ordinary inputs.
+     - minor
+     - A shortfall of up to half the sign-off bound is allowed at points that only
+       the other arc simulated, and larger crossings still stop merge.
+     - Not built yet (``ilex-ager:build:merge-worse-arc``).
+   * - 22
+     - What held: a 1 ps step at clkinv_8's smallest corner, a21oi_2 A1 delays from
+       DC 1.5 % to 3.7 % above runs that rest 2 ns, and the aged gate-offset test.
+       The cost of per-edge transients was not measured by the reviewer.
+     - none
+     - None needed. The cost of per-edge transients is measured in the README.
+     - ``bench/char_cpu.sh`` and the README's figures.

@@ -41,17 +41,22 @@ def small_char(tmp_path_factory):
     return out
 
 
+def run_standalone(folder, title, netlist, body):
+    """Run one stand-alone deck of a written netlist in a folder and return what ngspice printed."""
+    deck = DECK_HEAD.format(title=title, models=kit.device_models(), netlist=netlist) + body
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                            text=True, stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stdout[-2000:]
+    return result.stdout
+
+
 @pytest.fixture
 def run_deck(tmp_path):
     """Run one stand-alone deck of a written netlist and return what ngspice printed."""
 
     def run(title, netlist, body):
-        deck = DECK_HEAD.format(title=title, models=kit.device_models(), netlist=netlist) + body
-        (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-        (tmp_path / "deck.sp").write_text(deck)
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
-                                text=True, stdin=subprocess.DEVNULL)
-        assert result.returncode == 0, result.stdout[-2000:]
-        return result.stdout
+        return run_standalone(tmp_path, title, netlist, body)
 
     return run

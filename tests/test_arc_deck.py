@@ -2,15 +2,18 @@
 # test_arc_deck.py: arc deck edges from DC against stand-alone runs
 # ==============================================================================
 
+import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from conftest import run_standalone
 from ilex_ager import kit
 from ilex_ager.char import grid as grids
 from ilex_ager.char import run as char_run
-from ilex_ager.char.logic import parse_function, side_states
+from ilex_ager.char.decks import STEP_MAX
 from ilex_ager.liberty.interpolate import interpolate
 from ilex_ager.liberty.parser import parse_library
 from ilex_ager.spice import Outcome
@@ -19,20 +22,32 @@ ROOT    = Path(__file__).parent.parent
 CORNER  = "tt_1v80_25C"
 CLKINV  = "sky130_fd_sc_hd__clkinv_8"
 A21OI   = "sky130_fd_sc_hd__a21oi_2"
+TABLES  = [(CLKINV, "A"), (A21OI, "A1"), (A21OI, "A2"), (A21OI, "B1")]
 VDD     = 1.8
+FINE    = 1e-13
 
 # Point of a21oi_2 A1 to Y that missed with one pulse a point (ns, pF)
 SURVIVOR = (0.333738, 0.00146418)
 
-# One edge from the DC state before it, with its own step
-EDGE_DECK = """{sources}
+# Every side state and input edge at one point, each its own transient from DC
+EDGES_DECK = """vin {pin} 0 pwl(0 0 20p 0 40p {vdd})
+{sides}
 xdut {ports} {cell}
 cload Y 0 {load}
-.tran {step} {stop} 0 {step}
-.meas tran delay trig v({pin}) val=0.9 {input_edge}=1 targ v(Y) val=0.9 {output_edge}=1
-.meas tran transition trig v(Y) val={slew_from} {output_edge}=1 targ v(Y) val={slew_to} {output_edge}=1
+.control
+{runs}
+quit
+.endc
 .end
 """
+
+EDGE_RUN = """{alters}
+alter @vin[pwl] = [ 0 {start} 2e-11 {start} {ramp_end} {end} ]
+tran {step} {stop} 0 {step}
+meas tran delay trig v({pin}) val=0.9 {input_edge}=1 targ v(Y) val=0.9 {output_edge}=1
+meas tran transition trig v(Y) val={slew_from} {output_edge}=1 targ v(Y) val={slew_to} {output_edge}=1
+echo "edge {state} {input_edge} $&delay $&transition"
+destroy all"""
 
 
 def committed_grid(cell, pin):
@@ -45,23 +60,75 @@ def plan_of(context, cell, pin, index_1, index_2):
     return plan
 
 
+def edges_alone(folder, plan, slew_ns, load_pf):
+    """Delay and 20-80 % transition (ns) of each state and input edge, run alone from DC."""
+    subcircuit = kit.read_subcircuit(plan.cell)
+    ramp = slew_ns / 0.6 * 1e-9
+    runs = []
+    for index, state in enumerate(plan.states):
+        alters = "\n".join(f"alter v{name} dc = {VDD if level else 0.0}" for name, level in state.others)
+        for rising_input in (True, False):
+            output_rises = rising_input == (state.sense == "positive_unate")
+            start, end = (0.0, VDD) if rising_input else (VDD, 0.0)
+            runs.append(EDGE_RUN.format(
+                alters=alters, start=start, end=end, ramp_end=20e-12 + ramp, step=FINE, stop=20e-12 + ramp + 5e-10,
+                pin=plan.pin, state=index, input_edge="rise" if rising_input else "fall",
+                output_edge="rise" if output_rises else "fall",
+                slew_from=0.36 if output_rises else 1.44, slew_to=1.44 if output_rises else 0.36))
+    sides = "\n".join(f"v{name} {name} 0 dc 0" for name, _ in plan.states[0].others)
+    body = EDGES_DECK.format(pin=plan.pin, vdd=VDD, sides=sides, ports=" ".join(subcircuit.ports),
+                             cell=plan.cell, load=load_pf * 1e-12, runs="\n".join(runs))
+    netlist = folder / f"{plan.cell}.sp"
+    netlist.write_text(kit.write_subcircuit(subcircuit))
+    printed = run_standalone(folder, f"{plan.cell} {plan.pin} edges alone from DC", netlist, body)
+    found = re.findall(r"^edge (\d+) (rise|fall) (\S+) (\S+)$", printed, re.M)
+    assert len(found) == 2 * len(plan.states), printed[-2000:]
+    return {(int(state), edge): {"delay": float(delay) * 1e9, "transition": float(transition) * 1e9}
+            for state, edge, delay, transition in found}
+
+
+def slowest_alone(plan, alone):
+    """Slowest stand-alone value of each sense and table, as the deck keeps it."""
+    result = {}
+    for (index, input_edge), values in alone.items():
+        state = plan.states[index]
+        edge = "rise" if (input_edge == "rise") == (state.sense == "positive_unate") else "fall"
+        for table, measure in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "transition")):
+            key = (state.sense, table)
+            result[key] = max(result.get(key, values[measure]), values[measure])
+    return result
+
+
 @pytest.fixture(scope="module")
 def probe(tmp_path_factory):
-    """Project decks of clkinv_8 A and a21oi_2 A1 on the corners of their committed grids."""
+    """Project decks of every table on the corners of its committed grid, and the survivor point."""
     root = tmp_path_factory.mktemp("probe")
     context = char_run.make_context([CLKINV, A21OI], kit.corner(CORNER), root / "runs")
     plans = []
-    for cell, pin, extra in ((CLKINV, "A", None), (A21OI, "A1", SURVIVOR)):
+    for cell, pin in TABLES:
         grid = committed_grid(cell, pin)
         index_1 = [grid.index_1[0], grid.index_1[-1]]
         index_2 = [grid.index_2[0], grid.index_2[-1]]
-        if extra:
-            index_1.insert(1, extra[0])
-            index_2.insert(1, extra[1])
+        if (cell, pin) == (A21OI, "A1"):
+            index_1.insert(1, SURVIVOR[0])
+            index_2.insert(1, SURVIVOR[1])
         plans.append(plan_of(context, cell, pin, index_1, index_2))
     tables, failures = char_run.simulate_arcs(plans, context, "probe")
     assert not failures
     return context, {plan.key: plan for plan in plans}, tables
+
+
+@pytest.fixture(scope="module")
+def smallest_alone(probe, tmp_path_factory):
+    """Stand-alone runs at the smallest slew and load of every table, with a 0.1 ps step."""
+    _, plans, _ = probe
+
+    def run(plan):
+        folder = tmp_path_factory.mktemp("alone")
+        return slowest_alone(plan, edges_alone(folder, plan, plan.grid.index_1[0], plan.grid.index_2[0]))
+
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        return dict(zip(plans, pool.map(run, plans.values())))
 
 
 def deck_steps(context, plan):
@@ -70,50 +137,22 @@ def deck_steps(context, plan):
             for key, value in re.findall(r"^step ([0-9 ]+) = (\S+)$", text, re.M)}
 
 
-def edge_alone(run_deck, folder, cell, pin, levels, rising_input, slew_ns, load_pf, step):
-    """Delay and 20-80 % transition (ns) of one edge run alone from its DC state."""
-    subcircuit = kit.read_subcircuit(cell)
-    ramp = slew_ns / 0.6 * 1e-9
-    start, end = (0.0, VDD) if rising_input else (VDD, 0.0)
-    sources = [f"v{pin} {pin} 0 pwl(0 {start} 20p {start} {20e-12 + ramp} {end})"]
-    sources += [f"v{name} {name} 0 dc {VDD if level else 0.0}" for name, level in levels]
-    output_rises = not rising_input
-    body = EDGE_DECK.format(
-        sources="\n".join(sources), ports=" ".join(subcircuit.ports), cell=cell, load=load_pf * 1e-12,
-        step=step, stop=20e-12 + ramp + 3e-9, pin=pin,
-        input_edge="rise" if rising_input else "fall", output_edge="rise" if output_rises else "fall",
-        slew_from=0.36 if output_rises else 1.44, slew_to=1.44 if output_rises else 0.36)
-    netlist = folder / f"{cell}.sp"
-    netlist.write_text(kit.write_subcircuit(subcircuit))
-    printed = run_deck(f"{cell} {pin} one edge from DC, step {step}", netlist, body)
-    values = {}
-    for name in ("delay", "transition"):
-        match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", printed, re.M)
-        assert match, f"ngspice printed no {name}"
-        values[name] = float(match.group(1)) * 1e9
-    return values
-
-
 # ------------------------------------------------------------------------------
 # Second simulation from DC
 # ------------------------------------------------------------------------------
 
-def test_a21oi_a1_rise_against_edge_alone(probe, run_deck, tmp_path):
-    context, plans, tables = probe
-    plan = plans[grids.table_key(A21OI, "Y", "A1")]
-    (state,) = side_states(parse_function(context.facts[A21OI].outputs["Y"]), context.facts[A21OI].inputs, "A1")
-    deck = tables[plan.key]["negative_unate"][0]
-    alone = edge_alone(run_deck, tmp_path, A21OI, "A1", state.others, False, plan.grid.index_1[0],
-                       plan.grid.index_2[0], 1e-13)
-    for table, measure in (("cell_rise", "delay"), ("rise_transition", "transition")):
-        value = deck[table][0, 0]
-        assert abs(value - alone[measure]) <= 0.01 * alone[measure], (table, value, alone[measure])
+def test_a21oi_a1_rise_against_edge_alone(probe, smallest_alone):
+    _, plans, tables = probe
+    key = grids.table_key(A21OI, "Y", "A1")
+    deck = tables[key]["negative_unate"][0]
+    for table in ("cell_rise", "rise_transition"):
+        alone = smallest_alone[key][("negative_unate", table)]
+        assert abs(deck[table][0, 0] - alone) <= 0.01 * alone, (table, deck[table][0, 0], alone)
 
 
 def test_survivor_point_within_bound_of_committed_library(probe):
-    context, plans, tables = probe
-    plan = plans[grids.table_key(A21OI, "Y", "A1")]
-    deck = tables[plan.key]["negative_unate"][0]
+    _, plans, tables = probe
+    deck = tables[grids.table_key(A21OI, "Y", "A1")]["negative_unate"][0]
     library = parse_library(ROOT / "libraries" / CORNER / f"{A21OI}.lib")
     (timing,) = [group for group in library.groups("cell")[0].group("pin", "Y").groups("timing")
                  if str(group.attribute("related_pin")).strip('"') == "A1"]
@@ -126,22 +165,18 @@ def test_survivor_point_within_bound_of_committed_library(probe):
 
 
 # ------------------------------------------------------------------------------
-# Step convergence at the smallest corner
+# Step convergence at the smallest corner of every table
 # ------------------------------------------------------------------------------
 
-def test_clkinv_smallest_corner_against_fine_step(probe, run_deck, tmp_path):
+@pytest.mark.parametrize("cell, pin", TABLES)
+def test_smallest_corner_against_fine_step(probe, smallest_alone, cell, pin):
     context, plans, tables = probe
-    plan = plans[grids.table_key(CLKINV, "Y", "A")]
-    step = deck_steps(context, plan)[(0, 0, 0, 0)]
-    assert step < 5e-12
-    deck = tables[plan.key]["negative_unate"][0]
-    slew, load = plan.grid.index_1[0], plan.grid.index_2[0]
-    rising = edge_alone(run_deck, tmp_path, CLKINV, "A", (), False, slew, load, 1e-13)
-    falling = edge_alone(run_deck, tmp_path, CLKINV, "A", (), True, slew, load, 1e-13)
-    for table, fine in (("cell_rise", rising["delay"]), ("rise_transition", rising["transition"]),
-                        ("cell_fall", falling["delay"]), ("fall_transition", falling["transition"])):
-        value = deck[table][0, 0]
-        assert abs(value - fine) <= max(0.01 * fine, 0.0001), (table, value, fine, step)
+    key = grids.table_key(cell, "Y", pin)
+    steps = deck_steps(context, plans[key])
+    assert all(steps[(state, 0, 0, 0)] < STEP_MAX for state in range(len(plans[key].states)))
+    for (sense, table), fine in smallest_alone[key].items():
+        deck = tables[key][sense][0][table][0, 0]
+        assert abs(deck - fine) <= max(0.01 * fine, 0.0001), (sense, table, deck, fine, steps)
 
 
 # ------------------------------------------------------------------------------

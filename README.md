@@ -55,11 +55,21 @@ adds no point, and stops with exit 2 when the file or one of its tables is missi
 Each deck is one ngspice control script for one cell and related pin. It loops
 over side states, gate-source sets, input slews and loads in one session, so the
 device models are loaded once. The input is a straight ramp whose full swing is
-the slew divided by the slew-threshold span (0.6 for 20 % to 80 %). One transient
-carries a rising and a falling input edge. Before the grid, one long run at the
-largest load sets the time each edge is given to settle, and every point checks
-that the output reached its rail. A measure that fails stops the cell with its run
-folder named, and no value is defaulted.
+the slew divided by the slew-threshold span (0.6 for 20 % to 80 %). Each edge of a
+point is its own transient, started from the DC operating point of its initial
+input state (the input held low before a rising edge and high before a falling
+one), so internal nodes such as the series pull-up node of a21oi_2 start where a
+resting cell holds them. Every edge checks at its end that the output reached its
+rail. A measure that fails stops the cell with its run folder named, and no value
+is defaulted.
+
+Before the grid, each side state runs both edges alone at three corners of its
+table: the fastest slew at the largest and at the smallest load, and the slowest
+slew at the smallest load. The run at the largest load sets the time each edge is
+given to settle. The three together give the output transition expected at every
+point, linear in slew and load, and the transient maximum step is a tenth of it,
+from 0.1 ps to 5 ps. A fixed 5 ps step left clkinv_8 transitions 12 % to 16 % long
+at the smallest slew and load, where the output edge lasts about 4 ps.
 
 Side states come from the output's function: every assignment of the other inputs
 under which the output follows the input. Each table point holds the slowest state
