@@ -100,23 +100,24 @@ The figures below name the run that made them.
 
 | Figure | Value | Run |
 |---|---|---|
-| Kit median error of delays and slews, tt_1v80_25C, plain netlists | 9.52 % (limit 25 %) | `.ci/run` on commit 38c369e, sign-off figure `kit_median_error_tt_1v80_25C_plain_pct` |
-| Worst delay or slew error against sign-off's ngspice runs | 0.52 of the bound (a21oi_2 A1 to Y rise between grid points, 111.63 ps against 114.62 ps) | the same run, report of the arcs check |
-| ngspice CPU time per table point | 0.224 CPU-s (949 points in 4 arc decks, 212.7 CPU-s, model loads included) | the same run, the `char` summary line |
-| CI wall time | 188 s on 8 cores, 248 s on 2 cores | the same run, and `.ci/run` on commit 38c369e under `taskset -c 0,1` |
+| Kit median error of delays and slews, tt_1v80_25C, plain netlists | 9.41 % (limit 25 %) | `.ci/run` on commit 25fd11b, sign-off figure `kit_median_error_tt_1v80_25C_plain_pct` |
+| Worst delay or slew error against sign-off's ngspice runs | 0.34 of the bound (clkinv_8 A to Y rise between grid points, 42.93 ps against 43.68 ps) | the same run, report of the arcs check |
+| ngspice CPU time per table point, one pulse a point with a 5 ps step (commit aa8d94a) | 0.195 CPU-s (962 points in 4 arc decks, 187.2 CPU-s, model loads included) | `bench/char_cpu.sh aa8d94a 926fc7d 8` on commit 25fd11b, both on the committed grids |
+| ngspice CPU time per table point, each edge from DC with the step tied to the edge (commit 926fc7d) | 0.275 CPU-s (264.3 CPU-s), 1.41 times the above | the same run |
+| CI wall time | 236 s on 8 cores, 369 s on 2 cores | `.ci/run` on commit 25fd11b, and again under `taskset -c 0,1` |
 
-The grid search, `ilex-ager char cells.toml --corner tt_1v80_25C --refine` on commit
-c171369, simulated every edge midpoint and cell centre of each final grid. Its worst
-errors between points are given in the table below, as they stand in
-`grids/tt_1v80_25C.toml`. Half the bound (2.5 % or 1 ps) is the target of the
-search, and two tables stay above it within the plan's two rounds and six added
-points per axis. Both are inside the whole bound and listed on the pending list.
+The grid search, `make grids` with the decks of commit 926fc7d, simulated every
+edge midpoint and cell centre of each final grid. Its worst errors between points
+are given in the table below, as they stand in `grids/tt_1v80_25C.toml`. Half the
+bound (2.5 % or 1 ps) is the target of the search, and two tables stay above it
+within the plan's two rounds and six added points per axis. Both are inside the
+whole bound and listed on the pending list.
 
 | Table | Grid | Worst error | Share of half the bound |
 |---|---|---|---|
-| clkinv_8 A to Y | 13 x 13 | 2.49 ps (3.7 %) | 1.49 |
+| clkinv_8 A to Y | 13 x 13 | 1.86 ps (3.5 %) | 1.39 |
 | a21oi_2 A1 to Y | 11 x 13 | 1.39 ps (2.2 %) | 0.88 |
-| a21oi_2 A2 to Y | 10 x 13 | 1.10 ps (2.5 %) | 0.99 |
+| a21oi_2 A2 to Y | 11 x 13 | 1.52 ps (2.1 %) | 0.82 |
 | a21oi_2 B1 to Y | 13 x 13 | 1.17 ps (5.1 %) | 1.17 |
 
 Sign-off compares one point between grid points of each table, so the search above
