@@ -202,3 +202,13 @@ def test_damaged_result_line_stops_cell(probe, monkeypatch, damage, message):
     tables, failures = char_run.simulate_arcs([plan], context, "probe")
     assert plan.key not in tables
     assert message in failures[plan.key]
+
+
+def test_failed_settle_run_stops_cell(monkeypatch, tmp_path):
+    # A settle window that ends before the input crosses its midpoint
+    monkeypatch.setattr("ilex_ager.char.decks.SETTLE_SHORT", -1e-11)
+    context = char_run.make_context([CLKINV], kit.corner(CORNER), tmp_path / "runs", workers=1)
+    plan = plan_of(context, CLKINV, "A", [0.01, 0.02], [0.0005, 0.001])
+    tables, failures = char_run.simulate_arcs([plan], context, "settle")
+    assert plan.key not in tables
+    assert "no single value" in failures[plan.key]

@@ -2,6 +2,9 @@
 @alters
 
 * Settle runs: each edge alone from DC at three corners of the grid
+* A failed measure leaves an earlier state's vector in place, so every one is cleared first.
+unlet edge_load_first edge_load_second edge_base_first edge_base_second edge_ramp_first edge_ramp_second
+unlet settle_gain edge_load edge_base edge_least edge_slow edge_per_farad edge_per_second edge step tstop probe
 @settle
 destroy all
 let edge_load = (edge_load_first + edge_load_second + abs(edge_load_first - edge_load_second)) / 2
