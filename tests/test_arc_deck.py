@@ -131,8 +131,12 @@ def smallest_alone(probe, tmp_path_factory):
         return dict(zip(plans, pool.map(run, plans.values())))
 
 
+def probe_results(context, plan):
+    return (context.runs / f"probe_{plan.cell}_{plan.output}_{plan.pin}" / "results.txt").read_text()
+
+
 def deck_steps(context, plan):
-    text = (context.runs / f"probe_{plan.cell}_{plan.output}_{plan.pin}" / "results.txt").read_text()
+    text = probe_results(context, plan)
     return {tuple(int(field) for field in key.split()): float(value)
             for key, value in re.findall(r"^step ([0-9 ]+) = (\S+)$", text, re.M)}
 
@@ -187,8 +191,7 @@ def test_smallest_corner_against_fine_step(probe, smallest_alone, cell, pin):
 def test_damaged_result_line_stops_cell(probe, monkeypatch, damage, message):
     context, plans, _ = probe
     plan = plans[grids.table_key(CLKINV, "Y", "A")]
-    name = f"probe_{plan.cell}_{plan.output}_{plan.pin}"
-    lines = (context.runs / name / "results.txt").read_text().splitlines()
+    lines = probe_results(context, plan).splitlines()
     index = next(number for number, line in enumerate(lines) if line.startswith("delay_second 0 0 0 0 "))
     if damage == "missing":
         del lines[index]
