@@ -2,6 +2,7 @@
 # test_liberty_merge.py: merging libraries that share units and conditions
 # ==============================================================================
 
+import re
 from pathlib import Path
 
 import pytest
@@ -20,6 +21,13 @@ def inverter():
 
 def latch():
     return parse_library(TINY, cells=["tiny_latch"])
+
+
+def head_line(path, type, name):
+    """Line of a group head in a Liberty file."""
+    head = re.compile(rf'\s*{type}\s*\(\s*"?{name}"?\s*\)')
+    return next(number for number, line in enumerate(path.read_text().splitlines(), start=1)
+                if head.match(line))
 
 
 def test_different_cells_merge():
@@ -73,8 +81,27 @@ def test_differing_operating_conditions_fail():
 
 
 def test_repeated_cell_fails():
-    with pytest.raises(InputError, match="tiny_inv .*worse arc .* not built yet"):
+    with pytest.raises(InputError) as caught:
         merge([inverter(), latch(), inverter()])
+    assert str(caught.value) == ("cell tiny_inv is in both library(tiny_tt) (input 1) and library(tiny_tt) "
+                                 "(input 3); choosing the worse arc of a repeated cell is not built yet")
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_repeated_cell_names_files_and_lines(tmp_path, swap):
+    written = tmp_path / "inv.lib"
+    written.write_text(format_group(inverter()))
+    lines = [head_line(path, "cell", "tiny_inv") for path in (TINY, written)]
+    assert lines[0] != lines[1]
+    places = [f"{TINY}:{lines[0]}", f"{written}:{lines[1]}"]
+
+    inputs = [str(TINY), str(written)]
+    if swap:
+        inputs.reverse()
+        places.reverse()
+    with pytest.raises(InputError) as caught:
+        merge(inputs)
+    assert str(caught.value).startswith(f"cell tiny_inv is in both {places[0]} and {places[1]}; ")
 
 
 def test_missing_file_fails(tmp_path):
@@ -101,8 +128,22 @@ def test_templates_are_united_by_name():
     # same name, other indices
     second.group("lu_table_template", "delay_2x3").set_attribute("variable_1", "constrained_pin_transition",
                                                                   kind="word")
-    with pytest.raises(InputError, match=r"lu_table_template\(delay_2x3\) of .* differs"):
+    with pytest.raises(InputError, match=r"lu_table_template\(delay_2x3\) of library\(tiny_tt\) \(input 2\) "
+                                         r"differs from the one of library\(tiny_tt\) \(input 1\): "):
         merge([inverter(), second])
+
+
+def test_differing_template_names_files_and_lines(tmp_path):
+    second = latch()
+    second.group("lu_table_template", "delay_2x3").set_attribute("variable_1", "constrained_pin_transition",
+                                                                  kind="word")
+    written = tmp_path / "latch.lib"
+    written.write_text(format_group(second))
+    lines = [head_line(path, "lu_table_template", "delay_2x3") for path in (TINY, written)]
+    with pytest.raises(InputError) as caught:
+        merge([TINY, written])
+    assert str(caught.value).startswith(f"lu_table_template(delay_2x3) of {written}:{lines[1]} differs from "
+                                        f"the one of {TINY}:{lines[0]}: ")
 
 
 def test_header_drops_cells():

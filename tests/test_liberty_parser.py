@@ -9,11 +9,12 @@ import pytest
 
 from ilex_ager import kit
 from ilex_ager.errors import InputError
-from ilex_ager.liberty import Attribute, Item, parse_library, parse_text
+from ilex_ager.liberty import Attribute, Group, Item, parse_library, parse_text
 
-CASES   = Path(__file__).parent / "cases" / "liberty"
-TINY    = CASES / "tiny.lib"
-INVERTER = "sky130_fd_sc_hd__clkinv_8"
+CASES     = Path(__file__).parent / "cases" / "liberty"
+TINY      = CASES / "tiny.lib"
+FOUR_AXIS = CASES / "four_axis.lib"
+INVERTER  = "sky130_fd_sc_hd__clkinv_8"
 
 
 def shipped_path():
@@ -99,6 +100,42 @@ def test_table_shapes(tiny):
     assert cube.complex("values")[1, 0, 1] == 6.0
 
 
+def test_four_axis_vectors():
+    library = parse_library(FOUR_AXIS)
+    assert library.group("lu_table_template", "ccsn_pnlh").attribute("variable_4") == "time"
+
+    stage = library.group("cell", "noisy_inv").group("pin", "Y").groups("timing")[0].group("ccsn_first_stage")
+    assert stage.group("dc_current", "ccsn_dc").complex("values").shape == (3, 2)
+    assert stage.group("output_voltage_fall").group("vector", "ccsn_ovrf").complex("values").shape == (1, 1, 5)
+
+    first, second = stage.group("propagated_noise_high").groups("vector")
+    assert first.complex("index_4").shape == (4,)
+    values = first.complex("values")
+    assert values.shape == (2, 1, 3, 4)
+    assert values[0, 0, 0, 0] == 1.1
+    assert values[0, 0, 1, 2] == 1.22
+    assert values[1, 0, 0, 3] == 2.13
+    assert values[1, 0, 2, 3] == 2.33
+    assert len(np.unique(values)) == values.size
+    assert second.complex("values").shape == (1, 1, 1, 5)
+    assert second.complex("values")[0, 0, 0, 3] == 1.41
+
+
+def test_group_lines():
+    library = parse_library(FOUR_AXIS)
+    cell = library.group("cell", "noisy_inv")
+    assert (library.line, cell.line, cell.group("pin", "A").line) == (6, 26, 73)
+    assert parse_library(FOUR_AXIS, cells=["noisy_inv"]).group("cell", "noisy_inv").line == 26
+    assert parse_library(TINY, cells=["tiny_latch"]).group("cell", "tiny_latch").line == 84
+
+    # lines are where a group came from, not part of its contents
+    assert cell.copy().line == 26
+    moved = parse_text("\n\n" + FOUR_AXIS.read_text())
+    assert moved.group("cell", "noisy_inv").line == 28
+    assert moved == library
+    assert Group.new("cell", ["built"]).line is None
+
+
 def test_selected_cells_only(tiny):
     library = parse_library(TINY, cells=["tiny_latch"])
     assert [cell.names for cell in library.groups("cell")] == [["tiny_latch"]]
@@ -121,6 +158,7 @@ def test_header_only():
     ("bad_table_number.lib",     "bad_table",     "8:35", "found '2..5'"),
     ("bad_attribute_number.lib", "bad_attribute", "5:27", "found '1.2.3'"),
     ("short_row.lib",            "short_row",     "9:29", "row has 2 numbers, the indices call for 3"),
+    ("four_axis_short_row.lib",  "short_vector",  "15:33", "row has 3 numbers, the indices call for 4"),
     ("extra_row.lib",            "extra_row",     "8:21", "values has 3 rows, the indices call for 2"),
     ("empty.lib",                "any_cell",      "1:1",  "expected a library group, found end of file"),
     ("no_library.lib",           "lonely",        "2:1",  "expected a library group, found cell(lonely)"),
@@ -148,6 +186,10 @@ def test_missing_file_fails(tmp_path):
     ("library (a) { }\nlibrary (b) { }",      "t.lib:2:1: expected end of file, found 'library'"),
     ("library (a) { w (1e, 2) ; }",           "t.lib:1:18: expected a number, found '1e'"),
     ("/* nothing */\n",                       "t.lib:2:1: expected a library group, found end of file"),
+    ('library (a) { v (x) { index_2 ("1") ; values ("1") ; } }',
+                                              "t.lib:1:39: a table with index_2 needs index_1"),
+    ('library (a) { v (x) { index_1 ("1") ; index_2 ("1") ; index_4 ("1, 2") ; values ("1, 2") ; } }',
+                                              "t.lib:1:74: a table with index_4 needs index_1, index_2 and index_3"),
 ])
 def test_syntax_error_messages(text, message):
     with pytest.raises(InputError) as caught:

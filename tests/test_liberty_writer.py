@@ -2,6 +2,7 @@
 # test_liberty_writer.py: write and read back, model equality and differences
 # ==============================================================================
 
+import os
 from pathlib import Path
 
 import numpy as np
@@ -12,13 +13,24 @@ from ilex_ager.errors import InputError
 from ilex_ager.liberty import (Attribute, Complex, Group, Item, compare, format_group,
                                parse_library, parse_text, write_file)
 
-CASES   = Path(__file__).parent / "cases" / "liberty"
-TINY    = CASES / "tiny.lib"
-CELLS   = ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__dfrtp_1"]
+CASES     = Path(__file__).parent / "cases" / "liberty"
+TINY      = CASES / "tiny.lib"
+FOUR_AXIS = CASES / "four_axis.lib"
+CELLS     = ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__dfrtp_1"]
+CCSNOISE  = ["sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib", "sky130_fd_sc_hd__ss_n40C_1v60_ccsnoise.lib"]
 
 
 def shipped_path():
     return kit.shipped_liberty(kit.corner("tt_1v80_25C"))
+
+
+def tables(group):
+    """Every table array under a group, depth first."""
+    found = [statement.values for statement in group.statements
+             if isinstance(statement, Complex) and statement.is_table]
+    for child in group.groups():
+        found.extend(tables(child))
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -40,6 +52,26 @@ def test_round_trip_shipped_cells():
     assert compare(library, again) == []
 
 
+def test_round_trip_four_axis_case():
+    library = parse_library(FOUR_AXIS)
+    again = parse_text(format_group(library))
+    assert compare(library, again) == []
+
+    first, second = tables(library), tables(again)
+    assert [array.shape for array in first] == [array.shape for array in second]
+    assert (2, 1, 3, 4) in [array.shape for array in first]
+    assert all(np.array_equal(left, right) for left, right in zip(first, second))
+
+
+# Each file is about 70 MB; its round trip takes 40 to 50 s and about 0.5 GB
+@pytest.mark.parametrize("name", CCSNOISE)
+def test_round_trip_shipped_ccsnoise(tmp_path, name):
+    library = parse_library(kit.pdk_root() / "libs.ref" / kit.LIBRARY / "lib" / name)
+    again = parse_library(write_file(library, tmp_path / name))
+    assert compare(library, again) == []
+    assert any(array.ndim == 4 for array in tables(library))
+
+
 def test_write_replaces_file_in_place(tmp_path):
     target = tmp_path / "out.lib"
     target.write_text("old text\n")
@@ -51,6 +83,28 @@ def test_write_replaces_file_in_place(tmp_path):
 def test_write_to_missing_folder_fails(tmp_path):
     with pytest.raises(InputError, match="cannot write"):
         write_file(parse_library(TINY, cells=[]), tmp_path / "absent" / "out.lib")
+
+
+def test_write_to_folder_fails(tmp_path):
+    target = tmp_path / "merged"
+    target.mkdir()
+    (target / "kept.lib").write_text("library (kept) { }\n")
+    with pytest.raises(InputError) as caught:
+        write_file(parse_library(TINY, cells=[]), target)
+    assert str(caught.value) == f"{target}: is a folder, give a file name to write"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["merged"]
+    assert sorted(path.name for path in target.iterdir()) == ["kept.lib"]
+
+
+@pytest.mark.parametrize("umask, mode", [(0o022, 0o644), (0o077, 0o600)])
+def test_written_mode_follows_umask(tmp_path, umask, mode):
+    library = parse_library(TINY, cells=[])
+    previous = os.umask(umask)
+    try:
+        written = write_file(library, tmp_path / "out.lib")
+    finally:
+        os.umask(previous)
+    assert written.stat().st_mode & 0o777 == mode
 
 
 # ------------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+from dataclasses import dataclass
 
 from ilex_ager.errors import InputError
 from ilex_ager.liberty.model import Attribute, Complex, Group, compare
@@ -43,11 +44,32 @@ def header(library):
                   if not (isinstance(statement, Group) and statement.type == "cell")])
 
 
+@dataclass
+class _Input:
+    """One library to merge and how messages name it."""
+
+    library: Group
+    label:   str
+    path:    str | None = None
+
+    def place(self, group):
+        """File and line of a group read from a file, else the input label."""
+        if self.path is None or group.line is None:
+            return self.label
+        return f"{self.path}:{group.line}"
+
+    def comment(self):
+        try:
+            return self.library.attribute("comment")
+        except InputError as error:
+            raise InputError(f"{self.label}: {error}") from None
+
+
 def _load(source, position):
     if isinstance(source, Group):
-        return source, f"{source.label()} (input {position})"
+        return _Input(source, f"{source.label()} (input {position})")
     if isinstance(source, (str, os.PathLike)):
-        return parse_library(source), str(source)
+        return _Input(parse_library(source), str(source), str(source))
     raise TypeError(f"not a library or a path: {source!r}")
 
 
@@ -69,35 +91,37 @@ def _shown(statements):
     return " and ".join(texts) or "nothing"
 
 
-def _check_agreement(first, first_label, other, other_label):
+def _check_agreement(first, other):
     for name in UNITS + THRESHOLDS + NOMINALS:
-        mine, theirs = _settings(first, name), _settings(other, name)
+        mine, theirs = _settings(first.library, name), _settings(other.library, name)
         if mine != theirs:
-            raise InputError(f"libraries disagree on {name}: {first_label} has {_shown(mine)}, "
-                             f"{other_label} has {_shown(theirs)}")
+            raise InputError(f"libraries disagree on {name}: {first.label} has {_shown(mine)}, "
+                             f"{other.label} has {_shown(theirs)}")
 
-    conditions = {tuple(group.names): group for group in first.groups("operating_conditions")}
-    others = {tuple(group.names): group for group in other.groups("operating_conditions")}
+    conditions = {tuple(group.names): group for group in first.library.groups("operating_conditions")}
+    others = {tuple(group.names): group for group in other.library.groups("operating_conditions")}
     for names in list(conditions) + [n for n in others if n not in conditions]:
         label = f"operating_conditions({','.join(names)})"
         if names not in others:
-            raise InputError(f"libraries disagree on {label}: only {first_label} has it")
+            raise InputError(f"libraries disagree on {label}: only {first.place(conditions[names])} has it")
         if names not in conditions:
-            raise InputError(f"libraries disagree on {label}: only {other_label} has it")
+            raise InputError(f"libraries disagree on {label}: only {other.place(others[names])} has it")
         differences = compare(conditions[names], others[names])
         if differences:
-            raise InputError(f"libraries disagree on {label} between {first_label} and "
-                             f"{other_label}: {differences[0]}")
+            raise InputError(f"libraries disagree on {label} between {first.place(conditions[names])} "
+                             f"and {other.place(others[names])}: {differences[0]}")
 
 
-def _add_template(merged, template, source_label):
+def _add_template(merged, template, source, origins):
+    key = (template.type, tuple(template.names))
     same = [group for group in merged.groups(template.type) if group.names == template.names]
     if same:
         differences = compare(same[0], template)
         if differences:
-            raise InputError(f"{template.label()} of {source_label} differs from the one "
-                             f"already merged: {differences[0]}")
+            raise InputError(f"{template.label()} of {source.place(template)} differs from the one "
+                             f"of {origins[key]}: {differences[0]}")
         return
+    origins[key] = source.place(template)
 
     # new templates go after the last template of their type
     position = len(merged.statements)
@@ -114,27 +138,31 @@ def merge(libraries):
         raise InputError("no libraries to merge")
     loaded = [_load(source, position) for position, source in enumerate(sources, start=1)]
 
-    first, first_label = loaded[0]
-    merged = header(first)
-    for library, label in loaded[1:]:
-        _check_agreement(first, first_label, library, label)
+    first = loaded[0]
+    merged = header(first.library)
+    origins = {}
+    for template_type in TEMPLATES:
+        for template in first.library.groups(template_type):
+            origins.setdefault((template.type, tuple(template.names)), first.place(template))
+    for other in loaded[1:]:
+        _check_agreement(first, other)
         for template_type in TEMPLATES:
-            for template in library.groups(template_type):
-                _add_template(merged, template, label)
+            for template in other.library.groups(template_type):
+                _add_template(merged, template, other, origins)
 
     # Inputs from different runs keep every comment, so none claims all the cells
-    comments = list(dict.fromkeys(library.attribute("comment") for library, _ in loaded
-                                  if library.attribute("comment") is not None))
+    comments = list(dict.fromkeys(comment for comment in (source.comment() for source in loaded)
+                                  if comment is not None))
     if len(comments) > 1:
         merged.set_attribute("comment", Attribute.string("comment", "; ".join(comments)))
 
     owners = {}
-    for library, label in loaded:
-        for cell in library.groups("cell"):
+    for source in loaded:
+        for cell in source.library.groups("cell"):
             name = cell.names[0] if cell.names else ""
             if name in owners:
-                raise InputError(f"cell {name} is in both {owners[name]} and {label}; choosing the "
-                                 f"worse arc of a repeated cell is not built yet")
-            owners[name] = label
+                raise InputError(f"cell {name} is in both {owners[name]} and {source.place(cell)}; "
+                                 f"choosing the worse arc of a repeated cell is not built yet")
+            owners[name] = source.place(cell)
             merged.statements.append(cell.copy())
     return merged

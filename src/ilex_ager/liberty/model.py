@@ -11,7 +11,8 @@ import numpy as np
 from ilex_ager.errors import InputError
 
 KINDS      = ("string", "number", "word", "expression")
-TABLE_KEYS = ("index_1", "index_2", "index_3", "values")
+INDEX_KEYS = ("index_1", "index_2", "index_3", "index_4")
+TABLE_KEYS = INDEX_KEYS + ("values",)
 
 NUMBER     = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 INTEGER    = re.compile(r"[-+]?\d+")
@@ -142,6 +143,7 @@ class Group:
     type: str
     names: list = field(default_factory=list)
     statements: list = field(default_factory=list)
+    line: int | None = field(default=None, kw_only=True)
 
     @classmethod
     def new(cls, type, names=(), statements=()):

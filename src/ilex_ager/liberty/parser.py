@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import functools
+import math
 import re
 from importlib import resources
 from pathlib import Path
@@ -12,7 +13,7 @@ from lark import Lark, Transformer
 from lark.exceptions import UnexpectedCharacters, UnexpectedInput, UnexpectedToken
 
 from ilex_ager.errors import InputError
-from ilex_ager.liberty.model import NUMBER, TABLE_KEYS, Attribute, Complex, Group, Item
+from ilex_ager.liberty.model import INDEX_KEYS, NUMBER, TABLE_KEYS, Attribute, Complex, Group, Item
 
 NUMBER_LIST  = re.compile(r"\s*(?:" + NUMBER.pattern + r")\s*(?:,\s*(?:" + NUMBER.pattern + r")\s*)*")
 NUMBER_LIKE  = re.compile(r"[-+.\d][-+.\deE]*")
@@ -128,15 +129,21 @@ def _table(name_token, items, shape):
     if name_token.value != "values":
         return np.array([value for row in rows for value in row], dtype=float)
 
-    length_1, length_2, length_3 = shape
-    if length_3 is not None:
-        if length_1 is None or length_2 is None:
-            raise _Problem("a table with index_3 needs index_1 and index_2", name_token.line, name_token.column)
-        expected_rows, width = length_1 * length_2, length_3
-    elif length_2 is not None:
-        expected_rows, width = length_1, length_2
-    elif length_1 is not None:
-        expected_rows, width = 1, length_1
+    # indices run from index_1 without a gap
+    axes = 0
+    while axes < len(shape) and shape[axes] is not None:
+        axes += 1
+    for position in range(axes + 1, len(shape)):
+        if shape[position] is not None:
+            earlier = INDEX_KEYS[:position]
+            needed = f"{', '.join(earlier[:-1])} and {earlier[-1]}" if position > 1 else earlier[0]
+            raise _Problem(f"a table with {INDEX_KEYS[position]} needs {needed}",
+                           name_token.line, name_token.column)
+
+    if axes > 1:
+        expected_rows, width = math.prod(shape[:axes - 1]), shape[axes - 1]
+    elif axes == 1:
+        expected_rows, width = 1, shape[0]
     else:
         expected_rows, width = None, len(rows[0])
 
@@ -150,9 +157,9 @@ def _table(name_token, items, shape):
                            line, column)
 
     array = np.array(rows, dtype=float)
-    if length_3 is not None:
-        return array.reshape(length_1, length_2, length_3)
-    if length_2 is not None or (length_1 is None and len(rows) > 1):
+    if axes > 2:
+        return array.reshape(shape[:axes])
+    if axes == 2 or (axes == 0 and len(rows) > 1):
         return array
     return array.reshape(-1)
 
@@ -214,8 +221,7 @@ class _Builder(Transformer):
                     raise _Problem(f"{name.value} is given twice", name.line, name.column)
                 if name.value != "values":
                     indices[name.value] = _table(name, items, None)
-            shape = tuple(len(indices[key]) if key in indices else None
-                          for key in ("index_1", "index_2", "index_3"))
+            shape = tuple(len(indices[key]) if key in indices else None for key in INDEX_KEYS)
             statements = []
             for statement in body:
                 if isinstance(statement, tuple):
@@ -225,7 +231,7 @@ class _Builder(Transformer):
                 statements.append(statement)
             body = statements
 
-        return Group(type_token.value, names, body)
+        return Group(type_token.value, names, body, line=type_token.line)
 
 
 @functools.cache

@@ -3,7 +3,7 @@
 # ==============================================================================
 
 import os
-import tempfile
+import secrets
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +11,8 @@ import numpy as np
 from ilex_ager.errors import InputError
 from ilex_ager.liberty.model import INTEGER, Attribute, Complex, Group, Item
 
-INDENT = "    "
+INDENT          = "    "
+TEMPORARY_TRIES = 100
 
 
 def _number(text):
@@ -88,22 +89,37 @@ def format_statement(statement):
     return "\n".join(_complex_lines(statement, ""))
 
 
+def _open_beside(path):
+    """New temporary file in the folder of the target, opened for writing."""
+    folder = path.parent if str(path.parent) else Path(".")
+    for _ in range(TEMPORARY_TRIES):
+        temporary = folder / f".{path.name}.{secrets.token_hex(4)}.tmp"
+
+        # Open with mode 0666 so that the umask sets the mode; a mkstemp file would stay 0600 after the rename.
+        try:
+            return os.open(temporary, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666), temporary
+        except FileExistsError:
+            continue
+        except OSError as error:
+            raise InputError(f"{path}: cannot write ({error.strerror})") from None
+    raise InputError(f"{path}: cannot write (no free temporary name in {folder})")
+
+
 def write_file(group, path):
     """Write a library through a temporary file in the target folder."""
     path = Path(path)
+    if path.is_dir():
+        raise InputError(f"{path}: is a folder, give a file name to write")
     text = format_group(group)
 
-    folder = path.parent if str(path.parent) else Path(".")
-    try:
-        handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=folder)
-    except OSError as error:
-        raise InputError(f"{path}: cannot write ({error.strerror})") from None
-
+    handle, temporary = _open_beside(path)
     try:
         with os.fdopen(handle, "w", encoding="utf-8") as stream:
             stream.write(text)
         os.replace(temporary, path)
-    except BaseException:
+    except BaseException as error:
         os.unlink(temporary)
+        if isinstance(error, OSError):
+            raise InputError(f"{path}: cannot write ({error.strerror})") from None
         raise
     return path
