@@ -4,7 +4,7 @@
 
 CORNER  ?= tt_1v80_25C
 JOBS    ?= $(shell nproc)
-ILEX    ?= ilex-ager
+ILEX    ?= $(if $(wildcard .venv/bin/ilex-ager),.venv/bin/ilex-ager,ilex-ager)
 
 .PHONY: libraries grids test
 

@@ -27,7 +27,7 @@ measure() {
     python3 -m venv "$tree/venv"
     "$tree/venv/bin/python" -m pip install --quiet "$tree"
     (cd "$tree" && venv/bin/ilex-ager char cells.toml --corner "$corner" -o out --grids "$grids" \
-        --jobs "$jobs" 2>&1 >/dev/null | grep '^char: ' | sed "s/^/$label $(git rev-parse --short "$revision") /")
+        --jobs "$jobs" 2>&1 >/dev/null | grep '^char: .*CPU-s per point' | sed "s/^/$label $(git rev-parse --short "$revision") /")
 }
 
 measure before "$before" | tee "$work/before.txt"

@@ -3,14 +3,14 @@
 # ==============================================================================
 
 import subprocess
+from pathlib import Path
 
 import pytest
 
 from ilex_ager import kit
 from ilex_ager.char.run import characterise
 
-SMALL_ARCS = [("sky130_fd_sc_hd__clkinv_8", "A"), ("sky130_fd_sc_hd__a21oi_2", "A1"),
-              ("sky130_fd_sc_hd__a21oi_2", "A2"), ("sky130_fd_sc_hd__a21oi_2", "B1")]
+CASES = Path(__file__).parent / "cases" / "char"
 
 # Models, temperature and supplies of every stand-alone deck
 DECK_HEAD = """* {title}
@@ -27,17 +27,8 @@ vnb VNB 0 0
 @pytest.fixture(scope="session")
 def small_char(tmp_path_factory):
     """clkinv_8 and a21oi_2 at tt_1v80_25C on a 2 x 2 grid."""
-    root = tmp_path_factory.mktemp("small_char")
-    cells = root / "cells.toml"
-    cells.write_text("".join(f'[[cell]]\nname = "{cell}"\n\n' for cell in dict.fromkeys(
-        cell for cell, _ in SMALL_ARCS)))
-    grids = root / "grids.toml"
-    grids.write_text("".join(
-        f'[[table]]\ncell = "{cell}"\noutput = "Y"\nrelated_pin = "{pin}"\n'
-        f"index_1 = [0.05, 0.2]\nindex_2 = [0.005, 0.05]\nadded_1 = 0\nadded_2 = 0\n"
-        f"verdict = \"pass\"\nworst_ps = 0.0\nworst_pct = 0.0\nworst_ratio = 0.0\n\n" for cell, pin in SMALL_ARCS))
-    out = root / "out"
-    assert characterise(cells, "tt_1v80_25C", out, grids_path=grids) == 0
+    out = tmp_path_factory.mktemp("small_char") / "out"
+    assert characterise(CASES / "two_cells.toml", "tt_1v80_25C", out, grids_path=CASES / "small_grid.toml") == 0
     return out
 
 

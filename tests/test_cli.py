@@ -2,6 +2,7 @@
 # test_cli.py: exit codes and messages of the command line
 # ==============================================================================
 
+import re
 from pathlib import Path
 
 import pytest
@@ -59,3 +60,84 @@ def test_unknown_cell_exits_2(tmp_path, capsys):
 def test_missing_cell_list_exits_2(tmp_path):
     assert main(["char", str(tmp_path / "none.toml"), "--corner", "tt_1v80_25C",
                  "-o", str(tmp_path / "out")]) == 2
+
+
+# ------------------------------------------------------------------------------
+# Help, version and the README
+# ------------------------------------------------------------------------------
+
+def subparsers():
+    from ilex_ager.cli import _parser
+    parser = _parser()
+    (commands,) = [action for action in parser._actions if action.choices and action.dest == "command"]
+    return parser, commands.choices
+
+
+def test_every_option_has_help():
+    parser, commands = subparsers()
+    for name, command in [("ilex-ager", parser), *commands.items()]:
+        for action in command._actions:
+            assert action.help, f"{name} {action.option_strings or action.dest} has no help"
+
+
+def test_corner_help_lists_known_corners(capsys):
+    with pytest.raises(SystemExit) as stop:
+        main(["char", "--help"])
+    assert stop.value.code == 0
+    assert "known: tt_1v80_25C" in capsys.readouterr().out
+
+
+def test_version(capsys):
+    from ilex_ager import __version__
+    with pytest.raises(SystemExit) as stop:
+        main(["--version"])
+    assert stop.value.code == 0
+    assert capsys.readouterr().out.strip() == f"ilex-ager {__version__}"
+
+
+def readme():
+    return (Path(__file__).parents[1] / "README.md").read_text()
+
+
+def test_readme_commands_parse():
+    from ilex_ager.cli import _parser
+    # Indented code lines, possibly joined by &&, and code spans without optional parts
+    commands = [part.strip() for line in readme().splitlines() if line.startswith("    ")
+                for part in line.split("&&") if part.strip().startswith((".venv/bin/ilex-ager ", "ilex-ager "))]
+    commands += [span for span in re.findall(r"`(ilex-ager [^`]*)`", readme()) if "[" not in span]
+    assert commands
+    for command in commands:
+        words = command.split()[1:]
+        if words == ["--version"]:
+            continue
+        _parser().parse_args(words)
+
+
+def test_readme_options_table_matches_the_cli():
+    _, commands = subparsers()
+    text = readme()
+    for name, command in commands.items():
+        rows = [line for line in text.splitlines() if line.startswith(f"| `ilex-ager {name} ")]
+        assert len(rows) == 1, name
+        shown = set(re.findall(r"(?<![\w-])(--?[a-z][\w-]*)", rows[0]))
+        options = {option for action in command._actions for option in action.option_strings
+                   if option.startswith("--") or option == "-o"} - {"--help", "--output"}
+        assert shown == options, (name, shown, options)
+
+
+def test_merge_into_a_folder_exits_2(tmp_path, capsys):
+    folder = tmp_path / "out"
+    folder.mkdir()
+    assert main(["merge", str(CASES / "tiny.lib"), "-o", str(folder)]) == 2
+    message = capsys.readouterr().err.strip()
+    assert message == f"ilex-ager merge: {folder}: is a folder, give a file name to write"
+    assert list(folder.iterdir()) == [] and sorted(path.name for path in tmp_path.iterdir()) == ["out"]
+
+
+def test_repeated_cell_names_both_files(tmp_path, capsys):
+    first = tmp_path / "first.lib"
+    first.write_text((CASES / "tiny.lib").read_text())
+    assert main(["merge", str(first), str(CASES / "tiny.lib"), "-o", str(tmp_path / "out.lib")]) == 2
+    message = capsys.readouterr().err
+    assert f"{first}:" in message and f"{CASES / 'tiny.lib'}:" in message
+    assert not (tmp_path / "out.lib").exists()

@@ -3,9 +3,11 @@
 # ==============================================================================
 
 import argparse
+import signal
 import sys
 
-from ilex_ager.errors import CheckError, InputError
+from ilex_ager import __version__, kit
+from ilex_ager.errors import CheckError, InputError, Interrupted
 
 
 def _positive_int(text):
@@ -20,19 +22,31 @@ def _positive_int(text):
 
 def _parser():
     parser = argparse.ArgumentParser(prog="ilex-ager", description="Fresh and aged sky130 Liberty.")
-    commands = parser.add_subparsers(dest="command", required=True)
+    parser.add_argument("--version", action="version", version=f"%(prog)s {__version__}")
+    commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND", help="char or merge")
 
-    char = commands.add_parser("char", help="characterise the cells of a cell list at one corner")
-    char.add_argument("cells", help="cells.toml")
-    char.add_argument("--corner", required=True)
-    char.add_argument("-o", "--output", required=True, help="output folder")
-    char.add_argument("--refine", action="store_true", help="search the grids and rewrite grids/CORNER.toml")
-    char.add_argument("--grids", help="grids file (default grids/CORNER.toml)")
-    char.add_argument("--jobs", type=_positive_int, help="ngspice processes at once (default: cores)")
+    # char
+    char = commands.add_parser(
+        "char", help="characterise the cells of a cell list at one corner",
+        description="Characterise the cells of a cell list at one corner, one Liberty file per cell.")
+    char.add_argument("cells", help="cell list, a TOML file of [[cell]] entries with a name")
+    char.add_argument("--corner", required=True, metavar="CORNER",
+                      help=f"corner to characterise (known: {', '.join(sorted(kit.CORNERS))})")
+    char.add_argument("-o", "--output", required=True, metavar="DIR",
+                      help="output folder, new, empty or written by an earlier char run, which it replaces")
+    char.add_argument("--refine", action="store_true",
+                      help="search each table's grid and rewrite the grids file")
+    char.add_argument("--grids", metavar="FILE",
+                      help="grids file (default: grids/CORNER.toml beside the cell list)")
+    char.add_argument("--jobs", type=_positive_int, metavar="N",
+                      help="ngspice processes at once (default: the number of cores)")
 
-    merge = commands.add_parser("merge", help="join libraries of one corner")
-    merge.add_argument("libraries", nargs="+")
-    merge.add_argument("-o", "--output", required=True)
+    # merge
+    merge = commands.add_parser(
+        "merge", help="join libraries of one corner",
+        description="Join Liberty libraries of one corner whose cells do not repeat.")
+    merge.add_argument("libraries", nargs="+", metavar="LIB", help="Liberty files, the first gives the header")
+    merge.add_argument("-o", "--output", required=True, metavar="FILE", help="merged Liberty file")
     return parser
 
 
@@ -44,23 +58,37 @@ def _char(arguments):
 
 def _merge(arguments):
     from ilex_ager.liberty.edit import merge
-    from ilex_ager.liberty.parser import parse_library
     from ilex_ager.liberty.writer import write_file
-    libraries = [parse_library(path) for path in arguments.libraries]
-    write_file(merge(libraries), arguments.output)
+    write_file(merge(arguments.libraries), arguments.output)
     return 0
 
 
 COMMANDS = {"char": _char, "merge": _merge}
 
 
+def _stop(number, frame):
+    # Further signals would cut the clean-up short
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, signal.SIG_IGN)
+    raise Interrupted(signal.Signals(number).name)
+
+
 def main(argv=None):
     arguments = _parser().parse_args(argv)
+    handlers = {number: signal.signal(number, _stop) for number in (signal.SIGINT, signal.SIGTERM)}
     try:
         return COMMANDS[arguments.command](arguments)
     except (InputError, CheckError) as error:
         print(f"ilex-ager {arguments.command}: {error}", file=sys.stderr)
         return error.exit_code
+    except Interrupted as stop:
+        ended = "every ngspice run was ended and " if arguments.command == "char" else ""
+        print(f"ilex-ager {arguments.command}: stopped by {stop.name}; {ended}no output was written",
+              file=sys.stderr)
+        return stop.exit_code
+    finally:
+        for number, handler in handlers.items():
+            signal.signal(number, handler)
 
 
 if __name__ == "__main__":

@@ -27,3 +27,16 @@ def read_toml(path, what):
         return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"{path}: {error}") from None
+
+
+class Interrupted(BaseException):
+    """SIGINT or SIGTERM reached the command (exit 130).
+
+    A BaseException, so that no handler of ordinary errors can swallow it.
+    """
+
+    exit_code = 130
+
+    def __init__(self, name):
+        super().__init__(name)
+        self.name = name

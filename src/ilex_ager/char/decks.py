@@ -136,7 +136,8 @@ def arc_job(name, subcircuit, netlist, inputs, pin, output, states, shift_sets, 
         loads=" ".join(number(value) for value in loads_farads),
         body="\n".join(body),
     )
-    return Job(name, deck, {NETLIST: netlist})
+    points = len(states) * len(shift_sets) * len(slews_seconds) * len(loads_farads)
+    return Job(name, deck, {NETLIST: netlist}, points)
 
 
 # ------------------------------------------------------------------------------

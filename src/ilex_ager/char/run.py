@@ -3,9 +3,13 @@
 # ==============================================================================
 
 import os
+import re
 import resource
+import shutil
+import signal
 import subprocess
 import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -18,7 +22,7 @@ from ilex_ager.char.logic import parse_function, side_states, slowest, vectors
 from ilex_ager.errors import CheckError, InputError, read_toml
 from ilex_ager.kit.header import read_shipped
 from ilex_ager.liberty.writer import write_file
-from ilex_ager.spice import read_results, run_jobs
+from ilex_ager.spice import ngspice, read_results, run_jobs
 
 SIGNIFICANT     = 7
 LEVEL_TOLERANCE = 0.02
@@ -30,14 +34,34 @@ MEASURES        = ("delay_first", "slew_first", "delay_second", "slew_second")
 # Inputs
 # ------------------------------------------------------------------------------
 
+NAME_LINE = re.compile(r"""^\s*name\s*=\s*(["'])(.*?)\1""")
+
+
+def listed_lines(path):
+    """Lines of each cell name in a cell list, in the order they appear."""
+    lines = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        match = NAME_LINE.match(line)
+        if match:
+            lines.setdefault(match.group(2), []).append(number)
+    return lines
+
+
+def where_listed(path, name, occurrence=0):
+    lines = listed_lines(path).get(name, [])
+    return f"{path}:{lines[occurrence]}" if len(lines) > occurrence else str(path)
+
+
 def read_cells(path):
     path = Path(path)
     data = read_toml(path, "cell list")
     names = [entry.get("name") for entry in data.get("cell", [])]
     if not names or not all(isinstance(name, str) and name for name in names):
         raise InputError(f"{path}: needs [[cell]] entries, each with a name")
-    if len(set(names)) != len(names):
-        raise InputError(f"{path}: a cell is listed twice")
+    for position, name in enumerate(names):
+        if name in names[:position]:
+            first = where_listed(path, name).rpartition(":")[2]
+            raise InputError(f"{where_listed(path, name, 1)}: cell {name} is listed twice (first at line {first})")
     return names
 
 
@@ -56,14 +80,18 @@ class ArcPlan:
 
 @dataclass
 class Context:
-    corner:      object
-    header:      object
-    facts:       dict
-    subcircuits: dict
-    netlists:    dict
-    runs:        Path
-    workers:     int
-    shift_sets:  list = field(default_factory=lambda: [None])
+    corner:       object
+    header:       object
+    facts:        dict
+    subcircuits:  dict
+    netlists:     dict
+    runs:         Path
+    workers:      int
+    shift_sets:   list = field(default_factory=lambda: [None])
+    capacitances: dict = field(default_factory=dict)
+    tables:       dict = field(default_factory=dict)
+    plans:        list = field(default_factory=list)
+    searched:     dict = field(default_factory=dict)
 
 
 def make_context(names, corner, runs, workers=None, shifts=None):
@@ -130,7 +158,7 @@ def cell_keys(facts):
 # Arc tables
 # ------------------------------------------------------------------------------
 
-def arc_plans(facts, stored):
+def arc_plans(facts, stored, grids_path=None, remedy="run ilex-ager char with --refine"):
     plans = []
     for output, text in facts.outputs.items():
         if output in facts.three_state:
@@ -145,13 +173,13 @@ def arc_plans(facts, stored):
             key = grids.table_key(facts.name, output, pin)
             if stored is not None:
                 if key not in stored:
-                    raise InputError(f"grids file has no table {key} (run char --refine)")
+                    raise InputError(f"{grids_path or 'grids file'}: no grid for table {key}; {remedy}")
                 start = stored[key]
             elif (output, pin) in facts.grids:
                 index_1, index_2 = facts.grids[(output, pin)]
                 start = grids.Grid(index_1, index_2)
             else:
-                raise InputError(f"{facts.name}: no grid for {pin} to {output}")
+                raise InputError(f"{facts.name}: the shipped Liberty gives no grid for {pin} to {output}")
             plans.append(ArcPlan(facts.name, output, pin, states, start))
     return plans
 
@@ -335,15 +363,121 @@ def ngspice_version():
     raise CheckError("ngspice printed no version")
 
 
+MANIFEST_TITLE = "# manifest.toml: written by ilex-ager char"
+
+
+def is_output_folder(folder):
+    """True for a folder that an earlier char run wrote, told by its manifest's title."""
+    try:
+        with open(Path(folder) / "manifest.toml") as manifest:
+            return manifest.readline().rstrip("\n") == MANIFEST_TITLE
+    except (OSError, UnicodeDecodeError):
+        return False
+
+
+def check_target(out):
+    if out.exists() and not out.is_dir():
+        raise InputError(f"{out}: is a file, not an output folder")
+    if out.is_dir() and any(out.iterdir()) and not is_output_folder(out):
+        raise InputError(f"{out}: holds files that no char run wrote (no ilex-ager manifest.toml); "
+                         f"give a new or empty folder")
+
+
+def refuse_unbuilt(facts, cells_path):
+    """Stop on cells that this release cannot characterise, before any simulation."""
+    for name, cell in facts.items():
+        where = where_listed(cells_path, name)
+        if cell.sequential:
+            raise InputError(f"{where}: {name} is sequential ({cell.sequential}); "
+                             f"sequential cells are not in this release")
+        for output, enable in cell.three_state.items():
+            raise InputError(f"{where}: {name}/{output} is three-state (three_state : {enable}); "
+                             f"three-state arcs are not built yet")
+
+
+def staging_folder(out):
+    target = out.resolve()
+    if not target.name:
+        raise InputError(f"{out}: not a folder that a run can replace")
+    return target.with_name(f".{target.name}.ilex-ager-{os.getpid()}")
+
+
+def install(staging, out):
+    """Put a finished run in place of the earlier output, with no signal in between."""
+    signals = {signal.SIGINT, signal.SIGTERM}
+    signal.pthread_sigmask(signal.SIG_BLOCK, signals)
+    try:
+        if out.exists():
+            if not is_output_folder(out) and any(out.iterdir()):
+                raise InputError(f"{out}: was filled by something else during the run; "
+                                 f"this run was not put in its place")
+            old = staging.with_name(f"{staging.name}.old")
+            out.rename(old)
+            staging.rename(out)
+            shutil.rmtree(old)
+        else:
+            staging.rename(out)
+    finally:
+        signal.pthread_sigmask(signal.SIG_UNBLOCK, signals)
+
+
 def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=None, grids_path=None,
                  shifts=None, variant="fresh"):
+    started = time.monotonic()
+    cpu_before = _child_cpu()
     names = read_cells(cells_path)
     corner = kit.corner(corner_name)
     grids_path = Path(grids_path) if grids_path else Path(cells_path).parent / "grids" / f"{corner.name}.toml"
     out = Path(out_dir)
-    context = make_context(names, corner, out / "runs", workers, shifts)
-    header_facts, facts, subcircuits = context.header, context.facts, context.subcircuits
+    check_target(out)
+    ngspice()
+
+    # Refusals, before anything is simulated or written
+    for name in names:
+        if not kit.has_cell(name):
+            raise InputError(f"{where_listed(cells_path, name)}: unknown cell {name}, "
+                             f"not in {kit.cell_spice().name}")
+    staging = staging_folder(out)
+    context = make_context(names, corner, staging / "runs", workers, shifts)
+    refuse_unbuilt(context.facts, cells_path)
     stored = None if refine_grid else grids.read_grids(grids_path)
+    remedy = (f"make one with `make grids CORNER={corner.name}` "
+              f"(ilex-ager char {cells_path} --corner {corner.name} --refine -o DIR)")
+    plans_by_cell = {name: arc_plans(context.facts[name], stored, grids_path, remedy) for name in names}
+
+    try:
+        staging.mkdir(parents=True)
+    except OSError as error:
+        raise InputError(f"{out}: cannot make the output folder beside it ({error.strerror})") from None
+    try:
+        failures, written = _run(names, corner, context, plans_by_cell, staging, refine_grid, grids_path,
+                                 variant)
+        failures = {name: message.replace(str(staging), str(out.resolve()))
+                    for name, message in failures.items()}
+        write_manifest(staging, corner, context.header, names, written, failures, context)
+        install(staging, out)
+        if refine_grid:
+            grids.write_grids(grids_path, corner.name, context.searched)
+    except BaseException:
+        shutil.rmtree(staging, ignore_errors=True)
+        raise
+
+    # Summary
+    for name, message in failures.items():
+        print(f"char: {name} left out: {message}", file=sys.stderr)
+    for name in written:
+        print(f"char: wrote {out / f'{name}.lib'}", file=sys.stderr)
+    if refine_grid:
+        print(f"char: wrote {grids_path}", file=sys.stderr)
+    print(f"char: wrote {out / 'manifest.toml'}, {len(names)} netlists in {out / 'netlists'} and the run "
+          f"folders in {out / 'runs'}; {time.monotonic() - started:.0f} s wall, "
+          f"{_child_cpu() - cpu_before:.1f} CPU-s of ngspice", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def _run(names, corner, context, plans_by_cell, out, refine_grid, grids_path, variant):
+    """Simulate into a staging folder and write its libraries; failures and written cells."""
+    header_facts, facts, subcircuits = context.header, context.facts, context.subcircuits
 
     # Netlists
     (out / "netlists").mkdir(parents=True, exist_ok=True)
@@ -366,12 +500,13 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
                                                  header_facts.capacitance_unit, outcome.folder)
         except CheckError as error:
             failures[name] = str(error)
+    context.capacitances = capacitances
 
     # Arcs
-    plans = [plan for name in names if name not in failures for plan in arc_plans(facts[name], stored)]
+    plans = [plan for name in names if name not in failures for plan in plans_by_cell[name]]
     if refine_grid:
         final, arc_failures = refine(plans, context)
-        grids.write_grids(grids_path, corner.name, {key: plan.grid for key, (plan, _) in final.items()})
+        context.searched = {key: plan.grid for key, (plan, _) in final.items()}
         tables = {key: result for key, (_, result) in final.items()}
     else:
         recorded = {plan.key: miss_message(plan) for plan in plans if plan.grid.verdict == "miss"}
@@ -385,6 +520,8 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
               f"{seconds / max(points, 1):.3f} CPU-s per point with model loads", file=sys.stderr)
     for key, message in arc_failures.items():
         failures.setdefault(key.split("/")[0], message)
+    context.tables = tables
+    context.plans = plans
 
     # Libraries
     written = []
@@ -417,11 +554,7 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
         library.add(cell_group(cell))
         write_file(library, out / f"{name}.lib")
         written.append(name)
-
-    write_manifest(out, corner, header_facts, names, written, failures, plans, capacitances, context, tables)
-    for name, message in failures.items():
-        print(f"char: {name} left out: {message}", file=sys.stderr)
-    return 1 if failures else 0
+    return failures, written
 
 
 def state_summary(plan, by_sense):
@@ -442,9 +575,10 @@ def state_summary(plan, by_sense):
     return lines
 
 
-def write_manifest(out, corner, header_facts, names, written, failures, plans, capacitances, context, tables):
+def write_manifest(out, corner, header_facts, names, written, failures, context):
+    capacitances, tables, plans = context.capacitances, context.tables, context.plans
     lines = [
-        "# manifest.toml: written by ilex-ager char",
+        MANIFEST_TITLE,
         "",
         f'kit          = "{kit.PDK_VARIANT}/{kit.LIBRARY}"',
         f'corner       = "{corner.name}"',

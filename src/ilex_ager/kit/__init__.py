@@ -2,6 +2,7 @@
 # kit: sky130A corners, device models, cell netlists and headers
 # ==============================================================================
 
+import functools
 import os
 import re
 from dataclasses import dataclass
@@ -109,6 +110,16 @@ class Subcircuit:
 
     def pmos(self):
         return [device for device in self.devices if device.is_pmos]
+
+
+@functools.cache
+def _subcircuit_names(path):
+    text = Path(path).read_text()
+    return {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def has_cell(cell, path=None):
+    return cell.lower() in _subcircuit_names(Path(path) if path else cell_spice())
 
 
 def read_subcircuit(cell, path=None):

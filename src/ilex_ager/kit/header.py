@@ -11,6 +11,7 @@ from ilex_ager.liberty.parser import parse_library
 TIME_UNITS        = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9}
 CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12}
 DIRECTIONS        = ("rise", "fall")
+STATE_GROUPS      = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
 
 
 @dataclass
@@ -37,6 +38,7 @@ class CellFacts:
     outputs:     dict
     three_state: dict = field(default_factory=dict)
     grids:       dict = field(default_factory=dict)
+    sequential:  str = ""
 
 
 def _required(group, name):
@@ -91,6 +93,13 @@ def read_cell(library, name):
     if cell is None:
         raise InputError(f"unknown cell '{name}' in the shipped Liberty")
     facts = CellFacts(name, [], {})
+
+    # Sequential cells stop here, before their pins are read as combinational ones
+    for kind in STATE_GROUPS:
+        for group in cell.groups(kind):
+            facts.sequential = group.label()
+            return facts
+
     for pin in cell.groups("pin"):
         pin_name = pin.names[0]
         direction = pin.attribute("direction")

@@ -8,7 +8,9 @@ import shutil
 import string
 import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from importlib import resources
 from pathlib import Path
@@ -47,9 +49,10 @@ def number(value):
 
 @dataclass
 class Job:
-    name:  str
-    deck:  str
-    files: dict = field(default_factory=dict)
+    name:   str
+    deck:   str
+    files:  dict = field(default_factory=dict)
+    points: int = 0
 
 
 @dataclass
@@ -60,10 +63,46 @@ class Outcome:
     results: str
 
 
+class Stopped(Exception):
+    """A job that was not started because the run is being stopped."""
+
+
+class Processes:
+    """Running ngspice processes, so that a stop can end every one at once."""
+
+    def __init__(self):
+        self.lock    = threading.Lock()
+        self.live    = set()
+        self.stopped = False
+
+    def start(self, command, **options):
+        with self.lock:
+            if self.stopped:
+                raise Stopped()
+
+            # A session of its own keeps a terminal's Ctrl-C away from ngspice, which is ended here instead
+            process = subprocess.Popen(command, start_new_session=True, **options)
+            self.live.add(process)
+        return process
+
+    def finish(self, process):
+        with self.lock:
+            self.live.discard(process)
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            running = list(self.live)
+            for process in running:
+                process.kill()
+        for process in running:
+            process.wait()
+
+
 def ngspice():
     path = shutil.which("ngspice")
     if not path:
-        raise CheckError("ngspice is not on PATH")
+        raise InputError("ngspice is not on PATH")
     return path
 
 
@@ -81,11 +120,16 @@ def prepare(job, root):
     return folder
 
 
-def run_one(job, root):
+def run_one(job, root, processes=None):
+    processes = processes or Processes()
     folder = prepare(job, root)
     with open(folder / "ngspice.log", "w") as log:
-        status = subprocess.run([ngspice(), "-b", "deck.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+        process = processes.start([ngspice(), "-b", "deck.sp"], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        try:
+            status = process.wait()
+        finally:
+            processes.finish(process)
     results = folder / RESULTS
     text = results.read_text() if results.is_file() else ""
     return Outcome(job.name, folder, status, text)
@@ -94,13 +138,30 @@ def run_one(job, root):
 def run_jobs(jobs, root, workers=None):
     """Run every job, one ngspice process a worker, and return outcomes by name."""
     workers = workers or os.cpu_count() or 1
+    total_points = sum(job.points for job in jobs)
+    processes = Processes()
+    started = time.monotonic()
     outcomes = {}
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_one, job, root) for job in jobs]
-        for count, future in enumerate(futures, start=1):
+    points = 0
+    pool = ThreadPoolExecutor(max_workers=workers)
+    futures = {}
+    try:
+        futures = {pool.submit(run_one, job, root, processes): job for job in jobs}
+        for count, future in enumerate(as_completed(futures), start=1):
             outcome = future.result()
             outcomes[outcome.name] = outcome
-            print(f"ngspice: {count}/{len(jobs)} decks done ({outcome.name})", file=sys.stderr)
+            points += futures[future].points
+            done = f", {points}/{total_points} points" if total_points else ""
+            print(f"ngspice: {count}/{len(jobs)} decks{done}, {time.monotonic() - started:.0f} s "
+                  f"({outcome.name})", file=sys.stderr, flush=True)
+    except BaseException:
+        # An interrupt or a failed job ends every running ngspice before the pool winds down
+        processes.stop()
+        for future in futures:
+            future.cancel()
+        raise
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
     return outcomes
 
 

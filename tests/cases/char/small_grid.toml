@@ -1,0 +1,55 @@
+# ==============================================================================
+# small_grid.toml: two slews and two loads a table
+# ==============================================================================
+
+[[table]]
+cell        = "sky130_fd_sc_hd__clkinv_8"
+output      = "Y"
+related_pin = "A"
+index_1     = [0.05, 0.2]
+index_2     = [0.005, 0.05]
+added_1     = 0
+added_2     = 0
+verdict     = "pass"
+worst_ps    = 0.0
+worst_pct   = 0.0
+worst_ratio = 0.0
+
+[[table]]
+cell        = "sky130_fd_sc_hd__a21oi_2"
+output      = "Y"
+related_pin = "A1"
+index_1     = [0.05, 0.2]
+index_2     = [0.005, 0.05]
+added_1     = 0
+added_2     = 0
+verdict     = "pass"
+worst_ps    = 0.0
+worst_pct   = 0.0
+worst_ratio = 0.0
+
+[[table]]
+cell        = "sky130_fd_sc_hd__a21oi_2"
+output      = "Y"
+related_pin = "A2"
+index_1     = [0.05, 0.2]
+index_2     = [0.005, 0.05]
+added_1     = 0
+added_2     = 0
+verdict     = "pass"
+worst_ps    = 0.0
+worst_pct   = 0.0
+worst_ratio = 0.0
+
+[[table]]
+cell        = "sky130_fd_sc_hd__a21oi_2"
+output      = "Y"
+related_pin = "B1"
+index_1     = [0.05, 0.2]
+index_2     = [0.005, 0.05]
+added_1     = 0
+added_2     = 0
+verdict     = "pass"
+worst_ps    = 0.0
+worst_pct   = 0.0
+worst_ratio = 0.0

@@ -1,0 +1,235 @@
+# ==============================================================================
+# test_char_outputs.py: whole outputs, refusals and stops of char
+# ==============================================================================
+
+import hashlib
+import os
+import shutil
+import signal
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from ilex_ager.char import run as char_run
+from ilex_ager.cli import main
+from ilex_ager.errors import CheckError
+
+CASES   = Path(__file__).parent / "cases" / "char"
+CORNER  = "tt_1v80_25C"
+CLKINV  = "sky130_fd_sc_hd__clkinv_8"
+A21OI   = "sky130_fd_sc_hd__a21oi_2"
+GRID    = CASES / "small_grid.toml"
+
+# Polls of a stopped run, 0.1 s apart
+POLLS   = 1200
+
+
+def snapshot(folder):
+    """Path, mode and digest of every file under a folder."""
+    folder = Path(folder)
+    if not folder.exists():
+        return None
+    return {str(path.relative_to(folder)): (path.stat().st_mode & 0o777, hashlib.sha256(path.read_bytes()).hexdigest())
+            for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+def leftovers(parent):
+    """Staging folders that a run left beside its output."""
+    return sorted(path.name for path in Path(parent).iterdir() if ".ilex-ager-" in path.name)
+
+
+def char(cells, out, *options):
+    return main(["char", str(cells), "--corner", CORNER, "-o", str(out), "--grids", str(GRID), *options])
+
+
+@pytest.fixture
+def earlier(small_char, tmp_path):
+    """A copy of a finished two-cell run, as an earlier output folder."""
+    out = tmp_path / "out"
+    shutil.copytree(small_char, out)
+    return out
+
+
+@pytest.fixture
+def no_simulation(monkeypatch):
+    def refuse(*arguments, **options):
+        raise AssertionError("a deck was run")
+
+    monkeypatch.setattr(char_run, "run_jobs", refuse)
+
+
+# ------------------------------------------------------------------------------
+# One run's results
+# ------------------------------------------------------------------------------
+
+def test_second_run_replaces_the_earlier_folder(earlier, capsys):
+    assert (earlier / f"{A21OI}.lib").is_file()
+    assert char(CASES / "one_cell.toml", earlier) == 0
+    assert sorted(path.name for path in earlier.glob("*.lib")) == [f"{CLKINV}.lib"]
+    assert sorted(path.name for path in (earlier / "netlists").iterdir()) == [f"{CLKINV}.sp"]
+    assert not [path for path in (earlier / "runs").iterdir() if "a21oi" in path.name]
+    manifest = tomllib.loads((earlier / "manifest.toml").read_text())
+    assert manifest["cells"] == [CLKINV] and manifest["written"] == [CLKINV]
+    assert leftovers(earlier.parent) == []
+
+    # Progress and summary
+    err = capsys.readouterr().err
+    assert "ngspice: 1/1 decks, 4/4 points, " in err
+    assert f"char: wrote {earlier / f'{CLKINV}.lib'}" in err
+    assert " s wall, " in err and "CPU-s of ngspice" in err
+
+
+def test_written_files_follow_the_umask(small_char):
+    for path in [*small_char.glob("*.lib"), small_char / "manifest.toml"]:
+        assert path.stat().st_mode & 0o777 == 0o666 & ~current_umask(), path
+
+
+def current_umask():
+    mask = os.umask(0o022)
+    os.umask(mask)
+    return mask
+
+
+def test_failed_run_keeps_the_earlier_folder(earlier, monkeypatch, capsys):
+    before = snapshot(earlier)
+
+    def broken(*arguments, **options):
+        raise CheckError("ngspice run broke")
+
+    monkeypatch.setattr(char_run, "run_jobs", broken)
+    assert char(CASES / "one_cell.toml", earlier) == 1
+    assert snapshot(earlier) == before
+    assert leftovers(earlier.parent) == []
+    assert capsys.readouterr().err.strip() == "ilex-ager char: ngspice run broke"
+
+
+def test_foreign_folder_is_refused(tmp_path, no_simulation, capsys):
+    out = tmp_path / "notes"
+    out.mkdir()
+    (out / "notes.txt").write_text("kept\n")
+    before = snapshot(out)
+    assert char(CASES / "one_cell.toml", out) == 2
+    message = capsys.readouterr().err.strip()
+    assert message.startswith(f"ilex-ager char: {out}: holds files that no char run wrote") and "\n" not in message
+    assert snapshot(out) == before
+    assert leftovers(tmp_path) == []
+
+
+def test_output_that_is_a_file_is_refused(tmp_path, no_simulation, capsys):
+    out = tmp_path / "out.lib"
+    out.write_text("kept\n")
+    assert char(CASES / "one_cell.toml", out) == 2
+    assert capsys.readouterr().err.strip() == f"ilex-ager char: {out}: is a file, not an output folder"
+    assert out.read_text() == "kept\n"
+    assert leftovers(tmp_path) == []
+
+
+def test_missing_ngspice_writes_nothing(tmp_path, monkeypatch, no_simulation, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    out = tmp_path / "out"
+    assert char(CASES / "one_cell.toml", out) == 2
+    assert capsys.readouterr().err.strip() == "ilex-ager char: ngspice is not on PATH"
+    assert not out.exists() and leftovers(tmp_path) == []
+
+
+# ------------------------------------------------------------------------------
+# Refusals before any simulation
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cells, message", [
+    ("sequential.toml", "sequential.toml:7: sky130_fd_sc_hd__dfxtp_1 is sequential (ff(IQ,IQ_N)); "
+                        "sequential cells are not in this release"),
+    ("three_state.toml", "three_state.toml:4: sky130_fd_sc_hd__ebufn_4/Z is three-state (three_state : (TE_B)); "
+                         "three-state arcs are not built yet"),
+    ("no_grid.toml", "small_grid.toml: no grid for table sky130_fd_sc_hd__nand2_1/Y/A; make one with "
+                     "`make grids CORNER=tt_1v80_25C`"),
+    ("repeated.toml", "repeated.toml:10: cell sky130_fd_sc_hd__clkinv_8 is listed twice (first at line 4)"),
+    ("unknown.toml", "unknown.toml:7: unknown cell sky130_fd_sc_hd__nokit_1, not in sky130_fd_sc_hd.spice"),
+])
+def test_cell_refused_before_simulation(cells, message, tmp_path, no_simulation, capsys):
+    out = tmp_path / "out"
+    assert char(CASES / cells, out) == 2
+    err = capsys.readouterr().err.strip()
+    assert "\n" not in err and message in err
+    assert not out.exists() and leftovers(tmp_path) == []
+
+
+# ------------------------------------------------------------------------------
+# Stops
+# ------------------------------------------------------------------------------
+
+def ngspice_under(folder):
+    """ngspice processes whose working folder is under a folder."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            command = (entry / "cmdline").read_bytes().split(b"\0")[0]
+            cwd = os.readlink(entry / "cwd")
+        except OSError:
+            continue
+        if command.endswith(b"ngspice") and cwd.startswith(str(folder)):
+            found.append(int(entry.name))
+    return found
+
+
+@pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM])
+@pytest.mark.parametrize("before", ["none", "earlier"])
+def test_stop_ends_ngspice_and_writes_nothing(number, before, small_char, tmp_path):
+    out = tmp_path / "out"
+    if before == "earlier":
+        shutil.copytree(small_char, out)
+    expected = snapshot(out)
+    command = [sys.executable, "-m", "ilex_ager.cli", "char", str(CASES / "one_cell.toml"), "--corner", CORNER,
+               "-o", str(out), "--grids", str(CASES / "busy_grid.toml"), "--jobs", "1"]
+    process = subprocess.Popen(command, stderr=subprocess.PIPE, text=True, cwd=tmp_path)
+
+    # Wait for the busy arc deck, after the cell deck has finished
+    for _ in range(POLLS):
+        running = ngspice_under(tmp_path)
+        if running and any(path.name.startswith("arc_") for path in tmp_path.glob(".out.ilex-ager-*/runs/*")):
+            break
+        assert process.poll() is None, process.stderr.read()
+        time.sleep(0.1)
+    else:
+        process.kill()
+        pytest.fail("the arc deck never started")
+
+    # The signal goes to the command alone, not to its ngspice
+    process.send_signal(number)
+    for _ in range(POLLS):
+        if process.poll() is not None:
+            break
+        time.sleep(0.1)
+    else:
+        process.kill()
+        pytest.fail("the run did not stop")
+    err = process.stderr.read()
+    assert process.returncode == 130
+    assert err.strip().splitlines()[-1] == (f"ilex-ager char: stopped by {signal.Signals(number).name}; every "
+                                            "ngspice run was ended and no output was written")
+    assert "Traceback" not in err
+    assert ngspice_under(tmp_path) == []
+    assert snapshot(out) == expected
+    assert leftovers(tmp_path) == []
+
+
+def test_failed_search_keeps_the_grids_file(tmp_path, monkeypatch, capsys):
+    grids_path = tmp_path / "grids.toml"
+    grids_path.write_text("# kept\n")
+
+    def broken(plans, context):
+        raise CheckError("grid search broke")
+
+    monkeypatch.setattr(char_run, "refine", broken)
+    out = tmp_path / "out"
+    assert main(["char", str(CASES / "one_cell.toml"), "--corner", CORNER, "-o", str(out), "--grids",
+                 str(grids_path), "--refine"]) == 1
+    assert capsys.readouterr().err.strip().splitlines()[-1] == "ilex-ager char: grid search broke"
+    assert grids_path.read_text() == "# kept\n"
+    assert not out.exists() and leftovers(tmp_path) == []

@@ -16,7 +16,7 @@ The tools below must be on the machine. Python packages come from PyPI.
 | Python 3.11 | the package, with lark and NumPy |
 | ngspice 45 | every simulation |
 | sky130A in `$PDK_ROOT` | device models, cell netlists, shipped Liberty and LEF |
-| `signoff` | the project's sign-off (see section 4) |
+| `signoff` | the project's sign-off (see section 5) |
 | OpenSTA (`sta`) and Yosys | read by `signoff` |
 
 On a fresh machine, the main job (characterise the cells of `cells.toml` at
@@ -35,22 +35,65 @@ runs `signoff run signoff/ilex.toml`.
 ## 2 Commands
 
 The commands built so far are given in the table below. Each exits 0 on success,
-1 when a check or a run fails, and 2 on bad input.
+1 when a check or a run fails, 2 on bad input and 130 when stopped by SIGINT or
+SIGTERM. `ilex-ager --version` prints the version, and `--help` after a command
+describes each of its options.
 
 | Command | Does |
 |---|---|
-| `ilex-ager char cells.toml --corner C -o DIR [--refine] [--jobs N]` | characterises the listed cells, one Liberty file per cell, the simulated netlists and `manifest.toml` |
-| `ilex-ager merge LIB... -o OUT` | joins libraries of one corner whose cells do not repeat |
+| `ilex-ager char CELLS --corner C -o DIR [--refine] [--grids FILE] [--jobs N]` | characterises the listed cells, one Liberty file per cell, the simulated netlists and `manifest.toml` |
+| `ilex-ager merge LIB... -o FILE` | joins libraries of one corner whose cells do not repeat |
 
-`char --refine` searches each table's grid (edge midpoints and cell centres held to
-half the sign-off bound, two rounds, at most six added points per axis) and
-rewrites `grids/<corner>.toml` (`make grids`). A table whose error between points
-still passes the whole bound after the last round gets the verdict `miss` there,
-and its cell is left out. Without `--refine`, `char` simulates the committed grid,
-adds no point, and stops with exit 2 when the file or one of its tables is missing.
-`make libraries` rebuilds the committed libraries of section 4.
+The options of `char` are given in the table below.
 
-## 3 Method
+| Option | Meaning |
+|---|---|
+| `CELLS` | cell list, a TOML file of `[[cell]]` entries with a `name` |
+| `--corner C` | corner; only tt_1v80_25C is built so far |
+| `-o DIR` | output folder |
+| `--refine` | search each table's grid and rewrite the grids file |
+| `--grids FILE` | grids file, by default `grids/C.toml` beside the cell list |
+| `--jobs N` | ngspice processes at once, by default the number of cores |
+
+`char` writes into a new folder beside `DIR` and renames it into place when the
+run ends, so `DIR` holds exactly one run's results. A run that is stopped, or that
+ends on an error of the whole run, leaves the earlier `DIR` as it was, or no `DIR`.
+A run in which some cells fail their checks is still put in place, with those
+cells left out, named in `manifest.toml` and on stderr, and exit 1. `DIR` must be
+new, empty or the output of an earlier `char` run, which is told by its
+`manifest.toml`, and anything else is refused with exit 2. Cells that this release
+cannot characterise are refused with exit 2 before any simulation: sequential
+cells, cells with three-state outputs, and cells without a grid in the grids file.
+While it runs, `char` prints a line per finished deck with the points done and the
+time since the stage began, and at the end the files written, the wall time and
+the CPU time of ngspice.
+
+Without `--refine`, `char` simulates the committed grid and adds no point. With
+it, each table's grid is searched (edge midpoints and cell centres held to half
+the sign-off bound, two rounds, at most six added points per axis, each new point
+rounded to 7 significant digits) and the grids file is rewritten. A table whose
+error between points still passes the whole bound after the last round gets the
+verdict `miss` there, and its cell is left out. The committed grids and libraries
+are made again with:
+
+    make grids CORNER=tt_1v80_25C
+    make libraries CORNER=tt_1v80_25C
+
+The first runs `ilex-ager char cells.toml --corner tt_1v80_25C -o build/refine/tt_1v80_25C --refine`,
+and the second characterises on the committed grids and merges the per-cell files
+into `libraries/tt_1v80_25C.lib`.
+
+## 3 Libraries
+
+Only the corner tt_1v80_25C (typical models, 1.80 V, 25 °C) is built so far. The
+libraries in `libraries/` hold sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a21oi_2.
+Each cell carries its area from the kit's LEF, and each input pin its rise, fall
+and mean capacitance. Each output pin carries its function, a `max_capacitance`
+equal to the largest load of its grids, and per related pin and sense the
+`cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` tables. The
+libraries carry no power tables, no leakage power and no `max_transition`.
+
+## 4 Method
 
 Each deck is one ngspice control script for one cell and related pin. It loops
 over side states, gate-source sets, input slews and loads in one session, so the
@@ -81,7 +124,7 @@ mean, which `manifest.toml` records.
 Every netlist is a subcircuit with a `dvth_<device>` parameter per pMOS, driving a
 DC source in series with its gate. The defaults are zero for fresh cells.
 
-## 4 Sign-off
+## 5 Sign-off
 
 `signoff` is a tool that the project needs: the command installed on the machine
 (`signoff help`). CI runs `signoff run signoff/ilex.toml` on what it has just
@@ -94,7 +137,7 @@ Each corner reads the committed merged library `libraries/<corner>.lib`, and
 with the one CI has just built. The merged file must be the merge of the per-cell
 files, which `.ci/run` checks with `cmp`.
 
-## 5 Measured figures
+## 6 Measured figures
 
 The figures below name the run that made them.
 
