@@ -351,3 +351,124 @@ below.
      - none
      - None needed. The cost of per-edge transients is measured in the README.
      - ``bench/char_cpu.sh`` and the README's figures.
+
+6. Review of the output, refusal and stop repair
+================================================
+
+The repair that makes ``char`` replace its output folder whole, refuse what it
+cannot characterise before any simulation and end every ngspice on a stop was read
+by one fresh reviewer against the plan. The reviewer ran each case marked as run
+below in a clone, at most two ngspice processes at once, and reasoned about the
+rest. The findings, with what was done about each, are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Run: SIGINT sent after the earlier folder was renamed aside. The blocked
+       signal mask covered only the main thread, numpy's OpenBLAS threads took the
+       signal, and the Python handler still raised inside the install. The folder
+       held the new run, a stale ``.old`` folder was left, and the command said no
+       output was written.
+     - serious
+     - The signal handler holds a stop while the install runs and raises it when
+       the install is done. The command then says that the output is in place,
+       with exit 130.
+     - ``tests/test_char_outputs.py::test_stop_while_the_output_is_put_in_place``.
+   * - 2
+     - Run: ``-o link`` with ``link`` a symbolic link to an earlier output. After
+       the whole run, ``rmtree`` refused the link, with a traceback and exit 1.
+     - serious
+     - A symbolic link is refused with exit 2 before any simulation.
+     - ``test_symbolic_link_is_refused``.
+   * - 3
+     - Run: ``-o .`` from inside an earlier output. After the whole run the rename
+       of the current folder failed (device or resource busy), and the results were
+       deleted.
+     - serious
+     - A target that is or holds the current folder is refused with exit 2 before
+       any simulation.
+     - ``test_folder_holding_the_current_one_is_refused``, both cases.
+   * - 4
+     - Run: ``--refine`` with ``--grids afile/grids.toml`` where ``afile`` is a
+       file. The output was installed, stamped as searched, and only then did the
+       grids file fail to be written.
+     - serious
+     - The grids path is checked before any simulation. The new grids file is
+       written beside it under a temporary name and renamed into place within the
+       held install, so both land or neither does.
+     - ``test_unwritable_grids_file_is_refused`` and
+       ``test_failed_search_keeps_the_grids_file``.
+   * - 5
+     - Run: ``--refine`` of one cell cut a four-table grids file to one table, so a
+       later plain ``char`` of the other cell stopped on a missing grid. This was
+       older than the repair.
+     - serious
+     - The tables of cells not in the list are kept. The tables of the listed cells
+       are replaced by the search, and one whose decks failed is dropped with its
+       cell.
+     - ``test_search_keeps_the_tables_of_other_cells``.
+   * - 6
+     - Run: SIGHUP during the arc deck killed the command and left its ngspice
+       running and the staging folder behind. Reasoned: a staging name reused with
+       the same process number would make a later run fail on ``mkdir``.
+     - serious
+     - SIGHUP is handled as SIGINT and SIGTERM are. The staging folder is made by
+       ``mkdtemp`` and given the mode the umask sets. Staging folders left beside
+       the target are removed under the lock by the next run into it. A SIGKILL
+       cannot be caught, so its ngspice finish their decks in the staging folder.
+       A parent-death signal would need a wrapper process per deck, and it was not
+       taken.
+     - ``test_stop_ends_ngspice_and_writes_nothing`` (SIGHUP case),
+       ``test_second_run_replaces_the_earlier_folder`` (stale staging folder) and
+       ``test_written_files_follow_the_umask``.
+   * - 7
+     - Run: two runs at once into one new folder both exited 0 and both reported
+       their files, but the folder held only the second run.
+     - minor
+     - A lock file ``.DIR.ilex-ager.lock`` beside the target is held with ``flock``
+       for the run, and a second run is refused with exit 2.
+     - ``test_second_run_at_once_is_refused``.
+   * - 8
+     - Run: ``merge DIR/*.lib -o DIR/all.lib`` and then ``char`` into ``DIR``
+       deleted ``all.lib`` without a word.
+     - minor
+     - An earlier output that holds anything its manifest does not account for is
+       refused with exit 2, and the message names the entries.
+     - ``test_foreign_entry_beside_an_earlier_run_is_refused``.
+   * - 9
+     - The plan gives a process pool of ``--jobs N`` workers. The runner is now a
+       thread pool whose threads each start one ngspice in a session of its own and
+       register it, so that a stop can end every one. The dask route that the plan
+       keeps for a later release would need a run folder per task, the log returned
+       with the results and a stop that the task polls, because cancelling a dask
+       task does not end a running one.
+     - minor
+     - None now. N threads still run N ngspice processes, each with its own run
+       folder and one thread, and a job still carries only its deck and files. The
+       plan's sentence on the process pool is left as it stands, and this row
+       records the departure. The dask route is for the release that adds it.
+     - ``tests/test_char_outputs.py::test_stop_ends_ngspice_and_writes_nothing``.
+   * - 10
+     - What held, as run: SIGINT during the cell decks and during a library write
+       ended both ngspice and left the folder byte for byte as it was. The parser,
+       writer, merge and grid tests passed. Reasoned: a check failure in one cell
+       leaves that cell out with exit 1, and one outside the per-cell checks keeps
+       the earlier folder.
+     - none
+     - None needed.
+     - ``test_stop_ends_ngspice_and_writes_nothing`` and
+       ``test_failed_run_keeps_the_earlier_folder``.
+
+The committed libraries were probed again for this review, outside the repository,
+with the project's arc decks (each edge from DC) at random log-uniform points that
+no grid holds (seed 86420, five slews by five loads a table, 400 values). None was
+over the sign-off bound. The worst was 0.53 of the bound, a21oi_2 B1 to Y
+cell_fall at 1.315357 ns and 4.404926 fF (26.34 ps in the library against
+27.40 ps).

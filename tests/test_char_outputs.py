@@ -68,6 +68,12 @@ def no_simulation(monkeypatch):
 
 def test_second_run_replaces_the_earlier_folder(earlier, capsys):
     assert (earlier / f"{A21OI}.lib").is_file()
+
+    # Staging folder of a run that was killed
+    stale = earlier.parent / ".out.ilex-ager-killed"
+    stale.mkdir()
+    (stale / "manifest.toml").write_text("partial\n")
+
     assert char(CASES / "one_cell.toml", earlier) == 0
     assert sorted(path.name for path in earlier.glob("*.lib")) == [f"{CLKINV}.lib"]
     assert sorted(path.name for path in (earlier / "netlists").iterdir()) == [f"{CLKINV}.sp"]
@@ -86,6 +92,8 @@ def test_second_run_replaces_the_earlier_folder(earlier, capsys):
 def test_written_files_follow_the_umask(small_char):
     for path in [*small_char.glob("*.lib"), small_char / "manifest.toml"]:
         assert path.stat().st_mode & 0o777 == 0o666 & ~current_umask(), path
+    for path in [small_char, small_char / "netlists", small_char / "runs"]:
+        assert path.stat().st_mode & 0o777 == 0o777 & ~current_umask(), path
 
 
 def current_umask():
@@ -117,6 +125,62 @@ def test_foreign_folder_is_refused(tmp_path, no_simulation, capsys):
     assert message.startswith(f"ilex-ager char: {out}: holds files that no char run wrote") and "\n" not in message
     assert snapshot(out) == before
     assert leftovers(tmp_path) == []
+
+
+def test_foreign_entry_beside_an_earlier_run_is_refused(earlier, no_simulation, capsys):
+    (earlier / "merged.lib").write_text("kept\n")
+    before = snapshot(earlier)
+    assert char(CASES / "one_cell.toml", earlier) == 2
+    message = capsys.readouterr().err.strip()
+    assert message == (f"ilex-ager char: {earlier}: holds merged.lib beside an earlier char run's files; "
+                       "move them out first, because a run replaces the whole folder")
+    assert snapshot(earlier) == before
+
+
+def test_symbolic_link_is_refused(earlier, no_simulation, capsys):
+    link = earlier.parent / "link"
+    link.symlink_to(earlier)
+    before = snapshot(earlier)
+    assert char(CASES / "one_cell.toml", link) == 2
+    assert capsys.readouterr().err.strip() == (f"ilex-ager char: {link}: is a symbolic link; "
+                                               "give the folder it points to")
+    assert link.is_symlink() and snapshot(earlier) == before
+
+
+@pytest.mark.parametrize("where", ["itself", "inside"])
+def test_folder_holding_the_current_one_is_refused(where, earlier, no_simulation, monkeypatch, capsys):
+    before = snapshot(earlier)
+    monkeypatch.chdir(earlier if where == "itself" else earlier / "netlists")
+    target = "." if where == "itself" else ".."
+    assert char(CASES / "one_cell.toml", target) == 2
+    assert "holds the current folder, which a run cannot replace" in capsys.readouterr().err
+    assert snapshot(earlier) == before
+
+
+def test_second_run_at_once_is_refused(earlier, no_simulation, capsys):
+    import fcntl
+    before = snapshot(earlier)
+    with open(earlier.parent / ".out.ilex-ager.lock", "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        assert char(CASES / "one_cell.toml", earlier) == 2
+    assert capsys.readouterr().err.strip() == f"ilex-ager char: {earlier}: another char run is writing this folder"
+    assert snapshot(earlier) == before and leftovers(earlier.parent) == []
+
+
+def test_stop_while_the_output_is_put_in_place(earlier, monkeypatch, capsys):
+    rename = Path.rename
+
+    def rename_then_stop(self, target):
+        result = rename(self, target)
+        os.kill(os.getpid(), signal.SIGINT)
+        return result
+
+    monkeypatch.setattr(Path, "rename", rename_then_stop)
+    assert char(CASES / "one_cell.toml", earlier) == 130
+    assert capsys.readouterr().err.strip().splitlines()[-1] == ("ilex-ager char: stopped by SIGINT; the run had "
+                                                               "ended and its output is in place")
+    assert sorted(path.name for path in earlier.glob("*.lib")) == [f"{CLKINV}.lib"]
+    assert leftovers(earlier.parent) == []
 
 
 def test_output_that_is_a_file_is_refused(tmp_path, no_simulation, capsys):
@@ -178,8 +242,8 @@ def ngspice_under(folder):
     return found
 
 
-@pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM])
-@pytest.mark.parametrize("before", ["none", "earlier"])
+@pytest.mark.parametrize("number, before", [(signal.SIGINT, "none"), (signal.SIGINT, "earlier"),
+                                            (signal.SIGTERM, "earlier"), (signal.SIGHUP, "none")])
 def test_stop_ends_ngspice_and_writes_nothing(number, before, small_char, tmp_path):
     out = tmp_path / "out"
     if before == "earlier":
@@ -217,6 +281,38 @@ def test_stop_ends_ngspice_and_writes_nothing(number, before, small_char, tmp_pa
     assert ngspice_under(tmp_path) == []
     assert snapshot(out) == expected
     assert leftovers(tmp_path) == []
+
+
+def test_search_keeps_the_tables_of_other_cells(tmp_path, monkeypatch):
+    grids_path = tmp_path / "grids.toml"
+    shutil.copy(GRID, grids_path)
+
+    # One doubled-grid round on two points an axis stands in for the search
+    def one_round(plans, context):
+        for plan in plans:
+            plan.grid = char_run.grids.Grid([0.05, 0.3], [0.004, 0.04])
+        results, failures = char_run.simulate_arcs(plans, context, "search")
+        return {plan.key: (plan, results[plan.key]) for plan in plans if plan.key in results}, failures
+
+    monkeypatch.setattr(char_run, "refine", one_round)
+    out = tmp_path / "out"
+    assert main(["char", str(CASES / "one_cell.toml"), "--corner", CORNER, "-o", str(out), "--grids",
+                 str(grids_path), "--refine"]) == 0
+    stored = char_run.grids.read_grids(grids_path)
+    assert sorted(stored) == sorted(f"{A21OI}/Y/{pin}" for pin in ("A1", "A2", "B1")) + [f"{CLKINV}/Y/A"]
+    assert stored[f"{CLKINV}/Y/A"].index_1 == [0.05, 0.3] and stored[f"{A21OI}/Y/B1"].index_1 == [0.05, 0.2]
+    assert grids_path.read_text().splitlines()[1] == "# grids.toml: refined index grids of corner tt_1v80_25C"
+    assert not [path for path in tmp_path.iterdir() if path.name.endswith(".tmp")]
+
+
+def test_unwritable_grids_file_is_refused(tmp_path, no_simulation, capsys):
+    blocker = tmp_path / "afile"
+    blocker.write_text("kept\n")
+    out = tmp_path / "out"
+    assert main(["char", str(CASES / "one_cell.toml"), "--corner", CORNER, "-o", str(out), "--grids",
+                 str(blocker / "grids.toml"), "--refine"]) == 2
+    assert "grids.toml: cannot be written" in capsys.readouterr().err
+    assert not out.exists() and blocker.read_text() == "kept\n"
 
 
 def test_failed_search_keeps_the_grids_file(tmp_path, monkeypatch, capsys):

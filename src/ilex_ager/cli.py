@@ -7,7 +7,9 @@ import signal
 import sys
 
 from ilex_ager import __version__, kit
-from ilex_ager.errors import CheckError, InputError, Interrupted
+from ilex_ager.errors import CheckError, InputError, Interrupted, stop
+
+STOPS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
 
 
 def _positive_int(text):
@@ -68,24 +70,28 @@ COMMANDS = {"char": _char, "merge": _merge}
 
 def _stop(number, frame):
     # Further signals would cut the clean-up short
-    signal.signal(signal.SIGINT, signal.SIG_IGN)
-    signal.signal(signal.SIGTERM, signal.SIG_IGN)
-    raise Interrupted(signal.Signals(number).name)
+    for other in STOPS:
+        signal.signal(other, signal.SIG_IGN)
+    stop(signal.Signals(number).name)
 
 
 def main(argv=None):
     arguments = _parser().parse_args(argv)
-    handlers = {number: signal.signal(number, _stop) for number in (signal.SIGINT, signal.SIGTERM)}
+    handlers = {number: signal.signal(number, _stop) for number in STOPS}
     try:
         return COMMANDS[arguments.command](arguments)
     except (InputError, CheckError) as error:
         print(f"ilex-ager {arguments.command}: {error}", file=sys.stderr)
         return error.exit_code
-    except Interrupted as stop:
-        ended = "every ngspice run was ended and " if arguments.command == "char" else ""
-        print(f"ilex-ager {arguments.command}: stopped by {stop.name}; {ended}no output was written",
-              file=sys.stderr)
-        return stop.exit_code
+    except Interrupted as stopped:
+        if stopped.finished:
+            outcome = "the run had ended and its output is in place"
+        elif arguments.command == "char":
+            outcome = "every ngspice run was ended and no output was written"
+        else:
+            outcome = "no output was written"
+        print(f"ilex-ager {arguments.command}: stopped by {stopped.name}; {outcome}", file=sys.stderr)
+        return stopped.exit_code
     finally:
         for number, handler in handlers.items():
             signal.signal(number, handler)

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import tomllib
+from contextlib import contextmanager
 from pathlib import Path
 
 
@@ -30,13 +31,43 @@ def read_toml(path, what):
 
 
 class Interrupted(BaseException):
-    """SIGINT or SIGTERM reached the command (exit 130).
+    """SIGINT, SIGTERM or SIGHUP reached the command (exit 130).
 
     A BaseException, so that no handler of ordinary errors can swallow it.
     """
 
     exit_code = 130
 
-    def __init__(self, name):
+    def __init__(self, name, finished=False):
         super().__init__(name)
         self.name = name
+        self.finished = finished
+
+
+# ------------------------------------------------------------------------------
+# Stops held while an output is put in place
+# ------------------------------------------------------------------------------
+
+_stops = {"held": 0, "pending": None}
+
+
+def stop(name):
+    """Raise Interrupted now, or at the end of the held block that is running."""
+    if _stops["held"]:
+        _stops["pending"] = _stops["pending"] or name
+        return
+    raise Interrupted(name)
+
+
+@contextmanager
+def stops_held():
+    _stops["held"] += 1
+    try:
+        yield
+    finally:
+        _stops["held"] -= 1
+        pending = _stops["pending"] if not _stops["held"] else None
+        if not _stops["held"]:
+            _stops["pending"] = None
+    if pending:
+        raise Interrupted(pending, finished=True)

@@ -2,14 +2,18 @@
 # run.py: characterise the cells of cells.toml at one corner
 # ==============================================================================
 
+import fcntl
+import glob
 import os
 import re
 import resource
 import shutil
-import signal
 import subprocess
 import sys
+import tempfile
 import time
+import tomllib
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -19,7 +23,7 @@ from ilex_ager import __version__, kit
 from ilex_ager.char import decks, grid as grids
 from ilex_ager.char.library import Arc, Cell, Pin, cell_group, header, library_name, template_name
 from ilex_ager.char.logic import parse_function, side_states, slowest, vectors
-from ilex_ager.errors import CheckError, InputError, read_toml
+from ilex_ager.errors import CheckError, InputError, read_toml, stops_held
 from ilex_ager.kit.header import read_shipped
 from ilex_ager.liberty.writer import write_file
 from ilex_ager.spice import ngspice, read_results, run_jobs
@@ -100,7 +104,8 @@ def make_context(names, corner, runs, workers=None, shifts=None):
     shifts = shifts or {}
     subcircuits = {name: kit.read_subcircuit(name) for name in names}
     netlists = {name: kit.write_subcircuit(subcircuits[name], shifts.get(name)) for name in names}
-    return Context(corner, header_facts, facts, subcircuits, netlists, Path(runs), workers or os.cpu_count() or 1)
+    return Context(corner, header_facts, facts, subcircuits, netlists, Path(runs) if runs else None,
+                   workers or os.cpu_count() or 1)
 
 
 def rounded(value):
@@ -364,6 +369,7 @@ def ngspice_version():
 
 
 MANIFEST_TITLE = "# manifest.toml: written by ilex-ager char"
+OWN_ENTRIES    = ("manifest.toml", "netlists", "runs")
 
 
 def is_output_folder(folder):
@@ -375,12 +381,47 @@ def is_output_folder(folder):
         return False
 
 
+def foreign_entries(folder):
+    """Entries of an earlier output folder that its run did not write."""
+    try:
+        written = tomllib.loads((folder / "manifest.toml").read_text()).get("written", [])
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise InputError(f"{folder / 'manifest.toml'}: cannot be read ({error})") from None
+    own = set(OWN_ENTRIES) | {f"{name}.lib" for name in written if isinstance(name, str)}
+    return sorted(entry.name for entry in folder.iterdir() if entry.name not in own)
+
+
 def check_target(out):
+    """Refuse an output path that a run cannot replace whole."""
+    if out.is_symlink():
+        raise InputError(f"{out}: is a symbolic link; give the folder it points to")
     if out.exists() and not out.is_dir():
         raise InputError(f"{out}: is a file, not an output folder")
-    if out.is_dir() and any(out.iterdir()) and not is_output_folder(out):
-        raise InputError(f"{out}: holds files that no char run wrote (no ilex-ager manifest.toml); "
-                         f"give a new or empty folder")
+    target = out.resolve()
+    if not target.name:
+        raise InputError(f"{out}: not a folder that a run can replace")
+    here = Path.cwd().resolve()
+    if here == target or target in here.parents:
+        raise InputError(f"{out}: holds the current folder, which a run cannot replace; run from outside it")
+    if out.is_dir() and any(out.iterdir()):
+        if not is_output_folder(out):
+            raise InputError(f"{out}: holds files that no char run wrote (no ilex-ager manifest.toml); "
+                             f"give a new or empty folder")
+        extra = foreign_entries(out)
+        if extra:
+            raise InputError(f"{out}: holds {', '.join(extra)} beside an earlier char run's files; "
+                             f"move them out first, because a run replaces the whole folder")
+
+
+def check_grids_target(path):
+    """Refuse a grids file that the search could not write at its end."""
+    if path.is_dir():
+        raise InputError(f"{path}: is a folder, not a grids file")
+    folder = path.parent.resolve()
+    while not folder.exists():
+        folder = folder.parent
+    if not folder.is_dir() or not os.access(folder, os.W_OK):
+        raise InputError(f"{path}: cannot be written ({folder} is not a writable folder)")
 
 
 def refuse_unbuilt(facts, cells_path):
@@ -395,30 +436,60 @@ def refuse_unbuilt(facts, cells_path):
                              f"three-state arcs are not built yet")
 
 
-def staging_folder(out):
+# ------------------------------------------------------------------------------
+# Staging folder
+# ------------------------------------------------------------------------------
+
+def staging_prefix(out):
+    return f".{out.resolve().name}.ilex-ager-"
+
+
+@contextmanager
+def locked(out):
+    """One char run at a time into one output folder, or exit 2."""
     target = out.resolve()
-    if not target.name:
-        raise InputError(f"{out}: not a folder that a run can replace")
-    return target.with_name(f".{target.name}.ilex-ager-{os.getpid()}")
-
-
-def install(staging, out):
-    """Put a finished run in place of the earlier output, with no signal in between."""
-    signals = {signal.SIGINT, signal.SIGTERM}
-    signal.pthread_sigmask(signal.SIG_BLOCK, signals)
+    lock_path = target.with_name(f".{target.name}.ilex-ager.lock")
     try:
+        target.parent.mkdir(parents=True, exist_ok=True)
+        handle = open(lock_path, "a")
+    except OSError as error:
+        raise InputError(f"{out}: cannot make the output folder beside it ({error.strerror})") from None
+    with handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise InputError(f"{out}: another char run is writing this folder") from None
+        yield
+
+
+def make_staging(out):
+    """New staging folder beside the output, after clearing those of runs that were killed."""
+    target = out.resolve()
+    for stale in target.parent.glob(f"{glob.escape(staging_prefix(out))}*"):
+        if stale.is_dir():
+            shutil.rmtree(stale)
+    staging = Path(tempfile.mkdtemp(prefix=staging_prefix(out), dir=target.parent))
+
+    # mkdtemp gives 0700, and the folder becomes the output
+    mask = os.umask(0)
+    os.umask(mask)
+    staging.chmod(0o777 & ~mask)
+    return staging
+
+
+def install(staging, out, grids_temporary=None, grids_path=None):
+    """Put a finished run in place of the earlier output; a stop waits until it is done."""
+    with stops_held():
+        check_target(out)
+        if grids_temporary is not None:
+            os.replace(grids_temporary, grids_path)
         if out.exists():
-            if not is_output_folder(out) and any(out.iterdir()):
-                raise InputError(f"{out}: was filled by something else during the run; "
-                                 f"this run was not put in its place")
             old = staging.with_name(f"{staging.name}.old")
             out.rename(old)
             staging.rename(out)
             shutil.rmtree(old)
         else:
             staging.rename(out)
-    finally:
-        signal.pthread_sigmask(signal.SIG_UNBLOCK, signals)
 
 
 def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=None, grids_path=None,
@@ -437,30 +508,39 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
         if not kit.has_cell(name):
             raise InputError(f"{where_listed(cells_path, name)}: unknown cell {name}, "
                              f"not in {kit.cell_spice().name}")
-    staging = staging_folder(out)
-    context = make_context(names, corner, staging / "runs", workers, shifts)
+    context = make_context(names, corner, None, workers, shifts)
     refuse_unbuilt(context.facts, cells_path)
-    stored = None if refine_grid else grids.read_grids(grids_path)
+    if refine_grid:
+        check_grids_target(grids_path)
+        kept = grids.read_grids(grids_path) if grids_path.exists() else {}
+        kept = {key: grid for key, grid in kept.items() if key.split("/")[0] not in names}
+        stored = None
+    else:
+        stored = grids.read_grids(grids_path)
     remedy = (f"make one with `make grids CORNER={corner.name}` "
               f"(ilex-ager char {cells_path} --corner {corner.name} --refine -o DIR)")
     plans_by_cell = {name: arc_plans(context.facts[name], stored, grids_path, remedy) for name in names}
 
-    try:
-        staging.mkdir(parents=True)
-    except OSError as error:
-        raise InputError(f"{out}: cannot make the output folder beside it ({error.strerror})") from None
-    try:
-        failures, written = _run(names, corner, context, plans_by_cell, staging, refine_grid, grids_path,
-                                 variant)
-        failures = {name: message.replace(str(staging), str(out.resolve()))
-                    for name, message in failures.items()}
-        write_manifest(staging, corner, context.header, names, written, failures, context)
-        install(staging, out)
-        if refine_grid:
-            grids.write_grids(grids_path, corner.name, context.searched)
-    except BaseException:
-        shutil.rmtree(staging, ignore_errors=True)
-        raise
+    with locked(out):
+        check_target(out)
+        staging = make_staging(out)
+        context.runs = staging / "runs"
+        grids_temporary = None
+        try:
+            failures, written = _run(names, corner, context, plans_by_cell, staging, refine_grid, grids_path,
+                                     variant)
+            failures = {name: message.replace(str(staging), str(out.resolve()))
+                        for name, message in failures.items()}
+            write_manifest(staging, corner, context.header, names, written, failures, context)
+            if refine_grid:
+                grids_temporary = grids_path.with_name(f".{grids_path.name}.{staging.name[1:]}.tmp")
+                grids.write_grids(grids_temporary, corner.name, {**kept, **context.searched}, name=grids_path.name)
+            install(staging, out, grids_temporary, grids_path)
+        except BaseException:
+            shutil.rmtree(staging, ignore_errors=True)
+            if grids_temporary is not None and grids_temporary.exists():
+                grids_temporary.unlink()
+            raise
 
     # Summary
     for name, message in failures.items():

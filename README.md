@@ -35,8 +35,8 @@ runs `signoff run signoff/ilex.toml`.
 ## 2 Commands
 
 The commands built so far are given in the table below. Each exits 0 on success,
-1 when a check or a run fails, 2 on bad input and 130 when stopped by SIGINT or
-SIGTERM. `ilex-ager --version` prints the version, and `--help` after a command
+1 when a check or a run fails, 2 on bad input and 130 when stopped by SIGINT,
+SIGTERM or SIGHUP. `ilex-ager --version` prints the version, and `--help` after a command
 describes each of its options.
 
 | Command | Does |
@@ -60,10 +60,19 @@ run ends, so `DIR` holds exactly one run's results. A run that is stopped, or th
 ends on an error of the whole run, leaves the earlier `DIR` as it was, or no `DIR`.
 A run in which some cells fail their checks is still put in place, with those
 cells left out, named in `manifest.toml` and on stderr, and exit 1. `DIR` must be
-new, empty or the output of an earlier `char` run, which is told by its
-`manifest.toml`, and anything else is refused with exit 2. Cells that this release
-cannot characterise are refused with exit 2 before any simulation: sequential
-cells, cells with three-state outputs, and cells without a grid in the grids file.
+new, empty or the output of an earlier `char` run (told by its `manifest.toml`)
+holding nothing that run did not write. Anything else is refused with exit 2, as
+are a symbolic link, a folder that holds the current folder, and a second run into
+a `DIR` that a run is writing (a lock file `.DIR.ilex-ager.lock` is kept beside
+it). Staging folders that a killed run left beside `DIR` are removed by the next
+run into it. Cells that this release cannot characterise are refused with exit 2
+before any simulation: sequential cells, cells with three-state outputs, and cells
+without a grid in the grids file.
+
+SIGINT, SIGTERM and SIGHUP end every running ngspice at once and exit 130 with one
+line on stderr. A stop that arrives while the finished output is being put in place
+waits until it is in place, and the line says so. A SIGKILL cannot be caught, so
+the ngspice processes of a killed run finish their decks in its staging folder.
 While it runs, `char` prints a line per finished deck with the points done and the
 time since the stage began, and at the end the files written, the wall time and
 the CPU time of ngspice.
@@ -71,7 +80,8 @@ the CPU time of ngspice.
 Without `--refine`, `char` simulates the committed grid and adds no point. With
 it, each table's grid is searched (edge midpoints and cell centres held to half
 the sign-off bound, two rounds, at most six added points per axis, each new point
-rounded to 7 significant digits) and the grids file is rewritten. A table whose
+rounded to 7 significant digits). The grids file is rewritten at the end, with the
+tables of the listed cells replaced and those of other cells kept. A table whose
 error between points still passes the whole bound after the last round gets the
 verdict `miss` there, and its cell is left out. The committed grids and libraries
 are made again with:
