@@ -153,13 +153,20 @@ The figures below name the run that made them.
 
 | Figure | Value | Run |
 |---|---|---|
-| Kit median error of delays and slews, tt_1v80_25C, plain netlists | 9.41 % (limit 25 %) | `.ci/run` on commit 25fd11b, sign-off figure `kit_median_error_tt_1v80_25C_plain_pct` |
+| Kit median error of delays and slews, tt_1v80_25C, plain netlists | 9.41 % (limit 25 %) | `.ci/run` on commit 10d9a30 under `taskset -c 0,1`, sign-off figure `kit_median_error_tt_1v80_25C_plain_pct` |
 | Worst delay or slew error against sign-off's ngspice runs | 0.34 of the bound (clkinv_8 A to Y rise between grid points, 42.93 ps against 43.68 ps) | the same run, report of the arcs check |
 | ngspice CPU time per table point, one pulse a point with a 5 ps step (commit aa8d94a) | 0.195 CPU-s (962 points in 4 arc decks, 187.2 CPU-s, model loads included) | `bench/char_cpu.sh aa8d94a 926fc7d 8` on commit 25fd11b, both on the committed grids |
 | ngspice CPU time per table point, each edge from DC with the step tied to the edge (commit 926fc7d) | 0.275 CPU-s (264.3 CPU-s), 1.41 times the above | the same run |
-| CI wall time | 236 s on 8 cores, 369 s on 2 cores | `.ci/run` on commit 25fd11b, and again under `taskset -c 0,1` |
+| ngspice CPU time per table point as `char` prints it, CI sample | 0.158 CPU-s (151.6 CPU-s) | `.ci/run` on commit 10d9a30 under `taskset -c 0,1` |
+| CI wall time on 8 cores | 327 s | `.ci/run` on commit 73f82d3 |
+| CI wall time on 2 cores | 404 s | `.ci/run` on commit 10d9a30 under `taskset -c 0,1` |
 
-The grid search, `make grids` with the decks of commit 926fc7d, simulated every
+The CPU time per point that `char` prints rises with the load on the machine (the
+two runs of the bench were made one after the other for that reason), so only the
+bench's ratio compares two methods.
+
+The grid search, `make grids` for commit 5fbc97b (the decks of commit 926fc7d, with
+new points rounded to 7 significant digits), simulated every
 edge midpoint and cell centre of each final grid. Its worst errors between points
 are given in the table below, as they stand in `grids/tt_1v80_25C.toml`. Half the
 bound (2.5 % or 1 ps) is the target of the search, and two tables stay above it
