@@ -66,8 +66,8 @@ def stops_held():
         yield
     finally:
         _stops["held"] -= 1
-        pending = _stops["pending"] if not _stops["held"] else None
+        pending = None
         if not _stops["held"]:
-            _stops["pending"] = None
+            pending, _stops["pending"] = _stops["pending"], None
     if pending:
         raise Interrupted(pending, finished=True)

@@ -534,8 +534,9 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
             write_manifest(staging, corner, context.header, names, written, failures, context)
             if refine_grid:
                 grids_temporary = grids_path.with_name(f".{grids_path.name}.{staging.name[1:]}.tmp")
-                grids.write_grids(grids_temporary, corner.name, {**kept, **context.searched},
-                                  name=grids_path.name)
+                grids_path.parent.mkdir(parents=True, exist_ok=True)
+                grids_temporary.write_text(grids.format_grids(grids_path.name, corner.name,
+                                                              {**kept, **context.searched}))
             install(staging, out, grids_temporary, grids_path)
         except BaseException:
             shutil.rmtree(staging, ignore_errors=True)

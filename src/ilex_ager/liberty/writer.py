@@ -105,12 +105,11 @@ def _open_beside(path):
     raise InputError(f"{path}: cannot write (no free temporary name in {folder})")
 
 
-def write_file(group, path):
-    """Write a library through a temporary file in the target folder."""
+def write_text(path, text):
+    """Write text through a temporary file in the target folder, renamed into place."""
     path = Path(path)
     if path.is_dir():
         raise InputError(f"{path}: is a folder, give a file name to write")
-    text = format_group(group)
 
     handle, temporary = _open_beside(path)
     try:
@@ -123,3 +122,8 @@ def write_file(group, path):
             raise InputError(f"{path}: cannot write ({error.strerror})") from None
         raise
     return path
+
+
+def write_file(group, path):
+    """Write a library through a temporary file in the target folder."""
+    return write_text(path, format_group(group))
