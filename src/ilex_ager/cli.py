@@ -25,7 +25,21 @@ def _positive_int(text):
 def _parser():
     parser = argparse.ArgumentParser(prog="ilex-ager", description="Fresh and aged sky130 Liberty.")
     parser.add_argument("--version", action="version", version=f"%(prog)s {__version__}")
-    commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND", help="char or merge")
+    commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND", help="vth, char or merge")
+
+    # vth
+    from ilex_ager.device.vth import DEVICES, SHIFTS_MV, TEMP_MAX, TEMP_MIN, WIDTH
+    vth = commands.add_parser(
+        "vth", help="constant-current Vth of one kit pMOS and the recovered injected shifts",
+        description="Constant-current Vth of one kit pMOS at corner tt, and the shift recovered "
+                    "for each shift injected in series with its gate.")
+    vth.add_argument("--device", required=True, metavar="DEVICE", help=f"kit pMOS (known: {', '.join(DEVICES)})")
+    vth.add_argument("--temp", required=True, type=float, metavar="C",
+                     help=f"temperature in C, {TEMP_MIN:g} to {TEMP_MAX:g}")
+    vth.add_argument("--w", type=float, metavar="UM", help=f"width in um (default {WIDTH:g})")
+    vth.add_argument("--l", type=float, metavar="UM", help="length in um (default: the device's minimum)")
+    vth.add_argument("--shift", type=float, nargs="+", metavar="MV",
+                     help=f"shifts to inject in mV (default {' '.join(f'{shift:g}' for shift in SHIFTS_MV)})")
 
     # char
     char = commands.add_parser(
@@ -52,6 +66,11 @@ def _parser():
     return parser
 
 
+def _vth(arguments):
+    from ilex_ager.device.vth import run
+    return run(arguments.device, arguments.temp, arguments.w, arguments.l, arguments.shift)
+
+
 def _char(arguments):
     from ilex_ager.char.run import characterise
     return characterise(arguments.cells, arguments.corner, arguments.output, arguments.refine,
@@ -65,7 +84,7 @@ def _merge(arguments):
     return 0
 
 
-COMMANDS = {"char": _char, "merge": _merge}
+COMMANDS = {"vth": _vth, "char": _char, "merge": _merge}
 
 
 def _stop(number, frame):

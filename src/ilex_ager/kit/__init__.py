@@ -87,6 +87,57 @@ def cell_lef():
 
 
 # ------------------------------------------------------------------------------
+# Device model bins
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Bin:
+    """Length and width range of one model bin, in µm."""
+
+    length_min: float
+    length_max: float
+    width_min:  float
+    width_max:  float
+
+    def holds(self, width, length):
+        return self.length_min <= length <= self.length_max and self.width_min <= width <= self.width_max
+
+
+def device_models_fet():
+    path = device_models().parent / "continuous" / "models_fet.spice"
+    if not path.is_file():
+        raise InputError(f"FET models not found: {path}")
+    return path
+
+
+@functools.cache
+def device_bins(device, path=None):
+    """Model bins of one kit device, read from its subcircuit in the FET models."""
+    path = Path(path) if path else device_models_fet()
+    text = path.read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(device)}\s(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise InputError(f"unknown device '{device}': no subcircuit in {path.name}")
+    body = match.group(1)
+    instance = re.search(r"^M\S*(?:\s+\S+){4}\s+(\S+)", body, re.M)
+    if not instance:
+        raise InputError(f"{device}: no MOSFET instance in its subcircuit in {path.name}")
+    bins = []
+    for model in re.finditer(rf"^\.model\s+{re.escape(instance.group(1))}\.\d+\s+\w+(.*?)(?=^\.model|\Z)",
+                             body, re.M | re.S | re.I):
+        limits = {}
+        for key in ("lmin", "lmax", "wmin", "wmax"):
+            value = re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", model.group(1))
+            if not value:
+                raise InputError(f"{device}: a model bin of {instance.group(1)} has no {key}")
+            limits[key] = round(float(value.group(1)) * 1e6, 6)
+        bins.append(Bin(limits["lmin"], limits["lmax"], limits["wmin"], limits["wmax"]))
+    if not bins:
+        raise InputError(f"{device}: no model bins of {instance.group(1)} in {path.name}")
+    return tuple(bins)
+
+
+# ------------------------------------------------------------------------------
 # Cell netlists
 # ------------------------------------------------------------------------------
 

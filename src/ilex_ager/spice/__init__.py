@@ -128,6 +128,11 @@ def run_one(job, root, processes=None):
                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         try:
             status = process.wait()
+        except BaseException:
+            # A stop while waiting ends this ngspice too, also when no pool is there to do it
+            process.kill()
+            process.wait()
+            raise
         finally:
             processes.finish(process)
     results = folder / RESULTS

@@ -1,0 +1,298 @@
+# ==============================================================================
+# vth.py: constant-current threshold and injected-shift recovery
+# ==============================================================================
+
+import math
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ilex_ager import kit
+from ilex_ager.errors import CheckError, InputError
+from ilex_ager.spice import Job, number, read_results, run_one, template
+
+SECTION        = "tt"
+DRAIN          = 0.05
+STEP           = 1e-3
+CURRENT_SQUARE = 1e-6
+BOUND          = 1e-3
+TEMP_MIN       = -40.0
+TEMP_MAX       = 150.0
+WIDTH          = 1.0
+SHIFTS_MV      = (10.0, 30.0, 50.0)
+
+NETLIST    = "device.sp"
+SUBCIRCUIT = "vth_dut"
+INSTANCE   = "X0"
+HEADER     = ["v-sweep", "i(vd)"]
+
+# Gate range of each device: |Vgs| is swept from 0 V to this
+DEVICES = {
+    "sky130_fd_pr__pfet_01v8":      1.8,
+    "sky130_fd_pr__pfet_01v8_lvt":  1.8,
+    "sky130_fd_pr__pfet_01v8_hvt":  1.8,
+    "sky130_fd_pr__pfet_g5v0d10v5": 5.0,
+}
+
+
+# ------------------------------------------------------------------------------
+# Request
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Request:
+    device: str
+    temp:   float
+    width:  float
+    length: float
+    shifts: tuple
+
+    @property
+    def supply(self):
+        return DEVICES[self.device]
+
+    @property
+    def current(self):
+        return CURRENT_SQUARE * self.width / self.length
+
+    @property
+    def points(self):
+        return round(self.supply / STEP) + 1
+
+
+def request(device, temp, width=None, length=None, shifts_mv=None):
+    """A checked vth request; widths and lengths in µm, shifts in mV."""
+    if device not in DEVICES:
+        raise InputError(f"unknown device '{device}' (known: {', '.join(DEVICES)})")
+    if not TEMP_MIN <= temp <= TEMP_MAX:
+        raise InputError(f"temperature {temp:g} C is outside {TEMP_MIN:g} to {TEMP_MAX:g} C")
+
+    bins = kit.device_bins(device)
+    width = WIDTH if width is None else width
+    length = min(item.length_min for item in bins) if length is None else length
+    for name, value in (("W", width), ("L", length)):
+        if not (math.isfinite(value) and value > 0):
+            raise InputError(f"{name} must be above 0 um, not {value:g}")
+    if not any(item.holds(width, length) for item in bins):
+        lengths = f"{min(item.length_min for item in bins):g} to {max(item.length_max for item in bins):g}"
+        widths = f"{min(item.width_min for item in bins):g} to {max(item.width_max for item in bins):g}"
+        raise InputError(f"no model bin of {device} holds W = {width:g} um, L = {length:g} um "
+                         f"(L {lengths} um, W {widths} um)")
+
+    shifts_mv = SHIFTS_MV if shifts_mv is None else shifts_mv
+    supply_mv = DEVICES[device] * 1e3
+    for shift in shifts_mv:
+        if not (math.isfinite(shift) and 0 < shift < supply_mv):
+            raise InputError(f"a shift must lie above 0 and below {supply_mv:g} mV, not {shift:g}")
+    return Request(device, float(temp), float(width), float(length),
+                   tuple(shift * 1e-3 for shift in shifts_mv))
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def netlist(item):
+    ports = ["D", "G", "S", "B"]
+    device = kit.Device(INSTANCE, ports, item.device, [f"w={number(item.width)}", f"l={number(item.length)}"])
+    return kit.write_subcircuit(kit.Subcircuit(SUBCIRCUIT, ports, [device]))
+
+
+def _deck(item, title, body):
+    return template("vth.sp").substitute(
+        title=title, models=kit.device_models(), section=SECTION, netlist=NETLIST,
+        temp=number(item.temp), drain=number(-DRAIN), subcircuit=SUBCIRCUIT, body=body)
+
+
+def sweep_file(index):
+    return f"sweep_{index}.txt"
+
+
+def sweep_job(item):
+    """One session: the fresh sweep, then one sweep per injected shift."""
+    body = []
+    for index, shift in enumerate((0.0, *item.shifts)):
+        body.append(template("vth_sweep.sp").substitute(
+            index=index, shift=number(shift), subcircuit=SUBCIRCUIT,
+            parameter=kit.shift_parameter_name(INSTANCE), stop=number(-item.supply),
+            step=number(-STEP), file=sweep_file(index)).rstrip())
+    title = f"{item.device} gate sweeps, {SECTION}, {item.temp:g} C"
+    deck = _deck(item, title, "\n".join(body))
+    return Job(f"vth_{item.device}", deck, {NETLIST: netlist(item)}, item.points * (len(item.shifts) + 1))
+
+
+def point_job(item, gate):
+    body = template("vth_point.sp").substitute(gate=number(gate)).rstrip()
+    title = f"{item.device} operating point at {gate:.6f} V, {SECTION}, {item.temp:g} C"
+    return Job(f"vth_point_{item.device}", _deck(item, title, body), {NETLIST: netlist(item)}, 1)
+
+
+# ------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------
+
+def read_sweep(path, points):
+    """Gate-source voltages and drain currents of one sweep, in sweep order."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no sweep was written")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0].split() != HEADER:
+        raise CheckError(f"{path}:1: expected the columns {' '.join(HEADER)}")
+    if len(lines) - 1 != points:
+        raise CheckError(f"{path}: {len(lines) - 1} sweep points, expected {points}")
+
+    gate = np.empty(points)
+    current = np.empty(points)
+    for index, line in enumerate(lines[1:]):
+        where = f"{path}:{index + 2}"
+        fields = line.split()
+        if len(fields) != 2:
+            raise CheckError(f"{where}: expected two numbers: '{line.strip()}'")
+        try:
+            gate[index], current[index] = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise CheckError(f"{where}: not a number: '{line.strip()}'") from None
+        if not (math.isfinite(gate[index]) and math.isfinite(current[index])):
+            raise CheckError(f"{where}: not a finite number: '{line.strip()}'")
+        if abs(gate[index] + index * STEP) > STEP * 1e-3:
+            raise CheckError(f"{where}: gate at {gate[index]:g} V, expected {-index * STEP:g} V")
+    return gate, current
+
+
+def threshold(gate, current, target):
+    """Gate voltage where |Id| first reaches target, interpolated in log |Id|."""
+    magnitude = np.abs(np.asarray(current, dtype=float))
+    gate = np.asarray(gate, dtype=float)
+    reached = np.flatnonzero(magnitude >= target)
+    if not reached.size:
+        peak = int(np.argmax(magnitude))
+        raise CheckError(f"|Id| never reaches {target:.4g} A in the sweep "
+                         f"(largest {magnitude[peak]:.4g} A at {gate[peak]:g} V)")
+    high = int(reached[0])
+    if high == 0:
+        raise CheckError(f"|Id| is {magnitude[0]:.4g} A at the first point ({gate[0]:g} V), "
+                         f"already above {target:.4g} A")
+    low = high - 1
+    if magnitude[low] <= 0:
+        raise CheckError(f"|Id| is 0 A at {gate[low]:g} V, just before the crossing")
+    fraction = (math.log(target) - math.log(magnitude[low])) / (math.log(magnitude[high]) - math.log(magnitude[low]))
+    return float(gate[low] + fraction * (gate[high] - gate[low]))
+
+
+# ------------------------------------------------------------------------------
+# Recovered shifts
+# ------------------------------------------------------------------------------
+
+def within_bound(difference, bound=BOUND):
+    return abs(difference) <= bound
+
+
+@dataclass(frozen=True)
+class Row:
+    shift: float
+    vth:   float
+    fresh: float
+
+    @property
+    def recovered(self):
+        # The shift raises the inner gate, so |Vth| seen at the outer gate grows
+        return abs(self.vth) - abs(self.fresh)
+
+    @property
+    def difference(self):
+        return self.recovered - self.shift
+
+    @property
+    def within(self):
+        return within_bound(self.difference)
+
+
+@dataclass(frozen=True)
+class Result:
+    request: Request
+    fresh:   float
+    rows:    tuple
+
+    def largest(self):
+        return max(self.rows, key=lambda row: abs(row.difference))
+
+    def misses(self):
+        return [row for row in self.rows if not row.within]
+
+
+def _ngspice_failure(outcome, device):
+    log = outcome.folder / "ngspice.log"
+    lines = log.read_text(errors="replace").splitlines() if log.is_file() else []
+    errors = [line.strip() for line in lines if "error" in line.lower()]
+    last = (errors or [line.strip() for line in lines if line.strip()] or ["no log"])[0]
+    return CheckError(f"ngspice exited {outcome.status} on {device}: {last}")
+
+
+def evaluate(item, outcome):
+    if outcome.status != 0:
+        raise _ngspice_failure(outcome, item.device)
+    values = []
+    for index, shift in enumerate((0.0, *item.shifts)):
+        gate, current = read_sweep(outcome.folder / sweep_file(index), item.points)
+        try:
+            values.append(threshold(gate, current, item.current))
+        except CheckError as error:
+            raise CheckError(f"{item.device}, shift {shift * 1e3:g} mV: {error}") from None
+    fresh = values[0]
+    rows = tuple(Row(shift, vth, fresh) for shift, vth in zip(item.shifts, values[1:]))
+    return Result(item, fresh, rows)
+
+
+def measure(item, root=None):
+    """Vth of the fresh sweep and of each injected shift, from one ngspice session."""
+    with tempfile.TemporaryDirectory(prefix="ilex-ager-vth-") as scratch:
+        outcome = run_one(sweep_job(item), Path(root) if root else Path(scratch))
+        return evaluate(item, outcome)
+
+
+def drain_current(item, gate, root=None):
+    """|Id| of a DC operating point with the gate at the given voltage."""
+    with tempfile.TemporaryDirectory(prefix="ilex-ager-vth-") as scratch:
+        outcome = run_one(point_job(item, gate), Path(root) if root else Path(scratch))
+        if outcome.status != 0:
+            raise _ngspice_failure(outcome, item.device)
+        return abs(read_results(outcome, ["drain_current"])["drain_current"])
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def report(result):
+    item = result.request
+    lines = [f"vth: {item.device}, {SECTION}, {item.temp:g} C, W {item.width:g} um, L {item.length:g} um, "
+             f"|Vd| {DRAIN:g} V, |Id| {item.current * 1e6:.4f} uA, {STEP * 1e3:g} mV steps",
+             f"  {'shift (mV)':>10}  {'Vth (V)':>10}  {'recovered (mV)':>14}  {'difference (mV)':>15}  "
+             f"within {BOUND * 1e3:g} mV",
+             f"  {0:>10g}  {result.fresh:>10.6f}"]
+    for row in result.rows:
+        lines.append(f"  {row.shift * 1e3:>10g}  {row.vth:>10.6f}  {row.recovered * 1e3:>14.4f}  "
+                     f"{row.difference * 1e3:>+15.5f}  {'yes' if row.within else 'no'}")
+    worst = result.largest()
+    lines.append(f"vth: largest difference {worst.difference * 1e3:+.5f} mV at the {worst.shift * 1e3:g} mV shift, "
+                 f"bound {BOUND * 1e3:g} mV")
+    return "\n".join(lines)
+
+
+def check(result):
+    misses = result.misses()
+    if misses:
+        worst = result.largest()
+        raise CheckError(f"{result.request.device}: {len(misses)} of {len(result.rows)} shifts miss the "
+                         f"{BOUND * 1e3:g} mV bound, largest difference {worst.difference * 1e3:+.5f} mV "
+                         f"at the {worst.shift * 1e3:g} mV shift")
+
+
+def run(device, temp, width=None, length=None, shifts_mv=None):
+    result = measure(request(device, temp, width, length, shifts_mv))
+    print(report(result), flush=True)
+    check(result)
+    return 0

@@ -1,0 +1,224 @@
+# ==============================================================================
+# test_vth.py: constant-current threshold and recovered shifts
+# ==============================================================================
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ilex_ager.cli import main
+from ilex_ager.device import vth
+from ilex_ager.errors import CheckError, InputError
+from ilex_ager.spice import Outcome
+
+CASES   = Path(__file__).parent / "cases" / "vth"
+PFET    = "sky130_fd_pr__pfet_01v8"
+SWEEP   = -np.arange(1801) * vth.STEP
+
+
+# ------------------------------------------------------------------------------
+# Bound
+# ------------------------------------------------------------------------------
+
+def result_of(differences, fresh=-1.0):
+    """A result whose rows recover each injected shift with the given difference in V."""
+    shifts = [0.01 * (index + 1) for index in range(len(differences))]
+    rows = tuple(vth.Row(shift, fresh - shift - difference, fresh) for shift, difference in zip(shifts, differences))
+    item = vth.Request(PFET, 25.0, 1.0, 0.15, tuple(shifts))
+    return vth.Result(item, fresh, rows)
+
+
+@pytest.mark.parametrize("difference", [0.9999e-3, -0.9999e-3, 0.0])
+def test_difference_just_inside_the_bound_passes(difference):
+    assert vth.within_bound(difference)
+    vth.check(result_of([difference]))
+
+
+@pytest.mark.parametrize("difference", [1.0001e-3, -1.0001e-3])
+def test_difference_just_past_the_bound_fails(difference):
+    assert not vth.within_bound(difference)
+    with pytest.raises(CheckError, match="1 of 2 shifts miss the 1 mV bound"):
+        vth.check(result_of([0.0, difference]))
+
+
+def test_row_recovers_a_larger_magnitude_as_a_positive_shift():
+    row = vth.Row(0.03, -1.2305, -1.2)
+    assert row.recovered == pytest.approx(0.0305)
+    assert row.difference == pytest.approx(0.0005)
+
+
+@pytest.mark.parametrize("differences", [[0.2e-3, -0.5e-3, 0.4e-3], [0.4e-3, -0.5e-3, 0.2e-3]])
+def test_largest_difference_in_both_orders(differences):
+    assert result_of(differences).largest().difference == pytest.approx(-0.5e-3)
+
+
+# ------------------------------------------------------------------------------
+# Extraction against hand calculations
+# ------------------------------------------------------------------------------
+
+def test_crossing_of_an_exponential_curve():
+    # 80 mV a decade from 1 nA: 2 µA is reached at 0.08 * log10(2000) = 0.2640824 V
+    current = 1e-9 * 10 ** (-SWEEP / 0.08)
+    assert vth.threshold(SWEEP, current, 2e-6) == pytest.approx(-0.08 * math.log10(2000), abs=1e-9)
+
+
+def test_interpolation_is_in_log_current():
+    # Between 1 µA and 4 µA, 2 µA lies half way in log |Id|, a third of the way in |Id|
+    gate = np.array([0.0, -0.001, -0.002, -0.003])
+    current = -np.array([1e-8, 1e-6, 4e-6, 5e-6])
+    assert vth.threshold(gate, current, 2e-6) == pytest.approx(-0.0015, abs=1e-12)
+
+
+def test_crossing_read_from_a_sweep_file():
+    gate, current = vth.read_sweep(CASES / "five_points.txt", 5)
+    # 5 nA between 4 nA at -2 mV and 8 nA at -3 mV: log2(5/4) of the step
+    assert vth.threshold(gate, current, 5e-9) == pytest.approx(-0.002 - 0.001 * math.log2(1.25), abs=1e-12)
+
+
+def test_crossing_in_the_last_interval():
+    # 500 mV a decade from 1 nA, with the target reached at 1.7995 V
+    current = 1e-9 * 10 ** (-SWEEP / 0.5)
+    assert vth.threshold(SWEEP, current, 1e-9 * 10 ** (1.7995 / 0.5)) == pytest.approx(-1.7995, abs=1e-9)
+
+
+def test_crossing_on_the_last_point():
+    current = 1e-9 * 10 ** (-SWEEP / 0.5)
+    assert vth.threshold(SWEEP, current, current[-1]) == pytest.approx(-1.8, abs=1e-12)
+
+
+def test_no_crossing_fails_and_returns_no_end_point():
+    current = 1e-9 * 10 ** (-SWEEP / 0.5)
+    with pytest.raises(CheckError, match="never reaches"):
+        vth.threshold(SWEEP, current, 4.0e-6)
+
+
+def test_current_above_the_target_at_the_first_point_fails():
+    current = 1e-9 * 10 ** (-SWEEP / 0.5)
+    with pytest.raises(CheckError, match="first point"):
+        vth.threshold(SWEEP, current, 0.5e-9)
+
+
+def test_zero_current_before_the_crossing_fails():
+    gate = np.array([0.0, -0.001, -0.002])
+    with pytest.raises(CheckError, match="0 A"):
+        vth.threshold(gate, np.array([0.0, 0.0, 2e-6]), 1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled results
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, message", [
+    ("missing.txt", "no sweep"), ("empty.txt", "expected the columns"),
+    ("wrong_column.txt", "expected the columns"), ("nan_current.txt", ":4: not a finite number"),
+    ("not_a_number.txt", ":4: not a number"), ("short_row.txt", ":4: expected two numbers"),
+    ("four_points.txt", "4 sweep points, expected 5"), ("gate_step.txt", ":5: gate at -0.0035 V"),
+])
+def test_garbled_sweep_fails(name, message):
+    with pytest.raises(CheckError, match=message):
+        vth.read_sweep(CASES / name, 5)
+
+
+def test_failed_ngspice_run_fails(tmp_path):
+    (tmp_path / "ngspice.log").write_text("Circuit: test\nError: unknown model nokit\n")
+    item = vth.request(PFET, 25.0)
+    with pytest.raises(CheckError, match="exited 1.*unknown model nokit"):
+        vth.evaluate(item, Outcome("case", tmp_path, 1, ""))
+
+
+def test_missing_sweep_of_a_shift_fails(tmp_path):
+    item = vth.request(PFET, 25.0, shifts_mv=[30.0])
+    rows = "\n".join(f"{gate:.8e} {1e-9 * 10 ** (-gate / 0.2):.8e}" for gate in SWEEP)
+    (tmp_path / vth.sweep_file(0)).write_text(f"v-sweep i(vd)\n{rows}\n")
+    with pytest.raises(CheckError, match="no sweep"):
+        vth.evaluate(item, Outcome("case", tmp_path, 0, ""))
+
+
+# ------------------------------------------------------------------------------
+# Requests
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("device, length", [
+    ("sky130_fd_pr__pfet_01v8", 0.15), ("sky130_fd_pr__pfet_01v8_lvt", 0.35),
+    ("sky130_fd_pr__pfet_01v8_hvt", 0.15), ("sky130_fd_pr__pfet_g5v0d10v5", 0.5),
+])
+def test_default_length_is_the_device_minimum(device, length):
+    item = vth.request(device, 25.0)
+    assert (item.width, item.length) == (1.0, length)
+    assert item.shifts == pytest.approx((0.01, 0.03, 0.05))
+    assert item.current == pytest.approx(1e-6 / length)
+
+
+def test_sweep_covers_each_device_range():
+    assert vth.request("sky130_fd_pr__pfet_g5v0d10v5", 25.0).points == 5001
+    assert vth.request(PFET, 25.0).points == 1801
+
+
+@pytest.mark.parametrize("temp", [-40.0, 150.0])
+def test_temperature_at_the_range_ends_is_taken(temp):
+    assert vth.request(PFET, temp).temp == temp
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--device", "nokit", "--temp", "25"], "unknown device 'nokit'"),
+    (["--device", PFET, "--temp", "150.001"], "outside -40 to 150"),
+    (["--device", PFET, "--temp", "-40.001"], "outside -40 to 150"),
+    (["--device", PFET, "--temp", "nan"], "outside -40 to 150"),
+    (["--device", PFET, "--temp", "25", "--w", "0"], "W must be above 0"),
+    (["--device", PFET, "--temp", "25", "--l", "-0.15"], "L must be above 0"),
+    (["--device", PFET, "--temp", "25", "--l", "0.1"], "no model bin"),
+    (["--device", PFET, "--temp", "25", "--shift", "0"], "a shift must lie above 0"),
+    (["--device", PFET, "--temp", "25", "--shift", "1800"], "below 1800 mV"),
+])
+def test_bad_input_exits_2(arguments, message, capsys):
+    assert main(["vth", *arguments]) == 2
+    captured = capsys.readouterr()
+    assert message in captured.err and captured.out == ""
+
+
+def test_a_miss_exits_1_after_the_table(monkeypatch, capsys):
+    monkeypatch.setattr(vth, "measure", lambda item: result_of([0.0, 1.0001e-3]))
+    assert main(["vth", "--device", PFET, "--temp", "25"]) == 1
+    captured = capsys.readouterr()
+    assert "+1.00010  no" in captured.out
+    assert "miss the 1 mV bound" in captured.err
+
+
+# ------------------------------------------------------------------------------
+# Simulations
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def measured():
+    """Each device at 25 C with a 30 mV shift and one that lies between sweep points."""
+    items = [vth.request(device, 25.0, shifts_mv=[30.0, 12.3456]) for device in vth.DEVICES]
+    with ThreadPoolExecutor(max_workers=len(items)) as pool:
+        return dict(zip(vth.DEVICES, pool.map(vth.measure, items)))
+
+
+@pytest.mark.parametrize("device", list(vth.DEVICES))
+def test_shift_makes_the_threshold_larger(device, measured):
+    result = measured[device]
+    shifted = result.rows[0]
+    assert shifted.shift == pytest.approx(0.03)
+    assert result.fresh < 0 and abs(shifted.vth) > abs(result.fresh)
+    assert shifted.recovered == pytest.approx(0.03, abs=vth.BOUND)
+    assert all(row.within for row in result.rows)
+
+
+@pytest.mark.parametrize("device", list(vth.DEVICES))
+def test_operating_point_at_the_threshold(device, measured):
+    result = measured[device]
+    current = vth.drain_current(result.request, result.fresh)
+    assert current == pytest.approx(result.request.current, rel=0.01)
+
+
+def test_command_prints_the_table(capsys):
+    assert main(["vth", "--device", "sky130_fd_pr__pfet_01v8_lvt", "--temp", "-40", "--shift", "30"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("vth: sky130_fd_pr__pfet_01v8_lvt, tt, -40 C, W 1 um, L 0.35 um")
+    assert lines[3].split()[0] == "30" and lines[3].split()[-1] == "yes"
+    assert lines[-1].startswith("vth: largest difference")

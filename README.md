@@ -41,8 +41,25 @@ describes each of its options.
 
 | Command | Does |
 |---|---|
+| `ilex-ager vth --device D --temp T [--w UM] [--l UM] [--shift MV...]` | extracts the constant-current Vth of one kit pMOS at tt and recovers each injected shift |
 | `ilex-ager char CELLS --corner C -o DIR [--refine] [--grids FILE] [--jobs N]` | characterises the listed cells, one Liberty file per cell, the simulated netlists and `manifest.toml` |
 | `ilex-ager merge LIB... -o FILE` | joins libraries of one corner whose cells do not repeat |
+
+The options of `vth` are given in the table below.
+
+| Option | Meaning |
+|---|---|
+| `--device D` | sky130_fd_pr__pfet_01v8, pfet_01v8_lvt, pfet_01v8_hvt or pfet_g5v0d10v5 |
+| `--temp T` | temperature in °C, −40 to 150 |
+| `--w UM` | width in µm, by default 1 |
+| `--l UM` | length in µm, by default the device's minimum (0.15, 0.35, 0.15 and 0.5 µm) |
+| `--shift MV...` | shifts to inject in mV, above 0 and below the device's gate range, by default 10, 30 and 50 |
+
+`vth` prints a table per device with Vth, each injected shift, the recovered
+shift, their difference and whether it is within the bound of 1 mV, and it exits 1
+when any shift misses. A W and L outside every model bin of the device is refused
+with exit 2, as are an unknown device, a temperature outside the range and a W, L
+or shift that is not above 0.
 
 The options of `char` are given in the table below.
 
@@ -133,6 +150,16 @@ mean, which `manifest.toml` records.
 
 Every netlist is a subcircuit with a `dvth_<device>` parameter per pMOS, driving a
 DC source in series with its gate. The defaults are zero for fresh cells.
+
+`vth` writes one pMOS with W and L through the same netlist writer, so the shift
+goes through the same `dvth` source, and runs one ngspice session per device at
+the tt models. Source and body are at ground and the drain at −0.05 V. The gate is
+swept in 1 mV steps from 0 V to −1.8 V (−5 V for pfet_g5v0d10v5), once fresh and
+once for each shift, which is set with `alterparam` and `reset`. Vth is the gate
+voltage at which |Id| first reaches 1 µA × W/L, interpolated in log |Id| between
+the two points that bracket it. A sweep that never reaches the current, or that
+starts above it, fails. The shift raises the inner gate, so |Vth| seen at the outer
+gate grows by the shift, and the recovered shift is the growth of |Vth|.
 
 ## 5 Sign-off
 
