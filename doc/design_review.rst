@@ -472,3 +472,102 @@ no grid holds (seed 86420, five slews by five loads a table, 400 values). None w
 over the sign-off bound. The worst was 0.53 of the bound, a21oi_2 B1 to Y
 cell_fall at 1.315357 ns and 4.404926 fF (26.34 ps in the library against
 27.40 ps).
+
+7. Review of the threshold step
+===============================
+
+The ``vth`` command of the second step (commit eb53a72) was read by one fresh
+reviewer against the specification, the plan and the issue, in a clone, with at
+most two ngspice processes at once. The reviewer ran each case marked as run
+below and reasoned about the rest. The findings, with what was done about each,
+are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Run: the drain moved from −0.05 V to +0.05 V changed the fresh Vth of
+       pfet_01v8 from −1.1186 V to −1.0592 V, and ``.temp`` fixed at 27 in the
+       template, and every test still passed. The second simulation shares the
+       template, so it could not tell.
+     - serious
+     - The operating point reads back the signed drain current, the drain level and
+       the temperature that ngspice applied (a behavioural source of ``temper``).
+       The command test at −40 °C compares its Vth with the fixture's at 25 °C.
+     - ``test_operating_point_at_the_threshold`` (current within 1 % and positive,
+       drain at −0.05 V, 25 °C) and ``test_command_prints_the_table``.
+   * - 2
+     - Run: ``--shift 1799.9`` on pfet_01v8 was taken and then failed with "never
+       reaches", and on pfet_01v8_hvt at −40 °C 399.5 mV passed while 399.9 mV
+       failed, because the outer gate stopped at the device's range.
+     - minor
+     - A shifted sweep runs on by the shift, rounded up to whole millivolts, so the
+       inner gate covers the device's range. Run: 1799.9, 999.5 and 0.4 mV on
+       pfet_01v8, 4999.9 mV on pfet_g5v0d10v5 and 399.9 mV on pfet_01v8_hvt at
+       −40 °C came back within 0.4 µV.
+     - ``test_shifted_sweep_reaches_the_device_range_at_the_inner_gate`` and
+       ``test_shift_just_below_the_gate_range_is_taken``.
+   * - 3
+     - Run: ``largest`` replaced by the most negative difference passed every test,
+       because the cases' largest magnitude was also the most negative.
+     - minor
+     - Cases whose largest magnitude is positive, in both orders.
+     - ``test_largest_difference_in_both_orders``.
+   * - 4
+     - Run: the bin check was tested only 50 nm past an edge, and the gate-step
+       tolerance of 1 µV only with a 0.5 mV error.
+     - minor
+     - Cases at and just past each bin edge (W 0.42 and 0.4199, W 1010 and 1010.01,
+       L 20.2 and 20.21 µm) and 0.9 µV and 1.1 µV off the gate step.
+     - ``test_bin_edges_are_taken``, ``test_bad_input_exits_2``,
+       ``test_gate_just_inside_the_step_tolerance_is_read`` and
+       ``test_gate_just_past_the_step_tolerance_fails``.
+   * - 5
+     - Reasoned: a failed run's folder was deleted before the message that named
+       files in it was printed.
+     - minor
+     - The run folder is kept after a failed check and named in the message, and
+       removed after a run that passes or a stop.
+     - ``test_run_folder_kept_and_named_after_a_failure``,
+       ``test_run_folder_removed_after_a_run`` and
+       ``test_stop_ends_ngspice_and_removes_the_run_folder``.
+   * - 6
+     - Run: at |Vd| = 0.05 V, 1 µA × W/L is 49 % of |Id| at |Vg| = 1.8 V on pfet_01v8
+       at 125 °C. The same sweep gives 0.539 V at 100 nA × W/L and 0.545 V by
+       gm-max extrapolation, against 1.119 V here. The plan counts a pMOS as
+       stressed when |Vgs| is above the fresh |Vth|, so a stacked device near
+       1.1 V would count as unstressed.
+     - none now
+     - None for this step, because the specification sets the method. The README
+       says what the figure is, and the stress criterion is left to the ageing step.
+     - The row ``ilex-ager:build:age`` of the pending list.
+   * - 7
+     - Reasoned: the test fixture started all four ngspice sessions at once.
+     - minor
+     - At most as many sessions as cores.
+     - The ``measured`` fixture of ``tests/test_vth.py``.
+   * - 8
+     - What held, as run: the four devices at tt, one session each with the fresh
+       sweep and every shift through the cell netlists' ``dvth`` source, 1 mV steps
+       over 1.8 V and 5 V, one thread a session. The recovered-shift check caught a
+       swapped ``dvth`` source (−20, −60 and −100 mV recovered), a missing
+       ``reset`` and a wrong parameter name, each with exit 1. Linear interpolation
+       failed four tests. i(vd) is the channel current (the body current was
+       5.7e-14 A and the gate current zero). SIGINT and SIGTERM ended ngspice and
+       removed the run folder. Bad input exited 2 with nothing on stdout.
+     - none
+     - None needed.
+     - ``tests/test_vth.py`` and the vth tables printed by ``.ci/run``.
+
+The committed libraries were probed again for this review, outside the repository,
+with the project's arc decks (each edge from DC) at random log-uniform points that
+no grid holds (seed 20261221, five slews by five loads an arc, 400 values). None
+was over the sign-off bound. The worst was 0.55 of the bound, clkinv_8 A to Y
+cell_fall at 0.756898 ns and 45.89911 fF (157.72 ps in the library against
+162.20 ps).

@@ -1,7 +1,8 @@
 # ==============================================================================
-# conftest.py: a small characterisation and a deck runner for ngspice tests
+# conftest.py: shared characterisation, deck runner and ngspice finder
 # ==============================================================================
 
+import os
 import subprocess
 from pathlib import Path
 
@@ -51,3 +52,19 @@ def run_deck(tmp_path):
         return run_standalone(tmp_path, title, netlist, body)
 
     return run
+
+
+def ngspice_under(folder):
+    """ngspice processes whose working folder is under a folder."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            command = (entry / "cmdline").read_bytes().split(b"\0")[0]
+            cwd = os.readlink(entry / "cwd")
+        except OSError:
+            continue
+        if command.endswith(b"ngspice") and cwd.startswith(str(folder)):
+            found.append(int(entry.name))
+    return found

@@ -18,6 +18,8 @@ from ilex_ager.char import run as char_run
 from ilex_ager.cli import main
 from ilex_ager.errors import CheckError
 
+from conftest import ngspice_under
+
 CASES   = Path(__file__).parent / "cases" / "char"
 CORNER  = "tt_1v80_25C"
 CLKINV  = "sky130_fd_sc_hd__clkinv_8"
@@ -225,22 +227,6 @@ def test_cell_refused_before_simulation(cells, message, tmp_path, no_simulation,
 # ------------------------------------------------------------------------------
 # Stops
 # ------------------------------------------------------------------------------
-
-def ngspice_under(folder):
-    """ngspice processes whose working folder is under a folder."""
-    found = []
-    for entry in Path("/proc").iterdir():
-        if not entry.name.isdigit():
-            continue
-        try:
-            command = (entry / "cmdline").read_bytes().split(b"\0")[0]
-            cwd = os.readlink(entry / "cwd")
-        except OSError:
-            continue
-        if command.endswith(b"ngspice") and cwd.startswith(str(folder)):
-            found.append(int(entry.name))
-    return found
-
 
 @pytest.mark.parametrize("number, before", [(signal.SIGINT, "none"), (signal.SIGINT, "earlier"),
                                             (signal.SIGTERM, "earlier"), (signal.SIGHUP, "none")])

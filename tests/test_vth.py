@@ -3,6 +3,11 @@
 # ==============================================================================
 
 import math
+import os
+import signal
+import subprocess
+import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,9 +19,14 @@ from ilex_ager.device import vth
 from ilex_ager.errors import CheckError, InputError
 from ilex_ager.spice import Outcome
 
+from conftest import ngspice_under
+
 CASES   = Path(__file__).parent / "cases" / "vth"
 PFET    = "sky130_fd_pr__pfet_01v8"
 SWEEP   = -np.arange(1801) * vth.STEP
+
+# Polls of a stopped run, 0.1 s apart
+POLLS   = 1200
 
 
 # ------------------------------------------------------------------------------
@@ -50,9 +60,12 @@ def test_row_recovers_a_larger_magnitude_as_a_positive_shift():
     assert row.difference == pytest.approx(0.0005)
 
 
-@pytest.mark.parametrize("differences", [[0.2e-3, -0.5e-3, 0.4e-3], [0.4e-3, -0.5e-3, 0.2e-3]])
-def test_largest_difference_in_both_orders(differences):
-    assert result_of(differences).largest().difference == pytest.approx(-0.5e-3)
+@pytest.mark.parametrize("differences, largest", [
+    ([0.2e-3, -0.5e-3, 0.4e-3], -0.5e-3), ([0.4e-3, -0.5e-3, 0.2e-3], -0.5e-3),
+    ([-0.2e-3, 0.5e-3, -0.4e-3], 0.5e-3), ([-0.4e-3, 0.5e-3, -0.2e-3], 0.5e-3),
+])
+def test_largest_difference_in_both_orders(differences, largest):
+    assert result_of(differences).largest().difference == pytest.approx(largest)
 
 
 # ------------------------------------------------------------------------------
@@ -122,6 +135,25 @@ def test_garbled_sweep_fails(name, message):
         vth.read_sweep(CASES / name, 5)
 
 
+def test_gate_just_inside_the_step_tolerance_is_read():
+    gate, _ = vth.read_sweep(CASES / "gate_off_inside.txt", 5)
+    assert gate[3] == pytest.approx(-0.0030009, abs=1e-12)
+
+
+def test_gate_just_past_the_step_tolerance_fails():
+    with pytest.raises(CheckError, match=":5: gate at -0.0030011 V"):
+        vth.read_sweep(CASES / "gate_off_past.txt", 5)
+
+
+def write_sweeps(folder, item, count=None):
+    """Made-up sweeps of 200 mV a decade from 1 nA, each shifted by its injected shift."""
+    levels = (0.0, *item.shifts)[:count]
+    for index, shift in enumerate(levels):
+        gate = -np.arange(item.sweep_points(shift)) * vth.STEP
+        rows = "\n".join(f"{value:.8e} {1e-9 * 10 ** (-(value + shift) / 0.2):.8e}" for value in gate)
+        (folder / vth.sweep_file(index)).write_text(f"v-sweep i(vd)\n{rows}\n")
+
+
 def test_failed_ngspice_run_fails(tmp_path):
     (tmp_path / "ngspice.log").write_text("Circuit: test\nError: unknown model nokit\n")
     item = vth.request(PFET, 25.0)
@@ -131,10 +163,37 @@ def test_failed_ngspice_run_fails(tmp_path):
 
 def test_missing_sweep_of_a_shift_fails(tmp_path):
     item = vth.request(PFET, 25.0, shifts_mv=[30.0])
-    rows = "\n".join(f"{gate:.8e} {1e-9 * 10 ** (-gate / 0.2):.8e}" for gate in SWEEP)
-    (tmp_path / vth.sweep_file(0)).write_text(f"v-sweep i(vd)\n{rows}\n")
+    write_sweeps(tmp_path, item, count=1)
     with pytest.raises(CheckError, match="no sweep"):
         vth.evaluate(item, Outcome("case", tmp_path, 0, ""))
+
+
+def fake_run(count=None, status=0):
+    """A stand-in for ngspice that writes made-up sweeps into the job's run folder."""
+    def run_one(job, root):
+        folder = root / job.name
+        folder.mkdir()
+        write_sweeps(folder, vth.request(PFET, 25.0, shifts_mv=[30.0]), count)
+        return Outcome(job.name, folder, status, "")
+    return run_one
+
+
+def test_run_folder_removed_after_a_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(vth.tempfile, "tempdir", str(tmp_path))
+    monkeypatch.setattr(vth, "run_one", fake_run())
+    result = vth.measure(vth.request(PFET, 25.0, shifts_mv=[30.0]))
+    assert result.rows[0].recovered == pytest.approx(0.03, abs=1e-6)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_run_folder_kept_and_named_after_a_failure(tmp_path, monkeypatch):
+    monkeypatch.setattr(vth.tempfile, "tempdir", str(tmp_path))
+    monkeypatch.setattr(vth, "run_one", fake_run(count=1))
+    with pytest.raises(CheckError, match="no sweep") as failure:
+        vth.measure(vth.request(PFET, 25.0, shifts_mv=[30.0]))
+    (kept,) = tmp_path.iterdir()
+    assert f"run folder kept: {kept}" in str(failure.value)
+    assert (kept / f"vth_{PFET}" / vth.sweep_file(0)).is_file()
 
 
 # ------------------------------------------------------------------------------
@@ -153,8 +212,24 @@ def test_default_length_is_the_device_minimum(device, length):
 
 
 def test_sweep_covers_each_device_range():
-    assert vth.request("sky130_fd_pr__pfet_g5v0d10v5", 25.0).points == 5001
-    assert vth.request(PFET, 25.0).points == 1801
+    assert vth.request("sky130_fd_pr__pfet_g5v0d10v5", 25.0).sweep_points(0.0) == 5001
+    assert vth.request(PFET, 25.0).sweep_points(0.0) == 1801
+
+
+@pytest.mark.parametrize("shift, stop, points", [(0.01, -1.81, 1811), (0.0123456, -1.813, 1814), (1.7999, -3.6, 3601)])
+def test_shifted_sweep_reaches_the_device_range_at_the_inner_gate(shift, stop, points):
+    item = vth.request(PFET, 25.0)
+    assert item.sweep_stop(shift) == pytest.approx(stop, abs=1e-12)
+    assert item.sweep_points(shift) == points
+
+
+@pytest.mark.parametrize("width, length", [(0.42, 0.15), (1010.0, 20.2), (1.0, 20.2)])
+def test_bin_edges_are_taken(width, length):
+    assert vth.request(PFET, 25.0, width, length).length == length
+
+
+def test_shift_just_below_the_gate_range_is_taken():
+    assert vth.request(PFET, 25.0, shifts_mv=[1799.9]).shifts == pytest.approx((1.7999,))
 
 
 @pytest.mark.parametrize("temp", [-40.0, 150.0])
@@ -170,6 +245,9 @@ def test_temperature_at_the_range_ends_is_taken(temp):
     (["--device", PFET, "--temp", "25", "--w", "0"], "W must be above 0"),
     (["--device", PFET, "--temp", "25", "--l", "-0.15"], "L must be above 0"),
     (["--device", PFET, "--temp", "25", "--l", "0.1"], "no model bin"),
+    (["--device", PFET, "--temp", "25", "--w", "0.4199"], "no model bin"),
+    (["--device", PFET, "--temp", "25", "--w", "1010.01"], "no model bin"),
+    (["--device", PFET, "--temp", "25", "--l", "20.21"], "no model bin"),
     (["--device", PFET, "--temp", "25", "--shift", "0"], "a shift must lie above 0"),
     (["--device", PFET, "--temp", "25", "--shift", "1800"], "below 1800 mV"),
 ])
@@ -195,7 +273,7 @@ def test_a_miss_exits_1_after_the_table(monkeypatch, capsys):
 def measured():
     """Each device at 25 C with a 30 mV shift and one that lies between sweep points."""
     items = [vth.request(device, 25.0, shifts_mv=[30.0, 12.3456]) for device in vth.DEVICES]
-    with ThreadPoolExecutor(max_workers=len(items)) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(items), os.cpu_count() or 1)) as pool:
         return dict(zip(vth.DEVICES, pool.map(vth.measure, items)))
 
 
@@ -211,14 +289,69 @@ def test_shift_makes_the_threshold_larger(device, measured):
 
 @pytest.mark.parametrize("device", list(vth.DEVICES))
 def test_operating_point_at_the_threshold(device, measured):
+    # The channel current flows from source to drain, into the drain source's positive node
     result = measured[device]
-    current = vth.drain_current(result.request, result.fresh)
-    assert current == pytest.approx(result.request.current, rel=0.01)
+    point = vth.operating_point(result.request, result.fresh)
+    assert point["drain_current"] == pytest.approx(result.request.current, rel=0.01)
+    assert point["drain_level"] == pytest.approx(-vth.DRAIN, abs=1e-9)
+    assert point["temperature"] == pytest.approx(25.0, abs=1e-9)
 
 
-def test_command_prints_the_table(capsys):
+def test_command_prints_the_table(capsys, measured):
     assert main(["vth", "--device", "sky130_fd_pr__pfet_01v8_lvt", "--temp", "-40", "--shift", "30"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith("vth: sky130_fd_pr__pfet_01v8_lvt, tt, -40 C, W 1 um, L 0.35 um")
     assert lines[3].split()[0] == "30" and lines[3].split()[-1] == "yes"
     assert lines[-1].startswith("vth: largest difference")
+
+    # Colder is higher: 828 mV at -40 C against 795 mV at 25 C
+    cold = float(lines[2].split()[1])
+    assert abs(cold) - abs(measured["sky130_fd_pr__pfet_01v8_lvt"].fresh) > 0.02
+
+
+# ------------------------------------------------------------------------------
+# Model bins
+# ------------------------------------------------------------------------------
+
+def test_bins_read_in_um():
+    from ilex_ager import kit
+    bins = kit.device_bins("nokit_pfet", CASES / "models.spice")
+    assert bins == (kit.Bin(0.1, 0.2, 0.5, 1.0), kit.Bin(0.2, 0.4, 1.0, 3.0))
+    assert bins[1].holds(1.0, 0.4) and not bins[1].holds(0.999, 0.3) and not bins[0].holds(0.5, 0.2001)
+
+
+@pytest.mark.parametrize("device, message", [
+    ("nokit_missing", "unknown device 'nokit_missing'"), ("nokit_no_instance", "no MOSFET instance"),
+    ("nokit_no_bins", "no model bins of nokit_other"), ("nokit_no_lmax", "has no lmax"),
+])
+def test_garbled_model_bins_fail(device, message):
+    from ilex_ager import kit
+    with pytest.raises(InputError, match=message):
+        kit.device_bins(device, CASES / "models.spice")
+
+
+@pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM])
+def test_stop_ends_ngspice_and_removes_the_run_folder(number, tmp_path):
+    command = [sys.executable, "-m", "ilex_ager.cli", "vth", "--device", "sky130_fd_pr__pfet_g5v0d10v5",
+               "--temp", "25", "--shift", *[str(shift) for shift in range(10, 210, 10)]]
+    environment = {**os.environ, "TMPDIR": str(tmp_path)}
+    process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, env=environment)
+    for _ in range(POLLS):
+        if ngspice_under(tmp_path):
+            break
+        assert process.poll() is None, process.stderr.read()
+        time.sleep(0.1)
+    else:
+        process.kill()
+        pytest.fail("ngspice never started")
+
+    process.send_signal(number)
+    try:
+        out, err = process.communicate(timeout=POLLS * 0.1)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        pytest.fail("the run did not stop")
+    assert process.returncode == 130
+    assert err.strip() == (f"ilex-ager vth: stopped by {signal.Signals(number).name}; every ngspice run was "
+                           "ended and no output was written")
+    assert out == "" and ngspice_under(tmp_path) == [] and list(tmp_path.iterdir()) == []

@@ -105,7 +105,7 @@ def main(argv=None):
     except Interrupted as stopped:
         if stopped.finished:
             outcome = "the run had ended and its output is in place"
-        elif arguments.command == "char":
+        elif arguments.command in ("char", "vth"):
             outcome = "every ngspice run was ended and no output was written"
         else:
             outcome = "no output was written"

@@ -12,6 +12,9 @@ vd   drain 0 @drain
 vg   gate  0 0
 xdut drain gate 0 0 @subcircuit
 
+* Temperature as ngspice applies it, read back by the operating point
+btemp temperature 0 v = temper
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -3,7 +3,9 @@
 # ==============================================================================
 
 import math
+import shutil
 import tempfile
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,10 +25,11 @@ TEMP_MAX       = 150.0
 WIDTH          = 1.0
 SHIFTS_MV      = (10.0, 30.0, 50.0)
 
-NETLIST    = "device.sp"
-SUBCIRCUIT = "vth_dut"
-INSTANCE   = "X0"
-HEADER     = ["v-sweep", "i(vd)"]
+NETLIST        = "device.sp"
+SUBCIRCUIT     = "vth_dut"
+INSTANCE       = "X0"
+HEADER         = ["v-sweep", "i(vd)"]
+POINT_MEASURES = ("drain_current", "drain_level", "temperature")
 
 # Gate range of each device: |Vgs| is swept from 0 V to this
 DEVICES = {
@@ -57,9 +60,12 @@ class Request:
     def current(self):
         return CURRENT_SQUARE * self.width / self.length
 
-    @property
-    def points(self):
-        return round(self.supply / STEP) + 1
+    def sweep_stop(self, shift):
+        """End of a sweep: the inner gate covers the device's range whatever the shift."""
+        return -(self.supply + math.ceil(shift / STEP - 1e-9) * STEP)
+
+    def sweep_points(self, shift):
+        return round(-self.sweep_stop(shift) / STEP) + 1
 
 
 def request(device, temp, width=None, length=None, shifts_mv=None):
@@ -113,14 +119,16 @@ def sweep_file(index):
 def sweep_job(item):
     """One session: the fresh sweep, then one sweep per injected shift."""
     body = []
-    for index, shift in enumerate((0.0, *item.shifts)):
+    levels = (0.0, *item.shifts)
+    for index, shift in enumerate(levels):
         body.append(template("vth_sweep.sp").substitute(
             index=index, shift=number(shift), subcircuit=SUBCIRCUIT,
-            parameter=kit.shift_parameter_name(INSTANCE), stop=number(-item.supply),
+            parameter=kit.shift_parameter_name(INSTANCE), stop=number(item.sweep_stop(shift)),
             step=number(-STEP), file=sweep_file(index)).rstrip())
     title = f"{item.device} gate sweeps, {SECTION}, {item.temp:g} C"
     deck = _deck(item, title, "\n".join(body))
-    return Job(f"vth_{item.device}", deck, {NETLIST: netlist(item)}, item.points * (len(item.shifts) + 1))
+    return Job(f"vth_{item.device}", deck, {NETLIST: netlist(item)},
+               sum(item.sweep_points(shift) for shift in levels))
 
 
 def point_job(item, gate):
@@ -236,7 +244,7 @@ def evaluate(item, outcome):
         raise _ngspice_failure(outcome, item.device)
     values = []
     for index, shift in enumerate((0.0, *item.shifts)):
-        gate, current = read_sweep(outcome.folder / sweep_file(index), item.points)
+        gate, current = read_sweep(outcome.folder / sweep_file(index), item.sweep_points(shift))
         try:
             values.append(threshold(gate, current, item.current))
         except CheckError as error:
@@ -246,20 +254,33 @@ def evaluate(item, outcome):
     return Result(item, fresh, rows)
 
 
-def measure(item, root=None):
+@contextmanager
+def run_folder():
+    """A scratch folder, removed after a run and kept, with its name given, after a failed one."""
+    folder = Path(tempfile.mkdtemp(prefix="ilex-ager-vth-"))
+    try:
+        yield folder
+    except CheckError as error:
+        raise CheckError(f"{error} (run folder kept: {folder})") from None
+    except BaseException:
+        shutil.rmtree(folder, ignore_errors=True)
+        raise
+    shutil.rmtree(folder, ignore_errors=True)
+
+
+def measure(item):
     """Vth of the fresh sweep and of each injected shift, from one ngspice session."""
-    with tempfile.TemporaryDirectory(prefix="ilex-ager-vth-") as scratch:
-        outcome = run_one(sweep_job(item), Path(root) if root else Path(scratch))
-        return evaluate(item, outcome)
+    with run_folder() as root:
+        return evaluate(item, run_one(sweep_job(item), root))
 
 
-def drain_current(item, gate, root=None):
-    """|Id| of a DC operating point with the gate at the given voltage."""
-    with tempfile.TemporaryDirectory(prefix="ilex-ager-vth-") as scratch:
-        outcome = run_one(point_job(item, gate), Path(root) if root else Path(scratch))
+def operating_point(item, gate):
+    """Signed drain current, drain level and temperature of a DC operating point."""
+    with run_folder() as root:
+        outcome = run_one(point_job(item, gate), root)
         if outcome.status != 0:
             raise _ngspice_failure(outcome, item.device)
-        return abs(read_results(outcome, ["drain_current"])["drain_current"])
+        return read_results(outcome, POINT_MEASURES)
 
 
 # ------------------------------------------------------------------------------

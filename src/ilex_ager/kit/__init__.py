@@ -87,6 +87,18 @@ def cell_lef():
 
 
 # ------------------------------------------------------------------------------
+# Subcircuits of the kit
+# ------------------------------------------------------------------------------
+
+def _subcircuit_body(name, path, kind):
+    text = path.read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise InputError(f"unknown {kind} '{name}': no subcircuit in {path.name}")
+    return match.group(1)
+
+
+# ------------------------------------------------------------------------------
 # Device model bins
 # ------------------------------------------------------------------------------
 
@@ -114,11 +126,7 @@ def device_models_fet():
 def device_bins(device, path=None):
     """Model bins of one kit device, read from its subcircuit in the FET models."""
     path = Path(path) if path else device_models_fet()
-    text = path.read_text()
-    match = re.search(rf"^\.subckt\s+{re.escape(device)}\s(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not match:
-        raise InputError(f"unknown device '{device}': no subcircuit in {path.name}")
-    body = match.group(1)
+    body = _subcircuit_body(device, path, "device")
     instance = re.search(r"^M\S*(?:\s+\S+){4}\s+(\S+)", body, re.M)
     if not instance:
         raise InputError(f"{device}: no MOSFET instance in its subcircuit in {path.name}")
@@ -175,12 +183,8 @@ def has_cell(cell, path=None):
 
 def read_subcircuit(cell, path=None):
     path = Path(path) if path else cell_spice()
-    text = path.read_text()
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not match:
-        raise InputError(f"unknown cell '{cell}': no subcircuit in {path.name}")
     lines = []
-    for line in match.group(1).splitlines():
+    for line in _subcircuit_body(cell, path, "cell").splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         elif line.strip() and not line.startswith("*"):

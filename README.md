@@ -155,11 +155,19 @@ DC source in series with its gate. The defaults are zero for fresh cells.
 goes through the same `dvth` source, and runs one ngspice session per device at
 the tt models. Source and body are at ground and the drain at −0.05 V. The gate is
 swept in 1 mV steps from 0 V to −1.8 V (−5 V for pfet_g5v0d10v5), once fresh and
-once for each shift, which is set with `alterparam` and `reset`. Vth is the gate
-voltage at which |Id| first reaches 1 µA × W/L, interpolated in log |Id| between
-the two points that bracket it. A sweep that never reaches the current, or that
-starts above it, fails. The shift raises the inner gate, so |Vth| seen at the outer
-gate grows by the shift, and the recovered shift is the growth of |Vth|.
+once for each shift, which is set with `alterparam` and `reset`. A shifted sweep
+runs on by the shift, rounded up to whole millivolts, so the inner gate covers the
+device's range in every sweep. Vth is the gate voltage at which |Id| first reaches
+1 µA × W/L, interpolated in log |Id| between the two points that bracket it. A
+sweep that never reaches the current, or that starts above it, fails, and the run
+folder of a failed run is kept and named. The shift raises the inner gate, so |Vth|
+seen at the outer gate grows by the shift, and the recovered shift is the growth of
+|Vth|.
+
+At |Vd| = 0.05 V the current of 1 µA × W/L lies in strong inversion, so this Vth
+is well above the model's threshold. For pfet_01v8 at 125 °C it is 1.119 V, while
+the same sweep read at 100 nA × W/L gives 0.539 V (section 7 of the design review,
+row 6).
 
 ## 5 Sign-off
 
