@@ -4,6 +4,7 @@
 
 import os
 import subprocess
+import time
 from pathlib import Path
 
 import pytest
@@ -12,6 +13,9 @@ from ilex_ager import kit
 from ilex_ager.char.run import characterise
 
 CASES = Path(__file__).parent / "cases" / "char"
+
+# Polls of a run under test, 0.1 s apart
+POLLS = 1200
 
 # Models, temperature and supplies of every stand-alone deck
 DECK_HEAD = """* {title}
@@ -68,3 +72,23 @@ def ngspice_under(folder):
         if command.endswith(b"ngspice") and cwd.startswith(str(folder)):
             found.append(int(entry.name))
     return found
+
+
+def wait_for_start(process, started, what):
+    """Poll until started() holds, while the process still runs."""
+    for _ in range(POLLS):
+        if started():
+            return
+        assert process.poll() is None, process.stderr.read()
+        time.sleep(0.1)
+    process.kill()
+    pytest.fail(f"{what} never started")
+
+
+def wait_for_end(process):
+    """Standard output and error of a process that must end within the polls."""
+    try:
+        return process.communicate(timeout=POLLS * 0.1)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        pytest.fail("the run did not stop")

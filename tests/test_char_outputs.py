@@ -8,7 +8,6 @@ import shutil
 import signal
 import subprocess
 import sys
-import time
 import tomllib
 from pathlib import Path
 
@@ -18,16 +17,13 @@ from ilex_ager.char import run as char_run
 from ilex_ager.cli import main
 from ilex_ager.errors import CheckError
 
-from conftest import ngspice_under
+from conftest import ngspice_under, wait_for_end, wait_for_start
 
 CASES   = Path(__file__).parent / "cases" / "char"
 CORNER  = "tt_1v80_25C"
 CLKINV  = "sky130_fd_sc_hd__clkinv_8"
 A21OI   = "sky130_fd_sc_hd__a21oi_2"
 GRID    = CASES / "small_grid.toml"
-
-# Polls of a stopped run, 0.1 s apart
-POLLS   = 1200
 
 
 def snapshot(folder):
@@ -240,26 +236,12 @@ def test_stop_ends_ngspice_and_writes_nothing(number, before, small_char, tmp_pa
     process = subprocess.Popen(command, stderr=subprocess.PIPE, text=True, cwd=tmp_path)
 
     # Wait for the busy arc deck, after the cell deck has finished
-    for _ in range(POLLS):
-        running = ngspice_under(tmp_path)
-        if running and any(path.name.startswith("arc_") for path in tmp_path.glob(".out.ilex-ager-*/runs/*")):
-            break
-        assert process.poll() is None, process.stderr.read()
-        time.sleep(0.1)
-    else:
-        process.kill()
-        pytest.fail("the arc deck never started")
+    wait_for_start(process, lambda: ngspice_under(tmp_path) and any(
+        path.name.startswith("arc_") for path in tmp_path.glob(".out.ilex-ager-*/runs/*")), "the arc deck")
 
     # The signal goes to the command alone, not to its ngspice
     process.send_signal(number)
-    for _ in range(POLLS):
-        if process.poll() is not None:
-            break
-        time.sleep(0.1)
-    else:
-        process.kill()
-        pytest.fail("the run did not stop")
-    err = process.stderr.read()
+    _, err = wait_for_end(process)
     assert process.returncode == 130
     assert err.strip().splitlines()[-1] == (f"ilex-ager char: stopped by {signal.Signals(number).name}; every "
                                             "ngspice run was ended and no output was written")

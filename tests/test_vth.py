@@ -7,7 +7,6 @@ import os
 import signal
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,14 +18,11 @@ from ilex_ager.device import vth
 from ilex_ager.errors import CheckError, InputError
 from ilex_ager.spice import Outcome
 
-from conftest import ngspice_under
+from conftest import ngspice_under, wait_for_end, wait_for_start
 
 CASES   = Path(__file__).parent / "cases" / "vth"
 PFET    = "sky130_fd_pr__pfet_01v8"
 SWEEP   = -np.arange(1801) * vth.STEP
-
-# Polls of a stopped run, 0.1 s apart
-POLLS   = 1200
 
 
 # ------------------------------------------------------------------------------
@@ -336,21 +332,9 @@ def test_stop_ends_ngspice_and_removes_the_run_folder(number, tmp_path):
                "--temp", "25", "--shift", *[str(shift) for shift in range(10, 210, 10)]]
     environment = {**os.environ, "TMPDIR": str(tmp_path)}
     process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, env=environment)
-    for _ in range(POLLS):
-        if ngspice_under(tmp_path):
-            break
-        assert process.poll() is None, process.stderr.read()
-        time.sleep(0.1)
-    else:
-        process.kill()
-        pytest.fail("ngspice never started")
-
+    wait_for_start(process, lambda: ngspice_under(tmp_path), "ngspice")
     process.send_signal(number)
-    try:
-        out, err = process.communicate(timeout=POLLS * 0.1)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        pytest.fail("the run did not stop")
+    out, err = wait_for_end(process)
     assert process.returncode == 130
     assert err.strip() == (f"ilex-ager vth: stopped by {signal.Signals(number).name}; every ngspice run was "
                            "ended and no output was written")
