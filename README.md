@@ -194,7 +194,14 @@ The figures below name the run that made them.
 | ngspice CPU time per table point, each edge from DC with the step tied to the edge (commit 926fc7d) | 0.275 CPU-s (264.3 CPU-s), 1.41 times the above | the same run |
 | ngspice CPU time per table point as `char` prints it, CI sample | 0.158 CPU-s (151.6 CPU-s) | `.ci/run` on commit 10d9a30 under `taskset -c 0,1` |
 | CI wall time on 8 cores | 327 s | `.ci/run` on commit 73f82d3 |
-| CI wall time on 2 cores | 404 s | `.ci/run` on commit 10d9a30 under `taskset -c 0,1` |
+| CI wall time on 2 cores | 351 s | `.ci/run` on commit c3b2fed under `taskset -c 0,1` |
+| vth, largest recovered-shift difference, four devices at 125 °C, shifts of 10, 30 and 50 mV | below 0.005 µV (printed as +0.00000 mV on every device; bound 1 mV) | the same run |
+| vth, largest recovered-shift difference, shifts between sweep points (0.4 to 4999.9 mV) | 0.30 µV (999.5 mV on pfet_01v8 at 25 °C) | the runs in row 2 of section 7 of the design review, on the code of commit c3b2fed |
+| vth, four devices at 125 °C, whole commands one after another | 16.3 CPU-s (budget 1 CPU-min) | `/usr/bin/time` on commit c3b2fed, one core |
+
+The fresh Vth of that CI run at 125 °C, W = 1 µm and minimum L is −1.118605 V
+for pfet_01v8, −0.748778 V for pfet_01v8_lvt, −1.270501 V for pfet_01v8_hvt and
+−1.407836 V for pfet_g5v0d10v5.
 
 The CPU time per point that `char` prints rises with the load on the machine (the
 two runs of the bench were made one after the other for that reason), so only the
