@@ -87,8 +87,9 @@ def wait_for_start(process, started, what):
 
 def wait_for_end(process):
     """Standard output and error of a process that must end within the polls."""
-    try:
-        return process.communicate(timeout=POLLS * 0.1)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        pytest.fail("the run did not stop")
+    for _ in range(POLLS):
+        if process.poll() is not None:
+            return process.communicate()
+        time.sleep(0.1)
+    process.kill()
+    pytest.fail("the run did not stop")
