@@ -7,6 +7,7 @@ import signal
 import sys
 
 from ilex_ager import __version__, kit
+from ilex_ager.device.vth import DEVICES, SHIFTS_MV, TEMP_MAX, TEMP_MIN, WIDTH
 from ilex_ager.errors import CheckError, InputError, Interrupted, stop
 
 STOPS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
@@ -28,7 +29,6 @@ def _parser():
     commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND", help="vth, char or merge")
 
     # vth
-    from ilex_ager.device.vth import DEVICES, SHIFTS_MV, TEMP_MAX, TEMP_MIN, WIDTH
     vth = commands.add_parser(
         "vth", help="constant-current Vth of one kit pMOS and the recovered injected shifts",
         description="Constant-current Vth of one kit pMOS at corner tt, and the shift recovered "
