@@ -11,15 +11,17 @@ ILEX    ?= $(if $(wildcard .venv/bin/ilex-ager),.venv/bin/ilex-ager,ilex-ager)
 # Committed per-cell files and their merge, on the committed grids
 libraries:
 	rm -rf build/$(CORNER)
-	$(ILEX) char cells.toml --corner $(CORNER) -o build/$(CORNER) --jobs $(JOBS)
+	$(ILEX) char cells.toml --corner $(CORNER) -o build/$(CORNER) --jobs $(JOBS) \
+		--grids src/ilex_ager/grids/$(CORNER).toml
 	rm -rf libraries/$(CORNER)
 	mkdir -p libraries/$(CORNER)
 	cp build/$(CORNER)/*.lib libraries/$(CORNER)/
 	$(ILEX) merge libraries/$(CORNER)/*.lib -o libraries/$(CORNER).lib
 
-# Grid search, outside CI; rewrites grids/$(CORNER).toml
+# Grid search, outside CI; rewrites the committed grids file of the corner
 grids:
-	$(ILEX) char cells.toml --corner $(CORNER) -o build/refine/$(CORNER) --refine --jobs $(JOBS)
+	$(ILEX) char cells.toml --corner $(CORNER) -o build/refine/$(CORNER) --refine --jobs $(JOBS) \
+		--grids src/ilex_ager/grids/$(CORNER).toml
 
 test:
 	python -m pytest -q

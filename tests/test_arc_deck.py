@@ -51,7 +51,7 @@ destroy all"""
 
 
 def committed_grid(cell, pin):
-    return grids.read_grids(ROOT / "grids" / f"{CORNER}.toml")[grids.table_key(cell, "Y", pin)]
+    return grids.read_grids(grids.packaged(CORNER))[grids.table_key(cell, "Y", pin)]
 
 
 def plan_of(context, cell, pin, index_1, index_2):
@@ -127,7 +127,7 @@ def smallest_alone(probe, tmp_path_factory):
         folder = tmp_path_factory.mktemp("alone")
         return slowest_alone(plan, edges_alone(folder, plan, plan.grid.index_1[0], plan.grid.index_2[0]))
 
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         return dict(zip(plans, pool.map(run, plans.values())))
 
 

@@ -83,6 +83,10 @@ def test_second_run_replaces_the_earlier_folder(earlier, capsys):
     # Progress and summary
     err = capsys.readouterr().err
     assert "ngspice: 1/1 decks, 4/4 points, " in err
+    assert [line.split(", ")[0] for line in err.splitlines() if " points, " in line and "decks" not in line] == \
+        ["ngspice: 1/4 points", "ngspice: 2/4 points", "ngspice: 3/4 points", "ngspice: 4/4 points",
+         "ngspice: 4/4 points"]
+    assert f"(arc_{CLKINV}_Y_A, side state 0 of gate-source set 0 done)" in err
     assert f"char: wrote {earlier / f'{CLKINV}.lib'}" in err
     assert " s wall, " in err and "CPU-s of ngspice" in err
 
@@ -166,19 +170,146 @@ def test_second_run_at_once_is_refused(earlier, no_simulation, capsys):
 
 
 def test_stop_while_the_output_is_put_in_place(earlier, monkeypatch, capsys):
-    rename = Path.rename
+    rename = os.rename
 
-    def rename_then_stop(self, target):
-        result = rename(self, target)
-        os.kill(os.getpid(), signal.SIGINT)
+    def rename_then_stop(source, target):
+        result = rename(source, target)
+        if Path(target) == earlier:
+            os.kill(os.getpid(), signal.SIGINT)
         return result
 
-    monkeypatch.setattr(Path, "rename", rename_then_stop)
+    monkeypatch.setattr(os, "rename", rename_then_stop)
     assert char(CASES / "one_cell.toml", earlier) == 130
     assert capsys.readouterr().err.strip().splitlines()[-1] == ("ilex-ager char: stopped by SIGINT; the run had "
                                                                "ended and its output is in place")
     assert sorted(path.name for path in earlier.glob("*.lib")) == [f"{CLKINV}.lib"]
     assert leftovers(earlier.parent) == []
+
+
+# ------------------------------------------------------------------------------
+# Committed grids
+# ------------------------------------------------------------------------------
+
+class Simulated(Exception):
+    """Raised where the first deck would run."""
+
+
+@pytest.fixture
+def planned(monkeypatch):
+    """Grids of the arc plans of a char run, which stops where the first deck would run."""
+    grids_by_key = {}
+    arc_plans = char_run.arc_plans
+
+    def recorded(facts, stored, *rest):
+        plans = arc_plans(facts, stored, *rest)
+        grids_by_key.update({plan.key: plan.grid for plan in plans})
+        return plans
+
+    def simulated(*arguments, **options):
+        raise Simulated()
+
+    monkeypatch.setattr(char_run, "arc_plans", recorded)
+    monkeypatch.setattr(char_run, "run_jobs", simulated)
+    return grids_by_key
+
+
+def test_committed_grids_found_from_any_folder(tmp_path, planned, monkeypatch):
+    cells = tmp_path / "elsewhere" / "kit2.toml"
+    cells.parent.mkdir()
+    cells.write_text(f'[[cell]]\nname = "{CLKINV}"\n')
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(Simulated):
+        main(["char", str(cells), "--corner", CORNER, "-o", str(tmp_path / "out")])
+    committed = char_run.grids.read_grids(char_run.grids.packaged(CORNER))
+    key = f"{CLKINV}/Y/A"
+    assert planned[key].index_1 == committed[key].index_1 and len(planned[key].index_1) > 7
+
+
+def test_grids_option_overrides_the_committed_grids(tmp_path, planned):
+    with pytest.raises(Simulated):
+        char(CASES / "one_cell.toml", tmp_path / "out")
+    small = char_run.grids.read_grids(GRID)
+    key = f"{CLKINV}/Y/A"
+    assert planned[key].index_1 == small[key].index_1 and planned[key].index_2 == small[key].index_2
+
+
+def test_missing_grids_file_names_both_remedies(tmp_path, no_simulation, capsys):
+    missing = tmp_path / "none.toml"
+    assert main(["char", str(CASES / "one_cell.toml"), "--corner", CORNER, "-o", str(tmp_path / "out"),
+                 "--grids", str(missing)]) == 2
+    message = capsys.readouterr().err.strip()
+    assert message == (f"ilex-ager char: {missing}: no grids file of corner {CORNER}; make one with "
+                       f"`make grids CORNER={CORNER}` (ilex-ager char {CASES / 'one_cell.toml'} --corner {CORNER} "
+                       "--refine -o DIR), or give one with --grids FILE")
+    assert not (tmp_path / "out").exists()
+
+
+# ------------------------------------------------------------------------------
+# Outputs that a rename cannot replace
+# ------------------------------------------------------------------------------
+
+def test_mount_point_is_refused_before_simulation(tmp_path, no_simulation, monkeypatch, capsys):
+    out = tmp_path / "romnt"
+    out.mkdir()
+    ismount = os.path.ismount
+    monkeypatch.setattr(os.path, "ismount", lambda path: Path(path) == out or ismount(path))
+    assert char(CASES / "one_cell.toml", out) == 2
+    message = capsys.readouterr().err.strip()
+    assert message == (f"ilex-ager char: {out}: is a mount point, which a run cannot replace by a rename; "
+                       "give a folder inside it")
+    assert list(out.iterdir()) == [] and leftovers(tmp_path) == []
+
+
+def test_parent_that_fails_a_rename_is_refused_before_simulation(tmp_path, no_simulation, monkeypatch, capsys):
+    out = tmp_path / "out"
+
+    def busy(source, target):
+        raise OSError(16, "Device or resource busy", str(source), None, str(target))
+
+    monkeypatch.setattr(os, "rename", busy)
+    assert char(CASES / "one_cell.toml", out) == 2
+    message = capsys.readouterr().err.strip()
+    assert message.startswith(f"ilex-ager char: {out}: a rename beside it fails ({tmp_path}/.out.ilex-ager-")
+    assert "Device or resource busy), so a run could not be put in place" in message and "\n" not in message
+    assert not out.exists() and leftovers(tmp_path) == []
+
+
+@pytest.fixture
+def quick_run(monkeypatch):
+    """char with its simulation replaced by an empty result, so only the install is real."""
+    def simulated(names, corner, context, plans_by_cell, staging, *rest):
+        (staging / "netlists").mkdir()
+        return {}, []
+
+    monkeypatch.setattr(char_run, "_run", simulated)
+
+
+@pytest.mark.parametrize("before", ["none", "earlier"])
+def test_install_error_keeps_the_results(before, earlier, quick_run, monkeypatch, capsys):
+    out = earlier if before == "earlier" else earlier.parent / "new"
+    kept = snapshot(out)
+    rename = os.rename
+
+    def busy_at_install(source, target):
+        if Path(source) == out or Path(target) == out:
+            raise OSError(16, "Device or resource busy", str(source), None, str(target))
+        return rename(source, target)
+
+    monkeypatch.setattr(os, "rename", busy_at_install)
+    assert char(CASES / "one_cell.toml", out) == 1
+    message = capsys.readouterr().err.strip()
+    assert "\n" not in message
+    assert message.startswith("ilex-ager char: cannot put the run in place: ")
+    assert "Device or resource busy; the run's results are kept in " in message
+    staging = Path(message.rpartition(" kept in ")[2])
+    assert staging.parent == out.parent and (staging / "manifest.toml").is_file()
+    assert (staging / char_run.KEPT).is_file()
+    assert snapshot(out) == kept
+
+    # The next run leaves the kept folder alone
+    monkeypatch.setattr(os, "rename", rename)
+    assert char(CASES / "one_cell.toml", out) == 0
+    assert staging.is_dir() and (out / "manifest.toml").is_file()
 
 
 def test_output_that_is_a_file_is_refused(tmp_path, no_simulation, capsys):

@@ -141,3 +141,11 @@ def test_repeated_cell_names_both_files(tmp_path, capsys):
     message = capsys.readouterr().err
     assert f"{first}:" in message and f"{CASES / 'tiny.lib'}:" in message
     assert not (tmp_path / "out.lib").exists()
+
+
+def test_readme_device_row_names_what_vth_takes():
+    from ilex_ager.device.vth import DEVICES
+    (row,) = [line for line in readme().splitlines() if line.startswith("| `--device D` |")]
+    words = set(re.findall(r"[\w]+", row.split("|")[2]))
+    named = {word for word in words if "pfet" in word or "nfet" in word}
+    assert named == set(DEVICES)

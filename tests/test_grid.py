@@ -212,7 +212,7 @@ def significant_digits(text):
 
 
 @pytest.mark.parametrize("path, pattern", [
-    ("grids/tt_1v80_25C.toml", r"^index_[12]\s*=\s*\[(.*)\]"),
+    ("src/ilex_ager/grids/tt_1v80_25C.toml", r"^index_[12]\s*=\s*\[(.*)\]"),
     ("libraries/tt_1v80_25C.lib", r"^\s*index_[12] \(\"(.*)\"\) ;"),
 ])
 def test_committed_points_read_short(path, pattern):

@@ -160,3 +160,68 @@ def test_differing_comments_are_joined():
 
     second.set_attribute("comment", "run one")
     assert merge([first, second]).attribute("comment") == "run one"
+
+
+# ------------------------------------------------------------------------------
+# default_max_transition
+# ------------------------------------------------------------------------------
+
+def given(library, value):
+    """A library giving default_max_transition ahead of its groups, complex for a value in brackets."""
+    statement = f"default_max_transition {'' if value.startswith('(') else ': '}{value} ;"
+    text = format_group(library).replace("    operating_conditions", f"    {statement}\n    operating_conditions", 1)
+    return parse_text(text)
+
+
+def simple_names(library):
+    return [statement.name for statement in library.statements if isinstance(statement, Attribute)]
+
+
+@pytest.mark.parametrize("values", [("1.5", "0.75"), ("0.75", "1.5")])
+def test_greatest_max_transition_is_kept(values):
+    first, second = given(inverter(), values[0]), given(latch(), values[1])
+    merged = merge([first, second])
+    assert merged.attribute("default_max_transition") == "1.5"
+    assert simple_names(merged) == simple_names(first)
+    assert parse_text(format_group(merged)) == merged
+
+
+@pytest.mark.parametrize("missing", [0, 1])
+def test_input_without_max_transition_takes_no_part(missing):
+    inputs = [inverter(), given(latch(), "0.75")]
+    if missing:
+        inputs.reverse()
+    merged = merge(inputs)
+    assert merged.attribute("default_max_transition") == "0.75"
+
+    # A value the first header lacks goes after its last simple attribute
+    names = simple_names(merged)
+    assert names.index("default_max_transition") == names.index("revision") + 1
+
+
+def test_no_max_transition_leaves_it_out():
+    assert merge([inverter(), latch()]).attribute("default_max_transition") is None
+
+
+def test_smallest_max_transition_above_0_is_taken():
+    merged = merge([given(inverter(), "1e-6"), latch()])
+    assert merged.attribute("default_max_transition") == "1e-6"
+
+
+@pytest.mark.parametrize("value", ["fast", '"1.5"', "0", "-0.5", "(1.5)"])
+@pytest.mark.parametrize("position", [1, 2])
+def test_garbled_max_transition_fails(value, position):
+    inputs = [given(inverter(), "1.5"), given(latch(), "1.5")]
+    inputs[position - 1] = given(inverter() if position == 1 else latch(), value)
+    with pytest.raises(InputError) as caught:
+        merge(inputs)
+    assert str(caught.value) == (f"library(tiny_tt) (input {position}): default_max_transition is {value}, "
+                                 "not a number above 0")
+
+
+def test_repeated_max_transition_fails(tmp_path):
+    path = tmp_path / "inv.lib"
+    path.write_text(format_group(given(given(inverter(), "1.5"), "0.75")))
+    with pytest.raises(InputError) as caught:
+        merge([latch(), path])
+    assert str(caught.value) == f"{path}: default_max_transition is given 2 times"

@@ -203,7 +203,7 @@ def test_run_folder_kept_and_named_after_a_failure(tmp_path, monkeypatch):
 def test_default_length_is_the_device_minimum(device, length):
     item = vth.request(device, 25.0)
     assert (item.width, item.length) == (1.0, length)
-    assert item.shifts == pytest.approx((0.01, 0.03, 0.05))
+    assert item.shifts == pytest.approx((0.01, 0.0123456, 0.03, 0.05))
     assert item.current == pytest.approx(1e-6 / length)
 
 
@@ -234,10 +234,20 @@ def test_temperature_at_the_range_ends_is_taken(temp):
 
 
 @pytest.mark.parametrize("arguments, message", [
-    (["--device", "nokit", "--temp", "25"], "unknown device 'nokit'"),
+    (["--device", "nokit", "--temp", "25"], "unknown device 'nokit'; vth takes the kit pMOS devices "
+                                            "sky130_fd_pr__pfet_01v8, sky130_fd_pr__pfet_01v8_lvt, "
+                                            "sky130_fd_pr__pfet_01v8_hvt and sky130_fd_pr__pfet_g5v0d10v5"),
+    (["--device", "sky130_fd_pr__nfet_01v8", "--temp", "25"],
+     "vth takes the kit pMOS devices sky130_fd_pr__pfet_01v8, sky130_fd_pr__pfet_01v8_lvt, "
+     "sky130_fd_pr__pfet_01v8_hvt and sky130_fd_pr__pfet_g5v0d10v5, not the kit device 'sky130_fd_pr__nfet_01v8'"),
+    (["--device", "pfet_01v8_lvt", "--temp", "25"], "unknown device 'pfet_01v8_lvt'"),
     (["--device", PFET, "--temp", "150.001"], "outside -40 to 150"),
     (["--device", PFET, "--temp", "-40.001"], "outside -40 to 150"),
-    (["--device", PFET, "--temp", "nan"], "outside -40 to 150"),
+    (["--device", PFET, "--temp", "nan"], "temperature must be a finite number, not nan"),
+    (["--device", PFET, "--temp", "25", "--w", "inf"], "W must be a finite number, not inf"),
+    (["--device", PFET, "--temp", "25", "--w", "nan"], "W must be a finite number, not nan"),
+    (["--device", PFET, "--temp", "25", "--l=-inf"], "L must be a finite number, not -inf"),
+    (["--device", PFET, "--temp", "25", "--shift", "inf"], "a shift must be a finite number, not inf"),
     (["--device", PFET, "--temp", "25", "--w", "0"], "W must be above 0"),
     (["--device", PFET, "--temp", "25", "--l", "-0.15"], "L must be above 0"),
     (["--device", PFET, "--temp", "25", "--l", "0.1"], "no model bin"),
@@ -269,7 +279,7 @@ def test_a_miss_exits_1_after_the_table(monkeypatch, capsys):
 def measured():
     """Each device at 25 C with a 30 mV shift and one that lies between sweep points."""
     items = [vth.request(device, 25.0, shifts_mv=[30.0, 12.3456]) for device in vth.DEVICES]
-    with ThreadPoolExecutor(max_workers=min(len(items), os.cpu_count() or 1)) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(items), len(os.sched_getaffinity(0)))) as pool:
         return dict(zip(vth.DEVICES, pool.map(vth.measure, items)))
 
 
@@ -291,6 +301,14 @@ def test_operating_point_at_the_threshold(device, measured):
     assert point["drain_current"] == pytest.approx(result.request.current, rel=0.01)
     assert point["drain_level"] == pytest.approx(-vth.DRAIN, abs=1e-9)
     assert point["temperature"] == pytest.approx(25.0, abs=1e-9)
+
+
+def test_shift_between_sweep_points_recovered_at_125_c():
+    result = vth.measure(vth.request("sky130_fd_pr__pfet_01v8_hvt", 125.0, shifts_mv=[12.3456]))
+    row = result.rows[0]
+    assert row.shift == pytest.approx(12.3456e-3)
+    assert abs(row.vth) > abs(result.fresh) and row.within
+    assert row.recovered == pytest.approx(12.3456e-3, abs=vth.BOUND)
 
 
 def test_command_prints_the_table(capsys, measured):

@@ -53,9 +53,10 @@ def _parser():
     char.add_argument("--refine", action="store_true",
                       help="search each table's grid and rewrite the grids file")
     char.add_argument("--grids", metavar="FILE",
-                      help="grids file (default: grids/CORNER.toml beside the cell list)")
+                      help="grids file to read, or with --refine to write (default: the committed grids of CORNER, "
+                           "installed with the package)")
     char.add_argument("--jobs", type=_positive_int, metavar="N",
-                      help="ngspice processes at once (default: the number of cores)")
+                      help="ngspice processes at once (default: the cores this process may use)")
 
     # merge
     merge = commands.add_parser(
@@ -79,7 +80,8 @@ def _char(arguments):
 
 def _merge(arguments):
     from ilex_ager.liberty.edit import merge
-    from ilex_ager.liberty.writer import write_file
+    from ilex_ager.liberty.writer import check_output, write_file
+    check_output(arguments.output, arguments.libraries)
     write_file(merge(arguments.libraries), arguments.output)
     return 0
 

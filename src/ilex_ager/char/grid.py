@@ -3,6 +3,7 @@
 # ==============================================================================
 
 from dataclasses import dataclass, field
+from importlib import resources
 from pathlib import Path
 
 import numpy as np
@@ -171,9 +172,14 @@ def table_key(cell, output, pin):
     return f"{cell}/{output}/{pin}"
 
 
+def packaged(corner_name):
+    """Committed grids file of a corner, installed with the package."""
+    return Path(str(resources.files("ilex_ager").joinpath("grids", f"{corner_name}.toml")))
+
+
 def read_grids(path):
     path = Path(path)
-    data = read_toml(path, "grids file (run char --refine to make it)")
+    data = read_toml(path, "grids file")
     heads = [number for number, line in enumerate(path.read_text().splitlines(), start=1)
              if line.strip() == "[[table]]"]
     grids = {}

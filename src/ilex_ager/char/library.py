@@ -40,6 +40,11 @@ class Cell:
     area:  float
     pins:  list
 
+    def largest_slew(self):
+        """Largest input slew over every timing table of the cell, None without arcs."""
+        slews = [slew for pin in self.pins for arc in pin.arcs for slew in arc.index_1]
+        return max(slews) if slews else None
+
 
 def library_name(corner_name, variant="fresh"):
     return f"ilex_sky130_fd_sc_hd__{corner_name}_{variant}"
@@ -49,8 +54,12 @@ def template_name(table):
     return f"delay_{len(table.index_1)}x{len(table.index_2)}"
 
 
-def header(name, corner, facts, templates, comment):
-    """Library group with units and thresholds of the shipped header and no cells."""
+def header(name, corner, facts, templates, comment, default_max_transition=None):
+    """Library group with units and thresholds of the shipped header and no cells.
+
+    default_max_transition is the largest slew of the cells the library will hold;
+    None leaves it out.
+    """
     library = Group.new("library", [name])
     add = library.add
     add(Complex.of("technology", Item("cmos", "word")))
@@ -82,6 +91,8 @@ def header(name, corner, facts, templates, comment):
     conditions.add(Attribute.number("temperature", corner.temp))
     add(conditions)
     add(Attribute.string("default_operating_conditions", corner.name))
+    if default_max_transition is not None:
+        add(Attribute.number("default_max_transition", default_max_transition))
     for supply, _, _ in SUPPLIES:
         level = 0.0 if supply in ("VGND", "VNB") else corner.vdd
         add(Complex.of("voltage_map", supply, level))
@@ -112,6 +123,7 @@ def cell_group(cell):
         group.add(pin)
 
     # Signal pins
+    largest_slew = cell.largest_slew()
     for pin in cell.pins:
         pin_group = Group.new("pin", [pin.name])
         pin_group.add(Attribute.word("direction", pin.direction))
@@ -122,6 +134,8 @@ def cell_group(cell):
             pin_group.add(Attribute.number("capacitance", mean))
             pin_group.add(Attribute.number("rise_capacitance", pin.rise_capacitance))
             pin_group.add(Attribute.number("fall_capacitance", pin.fall_capacitance))
+            if largest_slew is not None:
+                pin_group.add(Attribute.number("max_transition", largest_slew))
         else:
             pin_group.add(Attribute.string("function", pin.function))
             if pin.arcs:

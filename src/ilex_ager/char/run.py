@@ -26,7 +26,7 @@ from ilex_ager.char.logic import parse_function, side_states, slowest, vectors
 from ilex_ager.errors import CheckError, InputError, read_toml, stops_held
 from ilex_ager.kit.header import read_shipped
 from ilex_ager.liberty.writer import write_file
-from ilex_ager.spice import ngspice, read_results, run_jobs
+from ilex_ager.spice import default_workers, ngspice, read_results, run_jobs
 
 SIGNIFICANT     = 7
 LEVEL_TOLERANCE = 0.02
@@ -105,7 +105,7 @@ def make_context(names, corner, runs, workers=None, shifts=None):
     subcircuits = {name: kit.read_subcircuit(name) for name in names}
     netlists = {name: kit.write_subcircuit(subcircuits[name], shifts.get(name)) for name in names}
     return Context(corner, header_facts, facts, subcircuits, netlists, Path(runs) if runs else None,
-                   workers or os.cpu_count() or 1)
+                   workers or default_workers())
 
 
 def rounded(value):
@@ -370,6 +370,7 @@ def ngspice_version():
 
 MANIFEST_TITLE = "# manifest.toml: written by ilex-ager char"
 OWN_ENTRIES    = ("manifest.toml", "netlists", "runs")
+KEPT           = "install-failed.txt"
 
 
 def is_output_folder(folder):
@@ -400,6 +401,9 @@ def check_target(out):
     target = out.resolve()
     if not target.name:
         raise InputError(f"{out}: not a folder that a run can replace")
+    if os.path.ismount(out):
+        raise InputError(f"{out}: is a mount point, which a run cannot replace by a rename; "
+                         f"give a folder inside it")
     here = Path.cwd().resolve()
     if here == target or target in here.parents:
         raise InputError(f"{out}: holds the current folder, which a run cannot replace; run from outside it")
@@ -421,7 +425,8 @@ def check_grids_target(path):
     while not folder.exists():
         folder = folder.parent
     if not folder.is_dir() or not os.access(folder, os.W_OK):
-        raise InputError(f"{path}: cannot be written ({folder} is not a writable folder)")
+        raise InputError(f"{path}: cannot be written ({folder} is not a writable folder); "
+                         f"give another grids file with --grids FILE")
 
 
 def refuse_unbuilt(facts, cells_path):
@@ -462,11 +467,15 @@ def locked(out):
         yield
 
 
+class InstallError(CheckError):
+    """A finished run that could not be put in place; its staging folder is kept."""
+
+
 def make_staging(out):
     """New staging folder beside the output, after clearing those of runs that were killed."""
     target = out.resolve()
     for stale in target.parent.glob(f"{glob.escape(staging_prefix(out))}*"):
-        if stale.is_dir():
+        if stale.is_dir() and not (stale / KEPT).exists():
             shutil.rmtree(stale)
     staging = Path(tempfile.mkdtemp(prefix=staging_prefix(out), dir=target.parent))
 
@@ -477,19 +486,61 @@ def make_staging(out):
     return staging
 
 
+def probe_rename(out, staging):
+    """Refuse an output whose parent fails a rename, before anything is simulated."""
+    probe = staging.with_name(f"{staging.name}.probe")
+    try:
+        os.rename(staging, probe)
+        os.rename(probe, staging)
+    except OSError as error:
+        raise InputError(f"{out}: a rename beside it fails ({_failure(error)}), so a run could not be "
+                         f"put in place; give a folder where renames work") from None
+
+
+def _failure(error):
+    paths = " -> ".join(str(path) for path in (error.filename, error.filename2) if path is not None)
+    return f"{paths}: {error.strerror}" if paths else str(error.strerror or error)
+
+
+def keep(staging, message):
+    """InstallError naming the kept staging folder, which later runs leave alone."""
+    kept = f"{message}; the run's results are kept in {staging}"
+    try:
+        (staging / KEPT).write_text(message + "\n")
+    except OSError as error:
+        kept += f", which the next run into the folder removes unless they are moved ({_failure(error)})"
+    return InstallError(kept)
+
+
 def install(staging, out, grids_temporary=None, grids_path=None):
     """Put a finished run in place of the earlier output; a stop waits until it is done."""
     with stops_held():
-        check_target(out)
-        if grids_temporary is not None:
-            os.replace(grids_temporary, grids_path)
-        if out.exists():
-            old = staging.with_name(f"{staging.name}.old")
-            out.rename(old)
-            staging.rename(out)
+        try:
+            check_target(out)
+        except InputError as error:
+            raise keep(staging, f"cannot put the run in place: {error}") from None
+        old = staging.with_name(f"{staging.name}.old")
+        try:
+            if out.exists():
+                os.rename(out, old)
+            os.rename(staging, out)
+        except OSError as error:
+            message = f"cannot put the run in place: {_failure(error)}"
+            if old.exists() and not out.exists():
+                try:
+                    os.rename(old, out)
+                except OSError as undo:
+                    message += f"; the earlier output is in {old} ({_failure(undo)})"
+            raise keep(staging, message) from None
+        if old.exists():
             shutil.rmtree(old)
-        else:
-            staging.rename(out)
+        if grids_temporary is not None:
+            try:
+                os.replace(grids_temporary, grids_path)
+            except OSError as error:
+                raise InstallError(f"the output is in place, but the grids file cannot be written: "
+                                   f"{_failure(error)}; the searched grids are kept in "
+                                   f"{grids_temporary}") from None
 
 
 def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=None, grids_path=None,
@@ -498,7 +549,7 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
     cpu_before = _child_cpu()
     names = read_cells(cells_path)
     corner = kit.corner(corner_name)
-    grids_path = Path(grids_path) if grids_path else Path(cells_path).parent / "grids" / f"{corner.name}.toml"
+    grids_path = Path(grids_path) if grids_path else grids.packaged(corner.name)
     out = Path(out_dir)
     check_target(out)
     ngspice()
@@ -510,20 +561,29 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
                              f"not in {kit.cell_spice().name}")
     context = make_context(names, corner, None, workers, shifts)
     refuse_unbuilt(context.facts, cells_path)
+    remedy = (f"make one with `make grids CORNER={corner.name}` "
+              f"(ilex-ager char {cells_path} --corner {corner.name} --refine -o DIR), "
+              f"or give one with --grids FILE")
     if refine_grid:
         check_grids_target(grids_path)
         kept = grids.read_grids(grids_path) if grids_path.exists() else {}
         kept = {key: grid for key, grid in kept.items() if key.split("/")[0] not in names}
         stored = None
+    elif not grids_path.is_file():
+        raise InputError(f"{grids_path}: no grids file of corner {corner.name}; {remedy}")
     else:
         stored = grids.read_grids(grids_path)
-    remedy = (f"make one with `make grids CORNER={corner.name}` "
-              f"(ilex-ager char {cells_path} --corner {corner.name} --refine -o DIR)")
     plans_by_cell = {name: arc_plans(context.facts[name], stored, grids_path, remedy) for name in names}
 
     with locked(out):
         check_target(out)
         staging = make_staging(out)
+        try:
+            probe_rename(out, staging)
+        except InputError:
+            for folder in (staging, staging.with_name(f"{staging.name}.probe")):
+                shutil.rmtree(folder, ignore_errors=True)
+            raise
         context.runs = staging / "runs"
         grids_temporary = None
         try:
@@ -538,6 +598,8 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
                 grids_temporary.write_text(grids.format_grids(grids_path.name, corner.name,
                                                               {**kept, **context.searched}))
             install(staging, out, grids_temporary, grids_path)
+        except InstallError:
+            raise
         except BaseException:
             shutil.rmtree(staging, ignore_errors=True)
             if grids_temporary is not None and grids_temporary.exists():
@@ -629,10 +691,12 @@ def _run(names, corner, context, plans_by_cell, out, refine_grid, grids_path, va
         templates_by_cell[name] = {template_name(arc) for pin in cell.pins for arc in pin.arcs}
 
     made_by = (f"Made by ilex-ager {__version__} char --corner {corner.name} from its own ngspice runs "
-               f"({ngspice_version()}), grids {'searched by --refine' if refine_grid else grids_path.name}")
+               f"({ngspice_version()}), grids {'searched by --refine' if refine_grid else grids_path.name}. "
+               f"Every input edge is a straight ramp from rail to rail, as the shipped driver waveform ramp is, "
+               f"and a slew index is the time between the slew thresholds of that ramp")
     for name, cell in cells.items():
         library = header(library_name(corner.name, variant), corner, header_facts, templates_by_cell[name],
-                         made_by)
+                         made_by, cell.largest_slew())
         library.add(cell_group(cell))
         write_file(library, out / f"{name}.lib")
         written.append(name)

@@ -57,7 +57,9 @@ while si < length(slews)
     echo "slew_second @key $&si $&li = $&slew_second" >> results.txt
     echo "level_second @key $&si $&li = $&level_second" >> results.txt
     destroy all
+    echo "ilex-progress point"
     let li = li + 1
   end
   let si = si + 1
 end
+echo "ilex-progress state @key"

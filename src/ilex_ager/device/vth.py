@@ -23,7 +23,7 @@ BOUND          = 1e-3
 TEMP_MIN       = -40.0
 TEMP_MAX       = 150.0
 WIDTH          = 1.0
-SHIFTS_MV      = (10.0, 30.0, 50.0)
+SHIFTS_MV      = (10.0, 12.3456, 30.0, 50.0)
 
 NETLIST        = "device.sp"
 SUBCIRCUIT     = "vth_dut"
@@ -68,10 +68,24 @@ class Request:
         return round(-self.sweep_stop(shift) / STEP) + 1
 
 
+def refusal(device):
+    """Message for a device that vth does not take, naming the ones it does."""
+    names = list(DEVICES)
+    taken = f"vth takes the kit pMOS devices {', '.join(names[:-1])} and {names[-1]}"
+    try:
+        kit.device_bins(device)
+    except InputError:
+        return f"unknown device '{device}'; {taken}"
+    return f"{taken}, not the kit device '{device}'"
+
+
 def request(device, temp, width=None, length=None, shifts_mv=None):
     """A checked vth request; widths and lengths in µm, shifts in mV."""
     if device not in DEVICES:
-        raise InputError(f"unknown device '{device}' (known: {', '.join(DEVICES)})")
+        raise InputError(refusal(device))
+    for name, value in (("temperature", temp), ("W", width), ("L", length)):
+        if value is not None and not math.isfinite(value):
+            raise InputError(f"{name} must be a finite number, not {value:g}")
     if not TEMP_MIN <= temp <= TEMP_MAX:
         raise InputError(f"temperature {temp:g} C is outside {TEMP_MIN:g} to {TEMP_MAX:g} C")
 
@@ -79,7 +93,7 @@ def request(device, temp, width=None, length=None, shifts_mv=None):
     width = WIDTH if width is None else width
     length = min(item.length_min for item in bins) if length is None else length
     for name, value in (("W", width), ("L", length)):
-        if not (math.isfinite(value) and value > 0):
+        if not value > 0:
             raise InputError(f"{name} must be above 0 um, not {value:g}")
     if not any(item.holds(width, length) for item in bins):
         lengths = f"{min(item.length_min for item in bins):g} to {max(item.length_max for item in bins):g}"
@@ -90,7 +104,9 @@ def request(device, temp, width=None, length=None, shifts_mv=None):
     shifts_mv = SHIFTS_MV if shifts_mv is None else shifts_mv
     supply_mv = DEVICES[device] * 1e3
     for shift in shifts_mv:
-        if not (math.isfinite(shift) and 0 < shift < supply_mv):
+        if not math.isfinite(shift):
+            raise InputError(f"a shift must be a finite number, not {shift:g}")
+        if not 0 < shift < supply_mv:
             raise InputError(f"a shift must lie above 0 and below {supply_mv:g} mV, not {shift:g}")
     return Request(device, float(temp), float(width), float(length),
                    tuple(shift * 1e-3 for shift in shifts_mv))

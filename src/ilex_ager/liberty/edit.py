@@ -2,6 +2,7 @@
 # edit.py: library headers and merging of libraries
 # ==============================================================================
 
+import math
 import os
 from dataclasses import dataclass
 
@@ -35,6 +36,8 @@ NOMINALS = ("nom_process", "nom_voltage", "nom_temperature")
 
 # Cells name their templates, so merged cells need every template of every input
 TEMPLATES = ("lu_table_template", "power_lut_template")
+
+MAX_TRANSITION = "default_max_transition"
 
 
 def header(library):
@@ -131,8 +134,45 @@ def _add_template(merged, template, source, origins):
     merged.statements.insert(position, template.copy())
 
 
+def _max_transition(source):
+    """default_max_transition statement of an input and its value, or None."""
+    found = _settings(source.library, MAX_TRANSITION)
+    if not found:
+        return None
+    if len(found) > 1:
+        raise InputError(f"{source.label}: {MAX_TRANSITION} is given {len(found)} times")
+
+    statement = found[0]
+    if isinstance(statement, Attribute) and statement.kind == "number":
+        value = float(statement.value)
+        if math.isfinite(value) and value > 0:
+            return statement, value
+    raise InputError(f"{source.label}: {MAX_TRANSITION} is {_shown(found)}, not a number above 0")
+
+
+def _set_max_transition(merged, loaded):
+    given = [found for found in (_max_transition(source) for source in loaded) if found is not None]
+    if not given:
+        return
+    statement, _ = max(given, key=lambda found: found[1])
+    greatest = Attribute(statement.name, statement.value, statement.kind)
+
+    # Replace the first header's value in place, else follow its last simple attribute
+    if merged.attribute(MAX_TRANSITION) is not None:
+        merged.set_attribute(MAX_TRANSITION, greatest)
+        return
+    simple = [place for place, line in enumerate(merged.statements) if isinstance(line, Attribute)]
+    merged.statements.insert(simple[-1] + 1 if simple else 0, greatest)
+
+
 def merge(libraries):
-    """One library holding the cells of all inputs, under the first header."""
+    """One library holding the cells of all inputs, under the first header.
+
+    The merged default_max_transition is the greatest of the inputs that give one,
+    so that it covers every cell; inputs without one take no part, and when no input
+    gives one the merged library has none. A value that is not a number above 0 is
+    bad input.
+    """
     sources = list(libraries)
     if not sources:
         raise InputError("no libraries to merge")
@@ -155,6 +195,7 @@ def merge(libraries):
                                   if comment is not None))
     if len(comments) > 1:
         merged.set_attribute("comment", Attribute.string("comment", "; ".join(comments)))
+    _set_max_transition(merged, loaded)
 
     owners = {}
     for source in loaded:

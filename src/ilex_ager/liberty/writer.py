@@ -127,3 +127,32 @@ def write_text(path, text):
 def write_file(group, path):
     """Write a library through a temporary file in the target folder."""
     return write_text(path, format_group(group))
+
+
+def _resolved(path):
+    try:
+        return path.resolve()
+    except (OSError, RuntimeError):
+        return path.absolute()
+
+
+def _same_file(first, second):
+    try:
+        return first.exists() and second.exists() and os.path.samefile(first, second)
+    except OSError:
+        return False
+
+
+def check_output(output, inputs):
+    """Refuse an output file that is one of the inputs, by name, symbolic link or hard link.
+
+    Call it before reading any input: a command that wrote over an input would lose it.
+    Inputs that are not paths, such as groups already in memory, are passed over.
+    """
+    target = Path(output)
+    for source in inputs:
+        if not isinstance(source, (str, os.PathLike)):
+            continue
+        source = Path(source)
+        if _resolved(target) == _resolved(source) or _same_file(target, source):
+            raise InputError(f"{target}: is the input {source}, give another file to write")

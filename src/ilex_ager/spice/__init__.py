@@ -19,6 +19,7 @@ from ilex_ager.errors import CheckError, InputError
 
 SPICEINIT = "set num_threads=1\n"
 RESULTS   = "results.txt"
+PROGRESS  = b"ilex-progress "
 
 
 # ------------------------------------------------------------------------------
@@ -99,6 +100,47 @@ class Processes:
             process.wait()
 
 
+class Progress:
+    """Points done over all decks, printed at every tenth of the total and every finished side state."""
+
+    def __init__(self, total):
+        self.lock    = threading.Lock()
+        self.total   = total
+        self.started = time.monotonic()
+        self.done    = {}
+        self.tenths  = 0
+
+    def points(self):
+        return sum(self.done.values())
+
+    def line(self, text, detail):
+        print(f"ngspice: {text}, {time.monotonic() - self.started:.0f} s ({detail})", file=sys.stderr, flush=True)
+
+    def marker(self, job, words):
+        """Count one marker line that a deck printed: `point`, or `state` and the state's key."""
+        with self.lock:
+            if words[:1] == ["point"]:
+                self.done[job.name] = min(self.done.get(job.name, 0) + 1, job.points)
+                reached = self.points() * 10 // self.total if self.total else 0
+                if reached > self.tenths:
+                    self.tenths = reached
+                    self.line(f"{self.points()}/{self.total} points", job.name)
+            elif words[:1] == ["state"] and len(words) == 3:
+                self.line(f"{self.points()}/{self.total} points",
+                          f"{job.name}, side state {words[1]} of gate-source set {words[2]} done")
+
+    def finished(self, job, count, decks):
+        with self.lock:
+            self.done[job.name] = job.points
+            done = f", {self.points()}/{self.total} points" if self.total else ""
+            self.line(f"{count}/{decks} decks{done}", job.name)
+
+
+def default_workers():
+    """Cores this process may run on, which taskset or a CI runner can hold below the machine's."""
+    return len(os.sched_getaffinity(0))
+
+
 def ngspice():
     path = shutil.which("ngspice")
     if not path:
@@ -120,13 +162,18 @@ def prepare(job, root):
     return folder
 
 
-def run_one(job, root, processes=None):
+def run_one(job, root, processes=None, progress=None):
     processes = processes or Processes()
     folder = prepare(job, root)
-    with open(folder / "ngspice.log", "w") as log:
-        process = processes.start([ngspice(), "-b", "deck.sp"], cwd=folder, stdout=log,
+    with open(folder / "ngspice.log", "wb") as log:
+        process = processes.start([ngspice(), "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         try:
+            # ngspice flushes each line, so the markers of the decks arrive as they are printed
+            for line in process.stdout:
+                log.write(line)
+                if progress is not None and line.startswith(PROGRESS):
+                    progress.marker(job, line[len(PROGRESS):].decode(errors="replace").split())
             status = process.wait()
         except BaseException:
             # A stop while waiting ends this ngspice too, also when no pool is there to do it
@@ -134,6 +181,7 @@ def run_one(job, root, processes=None):
             process.wait()
             raise
         finally:
+            process.stdout.close()
             processes.finish(process)
     results = folder / RESULTS
     text = results.read_text() if results.is_file() else ""
@@ -142,23 +190,18 @@ def run_one(job, root, processes=None):
 
 def run_jobs(jobs, root, workers=None):
     """Run every job, one ngspice process a worker, and return outcomes by name."""
-    workers = workers or os.cpu_count() or 1
-    total_points = sum(job.points for job in jobs)
+    workers = workers or default_workers()
+    progress = Progress(sum(job.points for job in jobs))
     processes = Processes()
-    started = time.monotonic()
     outcomes = {}
-    points = 0
     pool = ThreadPoolExecutor(max_workers=workers)
     futures = {}
     try:
-        futures = {pool.submit(run_one, job, root, processes): job for job in jobs}
+        futures = {pool.submit(run_one, job, root, processes, progress): job for job in jobs}
         for count, future in enumerate(as_completed(futures), start=1):
             outcome = future.result()
             outcomes[outcome.name] = outcome
-            points += futures[future].points
-            done = f", {points}/{total_points} points" if total_points else ""
-            print(f"ngspice: {count}/{len(jobs)} decks{done}, {time.monotonic() - started:.0f} s "
-                  f"({outcome.name})", file=sys.stderr, flush=True)
+            progress.finished(futures[future], count, len(jobs))
     except BaseException:
         # An interrupt or a failed job ends every running ngspice before the pool winds down
         processes.stop()
