@@ -1,6 +1,6 @@
 library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
     technology (cmos) ;
-    comment : "Made by ilex-ager 0.1.0 char --corner tt_1v80_25C from its own ngspice runs (ngspice-45), grids tt_1v80_25C.toml" ;
+    comment : "Made by ilex-ager 0.1.0 char --corner tt_1v80_25C from its own ngspice runs (ngspice-45), grids tt_1v80_25C.toml. Every input edge is a straight ramp from rail to rail, as the shipped driver waveform ramp is, and a slew index is the time between the slew thresholds of that ramp" ;
     delay_model : "table_lookup" ;
     time_unit : "1ns" ;
     voltage_unit : "1V" ;
@@ -26,6 +26,7 @@ library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
         temperature : 25.0 ;
     }
     default_operating_conditions : "tt_1v80_25C" ;
+    default_max_transition : 1.5 ;
     voltage_map ("VGND", 0.0) ;
     voltage_map ("VNB", 0.0) ;
     voltage_map ("VPB", 1.8) ;
@@ -69,6 +70,7 @@ library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
             capacitance : 0.004045908 ;
             rise_capacitance : 0.004049328 ;
             fall_capacitance : 0.004042489 ;
+            max_transition : 1.5 ;
         }
         pin ("A2") {
             direction : input ;
@@ -77,6 +79,7 @@ library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
             capacitance : 0.003957159 ;
             rise_capacitance : 0.003984217 ;
             fall_capacitance : 0.0039301 ;
+            max_transition : 1.5 ;
         }
         pin ("B1") {
             direction : input ;
@@ -85,6 +88,7 @@ library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
             capacitance : 0.004107289 ;
             rise_capacitance : 0.004110017 ;
             fall_capacitance : 0.004104561 ;
+            max_transition : 1.5 ;
         }
         pin ("Y") {
             direction : output ;
@@ -324,6 +328,7 @@ library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
             capacitance : 0.01798034 ;
             rise_capacitance : 0.01800728 ;
             fall_capacitance : 0.01795339 ;
+            max_transition : 1.5 ;
         }
         pin ("Y") {
             direction : output ;

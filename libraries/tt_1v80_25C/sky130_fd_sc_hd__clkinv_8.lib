@@ -1,6 +1,6 @@
 library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
     technology (cmos) ;
-    comment : "Made by ilex-ager 0.1.0 char --corner tt_1v80_25C from its own ngspice runs (ngspice-45), grids tt_1v80_25C.toml" ;
+    comment : "Made by ilex-ager 0.1.0 char --corner tt_1v80_25C from its own ngspice runs (ngspice-45), grids tt_1v80_25C.toml. Every input edge is a straight ramp from rail to rail, as the shipped driver waveform ramp is, and a slew index is the time between the slew thresholds of that ramp" ;
     delay_model : "table_lookup" ;
     time_unit : "1ns" ;
     voltage_unit : "1V" ;
@@ -26,6 +26,7 @@ library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
         temperature : 25.0 ;
     }
     default_operating_conditions : "tt_1v80_25C" ;
+    default_max_transition : 1.5 ;
     voltage_map ("VGND", 0.0) ;
     voltage_map ("VNB", 0.0) ;
     voltage_map ("VPB", 1.8) ;
@@ -63,6 +64,7 @@ library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
             capacitance : 0.01798034 ;
             rise_capacitance : 0.01800728 ;
             fall_capacitance : 0.01795339 ;
+            max_transition : 1.5 ;
         }
         pin ("Y") {
             direction : output ;
