@@ -28,6 +28,10 @@ The tests are run with:
 
     .venv/bin/python -m pytest -q
 
+The commands below are written as `ilex-ager`, which is on PATH once the
+environment is active (`. .venv/bin/activate`). Without it, call
+`.venv/bin/ilex-ager`.
+
 CI runs `.ci/run`, which installs into a fresh environment, runs the tests,
 characterises the CI sample on the committed grids, prints `signoff/pending` and
 runs `signoff run signoff/ilex.toml`.
@@ -49,17 +53,20 @@ The options of `vth` are given in the table below.
 
 | Option | Meaning |
 |---|---|
-| `--device D` | sky130_fd_pr__pfet_01v8, pfet_01v8_lvt, pfet_01v8_hvt or pfet_g5v0d10v5 |
+| `--device D` | sky130_fd_pr__pfet_01v8, sky130_fd_pr__pfet_01v8_lvt, sky130_fd_pr__pfet_01v8_hvt or sky130_fd_pr__pfet_g5v0d10v5, the full kit name |
 | `--temp T` | temperature in °C, −40 to 150 |
 | `--w UM` | width in µm, by default 1 |
 | `--l UM` | length in µm, by default the device's minimum (0.15, 0.35, 0.15 and 0.5 µm) |
-| `--shift MV...` | shifts to inject in mV, above 0 and below the device's gate range, by default 10, 30 and 50 |
+| `--shift MV...` | shifts to inject in mV, above 0 and below the device's gate range, by default 10, 12.3456, 30 and 50 |
 
 `vth` prints a table per device with Vth, each injected shift, the recovered
 shift, their difference and whether it is within the bound of 1 mV, and it exits 1
 when any shift misses. A W and L outside every model bin of the device is refused
-with exit 2, as are an unknown device, a temperature outside the range and a W, L
-or shift that is not above 0.
+with exit 2, as are a device that is not one of the four (the message lists them),
+a temperature outside the range, a W, L or shift that is not above 0, and a value
+that is not a finite number (`inf`, `nan`). The 12.3456 mV shift lies between sweep
+points, so its recovery tests the interpolation as well as the injection path,
+while a whole number of millivolts comes back exactly by construction.
 
 The options of `char` are given in the table below.
 
@@ -69,8 +76,8 @@ The options of `char` are given in the table below.
 | `--corner C` | corner; only tt_1v80_25C is built so far |
 | `-o DIR` | output folder |
 | `--refine` | search each table's grid and rewrite the grids file |
-| `--grids FILE` | grids file, by default `grids/C.toml` beside the cell list |
-| `--jobs N` | ngspice processes at once, by default the number of cores |
+| `--grids FILE` | grids file to read, or with `--refine` to write; by default the committed grids of the corner, installed with the package (`src/ilex_ager/grids/C.toml`), so `char` finds them from any folder |
+| `--jobs N` | ngspice processes at once, by default the number of cores this process may use (its CPU affinity, as `taskset` sets it) |
 
 `char` writes into a new folder beside `DIR` and renames it into place when the
 run ends, so `DIR` holds exactly one run's results. A run that is stopped, or that
@@ -84,15 +91,25 @@ a `DIR` that a run is writing (a lock file `.DIR.ilex-ager.lock` is kept beside
 it). Staging folders that a killed run left beside `DIR` are removed by the next
 run into it. Cells that this release cannot characterise are refused with exit 2
 before any simulation: sequential cells, cells with three-state outputs, and cells
-without a grid in the grids file.
+without a grid in the grids file. A missing grids file or table is refused with
+the refinement command and `--grids` named as remedies.
+
+A `DIR` that a rename cannot replace is refused with exit 2 before any simulation
+as well: a mount point, and a folder whose parent fails a trial rename of the new
+staging folder. Should the final renames still fail, the run ends with exit 1 and
+one message that names the path and the error, and the staging folder is kept and
+named, with a file `install-failed.txt` in it, so no simulated result is lost.
+Later runs leave such a folder alone, and the earlier `DIR` is restored.
 
 SIGINT, SIGTERM and SIGHUP end every running ngspice at once and exit 130 with one
 line on stderr. A stop that arrives while the finished output is being put in place
 waits until it is in place, and the line says so. A SIGKILL cannot be caught, so
 the ngspice processes of a killed run finish their decks in its staging folder.
-While it runs, `char` prints a line per finished deck with the points done and the
-time since the stage began, and at the end the files written, the wall time and
-the CPU time of ngspice.
+While it runs, `char` prints a line at every tenth of the table points, at every
+finished side state and at every finished deck, each with the points done and
+the time since the stage began. The arc decks print a marker line after each point
+and each side state, and the runner counts them as ngspice prints them. At the end
+it prints the files written, the wall time and the CPU time of ngspice.
 
 Without `--refine`, `char` simulates the committed grid and adds no point. With
 it, each table's grid is searched (edge midpoints and cell centres held to half
@@ -100,25 +117,42 @@ the sign-off bound, two rounds, at most six added points per axis, each new poin
 rounded to 7 significant digits). The grids file is rewritten at the end, with the
 tables of the listed cells replaced and those of other cells kept. A table whose
 error between points still passes the whole bound after the last round gets the
-verdict `miss` there, and its cell is left out. The committed grids and libraries
-are made again with:
+verdict `miss` there, and its cell is left out.
+
+The search of the four tables of clkinv_8 and a21oi_2 (six side states, three
+doubled-grid runs each) took 1,401 CPU-s of ngspice, 350 CPU-s a table or 234 CPU-s
+a side state, and 461 s wall on four workers (`ilex-ager char cells.toml --corner
+tt_1v80_25C -o build/refine --refine --grids refined.toml --jobs 4` on commit 86c1f30,
+with other work on the machine). The grids it wrote equal the committed ones. The
+committed grids and libraries are made again with:
 
     make grids CORNER=tt_1v80_25C
     make libraries CORNER=tt_1v80_25C
 
-The first runs `ilex-ager char cells.toml --corner tt_1v80_25C -o build/refine/tt_1v80_25C --refine`,
-and the second characterises on the committed grids and merges the per-cell files
-into `libraries/tt_1v80_25C.lib`.
+The first runs `ilex-ager char cells.toml --corner tt_1v80_25C -o build/refine/tt_1v80_25C --refine`
+with `--grids src/ilex_ager/grids/tt_1v80_25C.toml`, and the second characterises
+on the committed grids and merges the per-cell files into `libraries/tt_1v80_25C.lib`.
+
+`merge` refuses with exit 2, before it reads anything, an output that is one of its
+inputs, by name, symbolic link or hard link. The merged header takes the first
+input's, with the largest `default_max_transition` of the inputs.
 
 ## 3 Libraries
 
 Only the corner tt_1v80_25C (typical models, 1.80 V, 25 °C) is built so far. The
 libraries in `libraries/` hold sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a21oi_2.
 Each cell carries its area from the kit's LEF, and each input pin its rise, fall
-and mean capacitance. Each output pin carries its function, a `max_capacitance`
-equal to the largest load of its grids, and per related pin and sense the
-`cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` tables. The
-libraries carry no power tables, no leakage power and no `max_transition`.
+and mean capacitance and a `max_transition` equal to the largest slew of its
+cell's tables. Each output pin carries its function, a `max_capacitance` equal to
+the largest load of its grids, and per related pin and sense the `cell_rise`,
+`cell_fall`, `rise_transition` and `fall_transition` tables. The header's
+`default_max_transition` is the largest slew of the library's cells. Both limits
+come from the project's own grids, so STA can flag a slew outside the
+characterised range. The libraries carry no power tables and no leakage power.
+
+The tables assume a straight input ramp between the rails, timed between the slew
+thresholds (the shipped driver waveform `ramp` is the same ramp), and the header
+comment of every written library says so.
 
 ## 4 Method
 
