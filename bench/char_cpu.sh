@@ -13,7 +13,7 @@ before=${1:?usage: bench/char_cpu.sh BEFORE AFTER [JOBS]}
 after=${2:?usage: bench/char_cpu.sh BEFORE AFTER [JOBS]}
 jobs=${3:-$(nproc)}
 corner=tt_1v80_25C
-grids="$PWD/grids/$corner.toml"
+grids="$PWD/src/ilex_ager/grids/$corner.toml"
 work=$(mktemp -d)
 trap 'git worktree remove --force "$work/before" 2>/dev/null; git worktree remove --force "$work/after" 2>/dev/null; rm -rf "$work"' EXIT
 

@@ -37,7 +37,7 @@ The findings of the first review are given in the table below, most serious firs
      - critical
      - Refinement is the separate ``char --refine`` step outside CI, with two rounds
        and at most six added points per axis. Its grids are committed in
-       ``grids/<corner>.toml`` and CI simulates them without a search.
+       ``src/ilex_ager/grids/<corner>.toml`` and CI simulates them without a search.
      - ``tests/test_grid.py`` (cap of six points, ``char`` without ``--refine``
        adds no point) and the CI wall time printed by ``.ci/run``.
    * - 2
@@ -213,8 +213,8 @@ clkinv_8 and a21oi_2 held.
        the bound was still written to the grids file, and every later ``char``
        simulated it and wrote its cell.
      - serious
-     - Each table of ``grids/<corner>.toml`` carries its verdict and its worst error
-       in ps, in percent and as a share of half the bound. ``char`` leaves out a cell
+     - Each table of ``src/ilex_ager/grids/<corner>.toml`` carries its verdict and its
+       worst error in ps, in percent and as a share of half the bound. ``char`` leaves out a cell
        with a recorded miss and names the error, and an entry without a verdict is
        rejected.
      - ``tests/test_char.py``, ``tests/test_grid.py`` (verdict round trip, entry
@@ -571,3 +571,132 @@ no grid holds (seed 20261221, five slews by five loads an arc, 400 values). None
 was over the sign-off bound. The worst was 0.55 of the bound, clkinv_8 A to Y
 cell_fall at 0.756898 ns and 45.89911 fF (157.72 ps in the library against
 162.20 ps).
+
+8. Review of the usability repair
+=================================
+
+The repair that lets ``char`` run from any folder, refuses an output that a rename
+cannot replace before any simulation, keeps the results of an install that fails,
+refuses a ``merge`` into one of its inputs and writes ``max_transition`` (commits
+efcd920 and 6d554c8) was read by one fresh reviewer against the specification, the
+plan and the issue. The reviewer ran each case marked as run below in a clone, with
+a stub for the simulation where the case says so and the project's own rename,
+lock and install code, and reasoned about the rest. The change departs from the
+plan in three places, each kept: the committed grids moved from ``grids/`` into the
+package (``src/ilex_ager/grids/``), so that an installed ``char`` finds them;
+``--jobs`` defaults to the cores that the process may use rather than the cores of
+the machine; and ngspice prints to a pipe that the runner reads, so that the decks'
+marker lines give progress within a deck. The findings, with what was done about
+each, are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Run: the install's renames of the staging folder into ``DIR`` and of the
+       earlier output back both fail. The next run, even one refused with exit 2,
+       removed the earlier output from its ``.old`` folder, as a stale staging
+       folder.
+     - serious
+     - Each run first puts back an earlier output that was set aside while ``DIR``
+       is missing, and never removes it. The message of the failed install says
+       that the next run puts it back.
+     - ``test_failed_undo_leaves_the_earlier_output_for_the_next_run``.
+   * - 2
+     - Run as an unprivileged user: the earlier output held a read-only folder, so
+       removing it after the install raised ``PermissionError`` with a traceback,
+       and every later run failed the same way while clearing stale folders.
+     - serious
+     - The removal after the install ends with one line and exit 1, the output
+       being in place. A stale folder that cannot be removed is named on stderr and
+       left, and the run goes on.
+     - ``test_earlier_output_that_cannot_be_removed``.
+   * - 3
+     - Run: ``ENOSPC`` while writing the searched grids of ``--refine`` after the
+       simulation. The staging folder was removed with the run's results and a
+       traceback was printed. ``write_manifest`` had the same path.
+     - serious
+     - An ``OSError`` after the simulation keeps the staging folder, marks it and
+       names it in one line, exit 1. The searched grids are written into the
+       staging folder as ``grids.toml`` and copied over the grids file only after
+       the folder is in place, so they are kept in either case.
+     - ``test_manifest_that_cannot_be_written_keeps_the_results`` and
+       ``test_install_error_keeps_the_results``.
+   * - 4
+     - Run as an unprivileged user in a sticky folder: an earlier ``DIR`` owned by
+       another user passed the trial rename of the staging folder, the whole run
+       was simulated, and the install then failed on ``DIR`` itself.
+     - minor
+     - The trial rename also moves an earlier ``DIR`` to the name the install gives
+       it and back, with stops held, before any simulation.
+     - ``test_earlier_output_that_cannot_be_renamed_is_refused_before_simulation``.
+   * - 5
+     - Run: with ``--refine``, a failed folder install named the staging folder but
+       not the temporary grids file left beside the grids file.
+     - minor
+     - The temporary grids file is made only after the folder is in place, and the
+       searched grids are inside the kept staging folder.
+     - ``test_refine_install_error_keeps_the_searched_grids`` and
+       ``test_grids_file_that_cannot_be_replaced_after_the_install``.
+   * - 6
+     - Run: after a SIGKILL, the ngspice processes ended within a second, because
+       their pipe closed, while the README said they finish their decks.
+     - minor
+     - The README says what happens.
+     - The README, section 2.
+   * - 7
+     - Run: ``bench/char_cpu.sh`` still named ``grids/<corner>.toml`` and its
+       ``char`` exited 2. The README and two rows of this table named the old path.
+     - minor
+     - The new path everywhere.
+     - ``bench/char_cpu.sh`` and the documents.
+   * - 8
+     - Run: in an installed package, ``--refine`` without ``--grids`` rewrote the
+       package's own grids file, and the remedy of a missing grids file named only
+       ``make grids``, which exists in a clone alone.
+     - minor
+     - ``--refine`` needs ``--grids FILE``, and the remedy names the full command
+       with the grids file given.
+     - ``test_refine_needs_a_grids_file`` and
+       ``test_missing_grids_file_names_both_remedies``.
+   * - 9
+     - Read: the test suite's wall time on two cores was missing from the README.
+     - minor
+     - The README gives it with the run that measured it.
+     - The README, section 1.
+   * - 10
+     - What held, as run: real mount points (``/dev/shm``) refused with exit 2
+       before any simulation; failures at each install rename with the undo
+       succeeding, exit 1 with one line and the earlier output intact; a SIGINT
+       during a successful install; a non-editable install run from another folder
+       gave a library byte-identical to the committed clkinv_8 file; ``--jobs``
+       under ``taskset -c 5`` ran one ngspice at a time; ``merge`` into an input by
+       name, symbolic link, hard link and a linked folder refused with both inputs
+       unchanged; the vth messages and the 12.3456 mV default shift at 125 °C
+       (recovered within 0.00012 mV); ``max_transition`` equal to the largest
+       slew, with OpenSTA reading each library with no warning and flagging a
+       2.0 ns slew as a violation; progress lines at each tenth and side state, a
+       log equal to a direct run's, and SIGINT and SIGTERM ending every ngspice
+       with exit 130.
+     - none
+     - None needed.
+     - ``tests/test_char_outputs.py``, ``tests/test_output_paths.py``,
+       ``tests/test_char_library.py``, ``tests/test_spice.py`` and
+       ``tests/test_vth.py``.
+
+The reviewer did not run the whole test suite, ``.ci/run``, sign-off, a real
+read-only tmpfs, a real full disk or a SIGKILL between the two install renames.
+
+The committed libraries were probed again for this review, outside the repository,
+with the project's arc decks (each edge from DC) at random log-uniform points that
+no grid holds (seed 20261220, five slews by five loads a table, 400 values). None
+was over the sign-off bound. The worst was 0.46 of the bound, a21oi_2 B1 to Y
+rise_transition at 0.1611243 ns and 0.5037324 fF (54.82 ps in the library against
+56.10 ps). A stand-alone deck written apart from the project's at that point agreed
+with the project's deck within 0.09 ps on all four tables.

@@ -13,6 +13,7 @@ from pathlib import Path
 
 import pytest
 
+from ilex_ager import outputs
 from ilex_ager.char import run as char_run
 from ilex_ager.cli import main
 from ilex_ager.errors import CheckError
@@ -174,7 +175,7 @@ def test_stop_while_the_output_is_put_in_place(earlier, monkeypatch, capsys):
 
     def rename_then_stop(source, target):
         result = rename(source, target)
-        if Path(target) == earlier:
+        if Path(target) == earlier and not str(source).endswith(outputs.EARLIER):
             os.kill(os.getpid(), signal.SIGINT)
         return result
 
@@ -239,8 +240,8 @@ def test_missing_grids_file_names_both_remedies(tmp_path, no_simulation, capsys)
                  "--grids", str(missing)]) == 2
     message = capsys.readouterr().err.strip()
     assert message == (f"ilex-ager char: {missing}: no grids file of corner {CORNER}; make one with "
-                       f"`make grids CORNER={CORNER}` (ilex-ager char {CASES / 'one_cell.toml'} --corner {CORNER} "
-                       "--refine -o DIR), or give one with --grids FILE")
+                       f"`ilex-ager char {CASES / 'one_cell.toml'} --corner {CORNER} -o DIR --refine --grids "
+                       f"{missing}` (`make grids CORNER={CORNER}` in a clone), or give another with --grids FILE")
     assert not (tmp_path / "out").exists()
 
 
@@ -277,11 +278,15 @@ def test_parent_that_fails_a_rename_is_refused_before_simulation(tmp_path, no_si
 @pytest.fixture
 def quick_run(monkeypatch):
     """char with its simulation replaced by an empty result, so only the install is real."""
+    state = {"simulated": False}
+
     def simulated(names, corner, context, plans_by_cell, staging, *rest):
         (staging / "netlists").mkdir()
+        state["simulated"] = True
         return {}, []
 
     monkeypatch.setattr(char_run, "_run", simulated)
+    return state
 
 
 @pytest.mark.parametrize("before", ["none", "earlier"])
@@ -291,7 +296,7 @@ def test_install_error_keeps_the_results(before, earlier, quick_run, monkeypatch
     rename = os.rename
 
     def busy_at_install(source, target):
-        if Path(source) == out or Path(target) == out:
+        if quick_run["simulated"] and (Path(source) == out or Path(target) == out):
             raise OSError(16, "Device or resource busy", str(source), None, str(target))
         return rename(source, target)
 
@@ -303,13 +308,147 @@ def test_install_error_keeps_the_results(before, earlier, quick_run, monkeypatch
     assert "Device or resource busy; the run's results are kept in " in message
     staging = Path(message.rpartition(" kept in ")[2])
     assert staging.parent == out.parent and (staging / "manifest.toml").is_file()
-    assert (staging / char_run.KEPT).is_file()
+    assert (staging / outputs.KEPT).is_file()
     assert snapshot(out) == kept
 
     # The next run leaves the kept folder alone
     monkeypatch.setattr(os, "rename", rename)
     assert char(CASES / "one_cell.toml", out) == 0
     assert staging.is_dir() and (out / "manifest.toml").is_file()
+
+
+def test_failed_undo_leaves_the_earlier_output_for_the_next_run(earlier, quick_run, monkeypatch, capsys):
+    kept = snapshot(earlier)
+    rename = os.rename
+
+    def busy_into_the_output(source, target):
+        if quick_run["simulated"] and Path(target) == earlier:
+            raise OSError(16, "Device or resource busy", str(source), None, str(target))
+        return rename(source, target)
+
+    # The new output and the undo both fail, so the earlier output stays aside
+    monkeypatch.setattr(os, "rename", busy_into_the_output)
+    assert char(CASES / "one_cell.toml", earlier) == 1
+    message = capsys.readouterr().err.strip()
+    assert "\n" not in message and f"the next run into {earlier} puts it back" in message
+    aside = Path(message.split("the earlier output is in ")[1].split(",")[0])
+    assert not earlier.exists() and snapshot(aside) == kept
+
+    # A refused run puts it back first
+    def refused(source, target):
+        if str(target).endswith(".probe"):
+            raise OSError(16, "Device or resource busy", str(source), None, str(target))
+        return rename(source, target)
+    monkeypatch.setattr(os, "rename", refused)
+    assert char(CASES / "one_cell.toml", earlier) == 2
+    err = capsys.readouterr().err
+    assert f"char: put the earlier output back in place from {aside}" in err
+    assert snapshot(earlier) == kept and not aside.exists()
+
+
+def test_earlier_output_that_cannot_be_removed(earlier, quick_run, monkeypatch, capsys):
+    rmtree = shutil.rmtree
+
+    stuck_paths = []
+
+    def stuck(path, *arguments, **options):
+        if str(path).endswith(outputs.EARLIER) and (not stuck_paths or str(path) in stuck_paths):
+            stuck_paths.append(str(path))
+            raise OSError(13, "Permission denied", str(path))
+        return rmtree(path, *arguments, **options)
+
+    monkeypatch.setattr(shutil, "rmtree", stuck)
+    assert char(CASES / "one_cell.toml", earlier) == 1
+    message = capsys.readouterr().err.strip()
+    assert "\n" not in message
+    assert message.startswith("ilex-ager char: the output is in place, but the earlier output in ")
+    assert message.endswith("Permission denied")
+    assert (earlier / "manifest.toml").is_file()
+
+    # The next run says what it cannot remove and goes on
+    assert char(CASES / "one_cell.toml", earlier) == 0
+    assert f"char: left {stuck_paths[0]} in place, it cannot be removed (" in capsys.readouterr().err
+
+
+def test_manifest_that_cannot_be_written_keeps_the_results(earlier, quick_run, monkeypatch, capsys):
+    kept = snapshot(earlier)
+
+    def full(*arguments, **options):
+        raise OSError(28, "No space left on device", "manifest.toml")
+
+    monkeypatch.setattr(char_run, "write_manifest", full)
+    assert char(CASES / "one_cell.toml", earlier) == 1
+    message = capsys.readouterr().err.strip()
+    assert message.startswith("ilex-ager char: cannot finish the run: manifest.toml: No space left on device; "
+                              "the run's results are kept in ")
+    staging = Path(message.rpartition(" kept in ")[2])
+    assert (staging / "netlists").is_dir() and (staging / outputs.KEPT).is_file()
+    assert snapshot(earlier) == kept
+
+
+def test_earlier_output_that_cannot_be_renamed_is_refused_before_simulation(earlier, no_simulation,
+                                                                           monkeypatch, capsys):
+    kept = snapshot(earlier)
+    rename = os.rename
+
+    def busy(source, target):
+        if Path(source) == earlier:
+            raise OSError(1, "Operation not permitted", str(source), None, str(target))
+        return rename(source, target)
+
+    monkeypatch.setattr(os, "rename", busy)
+    assert char(CASES / "one_cell.toml", earlier) == 2
+    message = capsys.readouterr().err.strip()
+    assert message.startswith(f"ilex-ager char: {earlier}: a rename beside it fails ({earlier} -> ")
+    assert snapshot(earlier) == kept and leftovers(earlier.parent) == []
+
+
+def test_refine_install_error_keeps_the_searched_grids(tmp_path, quick_run, monkeypatch, capsys):
+    grids_path = tmp_path / "grids" / "grids.toml"
+    grids_path.parent.mkdir()
+    shutil.copy(GRID, grids_path)
+    before = grids_path.read_bytes()
+    out = tmp_path / "out"
+    rename = os.rename
+
+    def busy_at_install(source, target):
+        if quick_run["simulated"] and Path(target) == out:
+            raise OSError(16, "Device or resource busy", str(source), None, str(target))
+        return rename(source, target)
+
+    monkeypatch.setattr(os, "rename", busy_at_install)
+    assert main(["char", str(CASES / "one_cell.toml"), "--corner", CORNER, "-o", str(out), "--grids",
+                 str(grids_path), "--refine"]) == 1
+    staging = Path(capsys.readouterr().err.strip().rpartition(" kept in ")[2])
+    assert (staging / "grids.toml").is_file() and (staging / outputs.KEPT).is_file()
+    assert grids_path.read_bytes() == before and sorted(grids_path.parent.iterdir()) == [grids_path]
+
+
+def test_grids_file_that_cannot_be_replaced_after_the_install(tmp_path, quick_run, monkeypatch, capsys):
+    grids_path = tmp_path / "grids.toml"
+    shutil.copy(GRID, grids_path)
+    before = grids_path.read_bytes()
+    out = tmp_path / "out"
+
+    def full(source, target):
+        raise OSError(28, "No space left on device", str(target))
+
+    monkeypatch.setattr(shutil, "copyfile", full)
+    assert main(["char", str(CASES / "one_cell.toml"), "--corner", CORNER, "-o", str(out), "--grids",
+                 str(grids_path), "--refine"]) == 1
+    message = capsys.readouterr().err.strip()
+    assert message.startswith("ilex-ager char: the output is in place, but the grids file cannot be written: ")
+    assert message.endswith(f"No space left on device; the searched grids are in {out / 'grids.toml'}")
+    assert (out / "grids.toml").is_file() and grids_path.read_bytes() == before
+    assert sorted(tmp_path.iterdir()) == sorted([grids_path, out, tmp_path / ".out.ilex-ager.lock"])
+
+
+def test_refine_needs_a_grids_file(tmp_path, no_simulation, capsys):
+    assert main(["char", str(CASES / "one_cell.toml"), "--corner", CORNER, "-o", str(tmp_path / "out"),
+                 "--refine"]) == 2
+    assert capsys.readouterr().err.strip() == (
+        "ilex-ager char: --refine needs --grids FILE, the grids file to write; the committed grids are "
+        "searched again with `make grids CORNER=tt_1v80_25C` in a clone")
 
 
 def test_output_that_is_a_file_is_refused(tmp_path, no_simulation, capsys):
@@ -339,7 +478,7 @@ def test_missing_ngspice_writes_nothing(tmp_path, monkeypatch, no_simulation, ca
     ("three_state.toml", "three_state.toml:4: sky130_fd_sc_hd__ebufn_4/Z is three-state (three_state : (TE_B)); "
                          "three-state arcs are not built yet"),
     ("no_grid.toml", "small_grid.toml: no grid for table sky130_fd_sc_hd__nand2_1/Y/A; make one with "
-                     "`make grids CORNER=tt_1v80_25C`"),
+                     "`ilex-ager char "),
     ("repeated.toml", "repeated.toml:10: cell sky130_fd_sc_hd__clkinv_8 is listed twice (first at line 4)"),
     ("unknown.toml", "unknown.toml:7: unknown cell sky130_fd_sc_hd__nokit_1, not in sky130_fd_sc_hd.spice"),
 ])

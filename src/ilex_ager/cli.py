@@ -53,8 +53,8 @@ def _parser():
     char.add_argument("--refine", action="store_true",
                       help="search each table's grid and rewrite the grids file")
     char.add_argument("--grids", metavar="FILE",
-                      help="grids file to read, or with --refine to write (default: the committed grids of CORNER, "
-                           "installed with the package)")
+                      help="grids file to read (default: the committed grids of CORNER, installed with the "
+                           "package); with --refine the file to write, which must be given")
     char.add_argument("--jobs", type=_positive_int, metavar="N",
                       help="ngspice processes at once (default: the cores this process may use)")
 

@@ -60,7 +60,8 @@ def stop(name):
 
 
 @contextmanager
-def stops_held():
+def stops_held(finished=True):
+    """Hold stops through a block; finished tells whether the output is in place at its end."""
     _stops["held"] += 1
     try:
         yield
@@ -70,4 +71,4 @@ def stops_held():
         if not _stops["held"]:
             pending, _stops["pending"] = _stops["pending"], None
     if pending:
-        raise Interrupted(pending, finished=True)
+        raise Interrupted(pending, finished=finished)

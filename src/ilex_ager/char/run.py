@@ -2,18 +2,12 @@
 # run.py: characterise the cells of cells.toml at one corner
 # ==============================================================================
 
-import fcntl
-import glob
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
-import tempfile
 import time
-import tomllib
-from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -23,9 +17,11 @@ from ilex_ager import __version__, kit
 from ilex_ager.char import decks, grid as grids
 from ilex_ager.char.library import Arc, Cell, Pin, cell_group, header, library_name, template_name
 from ilex_ager.char.logic import parse_function, side_states, slowest, vectors
-from ilex_ager.errors import CheckError, InputError, read_toml, stops_held
+from ilex_ager.errors import CheckError, InputError, read_toml
 from ilex_ager.kit.header import read_shipped
 from ilex_ager.liberty.writer import write_file
+from ilex_ager.outputs import (MANIFEST_TITLE, check_target, discard, failure, install, keep, locked,
+                               make_staging, probe_rename)
 from ilex_ager.spice import default_workers, ngspice, read_results, run_jobs
 
 SIGNIFICANT     = 7
@@ -368,55 +364,6 @@ def ngspice_version():
     raise CheckError("ngspice printed no version")
 
 
-MANIFEST_TITLE = "# manifest.toml: written by ilex-ager char"
-OWN_ENTRIES    = ("manifest.toml", "netlists", "runs")
-KEPT           = "install-failed.txt"
-
-
-def is_output_folder(folder):
-    """True for a folder that an earlier char run wrote, told by its manifest's title."""
-    try:
-        with open(Path(folder) / "manifest.toml") as manifest:
-            return manifest.readline().rstrip("\n") == MANIFEST_TITLE
-    except (OSError, UnicodeDecodeError):
-        return False
-
-
-def foreign_entries(folder):
-    """Entries of an earlier output folder that its run did not write."""
-    try:
-        written = tomllib.loads((folder / "manifest.toml").read_text()).get("written", [])
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise InputError(f"{folder / 'manifest.toml'}: cannot be read ({error})") from None
-    own = set(OWN_ENTRIES) | {f"{name}.lib" for name in written if isinstance(name, str)}
-    return sorted(entry.name for entry in folder.iterdir() if entry.name not in own)
-
-
-def check_target(out):
-    """Refuse an output path that a run cannot replace whole."""
-    if out.is_symlink():
-        raise InputError(f"{out}: is a symbolic link; give the folder it points to")
-    if out.exists() and not out.is_dir():
-        raise InputError(f"{out}: is a file, not an output folder")
-    target = out.resolve()
-    if not target.name:
-        raise InputError(f"{out}: not a folder that a run can replace")
-    if os.path.ismount(out):
-        raise InputError(f"{out}: is a mount point, which a run cannot replace by a rename; "
-                         f"give a folder inside it")
-    here = Path.cwd().resolve()
-    if here == target or target in here.parents:
-        raise InputError(f"{out}: holds the current folder, which a run cannot replace; run from outside it")
-    if out.is_dir() and any(out.iterdir()):
-        if not is_output_folder(out):
-            raise InputError(f"{out}: holds files that no char run wrote (no ilex-ager manifest.toml); "
-                             f"give a new or empty folder")
-        extra = foreign_entries(out)
-        if extra:
-            raise InputError(f"{out}: holds {', '.join(extra)} beside an earlier char run's files; "
-                             f"move them out first, because a run replaces the whole folder")
-
-
 def check_grids_target(path):
     """Refuse a grids file that the search could not write at its end."""
     if path.is_dir():
@@ -441,114 +388,15 @@ def refuse_unbuilt(facts, cells_path):
                              f"three-state arcs are not built yet")
 
 
-# ------------------------------------------------------------------------------
-# Staging folder
-# ------------------------------------------------------------------------------
-
-def staging_prefix(out):
-    return f".{out.resolve().name}.ilex-ager-"
-
-
-@contextmanager
-def locked(out):
-    """One char run at a time into one output folder, or exit 2."""
-    target = out.resolve()
-    lock_path = target.with_name(f".{target.name}.ilex-ager.lock")
-    try:
-        target.parent.mkdir(parents=True, exist_ok=True)
-        handle = open(lock_path, "a")
-    except OSError as error:
-        raise InputError(f"{out}: cannot make the output folder beside it ({error.strerror})") from None
-    with handle:
-        try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            raise InputError(f"{out}: another char run is writing this folder") from None
-        yield
-
-
-class InstallError(CheckError):
-    """A finished run that could not be put in place; its staging folder is kept."""
-
-
-def make_staging(out):
-    """New staging folder beside the output, after clearing those of runs that were killed."""
-    target = out.resolve()
-    for stale in target.parent.glob(f"{glob.escape(staging_prefix(out))}*"):
-        if stale.is_dir() and not (stale / KEPT).exists():
-            shutil.rmtree(stale)
-    staging = Path(tempfile.mkdtemp(prefix=staging_prefix(out), dir=target.parent))
-
-    # mkdtemp gives 0700, and the folder becomes the output
-    mask = os.umask(0)
-    os.umask(mask)
-    staging.chmod(0o777 & ~mask)
-    return staging
-
-
-def probe_rename(out, staging):
-    """Refuse an output whose parent fails a rename, before anything is simulated."""
-    probe = staging.with_name(f"{staging.name}.probe")
-    try:
-        os.rename(staging, probe)
-        os.rename(probe, staging)
-    except OSError as error:
-        raise InputError(f"{out}: a rename beside it fails ({_failure(error)}), so a run could not be "
-                         f"put in place; give a folder where renames work") from None
-
-
-def _failure(error):
-    paths = " -> ".join(str(path) for path in (error.filename, error.filename2) if path is not None)
-    return f"{paths}: {error.strerror}" if paths else str(error.strerror or error)
-
-
-def keep(staging, message):
-    """InstallError naming the kept staging folder, which later runs leave alone."""
-    kept = f"{message}; the run's results are kept in {staging}"
-    try:
-        (staging / KEPT).write_text(message + "\n")
-    except OSError as error:
-        kept += f", which the next run into the folder removes unless they are moved ({_failure(error)})"
-    return InstallError(kept)
-
-
-def install(staging, out, grids_temporary=None, grids_path=None):
-    """Put a finished run in place of the earlier output; a stop waits until it is done."""
-    with stops_held():
-        try:
-            check_target(out)
-        except InputError as error:
-            raise keep(staging, f"cannot put the run in place: {error}") from None
-        old = staging.with_name(f"{staging.name}.old")
-        try:
-            if out.exists():
-                os.rename(out, old)
-            os.rename(staging, out)
-        except OSError as error:
-            message = f"cannot put the run in place: {_failure(error)}"
-            if old.exists() and not out.exists():
-                try:
-                    os.rename(old, out)
-                except OSError as undo:
-                    message += f"; the earlier output is in {old} ({_failure(undo)})"
-            raise keep(staging, message) from None
-        if old.exists():
-            shutil.rmtree(old)
-        if grids_temporary is not None:
-            try:
-                os.replace(grids_temporary, grids_path)
-            except OSError as error:
-                raise InstallError(f"the output is in place, but the grids file cannot be written: "
-                                   f"{_failure(error)}; the searched grids are kept in "
-                                   f"{grids_temporary}") from None
-
-
 def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=None, grids_path=None,
                  shifts=None, variant="fresh"):
     started = time.monotonic()
     cpu_before = _child_cpu()
     names = read_cells(cells_path)
     corner = kit.corner(corner_name)
+    if refine_grid and not grids_path:
+        raise InputError(f"--refine needs --grids FILE, the grids file to write; the committed grids are "
+                         f"searched again with `make grids CORNER={corner.name}` in a clone")
     grids_path = Path(grids_path) if grids_path else grids.packaged(corner.name)
     out = Path(out_dir)
     check_target(out)
@@ -561,9 +409,9 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
                              f"not in {kit.cell_spice().name}")
     context = make_context(names, corner, None, workers, shifts)
     refuse_unbuilt(context.facts, cells_path)
-    remedy = (f"make one with `make grids CORNER={corner.name}` "
-              f"(ilex-ager char {cells_path} --corner {corner.name} --refine -o DIR), "
-              f"or give one with --grids FILE")
+    remedy = (f"make one with `ilex-ager char {cells_path} --corner {corner.name} -o DIR --refine "
+              f"--grids {grids_path}` (`make grids CORNER={corner.name}` in a clone), "
+              f"or give another with --grids FILE")
     if refine_grid:
         check_grids_target(grids_path)
         kept = grids.read_grids(grids_path) if grids_path.exists() else {}
@@ -580,31 +428,26 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
         staging = make_staging(out)
         try:
             probe_rename(out, staging)
-        except InputError:
-            for folder in (staging, staging.with_name(f"{staging.name}.probe")):
-                shutil.rmtree(folder, ignore_errors=True)
-            raise
-        context.runs = staging / "runs"
-        grids_temporary = None
-        try:
+            context.runs = staging / "runs"
             failures, written = _run(names, corner, context, plans_by_cell, staging, refine_grid, grids_path,
                                      variant)
-            failures = {name: message.replace(str(staging), str(out.resolve()))
-                        for name, message in failures.items()}
+        except BaseException:
+            discard(staging)
+            raise
+        failures = {name: message.replace(str(staging), str(out.resolve())) for name, message in failures.items()}
+
+        # Results are kept from here on, because a search may have cost hours
+        try:
             write_manifest(staging, corner, context.header, names, written, failures, context)
             if refine_grid:
-                grids_temporary = grids_path.with_name(f".{grids_path.name}.{staging.name[1:]}.tmp")
-                grids_path.parent.mkdir(parents=True, exist_ok=True)
-                grids_temporary.write_text(grids.format_grids(grids_path.name, corner.name,
-                                                              {**kept, **context.searched}))
-            install(staging, out, grids_temporary, grids_path)
-        except InstallError:
-            raise
+                (staging / "grids.toml").write_text(grids.format_grids(grids_path.name, corner.name,
+                                                                       {**kept, **context.searched}))
+        except OSError as error:
+            raise keep(staging, f"cannot finish the run: {failure(error)}") from None
         except BaseException:
-            shutil.rmtree(staging, ignore_errors=True)
-            if grids_temporary is not None and grids_temporary.exists():
-                grids_temporary.unlink()
+            discard(staging)
             raise
+        install(staging, out, grids_path if refine_grid else None)
 
     # Summary
     for name, message in failures.items():

@@ -30,7 +30,8 @@ The tests are run with:
 
 The commands below are written as `ilex-ager`, which is on PATH once the
 environment is active (`. .venv/bin/activate`). Without it, call
-`.venv/bin/ilex-ager`.
+`.venv/bin/ilex-ager`. The test suite took 505 s for 295 tests on two cores
+(section 6).
 
 CI runs `.ci/run`, which installs into a fresh environment, runs the tests,
 characterises the CI sample on the committed grids, prints `signoff/pending` and
@@ -76,7 +77,7 @@ The options of `char` are given in the table below.
 | `--corner C` | corner; only tt_1v80_25C is built so far |
 | `-o DIR` | output folder |
 | `--refine` | search each table's grid and rewrite the grids file |
-| `--grids FILE` | grids file to read, or with `--refine` to write; by default the committed grids of the corner, installed with the package (`src/ilex_ager/grids/C.toml`), so `char` finds them from any folder |
+| `--grids FILE` | grids file to read, by default the committed grids of the corner, installed with the package (`src/ilex_ager/grids/C.toml`), so `char` finds them from any folder; with `--refine` the file to write, which must then be given |
 | `--jobs N` | ngspice processes at once, by default the number of cores this process may use (its CPU affinity, as `taskset` sets it) |
 
 `char` writes into a new folder beside `DIR` and renames it into place when the
@@ -95,16 +96,23 @@ without a grid in the grids file. A missing grids file or table is refused with
 the refinement command and `--grids` named as remedies.
 
 A `DIR` that a rename cannot replace is refused with exit 2 before any simulation
-as well: a mount point, and a folder whose parent fails a trial rename of the new
-staging folder. Should the final renames still fail, the run ends with exit 1 and
-one message that names the path and the error, and the staging folder is kept and
-named, with a file `install-failed.txt` in it, so no simulated result is lost.
-Later runs leave such a folder alone, and the earlier `DIR` is restored.
+as well: a mount point, a folder whose parent fails a trial rename of the new
+staging folder, and an earlier `DIR` that fails a trial rename to the name the
+install would give it. Should an error still come once the simulation has ended
+(the final renames, the manifest or the searched grids), the run ends with exit 1
+and one message that names the path and the error. The staging folder is then
+kept and named, with a file `install-failed.txt` in it, so no simulated result is
+lost, and later runs leave it alone. An earlier `DIR` whose renames failed halfway
+is put back, by the run itself or by the next run into `DIR`. A `--refine` run
+also keeps its searched grids as `grids.toml` in the output folder.
 
 SIGINT, SIGTERM and SIGHUP end every running ngspice at once and exit 130 with one
 line on stderr. A stop that arrives while the finished output is being put in place
-waits until it is in place, and the line says so. A SIGKILL cannot be caught, so
-the ngspice processes of a killed run finish their decks in its staging folder.
+waits until it is in place, and the line says so. A SIGKILL cannot be caught. The
+ngspice processes of a killed run then end at their next line of output, because
+the pipe they print to is closed, and the next run into `DIR` removes the staging
+folder they leave, or puts back an earlier output that the killed run had set
+aside.
 While it runs, `char` prints a line at every tenth of the table points, at every
 finished side state and at every finished deck, each with the points done and
 the time since the stage began. The arc decks print a marker line after each point
@@ -230,6 +238,9 @@ The figures below name the run that made them.
 | CI wall time on 8 cores | 327 s | `.ci/run` on commit 73f82d3 |
 | CI wall time on 2 cores | 351 s | `.ci/run` on commit c3b2fed under `taskset -c 0,1` |
 | vth, largest recovered-shift difference, four devices at 125 °C, shifts of 10, 30 and 50 mV | below 0.005 µV (printed as +0.00000 mV on every device; bound 1 mV) | the same run |
+| CI wall time on 2 cores, with other work on the machine's other cores | 754 s | `.ci/run` on commit 7d9e374 under `taskset -c 0,1` |
+| Test suite wall time on 2 cores | 505 s for 295 tests | the same run |
+| vth, largest recovered-shift difference, four devices at 125 °C, default shifts of 10, 12.3456, 30 and 50 mV | 0.18 µV (printed as −0.00018 mV, pfet_01v8 at the 12.3456 mV shift; bound 1 mV) | the same run |
 | vth, largest recovered-shift difference, shifts between sweep points (0.4 to 4999.9 mV) | 0.30 µV (999.5 mV on pfet_01v8 at 25 °C) | the runs in row 2 of section 7 of the design review, on the code of commit c3b2fed |
 | vth, four devices at 125 °C, whole commands one after another | 16.3 CPU-s (budget 1 CPU-min) | `/usr/bin/time` on commit c3b2fed, one core |
 
@@ -244,7 +255,7 @@ bench's ratio compares two methods.
 The grid search, `make grids` for commit 5fbc97b (the decks of commit 926fc7d, with
 new points rounded to 7 significant digits), simulated every
 edge midpoint and cell centre of each final grid. Its worst errors between points
-are given in the table below, as they stand in `grids/tt_1v80_25C.toml`. Half the
+are given in the table below, as they stand in `src/ilex_ager/grids/tt_1v80_25C.toml`. Half the
 bound (2.5 % or 1 ps) is the target of the search, and two tables stay above it
 within the plan's two rounds and six added points per axis. Both are inside the
 whole bound and listed on the pending list.
