@@ -263,16 +263,25 @@ def test_mount_point_is_refused_before_simulation(tmp_path, no_simulation, monke
 
 def test_parent_that_fails_a_rename_is_refused_before_simulation(tmp_path, no_simulation, monkeypatch, capsys):
     out = tmp_path / "out"
-
-    def busy(source, target):
-        raise OSError(16, "Device or resource busy", str(source), None, str(target))
-
-    monkeypatch.setattr(os, "rename", busy)
+    failing_renames(monkeypatch, lambda source, target: True)
     assert char(CASES / "one_cell.toml", out) == 2
     message = capsys.readouterr().err.strip()
     assert message.startswith(f"ilex-ager char: {out}: a rename beside it fails ({tmp_path}/.out.ilex-ager-")
     assert "Device or resource busy), so a run could not be put in place" in message and "\n" not in message
     assert not out.exists() and leftovers(tmp_path) == []
+
+
+def failing_renames(monkeypatch, fails, number=16, reason="Device or resource busy"):
+    """Make os.rename raise where fails(source, target) holds, and return the real rename."""
+    rename = os.rename
+
+    def patched(source, target):
+        if fails(Path(source), Path(target)):
+            raise OSError(number, reason, str(source), None, str(target))
+        return rename(source, target)
+
+    monkeypatch.setattr(os, "rename", patched)
+    return rename
 
 
 @pytest.fixture
@@ -293,14 +302,8 @@ def quick_run(monkeypatch):
 def test_install_error_keeps_the_results(before, earlier, quick_run, monkeypatch, capsys):
     out = earlier if before == "earlier" else earlier.parent / "new"
     kept = snapshot(out)
-    rename = os.rename
-
-    def busy_at_install(source, target):
-        if quick_run["simulated"] and (Path(source) == out or Path(target) == out):
-            raise OSError(16, "Device or resource busy", str(source), None, str(target))
-        return rename(source, target)
-
-    monkeypatch.setattr(os, "rename", busy_at_install)
+    rename = failing_renames(monkeypatch,
+                             lambda source, target: quick_run["simulated"] and out in (source, target))
     assert char(CASES / "one_cell.toml", out) == 1
     message = capsys.readouterr().err.strip()
     assert "\n" not in message
@@ -319,15 +322,9 @@ def test_install_error_keeps_the_results(before, earlier, quick_run, monkeypatch
 
 def test_failed_undo_leaves_the_earlier_output_for_the_next_run(earlier, quick_run, monkeypatch, capsys):
     kept = snapshot(earlier)
-    rename = os.rename
-
-    def busy_into_the_output(source, target):
-        if quick_run["simulated"] and Path(target) == earlier:
-            raise OSError(16, "Device or resource busy", str(source), None, str(target))
-        return rename(source, target)
 
     # The new output and the undo both fail, so the earlier output stays aside
-    monkeypatch.setattr(os, "rename", busy_into_the_output)
+    failing_renames(monkeypatch, lambda source, target: quick_run["simulated"] and target == earlier)
     assert char(CASES / "one_cell.toml", earlier) == 1
     message = capsys.readouterr().err.strip()
     assert "\n" not in message and f"the next run into {earlier} puts it back" in message
@@ -335,11 +332,8 @@ def test_failed_undo_leaves_the_earlier_output_for_the_next_run(earlier, quick_r
     assert not earlier.exists() and snapshot(aside) == kept
 
     # A refused run puts it back first
-    def refused(source, target):
-        if str(target).endswith(".probe"):
-            raise OSError(16, "Device or resource busy", str(source), None, str(target))
-        return rename(source, target)
-    monkeypatch.setattr(os, "rename", refused)
+    quick_run["simulated"] = False
+    failing_renames(monkeypatch, lambda source, target: target.name.endswith(".probe"))
     assert char(CASES / "one_cell.toml", earlier) == 2
     err = capsys.readouterr().err
     assert f"char: put the earlier output back in place from {aside}" in err
@@ -389,14 +383,7 @@ def test_manifest_that_cannot_be_written_keeps_the_results(earlier, quick_run, m
 def test_earlier_output_that_cannot_be_renamed_is_refused_before_simulation(earlier, no_simulation,
                                                                            monkeypatch, capsys):
     kept = snapshot(earlier)
-    rename = os.rename
-
-    def busy(source, target):
-        if Path(source) == earlier:
-            raise OSError(1, "Operation not permitted", str(source), None, str(target))
-        return rename(source, target)
-
-    monkeypatch.setattr(os, "rename", busy)
+    failing_renames(monkeypatch, lambda source, target: source == earlier, 1, "Operation not permitted")
     assert char(CASES / "one_cell.toml", earlier) == 2
     message = capsys.readouterr().err.strip()
     assert message.startswith(f"ilex-ager char: {earlier}: a rename beside it fails ({earlier} -> ")
@@ -409,14 +396,7 @@ def test_refine_install_error_keeps_the_searched_grids(tmp_path, quick_run, monk
     shutil.copy(GRID, grids_path)
     before = grids_path.read_bytes()
     out = tmp_path / "out"
-    rename = os.rename
-
-    def busy_at_install(source, target):
-        if quick_run["simulated"] and Path(target) == out:
-            raise OSError(16, "Device or resource busy", str(source), None, str(target))
-        return rename(source, target)
-
-    monkeypatch.setattr(os, "rename", busy_at_install)
+    failing_renames(monkeypatch, lambda source, target: quick_run["simulated"] and target == out)
     assert main(["char", str(CASES / "one_cell.toml"), "--corner", CORNER, "-o", str(out), "--grids",
                  str(grids_path), "--refine"]) == 1
     staging = Path(capsys.readouterr().err.strip().rpartition(" kept in ")[2])
