@@ -2,7 +2,6 @@
 # test_arc_deck.py: arc deck edges from DC against stand-alone runs
 # ==============================================================================
 
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,7 +15,7 @@ from ilex_ager.char import run as char_run
 from ilex_ager.char.decks import STEP_MAX
 from ilex_ager.liberty.interpolate import interpolate
 from ilex_ager.liberty.parser import parse_library
-from ilex_ager.spice import Outcome
+from ilex_ager.spice import Outcome, default_workers
 
 ROOT    = Path(__file__).parent.parent
 CORNER  = "tt_1v80_25C"
@@ -127,7 +126,7 @@ def smallest_alone(probe, tmp_path_factory):
         folder = tmp_path_factory.mktemp("alone")
         return slowest_alone(plan, edges_alone(folder, plan, plan.grid.index_1[0], plan.grid.index_2[0]))
 
-    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+    with ThreadPoolExecutor(max_workers=default_workers()) as pool:
         return dict(zip(plans, pool.map(run, plans.values())))
 
 

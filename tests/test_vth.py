@@ -16,7 +16,7 @@ import pytest
 from ilex_ager.cli import main
 from ilex_ager.device import vth
 from ilex_ager.errors import CheckError, InputError
-from ilex_ager.spice import Outcome
+from ilex_ager.spice import Outcome, default_workers
 
 from conftest import ngspice_under, wait_for_end, wait_for_start
 
@@ -279,7 +279,7 @@ def test_a_miss_exits_1_after_the_table(monkeypatch, capsys):
 def measured():
     """Each device at 25 C with a 30 mV shift and one that lies between sweep points."""
     items = [vth.request(device, 25.0, shifts_mv=[30.0, 12.3456]) for device in vth.DEVICES]
-    with ThreadPoolExecutor(max_workers=min(len(items), len(os.sched_getaffinity(0)))) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(items), default_workers())) as pool:
         return dict(zip(vth.DEVICES, pool.map(vth.measure, items)))
 
 
