@@ -5,8 +5,9 @@
 CORNER  ?= tt_1v80_25C
 JOBS    ?= $(shell nproc)
 ILEX    ?= $(if $(wildcard .venv/bin/ilex-ager),.venv/bin/ilex-ager,ilex-ager)
+PYTHON  ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python)
 
-.PHONY: libraries grids test
+.PHONY: libraries grids figures test
 
 # Committed per-cell files and their merge, on the committed grids
 libraries:
@@ -22,6 +23,12 @@ libraries:
 grids:
 	$(ILEX) char cells.toml --corner $(CORNER) -o build/refine/$(CORNER) --refine --jobs $(JOBS) \
 		--grids src/ilex_ager/grids/$(CORNER).toml
+
+# Kit-error histograms of the sign-off reference CSV, labelled with the run that made it
+figures:
+	$(if $(strip $(RUN)),,$(error RUN must name the run that made the reference CSV (make figures RUN="...")))
+	$(PYTHON) -m ilex_ager.report.histograms build/signoff/ilex/models/reference.$(CORNER).csv \
+		--corner $(CORNER) -o doc/figures --run "$(RUN)"
 
 test:
 	python -m pytest -q

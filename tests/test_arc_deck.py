@@ -214,3 +214,19 @@ def test_failed_settle_run_stops_cell(monkeypatch, tmp_path):
     tables, failures = char_run.simulate_arcs([plan], context, "settle")
     assert plan.key not in tables
     assert "no single value" in failures[plan.key]
+
+
+def test_window_holds_the_lag_of_a_two_stage_output(tmp_path):
+    # fa_1 SUM from A with B=0 and CIN=1 ends its rising edge over 300 ps after a 10 ps input
+    cell = "sky130_fd_sc_hd__fa_1"
+    context = char_run.make_context([cell], kit.corner(CORNER), tmp_path / "runs", workers=1)
+    (plan,) = [plan for plan in char_run.arc_plans(context.facts[cell], None)
+               if plan.output == "SUM" and plan.pin == "A"]
+    plan.states = [state for state in plan.states if state.label() == "B=0 CIN=1"]
+    plan.grid = grids.Grid([0.01, 0.02], [0.0005, 0.001])
+    tables, failures = char_run.simulate_arcs([plan], context, "lag")
+    assert failures == {}
+    results = (tmp_path / "runs" / f"lag_{cell}_SUM_A" / "results.txt").read_text()
+    lag = float(re.search(r"^settle_lag 0 0 = (\S+)", results, re.M).group(1))
+    assert lag > char_run.decks.SETTLE_FLOOR
+    assert tables[plan.key]["negative_unate"][0]["cell_rise"][0, 0] > 0.3

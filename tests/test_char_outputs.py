@@ -9,6 +9,7 @@ import signal
 import subprocess
 import sys
 import tomllib
+from contextlib import nullcontext
 from pathlib import Path
 
 import pytest
@@ -547,3 +548,50 @@ def test_failed_search_keeps_the_grids_file(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().err.strip().splitlines()[-1] == "ilex-ager char: grid search broke"
     assert grids_path.read_text() == "# kept\n"
     assert not out.exists() and leftovers(tmp_path) == []
+
+
+# ------------------------------------------------------------------------------
+# Cells simulated with --only
+# ------------------------------------------------------------------------------
+
+def test_only_simulates_the_named_cells_and_writes_every_netlist(tmp_path):
+    out = tmp_path / "out"
+    assert char(CASES / "two_cells.toml", out, "--only", CLKINV) == 0
+    assert sorted(path.name for path in out.glob("*.lib")) == [f"{CLKINV}.lib"]
+    assert sorted(path.name for path in (out / "netlists").iterdir()) == [f"{A21OI}.sp", f"{CLKINV}.sp"]
+    manifest = tomllib.loads((out / "manifest.toml").read_text())
+    assert manifest["cells"] == [CLKINV, A21OI]
+    assert manifest["simulated"] == manifest["written"] == [CLKINV]
+    assert {arc["table"].split("/")[0] for arc in manifest["arc"]} == {CLKINV}
+
+
+@pytest.mark.parametrize("only, message", [
+    ("sky130_fd_sc_hd__nokit_1", "--only: sky130_fd_sc_hd__nokit_1 is not listed in"),
+    (f"{CLKINV},{CLKINV}", f"--only: {CLKINV} is named twice"),
+    (f"{CLKINV},,{A21OI}", "argument --only: an empty name"),
+])
+def test_only_refuses_a_bad_name_before_simulation(only, message, tmp_path, no_simulation, capsys):
+    out = tmp_path / "out"
+    with pytest.raises(SystemExit) if ",," in only else nullcontext():
+        assert char(CASES / "two_cells.toml", out, "--only", only) == 2
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_search_of_one_named_cell_keeps_the_others(tmp_path, monkeypatch):
+    grids_path = tmp_path / "grids.toml"
+    shutil.copy(GRID, grids_path)
+
+    def searched(plans, context):
+        assert {plan.cell for plan in plans} == {CLKINV}
+        for plan in plans:
+            plan.grid = char_run.grids.Grid([0.05, 0.3], [0.004, 0.04])
+        results, failures = char_run.simulate_arcs(plans, context, "search")
+        return {plan.key: (plan, results[plan.key]) for plan in plans if plan.key in results}, failures
+
+    monkeypatch.setattr(char_run, "refine", searched)
+    assert main(["char", str(CASES / "two_cells.toml"), "--corner", CORNER, "-o", str(tmp_path / "out"),
+                 "--grids", str(grids_path), "--refine", "--only", CLKINV]) == 0
+    stored = char_run.grids.read_grids(grids_path)
+    assert stored[f"{CLKINV}/Y/A"].index_1 == [0.05, 0.3]
+    assert all(stored[f"{A21OI}/Y/{pin}"].index_1 == [0.05, 0.2] for pin in ("A1", "A2", "B1"))

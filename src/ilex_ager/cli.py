@@ -13,6 +13,13 @@ from ilex_ager.errors import CheckError, InputError, Interrupted, stop
 STOPS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
 
 
+def _names(text):
+    names = [name.strip() for name in text.split(",")]
+    if not all(names):
+        raise argparse.ArgumentTypeError(f"an empty name in '{text}'")
+    return names
+
+
 def _positive_int(text):
     try:
         value = int(text)
@@ -57,6 +64,9 @@ def _parser():
                            "package); with --refine the file to write, which must be given")
     char.add_argument("--jobs", type=_positive_int, metavar="N",
                       help="ngspice processes at once (default: the cores this process may use)")
+    char.add_argument("--only", type=_names, metavar="CELLS",
+                      help="simulate only these cells of the list, comma-separated; the netlist of every "
+                           "listed cell is still written")
 
     # merge
     merge = commands.add_parser(
@@ -75,7 +85,7 @@ def _vth(arguments):
 def _char(arguments):
     from ilex_ager.char.run import characterise
     return characterise(arguments.cells, arguments.corner, arguments.output, arguments.refine,
-                        arguments.jobs, arguments.grids)
+                        arguments.jobs, arguments.grids, only=arguments.only)
 
 
 def _merge(arguments):

@@ -78,7 +78,8 @@ def _settle_run(name, edge, ramp, load, window, output, vdd, levels):
     """One edge from DC at one grid corner, measuring the output transition."""
     start, end = (0.0, vdd) if edge == "first" else (vdd, 0.0)
     return template("arc_settle.sp").substitute(
-        name=name, load=number(load), start=number(start), end=number(end), ramp=number(ramp),
+        name=f"edge_{name}", lag=f"lag_{name}", ramp_end=number(2e-11 + ramp),
+        load=number(load), start=number(start), end=number(end), ramp=number(ramp),
         stop=number(2e-11 + ramp + window), step=number(min(STEP_MAX, ramp / STEP_DIVISOR)),
         output=output, edge=levels[edge], slew_from=levels[f"{edge}_from"],
         slew_to=levels[f"{edge}_to"]).rstrip()
@@ -109,7 +110,7 @@ def arc_job(name, subcircuit, netlist, inputs, pin, output, states, shift_sets, 
             levels = thresholds(header, vdd, state.sense)
             corners = (("load", ramp_min, load_max, SETTLE_WINDOW), ("base", ramp_min, load_min, SETTLE_SHORT),
                        ("ramp", ramp_max, load_min, SETTLE_SHORT))
-            settle = [_settle_run(f"edge_{name}_{edge}", edge, ramp, load, window, output, vdd, levels)
+            settle = [_settle_run(f"{name}_{edge}", edge, ramp, load, window, output, vdd, levels)
                       for name, ramp, load, window in corners for edge in ("first", "second")]
             body.append(template("arc_state.sp").substitute(
                 label=f"set {set_index}, side state {state_index}: {state.label()}",

@@ -388,11 +388,26 @@ def refuse_unbuilt(facts, cells_path):
                              f"three-state arcs are not built yet")
 
 
+def chosen_cells(names, only, cells_path):
+    """Cells to simulate: every listed cell, or those of --only in the list's order."""
+    if only is None:
+        return list(names)
+    if not only:
+        raise InputError("--only names no cell")
+    for position, name in enumerate(only):
+        if name not in names:
+            raise InputError(f"--only: {name} is not listed in {cells_path}")
+        if name in only[:position]:
+            raise InputError(f"--only: {name} is named twice")
+    return [name for name in names if name in only]
+
+
 def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=None, grids_path=None,
-                 shifts=None, variant="fresh"):
+                 shifts=None, variant="fresh", only=None):
     started = time.monotonic()
     cpu_before = _child_cpu()
     names = read_cells(cells_path)
+    simulated = chosen_cells(names, only, cells_path)
     corner = kit.corner(corner_name)
     if refine_grid and not grids_path:
         raise InputError(f"--refine needs --grids FILE, the grids file to write; the committed grids are "
@@ -408,20 +423,20 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
             raise InputError(f"{where_listed(cells_path, name)}: unknown cell {name}, "
                              f"not in {kit.cell_spice().name}")
     context = make_context(names, corner, None, workers, shifts)
-    refuse_unbuilt(context.facts, cells_path)
+    refuse_unbuilt({name: context.facts[name] for name in simulated}, cells_path)
     remedy = (f"make one with `ilex-ager char {cells_path} --corner {corner.name} -o DIR --refine "
               f"--grids {grids_path}` (`make grids CORNER={corner.name}` in a clone), "
               f"or give another with --grids FILE")
     if refine_grid:
         check_grids_target(grids_path)
         kept = grids.read_grids(grids_path) if grids_path.exists() else {}
-        kept = {key: grid for key, grid in kept.items() if key.split("/")[0] not in names}
+        kept = {key: grid for key, grid in kept.items() if key.split("/")[0] not in simulated}
         stored = None
     elif not grids_path.is_file():
         raise InputError(f"{grids_path}: no grids file of corner {corner.name}; {remedy}")
     else:
         stored = grids.read_grids(grids_path)
-    plans_by_cell = {name: arc_plans(context.facts[name], stored, grids_path, remedy) for name in names}
+    plans_by_cell = {name: arc_plans(context.facts[name], stored, grids_path, remedy) for name in simulated}
 
     with locked(out):
         check_target(out)
@@ -429,8 +444,8 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
         try:
             probe_rename(out, staging)
             context.runs = staging / "runs"
-            failures, written = _run(names, corner, context, plans_by_cell, staging, refine_grid, grids_path,
-                                     variant)
+            failures, written = _run(simulated, corner, context, plans_by_cell, staging, refine_grid,
+                                     grids_path, variant)
         except BaseException:
             discard(staging)
             raise
@@ -438,7 +453,7 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
 
         # Results are kept from here on, because a search may have cost hours
         try:
-            write_manifest(staging, corner, context.header, names, written, failures, context)
+            write_manifest(staging, corner, context.header, names, simulated, written, failures, context)
             if refine_grid:
                 (staging / "grids.toml").write_text(grids.format_grids(grids_path.name, corner.name,
                                                                        {**kept, **context.searched}))
@@ -456,6 +471,7 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
         print(f"char: wrote {out / f'{name}.lib'}", file=sys.stderr)
     if refine_grid:
         print(f"char: wrote {grids_path}", file=sys.stderr)
+    print(f"char: simulated {len(simulated)} of the {len(names)} listed cells", file=sys.stderr)
     print(f"char: wrote {out / 'manifest.toml'}, {len(names)} netlists in {out / 'netlists'} and the run "
           f"folders in {out / 'runs'}; {time.monotonic() - started:.0f} s wall, "
           f"{_child_cpu() - cpu_before:.1f} CPU-s of ngspice", file=sys.stderr)
@@ -564,7 +580,7 @@ def state_summary(plan, by_sense):
     return lines
 
 
-def write_manifest(out, corner, header_facts, names, written, failures, context):
+def write_manifest(out, corner, header_facts, names, simulated, written, failures, context):
     capacitances, tables, plans = context.capacitances, context.tables, context.plans
     lines = [
         MANIFEST_TITLE,
@@ -582,6 +598,7 @@ def write_manifest(out, corner, header_facts, names, written, failures, context)
         f"slew_top_pct = {_pair(header_facts.slew_upper)}",
         f"slew_derate  = {header_facts.slew_derate!r}",
         f"cells        = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in names)}]",
+        f"simulated    = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in simulated)}]",
         f"written      = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in written)}]",
     ]
     for name, message in failures.items():

@@ -4,7 +4,9 @@
 * Settle runs: each edge alone from DC at three corners of the grid
 * A failed measure leaves an earlier state's vector in place, so every one is cleared first.
 unlet edge_load_first edge_load_second edge_base_first edge_base_second edge_ramp_first edge_ramp_second
+unlet lag_load_first lag_load_second lag_base_first lag_base_second lag_ramp_first lag_ramp_second
 unlet settle_gain edge_load edge_base edge_least edge_slow edge_per_farad edge_per_second edge step tstop probe
+unlet lag_base lag_ramp lag
 @settle
 destroy all
 let edge_load = (edge_load_first + edge_load_second + abs(edge_load_first - edge_load_second)) / 2
@@ -14,7 +16,18 @@ let edge_least = (edge_load_first + edge_load_second - abs(edge_load_first - edg
 let edge_slow = (edge_ramp_first + edge_ramp_second - abs(edge_ramp_first - edge_ramp_second)) / 2
 let edge_per_farad = (edge_least - edge_base) / @load_span
 let edge_per_second = (edge_slow - edge_base) / @ramp_span
+
+* Lag of the output edge's end behind the input ramp's end at the smallest load
+* A cell whose output follows an internal stage (fa_1 SUM) ends its edge hundreds of ps after
+* the input, so the window holds that lag on top of the load term.
+let lag_base = (lag_base_first + lag_base_second + abs(lag_base_first - lag_base_second)) / 2
+let lag_ramp = (lag_ramp_first + lag_ramp_second + abs(lag_ramp_first - lag_ramp_second)) / 2
+let lag = (lag_base + lag_ramp + abs(lag_base - lag_ramp)) / 2
+if lag < 0
+  let lag = 0
+end
 echo "settle_gain @key = $&settle_gain" >> results.txt
+echo "settle_lag @key = $&lag" >> results.txt
 
 * Grid: each edge is its own transient from the DC state before it
 let si = 0
@@ -24,7 +37,7 @@ while si < length(slews)
   while li < length(loads)
     let load = loads[li]
     alter cload = $&load
-    let tstop = 2e-11 + ramp + @settle_floor + settle_gain * load
+    let tstop = 2e-11 + ramp + @settle_floor + lag + settle_gain * load
     let probe = tstop - 2e-12
     let edge = edge_base + edge_per_farad * (load - @load_min) + edge_per_second * (ramp - @ramp_min)
     let step = edge / @step_divisor

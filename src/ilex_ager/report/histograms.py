@@ -1,0 +1,217 @@
+# ==============================================================================
+# histograms.py: kit-error histograms per arc class
+# ==============================================================================
+
+import argparse
+import csv
+import io
+import math
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+from ilex_ager.errors import InputError
+
+GENERATOR = "src/ilex_ager/report/histograms.py"
+CLASSES   = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+COLUMNS   = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+
+# Figure layout
+FIGURE_SIZE = (6.4, 4.0)
+DPI         = 150
+BIN_WIDTH   = 2
+BIN_LIMIT   = 50
+
+
+class Point(NamedTuple):
+    line: int
+    table: str
+    own: float
+    kit: float
+
+
+# ------------------------------------------------------------------------------
+# Reading and medians
+# ------------------------------------------------------------------------------
+
+def _number(text, column, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise InputError(f"{where}: {column} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise InputError(f"{where}: {column} is not a finite number: {text!r}")
+    return value
+
+
+def read_reference(path):
+    """Points of a sign-off reference CSV, every arc class present."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise InputError(f"{path}: no such file") from None
+    except UnicodeDecodeError as error:
+        raise InputError(f"{path}: byte {error.start} is not UTF-8 text") from None
+    except OSError as error:
+        raise InputError(f"{path}: cannot read ({error.strerror})") from None
+    if not text.strip():
+        raise InputError(f"{path}: empty file")
+
+    reader = csv.reader(io.StringIO(text, newline=""))
+    header = [name.strip() for name in next(reader)]
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise InputError(f"{path}:1: no column {', '.join(missing)} in the header")
+    position = {name: header.index(name) for name in COLUMNS}
+
+    points = []
+    for fields in reader:
+        if not fields:
+            continue
+        where = f"{path}:{reader.line_num}"
+        if len(fields) != len(header):
+            raise InputError(f"{where}: {len(fields)} fields, the header has {len(header)}")
+        table = fields[position["table"]].strip()
+        if table not in CLASSES:
+            raise InputError(f"{where}: unknown arc class {table!r} (known: {', '.join(CLASSES)})")
+        own = _number(fields[position["own_ps"]].strip(), "own_ps", where)
+        kit = _number(fields[position["kit_ps"]].strip(), "kit_ps", where)
+        if kit == 0:
+            raise InputError(f"{where}: kit_ps is 0, so the point has no relative error")
+        points.append(Point(reader.line_num, table, own, kit))
+
+    if not points:
+        raise InputError(f"{path}: no rows below the header")
+    present = {point.table for point in points}
+    for table in CLASSES:
+        if table not in present:
+            raise InputError(f"{path}: no rows of arc class {table}")
+    return points
+
+
+def signed_errors(points):
+    """Signed error in % of every point, (own - kit) / |kit|, per arc class in file order.
+
+    The kit ships negative delays at slow slews and small loads (a21oi_2 B1 to Y), so the
+    error is taken over the kit value's size and keeps the sign of own - kit.
+    """
+    errors = {table: [] for table in CLASSES}
+    for point in points:
+        errors[point.table].append((point.own - point.kit) / abs(point.kit) * 100)
+    return errors
+
+
+def median_absolute(values):
+    """Median of the absolute values."""
+    if not values:
+        raise ValueError("median of no values")
+    ordered = sorted(abs(value) for value in values)
+    middle = len(ordered) // 2
+    if len(ordered) % 2:
+        return ordered[middle]
+    return (ordered[middle - 1] + ordered[middle]) / 2
+
+
+# ------------------------------------------------------------------------------
+# Plotting
+# ------------------------------------------------------------------------------
+
+def plot(errors, corner, folder, csv_name, run):
+    """One histogram PNG per arc class in folder; returns the paths written."""
+    try:
+        from matplotlib import style
+        from matplotlib.backends.backend_agg import FigureCanvasAgg
+        from matplotlib.figure import Figure
+    except ImportError:
+        raise InputError("matplotlib is not installed (pip install -e '.[figures]')") from None
+
+    folder = Path(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise InputError(f"{folder}: cannot make the folder ({error.strerror})") from None
+
+    edges = [-BIN_LIMIT + BIN_WIDTH * step for step in range(2 * BIN_LIMIT // BIN_WIDTH + 1)]
+    written = []
+    for table in CLASSES:
+        values = errors[table]
+        below = sum(value < -BIN_LIMIT for value in values)
+        above = sum(value > BIN_LIMIT for value in values)
+
+        # Default style, so that a local matplotlibrc cannot change the file
+        with style.context("default"):
+            figure = Figure(figsize=FIGURE_SIZE, dpi=DPI)
+            FigureCanvasAgg(figure)
+            axes = figure.add_axes((0.11, 0.18, 0.85, 0.70))
+            axes.hist(values, bins=edges, color="tab:blue", edgecolor="white", linewidth=0.5)
+            axes.axvline(0, color="0.3", linewidth=0.8)
+            axes.set_xlim(-BIN_LIMIT, BIN_LIMIT)
+            axes.set_xlabel("signed error (own - kit) / |kit| (%)")
+            axes.set_ylabel("points")
+            axes.set_title(f"{corner} {table}: median |error| {median_absolute(values):.2f} % "
+                           f"over {len(values)} points", fontsize=10)
+
+            # Points beyond the axis are counted, not drawn
+            outside = []
+            if below:
+                outside.append(f"{below} points below -{BIN_LIMIT} %")
+            if above:
+                outside.append(f"{above} points above +{BIN_LIMIT} %")
+            if outside:
+                axes.text(0.98, 0.95, "\n".join(outside), transform=axes.transAxes,
+                          ha="right", va="top", fontsize=8, color="0.3")
+
+            figure.text(0.01, 0.015, f"{GENERATOR} on {csv_name}, run {run}", fontsize=6, color="0.4")
+
+            path = folder / f"kit_error.{corner}.{table}.png"
+            try:
+                figure.savefig(path, dpi=DPI, metadata={"Software": None})
+            except OSError as error:
+                raise InputError(f"{path}: cannot write ({error.strerror})") from None
+        written.append(path)
+    return written
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def _parser():
+    parser = argparse.ArgumentParser(
+        prog="histograms", description="Histograms of the signed kit error per arc class.")
+    parser.add_argument("reference", metavar="CSV", help="sign-off reference CSV")
+    parser.add_argument("--corner", required=True, metavar="CORNER", help="corner of the CSV")
+    parser.add_argument("-o", "--output", required=True, metavar="FOLDER", help="folder for the PNG files")
+    parser.add_argument("--run", required=True, metavar="TEXT", help="the run that made the CSV")
+    return parser
+
+
+def histograms(reference, corner, output, run):
+    if not corner or "/" in corner or corner.startswith("."):
+        raise InputError(f"corner is not a plain name: {corner!r}")
+    if not run.strip():
+        raise InputError("--run is empty, give the run that made the CSV")
+
+    errors = signed_errors(read_reference(reference))
+    plot(errors, corner, output, Path(reference).name, run)
+
+    for table in CLASSES:
+        values = errors[table]
+        print(f"{table} median {median_absolute(values):.2f} % over {len(values)} points")
+    pooled = [value for table in CLASSES for value in errors[table]]
+    print(f"all median {median_absolute(pooled):.2f} % over {len(pooled)} points")
+    return 0
+
+
+def main(argv=None):
+    arguments = _parser().parse_args(argv)
+    try:
+        return histograms(arguments.reference, arguments.corner, arguments.output, arguments.run)
+    except InputError as error:
+        print(f"histograms: {error}", file=sys.stderr)
+        return error.exit_code
+
+
+if __name__ == "__main__":
+    sys.exit(main())
