@@ -700,3 +700,106 @@ was over the sign-off bound. The worst was 0.46 of the bound, a21oi_2 B1 to Y
 rise_transition at 0.1611243 ns and 0.5037324 fF (54.82 ps in the library against
 56.10 ps). A stand-alone deck written apart from the project's at that point agreed
 with the project's deck within 0.09 ps on all four tables.
+
+9. Review of the first half of step 3
+=====================================
+
+The change that adds mux2i_1, o2bb2ai_1, fa_1 and nand2_1, the lag in the settle
+window, ``char --only``, the kit-error histogram generator and the CI sample with
+o2bb2ai_1 (commit ba645c7) was read by one fresh reviewer against the
+specification and the plan, with commits c17bfe0 and b3b6476 read but not run. The
+reviewer ran, in clones and with at most two ngspice processes: ``char --only`` of
+the four new cells on the kit's 7 x 7 grids (1,862 points, 3,724 edges from DC),
+the same run with a deck that measured the 98 % settle time and counted threshold
+crossings, 456 single edges from DC covering every side state of the four cells,
+ss runs of the arc with the least margin, the new tests on the commit and on two
+changed copies, part of sign-off, and the histogram generator on sign-off's CSV.
+The change departs from the plan in one place, kept: the time each edge is given
+holds the lag of the output behind the input ramp, because fa_1 SUM ends its edge
+over 300 ps after a 10 ps input. The findings, with what was done about each, are
+given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Run: commit ba645c7 listed the four cells in ``cells.toml``, sign-off and the
+       CI sample before their grids and libraries were committed. The new test of
+       the fa_1 library, ``char --only`` of the CI sample and sign-off all failed
+       on it, and the pending list still held the cells under the project's own
+       keys, which sign-off does not match.
+     - serious
+     - Commit c17bfe0 adds the searched grids, the six-cell libraries and the
+       pending list without the four cells' rows. The cells, grids and libraries
+       land together from here on.
+     - ``.ci/run`` in a fresh clone of the final commit.
+   * - 2
+     - Run: with ``+ lag`` deleted from the window, the lag test still passed,
+       because its 1 fF largest load gave a settle gain long enough without the
+       lag. With the kit's largest load of 0.15565 pF the old window failed at
+       1.520 V.
+     - moderate
+     - The test uses the kit's end loads. With the lag deleted it fails with the
+       output not settled; with it, it passes.
+     - ``test_window_holds_the_lag_of_a_two_stage_output``.
+   * - 3
+     - Run: a second ``--only`` replaced the first without a word, so an unknown
+       name given first was never refused.
+     - minor
+     - A repeated ``--only`` is refused with exit 2. The README gives the option
+       and the manifest's ``simulated`` list.
+     - ``test_only_refuses_a_bad_list_on_the_command_line``.
+   * - 4
+     - Run: sign-off's reference CSV also carries ``rise_constraint`` and
+       ``fall_constraint`` rows once a library has sequential cells, and the
+       generator refused them, so CI would fail then. A ``--corner`` other than
+       the one in the CSV's name was accepted and labelled the figures wrongly.
+       The counts beyond the drawn range and a row with too few fields had no
+       test.
+     - minor
+     - Constraint rows are counted, printed and left out of the delay and slew
+       histograms. A corner other than the file name's is refused with exit 2.
+     - ``test_constraint_rows_are_counted_and_left_out``,
+       ``test_corner_other_than_the_file_name_gives``,
+       ``test_points_just_past_the_drawn_range_are_counted`` and
+       ``test_row_with_too_few_fields``.
+   * - 5
+     - Read: the CI sample has a21oi_2 in place of ebufn_4, 18 fresh side states
+       against the 16 of the plan's budget.
+     - minor
+     - The pending row of the CI sample says so, and the README gives the CI
+       wall time on two cores with this sample.
+     - ``signoff/pending`` and the README, section 6.
+   * - 6
+     - What held, as run: no case in which the window was too short. The least
+       margin between the probe and the 98 % settle time was 253 ps (mux2i_1 A0
+       to Y rising, 10 ps and 0.5 fF), and 235 ps and 317 ps at ss with 100 °C and
+       1.6 V and with −40 °C and 1.28 V, where the tail from 80 % to 98 % is 155 ps
+       and 454 ps. The lag fell steadily from the fastest slew, so no inner slew
+       exceeded the corners. None of the 456 edges crossed 20 %, 50 % or 80 % more
+       than once, though nand2_1 and mux2i_1 overshoot the other way by up to
+       0.435 V. ``--only`` refused bad, repeated and empty names before any
+       simulation and wrote every netlist. The generator's pooled median equalled
+       sign-off's figure (10.82 % against 10.824 %).
+     - none
+     - None needed. The margins at ss are to be measured again when step 7
+       builds those corners.
+     - ``tests/test_arc_deck.py``, ``tests/test_char_outputs.py`` and
+       ``tests/test_histograms.py``.
+
+The reviewer did not run ``.ci/run`` or the whole test suite.
+
+The committed libraries of commit b3b6476 were probed for this review, outside the
+repository, with decks written apart from the project's (each edge from DC, a
+maximum step of at most a tenth of the output edge and 1 ps) at random log-uniform
+points that no grid holds (seed 70423, five slews by five loads a table, every side
+state of each sense, 2,300 values). None was over the sign-off bound. The worst was
+0.54 of the bound, a21oi_2 B1 to Y cell_fall at 1.43936 ns and 4.324 fF (18.21 ps in
+the library against 19.29 ps, within the 2 ps floor). Every output crossed each
+threshold once and ended within 0.35 mV of its rail.

@@ -217,13 +217,15 @@ def test_failed_settle_run_stops_cell(monkeypatch, tmp_path):
 
 
 def test_window_holds_the_lag_of_a_two_stage_output(tmp_path):
-    # fa_1 SUM from A with B=0 and CIN=1 ends its rising edge over 300 ps after a 10 ps input
+    # fa_1 SUM from A with B=0 and CIN=1 ends its rising edge over 300 ps after a 10 ps input.
+    # The kit's largest load sets a settle gain that leaves too little time at the smallest
+    # load unless the window holds the lag.
     cell = "sky130_fd_sc_hd__fa_1"
     context = char_run.make_context([cell], kit.corner(CORNER), tmp_path / "runs", workers=1)
     (plan,) = [plan for plan in char_run.arc_plans(context.facts[cell], None)
                if plan.output == "SUM" and plan.pin == "A"]
     plan.states = [state for state in plan.states if state.label() == "B=0 CIN=1"]
-    plan.grid = grids.Grid([0.01, 0.02], [0.0005, 0.001])
+    plan.grid = grids.Grid([0.01, 0.02], [0.0005, 0.15565])
     tables, failures = char_run.simulate_arcs([plan], context, "lag")
     assert failures == {}
     results = (tmp_path / "runs" / f"lag_{cell}_SUM_A" / "results.txt").read_text()

@@ -9,7 +9,6 @@ import signal
 import subprocess
 import sys
 import tomllib
-from contextlib import nullcontext
 from pathlib import Path
 
 import pytest
@@ -565,15 +564,26 @@ def test_only_simulates_the_named_cells_and_writes_every_netlist(tmp_path):
     assert {arc["table"].split("/")[0] for arc in manifest["arc"]} == {CLKINV}
 
 
-@pytest.mark.parametrize("only, message", [
-    ("sky130_fd_sc_hd__nokit_1", "--only: sky130_fd_sc_hd__nokit_1 is not listed in"),
-    (f"{CLKINV},{CLKINV}", f"--only: {CLKINV} is named twice"),
-    (f"{CLKINV},,{A21OI}", "argument --only: an empty name"),
+@pytest.mark.parametrize("options, message", [
+    (["--only", "sky130_fd_sc_hd__nokit_1"], "--only: sky130_fd_sc_hd__nokit_1 is not listed in"),
+    (["--only", f"{CLKINV},{CLKINV}"], f"--only: {CLKINV} is named twice"),
 ])
-def test_only_refuses_a_bad_name_before_simulation(only, message, tmp_path, no_simulation, capsys):
+def test_only_refuses_a_bad_name_before_simulation(options, message, tmp_path, no_simulation, capsys):
     out = tmp_path / "out"
-    with pytest.raises(SystemExit) if ",," in only else nullcontext():
-        assert char(CASES / "two_cells.toml", out, "--only", only) == 2
+    assert char(CASES / "two_cells.toml", out, *options) == 2
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("options, message", [
+    (["--only", f"{CLKINV},,{A21OI}"], "argument --only: an empty name"),
+    (["--only", "sky130_fd_sc_hd__nokit_1", "--only", CLKINV], "argument --only: given twice"),
+])
+def test_only_refuses_a_bad_list_on_the_command_line(options, message, tmp_path, no_simulation, capsys):
+    out = tmp_path / "out"
+    with pytest.raises(SystemExit) as stopped:
+        char(CASES / "two_cells.toml", out, *options)
+    assert stopped.value.code == 2
     assert message in capsys.readouterr().err
     assert not out.exists()
 

@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from ilex_ager.errors import InputError
-from ilex_ager.report.histograms import CLASSES, main, median_absolute, read_reference, signed_errors
+from ilex_ager.report.histograms import (CLASSES, main, median_absolute, outside, read_reference,
+                                         signed_errors)
 
 CASES = Path(__file__).parent / "cases" / "report"
 
@@ -164,3 +165,39 @@ def test_png_files_repeat_byte_for_byte(tmp_path):
     assert _generate(second) == 0
     for path in first.iterdir():
         assert path.read_bytes() == (second / path.name).read_bytes(), path.name
+
+
+# ------------------------------------------------------------------------------
+# Constraint rows, corner and drawn range
+# ------------------------------------------------------------------------------
+
+def test_constraint_rows_are_counted_and_left_out(tmp_path, capsys):
+    left_out = {}
+    points = read_reference(CASES / "constraints.csv", left_out)
+    assert sorted(point.table for point in points) == sorted(CLASSES)
+    assert left_out == {"rise_constraint": 2, "fall_constraint": 1}
+    assert main([str(CASES / "constraints.csv"), "--corner", "tt_1v80_25C", "-o", str(tmp_path),
+                 "--run", "test"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[-2:] == ["fall_constraint left out, 1 rows: these histograms hold delays and slews",
+                            "rise_constraint left out, 2 rows: these histograms hold delays and slews"]
+
+
+def test_row_with_too_few_fields():
+    with pytest.raises(InputError, match=r"short_row.csv:3: 6 fields, the header has 7"):
+        read_reference(CASES / "short_row.csv")
+
+
+def test_corner_other_than_the_file_name_gives(tmp_path, capsys):
+    reference = tmp_path / "reference.tt_1v80_25C.csv"
+    reference.write_text((CASES / "small.csv").read_text())
+    assert main([str(reference), "--corner", "nokit_corner", "-o", str(tmp_path / "figures"),
+                 "--run", "test"]) == 2
+    assert "is the reference CSV of corner tt_1v80_25C, not nokit_corner" in capsys.readouterr().err
+    assert not (tmp_path / "figures").exists()
+
+
+def test_points_just_past_the_drawn_range_are_counted():
+    assert outside([-50.0, 50.0, 0.0]) == (0, 0)
+    assert outside([-50.01, 50.01, 50.02, 0.0]) == (1, 2)
+    assert outside([50.02, -50.01, 50.01]) == (1, 2)

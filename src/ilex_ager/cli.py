@@ -13,6 +13,15 @@ from ilex_ager.errors import CheckError, InputError, Interrupted, stop
 STOPS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
 
 
+class _Once(argparse.Action):
+    """Store an option that may be given once only."""
+
+    def __call__(self, parser, namespace, values, option_string=None):
+        if getattr(namespace, self.dest) is not None:
+            parser.error(f"argument {option_string}: given twice; name every cell in one list")
+        setattr(namespace, self.dest, values)
+
+
 def _names(text):
     names = [name.strip() for name in text.split(",")]
     if not all(names):
@@ -64,7 +73,7 @@ def _parser():
                            "package); with --refine the file to write, which must be given")
     char.add_argument("--jobs", type=_positive_int, metavar="N",
                       help="ngspice processes at once (default: the cores this process may use)")
-    char.add_argument("--only", type=_names, metavar="CELLS",
+    char.add_argument("--only", type=_names, action=_Once, metavar="CELLS",
                       help="simulate only these cells of the list, comma-separated; the netlist of every "
                            "listed cell is still written")
 

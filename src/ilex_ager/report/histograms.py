@@ -6,6 +6,7 @@ import argparse
 import csv
 import io
 import math
+import re
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -14,6 +15,7 @@ from ilex_ager.errors import InputError
 
 GENERATOR = "src/ilex_ager/report/histograms.py"
 CLASSES   = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+LEFT_OUT  = ("rise_constraint", "fall_constraint")
 COLUMNS   = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 
 # Figure layout
@@ -44,8 +46,11 @@ def _number(text, column, where):
     return value
 
 
-def read_reference(path):
-    """Points of a sign-off reference CSV, every arc class present."""
+def read_reference(path, left_out=None):
+    """Points of a sign-off reference CSV, every arc class present.
+
+    Rows of constraint classes are counted into left_out, a dict by class, and not read.
+    """
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
@@ -73,6 +78,10 @@ def read_reference(path):
         if len(fields) != len(header):
             raise InputError(f"{where}: {len(fields)} fields, the header has {len(header)}")
         table = fields[position["table"]].strip()
+        if table in LEFT_OUT:
+            if left_out is not None:
+                left_out[table] = left_out.get(table, 0) + 1
+            continue
         if table not in CLASSES:
             raise InputError(f"{where}: unknown arc class {table!r} (known: {', '.join(CLASSES)})")
         own = _number(fields[position["own_ps"]].strip(), "own_ps", where)
@@ -117,6 +126,11 @@ def median_absolute(values):
 # Plotting
 # ------------------------------------------------------------------------------
 
+def outside(values):
+    """Counts of errors below and above the drawn range."""
+    return (sum(value < -BIN_LIMIT for value in values), sum(value > BIN_LIMIT for value in values))
+
+
 def plot(errors, corner, folder, csv_name, run):
     """One histogram PNG per arc class in folder; returns the paths written."""
     try:
@@ -136,8 +150,7 @@ def plot(errors, corner, folder, csv_name, run):
     written = []
     for table in CLASSES:
         values = errors[table]
-        below = sum(value < -BIN_LIMIT for value in values)
-        above = sum(value > BIN_LIMIT for value in values)
+        below, above = outside(values)
 
         # Default style, so that a local matplotlibrc cannot change the file
         with style.context("default"):
@@ -153,13 +166,13 @@ def plot(errors, corner, folder, csv_name, run):
                            f"over {len(values)} points", fontsize=10)
 
             # Points beyond the axis are counted, not drawn
-            outside = []
+            notes = []
             if below:
-                outside.append(f"{below} points below -{BIN_LIMIT} %")
+                notes.append(f"{below} points below -{BIN_LIMIT} %")
             if above:
-                outside.append(f"{above} points above +{BIN_LIMIT} %")
-            if outside:
-                axes.text(0.98, 0.95, "\n".join(outside), transform=axes.transAxes,
+                notes.append(f"{above} points above +{BIN_LIMIT} %")
+            if notes:
+                axes.text(0.98, 0.95, "\n".join(notes), transform=axes.transAxes,
                           ha="right", va="top", fontsize=8, color="0.3")
 
             figure.text(0.01, 0.015, f"{GENERATOR} on {csv_name}, run {run}", fontsize=6, color="0.4")
@@ -192,8 +205,12 @@ def histograms(reference, corner, output, run):
         raise InputError(f"corner is not a plain name: {corner!r}")
     if not run.strip():
         raise InputError("--run is empty, give the run that made the CSV")
+    named = re.fullmatch(r"reference\.(.+)\.csv", Path(reference).name)
+    if named and named.group(1) != corner:
+        raise InputError(f"{reference}: is the reference CSV of corner {named.group(1)}, not {corner}")
 
-    errors = signed_errors(read_reference(reference))
+    left_out = {}
+    errors = signed_errors(read_reference(reference, left_out))
     plot(errors, corner, output, Path(reference).name, run)
 
     for table in CLASSES:
@@ -201,6 +218,8 @@ def histograms(reference, corner, output, run):
         print(f"{table} median {median_absolute(values):.2f} % over {len(values)} points")
     pooled = [value for table in CLASSES for value in errors[table]]
     print(f"all median {median_absolute(pooled):.2f} % over {len(pooled)} points")
+    for table, count in sorted(left_out.items()):
+        print(f"{table} left out, {count} rows: these histograms hold delays and slews")
     return 0
 
 

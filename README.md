@@ -22,11 +22,14 @@ The tools below must be on the machine. Python packages come from PyPI.
 On a fresh machine, the main job (characterise the cells of `cells.toml` at
 tt_1v80_25C and merge them) is installed and run with:
 
-    python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && .venv/bin/ilex-ager char cells.toml --corner tt_1v80_25C -o build/tt_1v80_25C && .venv/bin/ilex-ager merge build/tt_1v80_25C/*.lib -o build/tt_1v80_25C.lib
+    python3 -m venv .venv && .venv/bin/pip install -e ".[test,figures]" && .venv/bin/ilex-ager char cells.toml --corner tt_1v80_25C -o build/tt_1v80_25C && .venv/bin/ilex-ager merge build/tt_1v80_25C/*.lib -o build/tt_1v80_25C.lib
 
 The tests are run with:
 
     .venv/bin/python -m pytest -q
+
+The `figures` extra installs matplotlib, which the histogram generator and its
+tests need.
 
 The commands below are written as `ilex-ager`, which is on PATH once the
 environment is active (`. .venv/bin/activate`). Without it, call
@@ -34,8 +37,10 @@ environment is active (`. .venv/bin/activate`). Without it, call
 (section 6).
 
 CI runs `.ci/run`, which installs into a fresh environment, runs the tests,
-characterises the CI sample on the committed grids, prints `signoff/pending` and
-runs `signoff run signoff/ilex.toml`.
+characterises the CI sample (clkinv_8, a21oi_2 and o2bb2ai_1) on the committed
+grids with the netlist of every listed cell, prints `signoff/pending`, runs
+`signoff run signoff/ilex.toml` and draws the kit-error histograms of that run
+into `build/figures/`.
 
 ## 2 Commands
 
@@ -47,7 +52,7 @@ describes each of its options.
 | Command | Does |
 |---|---|
 | `ilex-ager vth --device D --temp T [--w UM] [--l UM] [--shift MV...]` | extracts the constant-current Vth of one kit pMOS at tt and recovers each injected shift |
-| `ilex-ager char CELLS --corner C -o DIR [--refine] [--grids FILE] [--jobs N]` | characterises the listed cells, one Liberty file per cell, the simulated netlists and `manifest.toml` |
+| `ilex-ager char CELLS --corner C -o DIR [--refine] [--grids FILE] [--jobs N] [--only CELLS]` | characterises the listed cells, one Liberty file per cell, the simulated netlists and `manifest.toml` |
 | `ilex-ager merge LIB... -o FILE` | joins libraries of one corner whose cells do not repeat |
 
 The options of `vth` are given in the table below.
@@ -79,6 +84,7 @@ The options of `char` are given in the table below.
 | `--refine` | search each table's grid and rewrite the grids file |
 | `--grids FILE` | grids file to read, by default the committed grids of the corner, installed with the package (`src/ilex_ager/grids/C.toml`), so `char` finds them from any folder; with `--refine` the file to write, which must then be given |
 | `--jobs N` | ngspice processes at once, by default the number of cores this process may use (its CPU affinity, as `taskset` sets it) |
+| `--only CELLS` | simulate only these cells of the list (comma-separated full names), while the netlist of every listed cell is still written; `manifest.toml` lists both as `cells` and `simulated` |
 
 `char` writes into a new folder beside `DIR` and renames it into place when the
 run ends, so `DIR` holds exactly one run's results. A run that is stopped, or that
@@ -92,7 +98,8 @@ a `DIR` that a run is writing (a lock file `.DIR.ilex-ager.lock` is kept beside
 it). Staging folders that a killed run left beside `DIR` are removed by the next
 run into it. Cells that this release cannot characterise are refused with exit 2
 before any simulation: sequential cells, cells with three-state outputs, and cells
-without a grid in the grids file. A missing grids file or table is refused with
+without a grid in the grids file. An `--only` name that is not in the list, or
+that is given twice, is refused the same way. A missing grids file or table is refused with
 the refinement command and `--grids` named as remedies.
 
 A `DIR` that a rename cannot replace is refused with exit 2 before any simulation
@@ -123,16 +130,15 @@ Without `--refine`, `char` simulates the committed grid and adds no point. With
 it, each table's grid is searched (edge midpoints and cell centres held to half
 the sign-off bound, two rounds, at most six added points per axis, each new point
 rounded to 7 significant digits). The grids file is rewritten at the end, with the
-tables of the listed cells replaced and those of other cells kept. A table whose
+tables of the simulated cells replaced and those of other cells kept. A table whose
 error between points still passes the whole bound after the last round gets the
 verdict `miss` there, and its cell is left out.
 
-The search of the four tables of clkinv_8 and a21oi_2 (six side states, three
-doubled-grid runs each) took 1,401 CPU-s of ngspice, 350 CPU-s a table or 234 CPU-s
-a side state, and 461 s wall on four workers (`ilex-ager char cells.toml --corner
-tt_1v80_25C -o build/refine --refine --grids refined.toml --jobs 4` on commit 86c1f30,
-with other work on the machine). The grids it wrote equal the committed ones. The
-committed grids and libraries are made again with:
+The search of the 19 tables of the six cells (44 side states, up to three
+doubled-grid runs each) took 10,172.5 CPU-s of ngspice, 535 CPU-s a table or 231
+CPU-s a side state, and 1,841 s wall on seven workers (`make grids JOBS=7` on the
+decks of commit ba645c7). The grids it wrote for clkinv_8 and a21oi_2 equal those of
+the earlier search. The committed grids and libraries are made again with:
 
     make grids CORNER=tt_1v80_25C
     make libraries CORNER=tt_1v80_25C
@@ -148,7 +154,24 @@ input's, with the largest `default_max_transition` of the inputs.
 ## 3 Libraries
 
 Only the corner tt_1v80_25C (typical models, 1.80 V, 25 °C) is built so far. The
-libraries in `libraries/` hold sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a21oi_2.
+libraries in `libraries/` hold the six cells of `cells.toml`, given in the table
+below with their side states.
+
+| Cell | Outputs | Side states | Tables |
+|---|---|---|---|
+| sky130_fd_sc_hd__clkinv_8 | Y | 1 | 1 |
+| sky130_fd_sc_hd__a21oi_2 | Y | 5 | 3 |
+| sky130_fd_sc_hd__mux2i_1 | Y | 6 | 3 |
+| sky130_fd_sc_hd__o2bb2ai_1 | Y | 12 | 4 |
+| sky130_fd_sc_hd__fa_1 | COUT, SUM | 18 | 6 |
+| sky130_fd_sc_hd__nand2_1 | Y | 2 | 2 |
+
+nand2_1 is carried so that ABC can map the rest of a design around fa_1. fa_1 SUM
+follows each input with both senses, as does mux2i_1 Y from S, so each of these
+related pins has two timing groups, one `positive_unate` and one `negative_unate`,
+and each holds at every point the slowest side state of its own sense. o2bb2ai_1
+is a two-stage cell (A1_N and A2_N drive an internal NAND), and its written netlist
+keeps every node of the kit subcircuit.
 Each cell carries its area from the kit's LEF, and each input pin its rise, fall
 and mean capacitance and a `max_transition` equal to the largest slew of its
 cell's tables. Each output pin carries its function, a `max_capacitance` equal to
@@ -183,9 +206,17 @@ point, linear in slew and load, and the transient maximum step is a tenth of it,
 from 0.1 ps to 5 ps. A fixed 5 ps step left clkinv_8 transitions 12 % to 16 % long
 at the smallest slew and load, where the output edge lasts about 4 ps.
 
+The time each edge is given also holds the lag of the output behind the input: the
+time from the end of the input ramp to the output's far slew threshold, the larger
+of the two smallest-load settle runs and at least 0. Without it, fa_1 SUM, whose
+edge ends over 300 ps after a 10 ps input because it follows an internal stage, was
+still at 1.52 V when its rising edge was checked.
+
 Side states come from the output's function: every assignment of the other inputs
 under which the output follows the input. Each table point holds the slowest state
-of its sense. Before any timing run, a DC run over all input vectors checks the
+of its sense, taken for the delay and for the transition on their own, so the two
+tables of one edge can come from different states at a point. `manifest.toml`
+counts those points per table and edge (section 6). Before any timing run, a DC run over all input vectors checks the
 netlist against the function. Input capacitance is charge over swing on one rising
 and one falling ramp, with the other inputs in the state that gives the largest
 mean, which `manifest.toml` records.
@@ -220,9 +251,11 @@ every failing item stands on `signoff/pending` with its reason. The configuratio
 includes `signoff/ilex.limits.toml`, a locked copy of the specification's limits.
 
 Each corner reads the committed merged library `libraries/<corner>.lib`, and
-`[[rebuilt]]` compares each committed per-cell file under `libraries/<corner>/`
-with the one CI has just built. The merged file must be the merge of the per-cell
-files, which `.ci/run` checks with `cmp`.
+sign-off judges all six cells in it, each simulated with the netlist that CI writes
+under `build/<corner>/netlists/`. `[[rebuilt]]` compares the committed per-cell
+files of the CI sample under `libraries/<corner>/` with those CI has just built.
+The merged file must be the merge of the per-cell files, which `.ci/run` checks
+with `cmp`.
 
 ## 6 Measured figures
 
@@ -230,8 +263,10 @@ The figures below name the run that made them.
 
 | Figure | Value | Run |
 |---|---|---|
-| Kit median error of delays and slews, tt_1v80_25C, plain netlists | 9.41 % (limit 25 %) | `.ci/run` on commit 10d9a30 under `taskset -c 0,1`, sign-off figure `kit_median_error_tt_1v80_25C_plain_pct` |
-| Worst delay or slew error against sign-off's ngspice runs | 0.34 of the bound (clkinv_8 A to Y rise between grid points, 42.93 ps against 43.68 ps) | the same run, report of the arcs check |
+| Kit median error of delays and slews, tt_1v80_25C, plain netlists, six cells | 10.87 % (limit 25 %) | `signoff run signoff/ilex.toml` on the libraries of commit c17bfe0 |
+| Worst delay or slew error against sign-off's ngspice runs, six cells | 0.44 of the bound (fa_1 B to SUM rise_transition at a grid point, 40.55 ps against 41.46 ps) | the same run, report of the arcs check |
+| Kit median error of delays and slews, tt_1v80_25C, plain netlists, clkinv_8 and a21oi_2 | 9.41 % (limit 25 %) | `.ci/run` on commit 10d9a30 under `taskset -c 0,1`, sign-off figure `kit_median_error_tt_1v80_25C_plain_pct` |
+| Worst delay or slew error against sign-off's ngspice runs, clkinv_8 and a21oi_2 | 0.34 of the bound (clkinv_8 A to Y rise between grid points, 42.93 ps against 43.68 ps) | the same run, report of the arcs check |
 | ngspice CPU time per table point, one pulse a point with a 5 ps step (commit aa8d94a) | 0.195 CPU-s (962 points in 4 arc decks, 187.2 CPU-s, model loads included) | `bench/char_cpu.sh aa8d94a 926fc7d 8` on commit 25fd11b, both on the committed grids |
 | ngspice CPU time per table point, each edge from DC with the step tied to the edge (commit 926fc7d) | 0.275 CPU-s (264.3 CPU-s), 1.41 times the above | the same run |
 | ngspice CPU time per table point as `char` prints it, CI sample | 0.158 CPU-s (151.6 CPU-s) | `.ci/run` on commit 10d9a30 under `taskset -c 0,1` |
@@ -244,6 +279,59 @@ The figures below name the run that made them.
 | vth, largest recovered-shift difference, shifts between sweep points (0.4 to 4999.9 mV) | 0.30 µV (999.5 mV on pfet_01v8 at 25 °C) | the runs in row 2 of section 7 of the design review, on the code of commit c3b2fed |
 | vth, four devices at 125 °C, whole commands one after another | 16.3 CPU-s (budget 1 CPU-min) | `/usr/bin/time` on commit c3b2fed, one core |
 
+The kit median error of the six-cell libraries per arc class is given in the
+table below, from `signoff run signoff/ilex.toml` on the libraries of commit
+c17bfe0 (sign-off figure `kit_median_error_tt_1v80_25C_plain_pct` 10.87 %, limit
+25 %). The medians are those that `make figures` printed from that run's reference
+CSV, and each class has its histogram in `doc/figures/`. The error of a point is
+(own − kit) / |kit|, because the kit ships negative delays for a21oi_2 B1 to Y.
+
+| Arc class | Median error | Points | Histogram |
+|---|---|---|---|
+| cell_rise | 11.49 % | 2,827 | `doc/figures/kit_error.tt_1v80_25C.cell_rise.png` |
+| cell_fall | 14.73 % | 2,827 | `doc/figures/kit_error.tt_1v80_25C.cell_fall.png` |
+| rise_transition | 9.30 % | 2,827 | `doc/figures/kit_error.tt_1v80_25C.rise_transition.png` |
+| fall_transition | 9.94 % | 2,827 | `doc/figures/kit_error.tt_1v80_25C.fall_transition.png` |
+| all four | 10.87 % | 11,308 | |
+
+In the same run the arcs check passed 200 of 200 items. Its worst delay or slew
+was 0.44 of the bound, fa_1 B to SUM rise_transition (negative_unate) at a grid
+point of 23.05 ps and 2.345 fF, 40.55 ps in the table against 41.46 ps for sign-off's
+slowest side state. At the same point sign-off's B to SUM cell_rise was 350.1 ps
+against the table's 356.1 ps. A stand-alone run of that edge from DC gave 356.1 ps
+with maximum steps of 3.1, 1 and 0.1 ps alike, so the 1.7 % lies in how the two
+start the edge and not in the step.
+
+The points of each table whose delay and transition came from different side
+states are counted in the table below, from `manifest.toml` of `make libraries` on
+the grids of commit c17bfe0.
+
+| Table | Sense | Side states | Points | Rise split | Fall split |
+|---|---|---|---|---|---|
+| clkinv_8 A to Y | negative_unate | 1 | 169 | 0 | 0 |
+| a21oi_2 A1 to Y | negative_unate | 1 | 143 | 0 | 0 |
+| a21oi_2 A2 to Y | negative_unate | 1 | 143 | 0 | 0 |
+| a21oi_2 B1 to Y | negative_unate | 3 | 169 | 0 | 0 |
+| mux2i_1 A0 to Y | negative_unate | 2 | 143 | 143 | 143 |
+| mux2i_1 A1 to Y | negative_unate | 2 | 143 | 143 | 143 |
+| mux2i_1 S to Y | positive_unate | 1 | 130 | 0 | 0 |
+| mux2i_1 S to Y | negative_unate | 1 | 130 | 0 | 0 |
+| o2bb2ai_1 A1_N to Y | positive_unate | 3 | 90 | 0 | 3 |
+| o2bb2ai_1 A2_N to Y | positive_unate | 3 | 90 | 0 | 0 |
+| o2bb2ai_1 B1 to Y | negative_unate | 3 | 130 | 130 | 48 |
+| o2bb2ai_1 B2 to Y | negative_unate | 3 | 169 | 169 | 61 |
+| fa_1 A to COUT | positive_unate | 2 | 90 | 42 | 14 |
+| fa_1 B to COUT | positive_unate | 2 | 90 | 67 | 43 |
+| fa_1 CIN to COUT | positive_unate | 2 | 120 | 93 | 91 |
+| fa_1 A to SUM | positive_unate | 2 | 90 | 0 | 0 |
+| fa_1 A to SUM | negative_unate | 2 | 90 | 18 | 65 |
+| fa_1 B to SUM | positive_unate | 2 | 90 | 0 | 0 |
+| fa_1 B to SUM | negative_unate | 2 | 90 | 27 | 53 |
+| fa_1 CIN to SUM | positive_unate | 2 | 90 | 11 | 0 |
+| fa_1 CIN to SUM | negative_unate | 2 | 90 | 90 | 0 |
+| nand2_1 A to Y | negative_unate | 1 | 169 | 0 | 0 |
+| nand2_1 B to Y | negative_unate | 1 | 169 | 0 | 0 |
+
 The fresh Vth of that CI run at 125 °C, W = 1 µm and minimum L is −1.118605 V
 for pfet_01v8, −0.748778 V for pfet_01v8_lvt, −1.270501 V for pfet_01v8_hvt and
 −1.407836 V for pfet_g5v0d10v5.
@@ -252,13 +340,12 @@ The CPU time per point that `char` prints rises with the load on the machine (th
 two runs of the bench were made one after the other for that reason), so only the
 bench's ratio compares two methods.
 
-The grid search, `make grids` for commit 5fbc97b (the decks of commit 926fc7d, with
-new points rounded to 7 significant digits), simulated every
+The grid search, `make grids JOBS=7` on the decks of commit ba645c7, simulated every
 edge midpoint and cell centre of each final grid. Its worst errors between points
-are given in the table below, as they stand in `src/ilex_ager/grids/tt_1v80_25C.toml`. Half the
-bound (2.5 % or 1 ps) is the target of the search, and two tables stay above it
-within the plan's two rounds and six added points per axis. Both are inside the
-whole bound and listed on the pending list.
+are given in the table below, as they stand in `src/ilex_ager/grids/tt_1v80_25C.toml`.
+Half the bound (2.5 % or 1 ps) is the target of the search, and three tables stay
+above it within the plan's two rounds and six added points per axis. All three are
+inside the whole bound and listed on the pending list.
 
 | Table | Grid | Worst error | Share of half the bound |
 |---|---|---|---|
@@ -266,6 +353,21 @@ whole bound and listed on the pending list.
 | a21oi_2 A1 to Y | 11 x 13 | 1.39 ps (2.2 %) | 0.88 |
 | a21oi_2 A2 to Y | 11 x 13 | 1.52 ps (2.1 %) | 0.82 |
 | a21oi_2 B1 to Y | 13 x 13 | 1.17 ps (5.1 %) | 1.17 |
+| mux2i_1 A0 to Y | 11 x 13 | 1.50 ps (1.9 %) | 0.78 |
+| mux2i_1 A1 to Y | 11 x 13 | 1.50 ps (1.9 %) | 0.78 |
+| mux2i_1 S to Y | 10 x 13 | 1.06 ps (2.0 %) | 0.82 |
+| o2bb2ai_1 A1_N to Y | 9 x 10 | 1.79 ps (1.9 %) | 0.76 |
+| o2bb2ai_1 A2_N to Y | 9 x 10 | 1.82 ps (2.0 %) | 0.80 |
+| o2bb2ai_1 B1 to Y | 10 x 13 | 1.05 ps (2.1 %) | 0.82 |
+| o2bb2ai_1 B2 to Y | 13 x 13 | 0.77 ps (1.7 %) | 0.69 |
+| fa_1 A to COUT | 9 x 10 | 0.61 ps (1.8 %) | 0.61 |
+| fa_1 B to COUT | 9 x 10 | 2.46 ps (2.0 %) | 0.81 |
+| fa_1 CIN to COUT | 10 x 12 | 3.25 ps (2.1 %) | 0.84 |
+| fa_1 A to SUM | 9 x 10 | 2.40 ps (1.2 %) | 0.49 |
+| fa_1 B to SUM | 9 x 10 | 1.92 ps (1.4 %) | 0.54 |
+| fa_1 CIN to SUM | 9 x 10 | 0.84 ps (2.1 %) | 0.84 |
+| nand2_1 A to Y | 13 x 13 | 1.16 ps (2.9 %) | 1.16 |
+| nand2_1 B to Y | 13 x 13 | 1.16 ps (2.2 %) | 0.87 |
 
 Sign-off compares one point between grid points of each table, so the search above
 covers far more points than its arcs check.
