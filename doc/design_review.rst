@@ -768,7 +768,7 @@ given in the table below.
      - ``test_constraint_rows_are_counted_and_left_out``,
        ``test_corner_other_than_the_file_name_gives``,
        ``test_points_just_past_the_drawn_range_are_counted`` and
-       ``test_row_with_too_few_fields``.
+       ``test_garbled_file_fails`` (its short_row.csv case).
    * - 5
      - Read: the CI sample has a21oi_2 in place of ebufn_4, 18 fresh side states
        against the 16 of the plan's budget.

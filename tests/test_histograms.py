@@ -84,24 +84,16 @@ def test_missing_file(tmp_path):
         read_reference(tmp_path / "absent.csv")
 
 
-def test_missing_column():
-    with pytest.raises(InputError, match=r"no_kit_column.csv:1: no column kit_ps"):
-        read_reference(CASES / "no_kit_column.csv")
-
-
-def test_value_that_is_not_a_number():
-    with pytest.raises(InputError, match=r"own_abc.csv:3: own_ps is not a number: 'abc'"):
-        read_reference(CASES / "own_abc.csv")
-
-
-def test_value_that_is_not_finite():
-    with pytest.raises(InputError, match=r"kit_nan.csv:3: kit_ps is not a finite number: 'nan'"):
-        read_reference(CASES / "kit_nan.csv")
-
-
-def test_kit_value_of_zero():
-    with pytest.raises(InputError, match=r"kit_zero.csv:3: kit_ps is 0,"):
-        read_reference(CASES / "kit_zero.csv")
+@pytest.mark.parametrize("name, message", [
+    ("no_kit_column.csv", r"no_kit_column.csv:1: no column kit_ps"),
+    ("own_abc.csv",       r"own_abc.csv:3: own_ps is not a number: 'abc'"),
+    ("kit_nan.csv",       r"kit_nan.csv:3: kit_ps is not a finite number: 'nan'"),
+    ("kit_zero.csv",      r"kit_zero.csv:3: kit_ps is 0,"),
+    ("short_row.csv",     r"short_row.csv:3: 6 fields, the header has 7"),
+])
+def test_garbled_file_fails(name, message):
+    with pytest.raises(InputError, match=message):
+        read_reference(CASES / name)
 
 
 def test_negative_kit_value_keeps_the_sign_of_own_minus_kit():
@@ -181,11 +173,6 @@ def test_constraint_rows_are_counted_and_left_out(tmp_path, capsys):
     printed = capsys.readouterr().out.splitlines()
     assert printed[-2:] == ["fall_constraint left out, 1 rows: these histograms hold delays and slews",
                             "rise_constraint left out, 2 rows: these histograms hold delays and slews"]
-
-
-def test_row_with_too_few_fields():
-    with pytest.raises(InputError, match=r"short_row.csv:3: 6 fields, the header has 7"):
-        read_reference(CASES / "short_row.csv")
 
 
 def test_corner_other_than_the_file_name_gives(tmp_path, capsys):

@@ -19,6 +19,18 @@ class CheckError(Exception):
     exit_code = 1
 
 
+def read_text(path):
+    """UTF-8 text of an input file; a missing or unreadable file is bad input."""
+    try:
+        return Path(path).read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise InputError(f"{path}: no such file") from None
+    except UnicodeDecodeError as error:
+        raise InputError(f"{path}: byte {error.start} is not UTF-8 text") from None
+    except OSError as error:
+        raise InputError(f"{path}: cannot read ({error.strerror})") from None
+
+
 def read_toml(path, what):
     """Contents of a TOML input file; a missing or garbled file is bad input."""
     path = Path(path)

@@ -75,7 +75,7 @@ def thresholds(header, vdd, sense):
 # ------------------------------------------------------------------------------
 
 def _settle_run(name, edge, ramp, load, window, output, vdd, levels):
-    """One edge from DC at one grid corner, measuring the output transition."""
+    """One edge from DC at one grid corner, measuring the output transition and its lag."""
     start, end = (0.0, vdd) if edge == "first" else (vdd, 0.0)
     return template("arc_settle.sp").substitute(
         name=f"edge_{name}", lag=f"lag_{name}", ramp_end=number(2e-11 + ramp),

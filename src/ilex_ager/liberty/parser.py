@@ -6,13 +6,12 @@ import functools
 import math
 import re
 from importlib import resources
-from pathlib import Path
 
 import numpy as np
 from lark import Lark, Transformer
 from lark.exceptions import UnexpectedCharacters, UnexpectedInput, UnexpectedToken
 
-from ilex_ager.errors import InputError
+from ilex_ager.errors import InputError, read_text
 from ilex_ager.liberty.model import INDEX_KEYS, NUMBER, TABLE_KEYS, Attribute, Complex, Group, Item
 
 NUMBER_LIST  = re.compile(r"\s*(?:" + NUMBER.pattern + r")\s*(?:,\s*(?:" + NUMBER.pattern + r")\s*)*")
@@ -342,17 +341,6 @@ def parse_text(text, filename="<text>"):
     return library
 
 
-def _read(path):
-    try:
-        return Path(path).read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such file") from None
-    except UnicodeDecodeError as error:
-        raise InputError(f"{path}: byte {error.start} is not UTF-8 text") from None
-    except OSError as error:
-        raise InputError(f"{path}: cannot read ({error.strerror})") from None
-
-
 def _top_groups(text):
     """Head start, name and end of every group directly inside the library.
 
@@ -402,7 +390,7 @@ def _blank(text, start, end):
 
 def parse_library(path, cells=None):
     """Parse a Liberty file, or only its header and the named cells."""
-    text = _read(path)
+    text = read_text(path)
     filename = str(path)
     if cells is None:
         return parse_text(text, filename)

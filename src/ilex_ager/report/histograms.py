@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 from typing import NamedTuple
 
-from ilex_ager.errors import InputError
+from ilex_ager.errors import InputError, read_text
 
 GENERATOR = "src/ilex_ager/report/histograms.py"
 CLASSES   = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -52,14 +52,7 @@ def read_reference(path, left_out=None):
     Rows of constraint classes are counted into left_out, a dict by class, and not read.
     """
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such file") from None
-    except UnicodeDecodeError as error:
-        raise InputError(f"{path}: byte {error.start} is not UTF-8 text") from None
-    except OSError as error:
-        raise InputError(f"{path}: cannot read ({error.strerror})") from None
+    text = read_text(path)
     if not text.strip():
         raise InputError(f"{path}: empty file")
 
