@@ -33,7 +33,7 @@ tests need.
 
 The commands below are written as `ilex-ager`, which is on PATH once the
 environment is active (`. .venv/bin/activate`). Without it, call
-`.venv/bin/ilex-ager`. The test suite took 505 s for 295 tests on two cores
+`.venv/bin/ilex-ager`. The test suite took 685 s for 351 tests on two cores
 (section 6).
 
 CI runs `.ci/run`, which installs into a fresh environment, runs the tests,
@@ -273,8 +273,10 @@ The figures below name the run that made them.
 | CI wall time on 8 cores | 327 s | `.ci/run` on commit 73f82d3 |
 | CI wall time on 2 cores | 351 s | `.ci/run` on commit c3b2fed under `taskset -c 0,1` |
 | vth, largest recovered-shift difference, four devices at 125 °C, shifts of 10, 30 and 50 mV | below 0.005 µV (printed as +0.00000 mV on every device; bound 1 mV) | the same run |
-| CI wall time on 2 cores, with other work on the machine's other cores | 754 s | `.ci/run` on commit 7d9e374 under `taskset -c 0,1` |
-| Test suite wall time on 2 cores | 505 s for 295 tests | the same run |
+| CI wall time on 2 cores, CI sample of clkinv_8, a21oi_2 and o2bb2ai_1 | 1,168 s (limit 3,600 s) | `.ci/run` in a fresh clone of commit 9963fe8 under `taskset -c 0,1`, with `CI=true` and an empty HOME |
+| Test suite wall time on 2 cores | 685 s for 351 tests | the same run |
+| Characterisation of the CI sample on 2 cores | 372 s wall, 682.8 CPU-s of ngspice, 2,399 table points (0.270 CPU-s a point with model loads) | the same run |
+| Kit median error and arcs check in CI, six cells | 10.87 %, 200 of 200 arcs items passed | the same run |
 | vth, largest recovered-shift difference, four devices at 125 °C, default shifts of 10, 12.3456, 30 and 50 mV | 0.18 µV (printed as −0.00018 mV, pfet_01v8 at the 12.3456 mV shift; bound 1 mV) | the same run |
 | vth, largest recovered-shift difference, shifts between sweep points (0.4 to 4999.9 mV) | 0.30 µV (999.5 mV on pfet_01v8 at 25 °C) | the runs in row 2 of section 7 of the design review, on the code of commit c3b2fed |
 | vth, four devices at 125 °C, whole commands one after another | 16.3 CPU-s (budget 1 CPU-min) | `/usr/bin/time` on commit c3b2fed, one core |
