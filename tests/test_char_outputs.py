@@ -501,16 +501,17 @@ def test_stop_ends_ngspice_and_writes_nothing(number, before, small_char, tmp_pa
     assert leftovers(tmp_path) == []
 
 
+def one_round(plans, context):
+    """One doubled-grid round on two points an axis, standing in for the search."""
+    for plan in plans:
+        plan.grid = char_run.grids.Grid([0.05, 0.3], [0.004, 0.04])
+    results, failures = char_run.simulate_arcs(plans, context, "search")
+    return {plan.key: (plan, results[plan.key]) for plan in plans if plan.key in results}, failures
+
+
 def test_search_keeps_the_tables_of_other_cells(tmp_path, monkeypatch):
     grids_path = tmp_path / "grids.toml"
     shutil.copy(GRID, grids_path)
-
-    # One doubled-grid round on two points an axis stands in for the search
-    def one_round(plans, context):
-        for plan in plans:
-            plan.grid = char_run.grids.Grid([0.05, 0.3], [0.004, 0.04])
-        results, failures = char_run.simulate_arcs(plans, context, "search")
-        return {plan.key: (plan, results[plan.key]) for plan in plans if plan.key in results}, failures
 
     monkeypatch.setattr(char_run, "refine", one_round)
     out = tmp_path / "out"
@@ -594,10 +595,7 @@ def test_search_of_one_named_cell_keeps_the_others(tmp_path, monkeypatch):
 
     def searched(plans, context):
         assert {plan.cell for plan in plans} == {CLKINV}
-        for plan in plans:
-            plan.grid = char_run.grids.Grid([0.05, 0.3], [0.004, 0.04])
-        results, failures = char_run.simulate_arcs(plans, context, "search")
-        return {plan.key: (plan, results[plan.key]) for plan in plans if plan.key in results}, failures
+        return one_round(plans, context)
 
     monkeypatch.setattr(char_run, "refine", searched)
     assert main(["char", str(CASES / "two_cells.toml"), "--corner", CORNER, "-o", str(tmp_path / "out"),

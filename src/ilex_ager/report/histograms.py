@@ -26,7 +26,6 @@ BIN_LIMIT   = 50
 
 
 class Point(NamedTuple):
-    line: int
     table: str
     own: float
     kit: float
@@ -81,7 +80,7 @@ def read_reference(path, left_out=None):
         kit = _number(fields[position["kit_ps"]].strip(), "kit_ps", where)
         if kit == 0:
             raise InputError(f"{where}: kit_ps is 0, so the point has no relative error")
-        points.append(Point(reader.line_num, table, own, kit))
+        points.append(Point(table, own, kit))
 
     if not points:
         raise InputError(f"{path}: no rows below the header")
