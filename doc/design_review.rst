@@ -75,8 +75,11 @@ The findings of the first review are given in the table below, most serious firs
        A = 1 drifted to 1.93 V in 20 ns).
      - serious
      - The disable arc is a named exception measured at a 10 % move under a stated
-       resistor. The second review changed the tabulated event (section 3, case 4).
-     - Not built yet (``ilex-ager:build:cell:sky130_fd_sc_hd__ebufn_4``).
+       resistor. The second review changed the tabulated event (section 3, case 4),
+       and findings 18, 26 and 32 changed it again (section 10).
+     - ``tests/test_three_state.py`` (the disable group with scalar zero transitions,
+       the end-of-run and hold checks of the disable edge) and the second
+       simulations of ``tests/test_second.py``, run on ebufn_4 in CI.
    * - 7
      - ``--duty`` meant stress duty in ``vth`` and signal probability in ``age``,
        and devices with no stressing vector divided zero by zero.
@@ -117,8 +120,9 @@ The findings of the first review are given in the table below, most serious firs
      - serious
      - The second simulation is the mean AC capacitance over a 0 to VDD bias sweep
        in the same state. Input pins use the same comparison now.
-     - ``tests/test_capacitance.py`` (an input pin of a21oi_2). The ebufn_4 pin is not
-       built yet (``ilex-ager:build:ebufn_4-driver-off-capacitance``).
+     - ``tests/test_capacitance.py`` (an input pin of a21oi_2), and for ebufn_4 Z
+       with TE_B high ``python -m ilex_ager.char.second`` in CI (6.181 fF against
+       6.211 fF, 0.5 %, bound 5 %) with ``tests/test_second.py``.
    * - 13
      - There are 45 side states, not 41. The parse budget of 0.7 of liberty-parser's
        time was missed by an untuned probe.
@@ -188,7 +192,9 @@ cases are given in the table below, each with what this project found.
        output stage's channel current falling to 10 % of its enabled value, and checked
        at a large load against the output-voltage run less the computed RC time.
        Findings 18 and 19 of section 5 replaced this fix.
-     - Not built yet (``ilex-ager:build:cell:sky130_fd_sc_hd__ebufn_4``).
+     - The disable delay is read in the output stage (section 10, finding 32), and
+       its second simulation is the gate crossing of the fingers' threshold
+       (``tests/test_second.py``, and ``python -m ilex_ager.char.second`` in CI).
 
 4. Review of the changes made in the first step
 ===============================================
@@ -310,7 +316,10 @@ below.
      - critical
      - The operating point of an enable edge holds the output at the other rail
        through a switched conductance released just before the edge.
-     - Not built yet (``ilex-ager:build:cell:sky130_fd_sc_hd__ebufn_4``).
+     - A 1 mS conductance released 10 ps before the ramp begins
+       (``tests/test_three_state.py::test_deck_releases_the_hold_before_the_edge_and_pulls_only_the_disable``),
+       and sign-off's arcs check of the enable tables, which starts Z at the other
+       rail (18 ebufn_4 items passed, worst 3.0 ps at 282 ps and 6.6 fF).
    * - 18
      - ebufn_4 with a capacitive load draws 2.37 pA of enabled current, so 10 % of it
        is never crossed after the gate-coupling spike and every disable point fails.
@@ -319,7 +328,10 @@ below.
        enabled driver; the current is summed over the output fingers and the last
        downward 10 % crossing after the spike is taken. This replaces the fix of
        case 4 of section 3.
-     - Not built yet (``ilex-ager:build:cell:sky130_fd_sc_hd__ebufn_4``).
+     - A 300 kOhm pull (0.23 % and 0.72 % from the rail), checked at every point to
+       1 %. The current was replaced by the conductance (section 10, finding 32).
+       ``tests/test_three_state.py`` (the hold just inside and past 1 %, fingers
+       that do not conduct, a conductance left above a tenth at the end).
    * - 19
      - The resistor-and-voltage cross-check of the disable delay gave −264 ps at
        100 kOhm and 219.7 fF and −436 ps at 30 kOhm, errors the size of the delays.
@@ -327,7 +339,10 @@ below.
      - The second simulation is the time at which the output-stage gate crosses its
        constant-current Vth, within a stated bound tight enough to catch a factor
        of 2. This replaces the check named in case 4 of section 3.
-     - Not built yet (``ilex-ager:build:cell:sky130_fd_sc_hd__ebufn_4``).
+     - ``python -m ilex_ager.char.second`` in CI at the largest slew and smallest
+       load of each disable table, bound 20 % (67.18 against 63.70 ps from 0,
+       -86.13 against -88.53 ps from 1), with ``tests/test_second.py`` (cases just
+       inside and past the bound, doubled, halved and swapped tables).
    * - 20
      - A parser that drops ``three_state`` or the numberless ``define`` statements
        passes a numbers-only peer comparison, because the writer and the second parse
@@ -803,3 +818,77 @@ state of each sense, 2,300 values). None was over the sign-off bound. The worst 
 0.54 of the bound, a21oi_2 B1 to Y cell_fall at 1.43936 ns and 4.324 fF (18.21 ps in
 the library against 19.29 ps, within the 2 ps floor). Every output crossed each
 threshold once and ended within 0.35 mV of its rail.
+
+10. Review of the three-state step
+==================================
+
+The three-state arcs of ebufn_4 were built as the plan and its findings 17 to 19
+and 26 set them, and stand-alone ngspice-45 runs of the kit's netlist at tt and
+25 °C during the work showed faults in the method as written. They take the
+numbers after the plan's record and are given in the table below, with
+finding 26 of the plan's ageing review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - ebufn_4 with A = 0, 0.5 fF, TE_B slew 10 ps. Read at the data fingers the
+       disable delay was 653 ps with a 70 kOhm pull and 2,716 ps with 300 kOhm,
+       because Z and the node inside the stack keep charging through them.
+     - serious
+     - The delay is read at the fingers whose gates the enable path drives, found
+       in the netlist: the foot nMOS X0, X5, X7 and X10 from 0 and the head pMOS
+       X11, X12, X15 and X16 from 1. The threefold pull moves it by at most 5 % of
+       the input ramp. Run: 67.18 to 67.09 ps from 0 and -86.13 to -55.79 ps from 1
+       at 1.5 ns and 5.7 fF (1.2 % of the 2.5 ns ramp).
+     - ``tests/test_three_state.py`` (the fingers of ebufn_4 and of a made-up buffer
+       whose data-gated device sits on the foot's rail) and the move check of
+       ``python -m ilex_ager.char.second`` in CI.
+   * - 32
+     - ebufn_4 with A = 1, 300 kOhm, 5.7 fF, TE_B slew 0.4665 ns. The enabled
+       current is 6 uA, and the edge couples about as much into a_320_309# through
+       the head fingers' gate overlap, so their drain current fell below 10 % within
+       75 ps of the ramp's start (TE_B at 0.17 V, |Vgs| 1.63 V) and stayed there. A grid search on the
+       drain current gave -322 ps and +35 ps at neighbouring slews, and the head
+       table missed the whole bound between points 63.8 times.
+     - critical
+     - The event is the last downward crossing of 10 % of the summed channel
+       conductance (BSIM4 ``gds``) of the same fingers, which falls with their gate
+       alone. The grid search then passed both ebufn_4 tables at 0.96 and 0.97 of
+       half the bound. The plan still names the drain current, so the change
+       stands on the pending list until the plan's review takes it.
+     - ``ilex-ager:plan:disable-event`` on the pending list, the grids file, and
+       ``tests/test_three_state.py::test_deck_releases_the_hold_before_the_edge_and_pulls_only_the_disable``.
+   * - 33
+     - The gate-crossing check read the fingers' gate against their rail. At a
+       0.2 ns edge the head's inner node is coupled above VPWR, so the head
+       conducts from that node and turns off later than the rail-based voltage
+       says: -5.92 ps in the table against -11.80 ps.
+     - serious
+     - The gate-source voltage is taken to the higher diffusion of a pMOS and the
+       lower of an nMOS (-7.83 ps at that point). The foot's figure at 1.5 ns moved
+       from 62.57 to 63.70 ps.
+     - ``tests/test_second.py::test_simulated_disable_delays_match_the_hand_figures``.
+   * - 34
+     - The head's check at 0.2 ns and 5 fF still misses 20 %: -5.92 ps against
+       -7.83 ps, 1.91 ps against a bound of 1.57 ps. At the committed grid's check
+       point it passes within 2.7 %.
+     - minor
+     - None in this step. The bound was not widened, and the case stands as a
+       listed miss.
+     - ``tests/test_second.py::test_small_grid_output_passes_every_check`` (strict
+       xfail) and its row on the pending list.
+   * - 35
+     - The threefold pull moves the head's delay by 30.3 ps at 1.5 ns and 5.7 fF,
+       because a weaker pull lowers the enabled Vds from 13 to 4 mV and the head
+       fingers leave the linear region later as Z droops. The foot moves by 0.1 ps.
+     - minor
+     - The move bound is 5 % of the input's full-swing ramp, which an event that
+       follows the gate meets and one that follows the pull's RC does not.
+     - The move check in CI and its cases in ``tests/test_second.py``.

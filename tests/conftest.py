@@ -37,6 +37,15 @@ def small_char(tmp_path_factory):
     return out
 
 
+@pytest.fixture(scope="session")
+def three_state_char(tmp_path_factory):
+    """ebufn_4 at tt_1v80_25C on a 2 x 2 grid."""
+    out = tmp_path_factory.mktemp("three_state_char") / "out"
+    assert characterise(CASES / "three_state.toml", "tt_1v80_25C", out,
+                        grids_path=CASES / "three_state_grid.toml") == 0
+    return out
+
+
 def run_standalone(folder, title, netlist, body):
     """Run one stand-alone deck of a written netlist in a folder and return what ngspice printed."""
     deck = DECK_HEAD.format(title=title, models=kit.device_models(), netlist=netlist) + body

@@ -147,7 +147,7 @@ def deck_steps(context, plan):
 def test_a21oi_a1_rise_against_edge_alone(probe, smallest_alone):
     _, plans, tables = probe
     key = grids.table_key(A21OI, "Y", "A1")
-    deck = tables[key]["negative_unate"][0]
+    deck = tables[key][("combinational", "negative_unate")][0]
     for table in ("cell_rise", "rise_transition"):
         alone = smallest_alone[key][("negative_unate", table)]
         assert abs(deck[table][0, 0] - alone) <= 0.01 * alone, (table, deck[table][0, 0], alone)
@@ -155,7 +155,7 @@ def test_a21oi_a1_rise_against_edge_alone(probe, smallest_alone):
 
 def test_survivor_point_within_bound_of_committed_library(probe):
     _, plans, tables = probe
-    deck = tables[grids.table_key(A21OI, "Y", "A1")]["negative_unate"][0]
+    deck = tables[grids.table_key(A21OI, "Y", "A1")][("combinational", "negative_unate")][0]
     library = parse_library(ROOT / "libraries" / CORNER / f"{A21OI}.lib")
     (timing,) = [group for group in library.groups("cell")[0].group("pin", "Y").groups("timing")
                  if str(group.attribute("related_pin")).strip('"') == "A1"]
@@ -178,7 +178,7 @@ def test_smallest_corner_against_fine_step(probe, smallest_alone, cell, pin):
     steps = deck_steps(context, plans[key])
     assert all(steps[(state, 0, 0, 0)] < STEP_MAX for state in range(len(plans[key].states)))
     for (sense, table), fine in smallest_alone[key].items():
-        deck = tables[key][sense][0][table][0, 0]
+        deck = tables[key][("combinational", sense)][0][table][0, 0]
         assert abs(deck - fine) <= max(0.01 * fine, 0.0001), (sense, table, deck, fine, steps)
 
 
@@ -231,4 +231,4 @@ def test_window_holds_the_lag_of_a_two_stage_output(tmp_path):
     results = (tmp_path / "runs" / f"lag_{cell}_SUM_A" / "results.txt").read_text()
     lag = float(re.search(r"^settle_lag 0 0 = (\S+)", results, re.M).group(1))
     assert lag > char_run.decks.SETTLE_FLOOR
-    assert tables[plan.key]["negative_unate"][0]["cell_rise"][0, 0] > 0.3
+    assert tables[plan.key][("combinational", "negative_unate")][0]["cell_rise"][0, 0] > 0.3

@@ -26,6 +26,7 @@ COUNTS = {
     "sky130_fd_sc_hd__mux2i_1":   6,
     "sky130_fd_sc_hd__o2bb2ai_1": 12,
     "sky130_fd_sc_hd__fa_1":      18,
+    "sky130_fd_sc_hd__ebufn_4":   3,
     "sky130_fd_sc_hd__nand2_1":   2,
 }
 
@@ -46,9 +47,8 @@ def states_of(cell_facts, output, pin):
 
 @pytest.mark.parametrize("cell", list(COUNTS))
 def test_side_state_count(facts, cell):
-    cell_facts = facts[cell]
-    total = sum(len(states_of(cell_facts, output, pin)) for output in cell_facts.outputs
-                for pin in cell_facts.inputs)
+    # ebufn_4: A with TE_B low, and TE_B with A at either level
+    total = sum(len(plan.states) for plan in char_run.arc_plans(facts[cell], None))
     assert total == COUNTS[cell]
 
 
@@ -95,7 +95,7 @@ def test_each_sense_holds_its_own_slowest_state(facts, reverse):
     result = char_run.slowest_by_sense(plan, {index: measured[index] for index in order})
 
     for sense, states, scale in (("positive_unate", positive, 1.0), ("negative_unate", negative, 10.0)):
-        tables, chosen = result[sense]
+        tables, chosen = result[("combinational", sense)]
         for name, table in tables.items():
             assert np.array_equal(table, np.array([[2.0, 2.0], [3.0, 4.0]]) * scale), (sense, name)
             assert chosen[name][(0, 0)] == states[1] and chosen[name][(0, 1)] == states[0]

@@ -455,8 +455,6 @@ def test_missing_ngspice_writes_nothing(tmp_path, monkeypatch, no_simulation, ca
 @pytest.mark.parametrize("cells, message", [
     ("sequential.toml", "sequential.toml:7: sky130_fd_sc_hd__dfxtp_1 is sequential (ff(IQ,IQ_N)); "
                         "sequential cells are not in this release"),
-    ("three_state.toml", "three_state.toml:4: sky130_fd_sc_hd__ebufn_4/Z is three-state (three_state : (TE_B)); "
-                         "three-state arcs are not built yet"),
     ("no_grid.toml", "small_grid.toml: no grid for table sky130_fd_sc_hd__nand2_1/Y/A; make one with "
                      "`ilex-ager char "),
     ("repeated.toml", "repeated.toml:10: cell sky130_fd_sc_hd__clkinv_8 is listed twice (first at line 4)"),

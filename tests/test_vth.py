@@ -22,6 +22,8 @@ from conftest import ngspice_under, wait_for_end, wait_for_start
 
 CASES   = Path(__file__).parent / "cases" / "vth"
 PFET    = "sky130_fd_pr__pfet_01v8"
+HVT     = "sky130_fd_pr__pfet_01v8_hvt"
+NFET    = "sky130_fd_pr__nfet_01v8"
 SWEEP   = -np.arange(1801) * vth.STEP
 
 
@@ -82,7 +84,7 @@ def test_interpolation_is_in_log_current():
 
 
 def test_crossing_read_from_a_sweep_file():
-    gate, current = vth.read_sweep(CASES / "five_points.txt", 5)
+    gate, current = vth.read_sweep(CASES / "five_points.txt", 5, vth.PMOS)
     # 5 nA between 4 nA at -2 mV and 8 nA at -3 mV: log2(5/4) of the step
     assert vth.threshold(gate, current, 5e-9) == pytest.approx(-0.002 - 0.001 * math.log2(1.25), abs=1e-12)
 
@@ -128,17 +130,50 @@ def test_zero_current_before_the_crossing_fails():
 ])
 def test_garbled_sweep_fails(name, message):
     with pytest.raises(CheckError, match=message):
-        vth.read_sweep(CASES / name, 5)
+        vth.read_sweep(CASES / name, 5, vth.PMOS)
 
 
 def test_gate_just_inside_the_step_tolerance_is_read():
-    gate, _ = vth.read_sweep(CASES / "gate_off_inside.txt", 5)
+    gate, _ = vth.read_sweep(CASES / "gate_off_inside.txt", 5, vth.PMOS)
     assert gate[3] == pytest.approx(-0.0030009, abs=1e-12)
 
 
 def test_gate_just_past_the_step_tolerance_fails():
     with pytest.raises(CheckError, match=":5: gate at -0.0030011 V"):
-        vth.read_sweep(CASES / "gate_off_past.txt", 5)
+        vth.read_sweep(CASES / "gate_off_past.txt", 5, vth.PMOS)
+
+
+def mirrored(tmp_path, name):
+    """A pMOS case file with its gate column negated, as an nMOS sweep writes it."""
+    lines = (CASES / name).read_text().splitlines()
+    rows = [f"{-float(line.split()[0]):.8e} {line.split()[1]}" for line in lines[1:]]
+    path = tmp_path / name
+    path.write_text("\n".join([lines[0], *rows]) + "\n")
+    return path
+
+
+def test_nmos_sweep_read_with_the_gate_rising(tmp_path):
+    gate, current = vth.read_sweep(mirrored(tmp_path, "five_points.txt"), 5, vth.NMOS)
+    assert gate == pytest.approx([0.0, 0.001, 0.002, 0.003, 0.004], abs=1e-12)
+    assert vth.threshold(gate, current, 5e-9) == pytest.approx(0.002 + 0.001 * math.log2(1.25), abs=1e-12)
+
+
+def test_pmos_sweep_read_as_an_nmos_fails():
+    with pytest.raises(CheckError, match=":3: gate at -0.001 V, expected 0.001 V"):
+        vth.read_sweep(CASES / "five_points.txt", 5, vth.NMOS)
+
+
+def test_nmos_sweep_read_as_a_pmos_fails(tmp_path):
+    with pytest.raises(CheckError, match=":3: gate at 0.001 V, expected -0.001 V"):
+        vth.read_sweep(mirrored(tmp_path, "five_points.txt"), 5, vth.PMOS)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("gate_step.txt", ":5: gate at 0.0035 V, expected 0.003 V"), ("gate_off_past.txt", ":5: gate at 0.0030011 V"),
+])
+def test_garbled_nmos_gate_fails(name, message, tmp_path):
+    with pytest.raises(CheckError, match=message):
+        vth.read_sweep(mirrored(tmp_path, name), 5, vth.NMOS)
 
 
 def write_sweeps(folder, item, count=None):
@@ -198,7 +233,7 @@ def test_run_folder_kept_and_named_after_a_failure(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("device, length", [
     ("sky130_fd_pr__pfet_01v8", 0.15), ("sky130_fd_pr__pfet_01v8_lvt", 0.35),
-    ("sky130_fd_pr__pfet_01v8_hvt", 0.15), ("sky130_fd_pr__pfet_g5v0d10v5", 0.5),
+    ("sky130_fd_pr__pfet_01v8_hvt", 0.15), ("sky130_fd_pr__pfet_g5v0d10v5", 0.5), (NFET, 0.15),
 ])
 def test_default_length_is_the_device_minimum(device, length):
     item = vth.request(device, 25.0)
@@ -210,13 +245,25 @@ def test_default_length_is_the_device_minimum(device, length):
 def test_sweep_covers_each_device_range():
     assert vth.request("sky130_fd_pr__pfet_g5v0d10v5", 25.0).sweep_points(0.0) == 5001
     assert vth.request(PFET, 25.0).sweep_points(0.0) == 1801
+    assert vth.request(NFET, 25.0).sweep_points(0.0) == 1801
+    assert vth.request(NFET, 25.0).sweep_stop(0.0) == pytest.approx(1.8, abs=1e-12)
 
 
-@pytest.mark.parametrize("shift, stop, points", [(0.01, -1.81, 1811), (0.0123456, -1.813, 1814), (1.7999, -3.6, 3601)])
-def test_shifted_sweep_reaches_the_device_range_at_the_inner_gate(shift, stop, points):
-    item = vth.request(PFET, 25.0)
+@pytest.mark.parametrize("device, shift, stop, points", [
+    (PFET, 0.01, -1.81, 1811), (PFET, 0.0123456, -1.813, 1814), (PFET, 1.7999, -3.6, 3601),
+    (NFET, 0.01, 1.81, 1811),  (NFET, 0.0123456, 1.813, 1814),  (NFET, 1.7999, 3.6, 3601),
+])
+def test_shifted_sweep_reaches_the_device_range_at_the_inner_gate(device, shift, stop, points):
+    item = vth.request(device, 25.0)
     assert item.sweep_stop(shift) == pytest.approx(stop, abs=1e-12)
     assert item.sweep_points(shift) == points
+
+
+def test_nmos_gate_source_lowers_the_inner_gate():
+    text = vth.netlist(vth.request(NFET, 25.0, 0.65, 0.15))
+    assert "+ dvth_X0=0.0" in text.splitlines()
+    assert "X0 D G_dvth_X0 S B sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in text.splitlines()
+    assert "Vdvth_X0 G_dvth_X0 G dc {-dvth_X0}" in text.splitlines()
 
 
 @pytest.mark.parametrize("width, length", [(0.42, 0.15), (1010.0, 20.2), (1.0, 20.2)])
@@ -234,12 +281,13 @@ def test_temperature_at_the_range_ends_is_taken(temp):
 
 
 @pytest.mark.parametrize("arguments, message", [
-    (["--device", "nokit", "--temp", "25"], "unknown device 'nokit'; vth takes the kit pMOS devices "
-                                            "sky130_fd_pr__pfet_01v8, sky130_fd_pr__pfet_01v8_lvt, "
+    (["--device", "nokit", "--temp", "25"], "unknown device 'nokit'; vth takes the kit nMOS sky130_fd_pr__nfet_01v8 "
+                                            "and the kit pMOS sky130_fd_pr__pfet_01v8, sky130_fd_pr__pfet_01v8_lvt, "
                                             "sky130_fd_pr__pfet_01v8_hvt and sky130_fd_pr__pfet_g5v0d10v5"),
-    (["--device", "sky130_fd_pr__nfet_01v8", "--temp", "25"],
-     "vth takes the kit pMOS devices sky130_fd_pr__pfet_01v8, sky130_fd_pr__pfet_01v8_lvt, "
-     "sky130_fd_pr__pfet_01v8_hvt and sky130_fd_pr__pfet_g5v0d10v5, not the kit device 'sky130_fd_pr__nfet_01v8'"),
+    (["--device", "sky130_fd_pr__nfet_01v8_lvt", "--temp", "25"],
+     "vth takes the kit nMOS sky130_fd_pr__nfet_01v8 and the kit pMOS sky130_fd_pr__pfet_01v8, "
+     "sky130_fd_pr__pfet_01v8_lvt, sky130_fd_pr__pfet_01v8_hvt and sky130_fd_pr__pfet_g5v0d10v5, "
+     "not the kit device 'sky130_fd_pr__nfet_01v8_lvt'"),
     (["--device", "pfet_01v8_lvt", "--temp", "25"], "unknown device 'pfet_01v8_lvt'"),
     (["--device", PFET, "--temp", "150.001"], "outside -40 to 150"),
     (["--device", PFET, "--temp", "-40.001"], "outside -40 to 150"),
@@ -272,6 +320,58 @@ def test_a_miss_exits_1_after_the_table(monkeypatch, capsys):
 
 
 # ------------------------------------------------------------------------------
+# Threshold at a given current
+# ------------------------------------------------------------------------------
+
+def fake_fresh_run(device):
+    """A stand-in for ngspice that writes one made-up fresh sweep of 80 mV a decade from 1 nA."""
+    sign = vth.DEVICES[device][0]
+
+    def run_one(job, root):
+        folder = root / job.name
+        folder.mkdir()
+        gate = sign * np.arange(1801) * vth.STEP
+        rows = "\n".join(f"{value:.8e} {-sign * 1e-9 * 10 ** (sign * value / 0.08):.8e}" for value in gate)
+        (folder / vth.sweep_file(0)).write_text(f"v-sweep i(vd)\n{rows}\n")
+        return Outcome(job.name, folder, 0, "")
+    return run_one
+
+
+@pytest.mark.parametrize("device, width", [(NFET, 0.65), (HVT, 0.94)])
+@pytest.mark.parametrize("offset", [-1e-4, 0.0, 1e-4])
+def test_threshold_at_either_side_of_a_sweep_point(device, width, offset, tmp_path, monkeypatch):
+    # 1 nA × 10^((0.5 V + offset) / 80 mV) is reached at |Vgs| = 0.5 V + offset, by the 500th step
+    monkeypatch.setattr(vth.tempfile, "tempdir", str(tmp_path))
+    monkeypatch.setattr(vth, "run_one", fake_fresh_run(device))
+    current = 1e-9 * 10 ** ((0.5 + offset) / 0.08)
+    value = vth.threshold_at(device, 25.0, width, 0.15, current)
+    assert value == pytest.approx(vth.DEVICES[device][0] * (0.5 + offset), abs=1e-9)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_threshold_at_a_current_below_the_first_point_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(vth.tempfile, "tempdir", str(tmp_path))
+    monkeypatch.setattr(vth, "run_one", fake_fresh_run(NFET))
+    with pytest.raises(CheckError, match=r"already above 5e-10 A \(run folder kept"):
+        vth.threshold_at(NFET, 25.0, 0.65, 0.15, 0.5e-9)
+
+
+@pytest.mark.parametrize("device, width, length, current, message", [
+    (NFET, 0.65, 0.15, 0.0, "current must be above 0 A, not 0"),
+    (NFET, 0.65, 0.15, -1e-6, "current must be above 0 A, not -1e-06"),
+    (NFET, 0.65, 0.15, math.nan, "current must be a finite number, not nan"),
+    (HVT, 0.94, 0.15, math.inf, "current must be a finite number, not inf"),
+    ("nokit", 0.65, 0.15, 1e-6, "unknown device 'nokit'"),
+    (NFET, 0.65, 0.1, 1e-6, "no model bin of sky130_fd_pr__nfet_01v8 holds W = 0.65 um, L = 0.1 um"),
+    (HVT, 0.4, 0.15, 1e-6, "no model bin of sky130_fd_pr__pfet_01v8_hvt holds W = 0.4 um, L = 0.15 um"),
+])
+def test_threshold_at_refuses_bad_input(device, width, length, current, message, monkeypatch):
+    monkeypatch.setattr(vth, "run_one", lambda job, root: pytest.fail("ngspice was started"))
+    with pytest.raises(InputError, match=message):
+        vth.threshold_at(device, 25.0, width, length, current)
+
+
+# ------------------------------------------------------------------------------
 # Simulations
 # ------------------------------------------------------------------------------
 
@@ -288,23 +388,25 @@ def test_shift_makes_the_threshold_larger(device, measured):
     result = measured[device]
     shifted = result.rows[0]
     assert shifted.shift == pytest.approx(0.03)
-    assert result.fresh < 0 and abs(shifted.vth) > abs(result.fresh)
+    assert math.copysign(1, result.fresh) == result.request.sign and abs(shifted.vth) > abs(result.fresh)
     assert shifted.recovered == pytest.approx(0.03, abs=vth.BOUND)
     assert all(row.within for row in result.rows)
 
 
 @pytest.mark.parametrize("device", list(vth.DEVICES))
 def test_operating_point_at_the_threshold(device, measured):
-    # The channel current flows from source to drain, into the drain source's positive node
+    # A pMOS drives its channel current into the drain source's positive node, an nMOS draws it out
     result = measured[device]
+    sign = result.request.sign
     point = vth.operating_point(result.request, result.fresh)
-    assert point["drain_current"] == pytest.approx(result.request.current, rel=0.01)
-    assert point["drain_level"] == pytest.approx(-vth.DRAIN, abs=1e-9)
+    assert point["drain_current"] == pytest.approx(-sign * result.request.current, rel=0.01)
+    assert point["drain_level"] == pytest.approx(sign * vth.DRAIN, abs=1e-9)
     assert point["temperature"] == pytest.approx(25.0, abs=1e-9)
 
 
-def test_shift_between_sweep_points_recovered_at_125_c():
-    result = vth.measure(vth.request("sky130_fd_pr__pfet_01v8_hvt", 125.0, shifts_mv=[12.3456]))
+@pytest.mark.parametrize("device", [HVT, NFET])
+def test_shift_between_sweep_points_recovered_at_125_c(device):
+    result = vth.measure(vth.request(device, 125.0, shifts_mv=[12.3456]))
     row = result.rows[0]
     assert row.shift == pytest.approx(12.3456e-3)
     assert abs(row.vth) > abs(result.fresh) and row.within
@@ -321,6 +423,31 @@ def test_command_prints_the_table(capsys, measured):
     # Colder is higher: 828 mV at -40 C against 795 mV at 25 C
     cold = float(lines[2].split()[1])
     assert abs(cold) - abs(measured["sky130_fd_pr__pfet_01v8_lvt"].fresh) > 0.02
+
+
+def test_threshold_at_equals_the_fresh_value_of_the_command(capsys):
+    assert main(["vth", "--device", NFET, "--temp", "25", "--w", "0.65", "--l", "0.15", "--shift", "30"]) == 0
+    fresh = capsys.readouterr().out.splitlines()[2].split()[1]
+    assert f"{vth.threshold_at(NFET, 25.0, 0.65, 0.15, 1e-6 * 0.65 / 0.15):.6f}" == fresh
+
+
+@pytest.fixture(scope="module")
+def output_stage():
+    """The nMOS and hvt pMOS of an output stage at 25 C, at 10 nA, 1 µA × W/L and 10 µA."""
+    cases = [(device, width, current) for device, width in ((NFET, 0.65), (HVT, 0.94))
+             for current in (1e-8, 1e-6 * width / 0.15, 1e-5)]
+    with ThreadPoolExecutor(max_workers=min(len(cases), default_workers())) as pool:
+        values = pool.map(lambda case: vth.threshold_at(case[0], 25.0, case[1], 0.15, case[2]), cases)
+        return dict(zip(cases, values))
+
+
+@pytest.mark.parametrize("device, width, reference", [(NFET, 0.65, 0.8588), (HVT, 0.94, -1.3451)])
+def test_threshold_at_across_the_current_range(device, width, reference, output_stage):
+    # Reference thresholds at 1 µA × W/L, tt, 25 C
+    sign = vth.DEVICES[device][0]
+    low, square, high = (output_stage[device, width, current] for current in (1e-8, 1e-6 * width / 0.15, 1e-5))
+    assert square == pytest.approx(reference, abs=1e-4)
+    assert 0 < sign * low < sign * square < sign * high < vth.DEVICES[device][1]
 
 
 # ------------------------------------------------------------------------------

@@ -46,10 +46,11 @@ def _parser():
 
     # vth
     vth = commands.add_parser(
-        "vth", help="constant-current Vth of one kit pMOS and the recovered injected shifts",
-        description="Constant-current Vth of one kit pMOS at corner tt, and the shift recovered "
-                    "for each shift injected in series with its gate.")
-    vth.add_argument("--device", required=True, metavar="DEVICE", help=f"kit pMOS (known: {', '.join(DEVICES)})")
+        "vth", help="constant-current Vth of one kit MOSFET and the recovered injected shifts",
+        description="Constant-current Vth of one kit nMOS or pMOS at corner tt, and the shift recovered "
+                    "for each shift injected in series with its gate, which grows |Vth| by the shift.")
+    vth.add_argument("--device", required=True, metavar="DEVICE",
+                     help=f"kit nMOS or pMOS (known: {', '.join(DEVICES)})")
     vth.add_argument("--temp", required=True, type=float, metavar="C",
                      help=f"temperature in C, {TEMP_MIN:g} to {TEMP_MAX:g}")
     vth.add_argument("--w", type=float, metavar="UM", help=f"width in um (default {WIDTH:g})")

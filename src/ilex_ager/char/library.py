@@ -22,6 +22,7 @@ class Arc:
     index_1:     list
     index_2:     list
     tables:      dict
+    timing_type: str = "combinational"
 
 
 @dataclass
@@ -32,6 +33,7 @@ class Pin:
     rise_capacitance: float = 0.0
     fall_capacitance: float = 0.0
     arcs:      list = field(default_factory=list)
+    three_state: str = ""
 
 
 @dataclass
@@ -138,6 +140,11 @@ def cell_group(cell):
                 pin_group.add(Attribute.number("max_transition", largest_slew))
         else:
             pin_group.add(Attribute.string("function", pin.function))
+            if pin.three_state:
+                # Charge over swing at the pin with the driver off
+                mean = float(f"{(pin.rise_capacitance + pin.fall_capacitance) / 2:.7g}")
+                pin_group.add(Attribute.string("three_state", pin.three_state))
+                pin_group.add(Attribute.number("capacitance", mean))
             if pin.arcs:
                 pin_group.add(Attribute.number("max_capacitance", max(arc.index_2[-1] for arc in pin.arcs)))
         for arc in pin.arcs:
@@ -150,8 +157,16 @@ def timing_group(arc):
     timing = Group.new("timing")
     timing.add(Attribute.string("related_pin", arc.related_pin))
     timing.add(Attribute.word("timing_sense", arc.sense))
-    timing.add(Attribute.word("timing_type", "combinational"))
+    timing.add(Attribute.word("timing_type", arc.timing_type))
     for name in TABLES:
+        if name not in arc.tables:
+            # A released output has no transition of its own, as in the kit's disable arcs
+            if arc.timing_type != "three_state_disable" or not name.endswith("_transition"):
+                raise ValueError(f"{arc.related_pin}: {arc.timing_type} arc without {name}")
+            table = Group.new(name, ["scalar"])
+            table.add(Complex.table("values", [0.0]))
+            timing.add(table)
+            continue
         table = Group.new(name, [template_name(arc)])
         table.add(Complex.table("index_1", arc.index_1))
         table.add(Complex.table("index_2", arc.index_2))

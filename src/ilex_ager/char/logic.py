@@ -156,6 +156,9 @@ class SideState:
     def label(self):
         return " ".join(f"{name}={int(level)}" for name, level in self.others) or "-"
 
+    def description(self):
+        return f"{self.sense} {self.label()}"
+
 
 def vectors(inputs):
     for levels in itertools.product((False, True), repeat=len(inputs)):
@@ -203,3 +206,62 @@ def slowest(values_by_state):
 
 def _indices(shape):
     return itertools.product(*(range(size) for size in shape))
+
+
+# ------------------------------------------------------------------------------
+# Three-state outputs
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class EnableState:
+    """Side inputs of an enable pin, and the level the output takes once enabled."""
+
+    pin:    str
+    others: tuple
+    level:  bool
+    enable: str
+
+    @property
+    def disable(self):
+        return "rise" if self.enable == "fall" else "fall"
+
+    def label(self):
+        return " ".join(f"{name}={int(level)}" for name, level in self.others) or "-"
+
+    def description(self):
+        return f"enabled on {self.enable}, output {int(self.level)}, {self.label()}"
+
+
+def enabled_states(function, three_state, inputs, pin):
+    """Side states of a data pin with the output enabled."""
+    return [state for state in side_states(function, inputs, pin)
+            if not three_state.evaluate(state.assignment(False))]
+
+
+def enable_states(function, three_state, inputs, pin):
+    """Side states of an enable pin: one per assignment of the other inputs that enables and
+    disables the output by this pin alone, with the pin's enabling edge."""
+    unknown = (function.names() | three_state.names()) - set(inputs)
+    if unknown:
+        raise InputError(f"function names pins that are not inputs: {', '.join(sorted(unknown))}")
+    others = [name for name in inputs if name != pin]
+    states = []
+    for values in vectors(others):
+        low = three_state.evaluate({**values, pin: False})
+        high = three_state.evaluate({**values, pin: True})
+        if low == high:
+            continue
+        enabling = False if high else True
+        level = function.evaluate({**values, pin: enabling})
+        states.append(EnableState(pin, tuple(sorted(values.items())), level, "rise" if enabling else "fall"))
+    return states
+
+
+def enable_senses(states):
+    """Timing senses of the enable and disable groups, from the enabling edge of the pin."""
+    edges = {state.enable for state in states}
+    if len(edges) != 1:
+        raise InputError("the enable pin enables the output on both edges; the arc is not unate")
+    enable = "positive_unate" if edges.pop() == "rise" else "negative_unate"
+    disable = "negative_unate" if enable == "positive_unate" else "positive_unate"
+    return enable, disable

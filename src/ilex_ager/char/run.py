@@ -15,8 +15,10 @@ import numpy as np
 
 from ilex_ager import __version__, kit
 from ilex_ager.char import decks, grid as grids
+from ilex_ager.char.three_state import output_stage
 from ilex_ager.char.library import Arc, Cell, Pin, cell_group, header, library_name, template_name
-from ilex_ager.char.logic import parse_function, side_states, slowest, vectors
+from ilex_ager.char.logic import (enable_senses, enable_states, enabled_states, parse_function, side_states,
+                                  slowest, vectors)
 from ilex_ager.errors import CheckError, InputError, read_toml
 from ilex_ager.kit.header import read_shipped
 from ilex_ager.liberty.writer import write_file
@@ -27,7 +29,12 @@ from ilex_ager.spice import default_workers, ngspice, read_results, run_jobs
 SIGNIFICANT     = 7
 LEVEL_TOLERANCE = 0.02
 LOGIC_TOLERANCE = 0.10
+HOLD_TOLERANCE  = 0.01
 MEASURES        = ("delay_first", "slew_first", "delay_second", "slew_second")
+ENABLE_MEASURES = ("delay_enable", "slew_enable", "level_enable")
+DISABLE_VALUES  = ("delay_disable", "level_disable", "conductance_disable", "rest_disable")
+COMBINATIONAL   = "combinational"
+THREE_STATE     = "three_state"
 
 
 # ------------------------------------------------------------------------------
@@ -73,6 +80,8 @@ class ArcPlan:
     states: list
     grid:   object
     key:    str = ""
+    kind:   str = COMBINATIONAL
+    stages: dict = None
 
     def __post_init__(self):
         self.key = grids.table_key(self.cell, self.output, self.pin)
@@ -114,15 +123,43 @@ def rounded(value):
 # ------------------------------------------------------------------------------
 
 def check_logic(facts, values, vdd, folder):
+    """Outputs at the rail that the function gives, and disabled three-state outputs at mid-rail."""
     functions = {output: parse_function(text) for output, text in facts.outputs.items()}
+    disabled = {output: parse_function(text) for output, text in facts.three_state.items()}
     for index, vector in enumerate(vectors(facts.inputs)):
         for output, function in functions.items():
             level = values[f"logic {index} {output}"]
-            expected = vdd if function.evaluate(vector) else 0.0
+            if output in disabled and disabled[output].evaluate(vector):
+                expected, meaning = vdd / 2, "floats, so its mid-rail pull gives"
+            else:
+                expected, meaning = (vdd if function.evaluate(vector) else 0.0), "function gives"
             if abs(level - expected) > LOGIC_TOLERANCE * vdd:
                 state = " ".join(f"{pin}={int(bit)}" for pin, bit in vector.items())
                 raise CheckError(f"{facts.name}: {output} is {level:.3f} V at {state}, "
-                                 f"function gives {expected:.2f} V (run {folder})")
+                                 f"{meaning} {expected:.2f} V (run {folder})")
+
+
+def disabled_vectors(facts, output):
+    """Input vectors, with their index, in which a three-state output is disabled."""
+    three_state = parse_function(facts.three_state[output])
+    return [(index, vector) for index, vector in enumerate(vectors(facts.inputs)) if three_state.evaluate(vector)]
+
+
+def output_capacitance(output, vectors_off, values, vdd, capacitance_unit, folder, cell):
+    """Rise and fall capacitance of a three-state output with the driver off, in the state with the
+    larger mean."""
+    best = None
+    for index, vector in vectors_off:
+        rise = rounded(-values[f"charge_rise {output} {index}"] / vdd / capacitance_unit)
+        fall = rounded(values[f"charge_fall {output} {index}"] / vdd / capacitance_unit)
+        if rise <= 0 or fall <= 0:
+            raise CheckError(f"{cell}/{output}: charge has the wrong sign (run {folder})")
+        candidate = (rise + fall) / 2, rise, fall, dict(vector)
+        if best is None or candidate[0] > best[0]:
+            best = candidate
+    if best is None:
+        raise CheckError(f"{cell}/{output}: no input vector disables the output")
+    return best
 
 
 def pin_capacitance(facts, values, vdd, capacitance_unit, folder):
@@ -159,16 +196,25 @@ def cell_keys(facts):
 # Arc tables
 # ------------------------------------------------------------------------------
 
-def arc_plans(facts, stored, grids_path=None, remedy="run ilex-ager char with --refine"):
+def arc_plans(facts, stored, grids_path=None, remedy="run ilex-ager char with --refine", subcircuit=None):
     plans = []
     for output, text in facts.outputs.items():
-        if output in facts.three_state:
-            raise InputError(f"{facts.name}/{output}: three-state arcs are not built yet")
         function = parse_function(text)
+        three_state = parse_function(facts.three_state[output]) if output in facts.three_state else None
         for pin in facts.inputs:
-            if pin not in function.names():
+            kind = COMBINATIONAL
+            stages = None
+            if pin in function.names():
+                states = (side_states(function, facts.inputs, pin) if three_state is None
+                          else enabled_states(function, three_state, facts.inputs, pin))
+            elif three_state is not None and pin in three_state.names():
+                kind = THREE_STATE
+                states = enable_states(function, three_state, facts.inputs, pin)
+                if states:
+                    enable_senses(states)
+                    stages = output_stage(subcircuit or kit.read_subcircuit(facts.name), output, pin)
+            else:
                 continue
-            states = side_states(function, facts.inputs, pin)
             if not states:
                 continue
             key = grids.table_key(facts.name, output, pin)
@@ -181,27 +227,35 @@ def arc_plans(facts, stored, grids_path=None, remedy="run ilex-ager char with --
                 start = grids.Grid(index_1, index_2)
             else:
                 raise InputError(f"{facts.name}: the shipped Liberty gives no grid for {pin} to {output}")
-            plans.append(ArcPlan(facts.name, output, pin, states, start))
+            plans.append(ArcPlan(facts.name, output, pin, states, start, kind=kind, stages=stages))
     return plans
 
 
 def arc_job_for(plan, context, slews, loads, state_indices, name):
     states = [(index, plan.states[index]) for index in state_indices]
     subcircuit = context.subcircuits[plan.cell]
+    if plan.kind == THREE_STATE:
+        return decks.three_state_job(name, subcircuit, context.netlists[plan.cell],
+                                     context.facts[plan.cell].inputs, plan.pin, plan.output, states, plan.stages,
+                                     context.shift_sets, slews, loads, context.corner, context.header)
     return decks.arc_job(name, subcircuit, context.netlists[plan.cell], context.facts[plan.cell].inputs,
                          plan.pin, plan.output, states, context.shift_sets, slews, loads,
                          context.corner, context.header)
 
 
-def arc_keys(state_indices, sets, shape):
+def arc_keys(state_indices, sets, shape, kind=COMBINATIONAL):
     keys = []
     for state in state_indices:
         for set_index in range(sets):
             for row in range(shape[0]):
                 for column in range(shape[1]):
                     suffix = f"{state} {set_index} {row} {column}"
-                    keys += [f"{measure} {suffix}" for measure in MEASURES]
-                    keys += [f"level_first {suffix}", f"level_second {suffix}", f"step {suffix}"]
+                    if kind == THREE_STATE:
+                        keys += [f"{name} {suffix}" for name in ENABLE_MEASURES + DISABLE_VALUES]
+                    else:
+                        keys += [f"{measure} {suffix}" for measure in MEASURES]
+                        keys += [f"level_first {suffix}", f"level_second {suffix}"]
+                    keys.append(f"step {suffix}")
     return keys
 
 
@@ -236,8 +290,64 @@ def state_tables(plan, values, state_indices, shape, context, folder):
     return result
 
 
+def three_state_tables(plan, values, state_indices, shape, context, folder):
+    """Enable and disable tables of each side state of set 0, in library units."""
+    vdd = context.corner.vdd
+    time_unit = context.header.time_unit
+    result = {}
+    for state_index in state_indices:
+        state = plan.states[state_index]
+        edge = "rise" if state.level else "fall"
+        start = vdd if state.level else 0.0
+        delay_enable, slew_enable, delay_disable = (np.zeros(shape) for _ in range(3))
+        for row in range(shape[0]):
+            for column in range(shape[1]):
+                suffix = f"{state_index} 0 {row} {column}"
+                where = f"point {row},{column}, {state.label()} (run {folder})"
+                delay_enable[row, column] = rounded(values[f"delay_enable {suffix}"] / time_unit)
+                slew_enable[row, column] = rounded(values[f"slew_enable {suffix}"] / time_unit
+                                                   / context.header.slew_derate)
+                delay_disable[row, column] = rounded(values[f"delay_disable {suffix}"] / time_unit)
+                level = values[f"level_enable {suffix}"]
+                if abs(level - start) > LEVEL_TOLERANCE * vdd:
+                    raise CheckError(f"{plan.key}: output at {level:.3f} V, not settled at the end of the "
+                                     f"enable edge, {where}")
+                level = values[f"level_disable {suffix}"]
+                if abs(level - start) > HOLD_TOLERANCE * vdd:
+                    raise CheckError(f"{plan.key}: the enabled output sits at {level:.4f} V under the pull, "
+                                     f"more than {HOLD_TOLERANCE:.0%} from its rail, {where}")
+                conductance = values[f"conductance_disable {suffix}"]
+                rest = values[f"rest_disable {suffix}"]
+                if not conductance > 0:
+                    raise CheckError(f"{plan.key}: the enabled output-stage fingers do not conduct, {where}")
+                if not rest < decks.EVENT_FRACTION * conductance:
+                    raise CheckError(f"{plan.key}: the output-stage conductance is still {rest / conductance:.2f} "
+                                     f"of its enabled value at the end of the disable edge, {where}")
+        disable = "cell_rise" if not state.level else "cell_fall"
+        result[state_index] = {
+            "enable": {f"cell_{edge}": delay_enable, f"{edge}_transition": slew_enable},
+            "disable": {disable: delay_disable},
+        }
+    return result
+
+
 def slowest_by_sense(plan, tables_by_state):
-    """Tables of each sense, each point from the slowest side state of that sense."""
+    """Tables of each timing group, keyed by timing type and sense, each point from the slowest
+    side state that feeds the table."""
+    if plan.kind == THREE_STATE:
+        senses = enable_senses([plan.states[index] for index in tables_by_state])
+        result = {}
+        for group, timing_type, sense in (("enable", "three_state_enable", senses[0]),
+                                          ("disable", "three_state_disable", senses[1])):
+            tables = {}
+            chosen = {}
+            names = {name for index in tables_by_state for name in tables_by_state[index][group]}
+            for name in sorted(names):
+                feeding = {index: tables_by_state[index][group][name] for index in tables_by_state
+                           if name in tables_by_state[index][group]}
+                tables[name], chosen[name] = slowest(feeding)
+            result[(timing_type, sense)] = (tables, chosen)
+        return result
     result = {}
     for sense in ("positive_unate", "negative_unate"):
         indices = [index for index in tables_by_state if plan.states[index].sense == sense]
@@ -247,7 +357,7 @@ def slowest_by_sense(plan, tables_by_state):
         chosen = {}
         for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             tables[name], chosen[name] = slowest({index: tables_by_state[index][name] for index in indices})
-        result[sense] = (tables, chosen)
+        result[(COMBINATIONAL, sense)] = (tables, chosen)
     return result
 
 
@@ -272,9 +382,9 @@ def simulate_arcs(plans, context, label, doubled=False, split=False):
     for name, (plan, group, shape) in expectations.items():
         outcome = outcomes[name]
         try:
-            values = read_results(outcome, arc_keys(group, len(context.shift_sets), shape))
-            per_plan.setdefault(plan.key, {}).update(
-                state_tables(plan, values, group, shape, context, outcome.folder))
+            values = read_results(outcome, arc_keys(group, len(context.shift_sets), shape, plan.kind))
+            reader = three_state_tables if plan.kind == THREE_STATE else state_tables
+            per_plan.setdefault(plan.key, {}).update(reader(plan, values, group, shape, context, outcome.folder))
         except CheckError as error:
             failures[plan.key] = str(error)
     results = {}
@@ -289,8 +399,8 @@ def simulate_arcs(plans, context, label, doubled=False, split=False):
 # Refinement
 # ------------------------------------------------------------------------------
 
-def _flatten(by_sense):
-    return {f"{sense}/{name}": table for sense, (tables, _) in by_sense.items()
+def _flatten(by_group):
+    return {f"{timing_type} {sense}/{name}": table for (timing_type, sense), (tables, _) in by_group.items()
             for name, table in tables.items()}
 
 
@@ -318,8 +428,8 @@ def refine(plans, context):
             if plan.key not in results:
                 continue
             review = grids.review(plan.grid, _flatten(results[plan.key]), time_unit_ps)
-            coarse_tables = {sense: _coarse_result(tables, chosen)
-                             for sense, (tables, chosen) in results[plan.key].items()}
+            coarse_tables = {group: _coarse_result(tables, chosen)
+                             for group, (tables, chosen) in results[plan.key].items()}
             print(f"refine: round {round_number} {plan.key} grid {plan.grid.shape()} "
                   f"worst {review.worst_ratio:.2f} of half the bound, {len(review.misses)} misses",
                   file=sys.stderr)
@@ -383,9 +493,6 @@ def refuse_unbuilt(facts, cells_path):
         if cell.sequential:
             raise InputError(f"{where}: {name} is sequential ({cell.sequential}); "
                              f"sequential cells are not in this release")
-        for output, enable in cell.three_state.items():
-            raise InputError(f"{where}: {name}/{output} is three-state (three_state : {enable}); "
-                             f"three-state arcs are not built yet")
 
 
 def chosen_cells(names, only, cells_path):
@@ -436,7 +543,8 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
         raise InputError(f"{grids_path}: no grids file of corner {corner.name}; {remedy}")
     else:
         stored = grids.read_grids(grids_path)
-    plans_by_cell = {name: arc_plans(context.facts[name], stored, grids_path, remedy) for name in simulated}
+    plans_by_cell = {name: arc_plans(context.facts[name], stored, grids_path, remedy, context.subcircuits[name])
+                     for name in simulated}
 
     with locked(out):
         check_target(out)
@@ -490,8 +598,13 @@ def _run(names, corner, context, plans_by_cell, out, refine_grid, grids_path, va
 
     # Function check and pin capacitance, before any timing run
     jobs = [decks.cell_job(f"cell_{name}", subcircuits[name], context.netlists[name], facts[name].inputs,
-                           list(facts[name].outputs), list(vectors(facts[name].inputs)), corner, header_facts)
+                           list(facts[name].outputs), list(vectors(facts[name].inputs)), corner, header_facts,
+                           floating=list(facts[name].three_state))
             for name in names]
+    jobs += [decks.output_job(f"output_{name}_{output}", subcircuits[name], context.netlists[name],
+                              facts[name].inputs, output, disabled_vectors(facts[name], output), corner,
+                              header_facts)
+             for name in names for output in facts[name].three_state]
     outcomes = run_jobs(jobs, context.runs, context.workers)
     capacitances = {}
     for name in names:
@@ -501,6 +614,14 @@ def _run(names, corner, context, plans_by_cell, out, refine_grid, grids_path, va
             check_logic(facts[name], values, corner.vdd, outcome.folder)
             capacitances[name] = pin_capacitance(facts[name], values, corner.vdd,
                                                  header_facts.capacitance_unit, outcome.folder)
+            for output in facts[name].three_state:
+                outcome = outcomes[f"output_{name}_{output}"]
+                vectors_off = disabled_vectors(facts[name], output)
+                values = read_results(outcome, [f"{kind} {output} {index}" for index, _ in vectors_off
+                                                for kind in ("charge_rise", "charge_fall")])
+                capacitances[name][output] = output_capacitance(output, vectors_off, values, corner.vdd,
+                                                                header_facts.capacitance_unit, outcome.folder,
+                                                                name)
         except CheckError as error:
             failures[name] = str(error)
     context.capacitances = capacitances
@@ -538,13 +659,15 @@ def _run(names, corner, context, plans_by_cell, out, refine_grid, grids_path, va
             _, rise, fall, _ = capacitances[name][pin]
             cell.pins.append(Pin(pin, "input", rise_capacitance=rise, fall_capacitance=fall))
         for output, function in facts[name].outputs.items():
-            pin = Pin(output, "output", function=function)
+            pin = Pin(output, "output", function=function, three_state=facts[name].three_state.get(output, ""))
+            if output in capacitances[name]:
+                _, pin.rise_capacitance, pin.fall_capacitance, _ = capacitances[name][output]
             for plan in plans:
                 if plan.cell != name or plan.output != output:
                     continue
-                for sense, (arc_tables, _) in tables[plan.key].items():
+                for (timing_type, sense), (arc_tables, _) in tables[plan.key].items():
                     pin.arcs.append(Arc(plan.pin, sense, list(plan.grid.index_1), list(plan.grid.index_2),
-                                        arc_tables))
+                                        arc_tables, timing_type))
             cell.pins.append(pin)
         cells[name] = cell
         templates_by_cell[name] = {template_name(arc) for pin in cell.pins for arc in pin.arcs}
@@ -562,21 +685,24 @@ def _run(names, corner, context, plans_by_cell, out, refine_grid, grids_path, va
     return failures, written
 
 
-def state_summary(plan, by_sense):
+def state_summary(plan, by_group):
     """Side state that wins most points of each table, and points where delay and slew differ."""
     lines = []
-    for sense, (_, chosen) in by_sense.items():
+    for (timing_type, sense), (_, chosen) in by_group.items():
+        group = sense if timing_type == COMBINATIONAL else f"{timing_type} {sense}"
         for name, points in chosen.items():
             counts = {}
             for state in points.values():
                 counts[state] = counts.get(state, 0) + 1
             winner = max(sorted(counts), key=lambda state: counts[state])
-            lines.append(f"{sense} {name}: {plan.states[winner].label()} at {counts[winner]} of {len(points)}")
+            lines.append(f"{group} {name}: {plan.states[winner].label()} at {counts[winner]} of {len(points)}")
         for edge in ("rise", "fall"):
-            delay = chosen[f"cell_{edge}"]
-            slew = chosen[f"{edge}_transition"]
+            delay = chosen.get(f"cell_{edge}")
+            slew = chosen.get(f"{edge}_transition")
+            if delay is None or slew is None:
+                continue
             split = sum(1 for point in delay if delay[point] != slew[point])
-            lines.append(f"{sense} {edge}: delay and slew from different states at {split} points")
+            lines.append(f"{group} {edge}: delay and slew from different states at {split} points")
     return lines
 
 
@@ -607,9 +733,20 @@ def write_manifest(out, corner, header_facts, names, simulated, written, failure
         lines += ["", "[[arc]]", f'table   = "{plan.key}"',
                   f"index_1 = [{', '.join(repr(value) for value in plan.grid.index_1)}]",
                   f"index_2 = [{', '.join(repr(value) for value in plan.grid.index_2)}]",
-                  f"states  = [{', '.join(_quote(state.sense + ' ' + state.label()) for state in plan.states)}]"]
+                  f"states  = [{', '.join(_quote(state.description()) for state in plan.states)}]"]
         if plan.key in tables:
             lines.append(f"slowest = [{', '.join(_quote(line) for line in state_summary(plan, tables[plan.key]))}]")
+    for plan in plans:
+        if plan.kind != THREE_STATE:
+            continue
+        for state in plan.states:
+            fingers = plan.stages[state.level]
+            lines += ["", "[[disable]]", f'table    = "{plan.key}"',
+                      f'liberty  = "{"cell_fall" if state.level else "cell_rise"}"',
+                      f"start    = {int(state.level)}", f"state    = {_quote(state.label())}",
+                      f"devices  = [{', '.join(_quote(device) for device in fingers.devices)}]",
+                      f'model    = "{fingers.model}"', f"gate     = {_quote(fingers.gate)}",
+                      f'rail     = "{fingers.rail}"', f"pull_ohm = {decks.PULL_OHM!r}"]
     for name, pins in capacitances.items():
         for pin, (_, rise, fall, others) in pins.items():
             state = " ".join(f"{other}={int(level)}" for other, level in others.items()) or "-"

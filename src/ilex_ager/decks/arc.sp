@@ -18,6 +18,7 @@ vin @pin 0 pulse(0 @vdd 20p 10p 10p 1n 1)
 @sides
 xdut @ports @cell
 cload @output 0 1e-15
+@fixtures
 
 .control
 set appendwrite

@@ -1,13 +1,13 @@
 * @title
 * ==============================================================================
-* vth.sp: gate sweeps of one pMOS for its constant-current threshold
+* vth.sp: gate sweeps of one MOSFET for its constant-current threshold
 * ==============================================================================
 
 .lib "@models" @section
 .include "@netlist"
 .temp @temp
 
-* Source and body at ground, drain below them by |Vd|
+* Source and body at ground, drain |Vd| below them for a pMOS and above for an nMOS
 vd   drain 0 @drain
 vg   gate  0 0
 xdut drain gate 0 0 @subcircuit

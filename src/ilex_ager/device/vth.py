@@ -31,12 +31,17 @@ INSTANCE       = "X0"
 HEADER         = ["v-sweep", "i(vd)"]
 POINT_MEASURES = ("drain_current", "drain_level", "temperature")
 
-# Gate range of each device: |Vgs| is swept from 0 V to this
+# Signs of the gate and drain levels
+NMOS           = 1
+PMOS           = -1
+
+# Sign and gate range of each device: |Vgs| is swept from 0 V to the range
 DEVICES = {
-    "sky130_fd_pr__pfet_01v8":      1.8,
-    "sky130_fd_pr__pfet_01v8_lvt":  1.8,
-    "sky130_fd_pr__pfet_01v8_hvt":  1.8,
-    "sky130_fd_pr__pfet_g5v0d10v5": 5.0,
+    "sky130_fd_pr__pfet_01v8":      (PMOS, 1.8),
+    "sky130_fd_pr__pfet_01v8_lvt":  (PMOS, 1.8),
+    "sky130_fd_pr__pfet_01v8_hvt":  (PMOS, 1.8),
+    "sky130_fd_pr__pfet_g5v0d10v5": (PMOS, 5.0),
+    "sky130_fd_pr__nfet_01v8":      (NMOS, 1.8),
 }
 
 
@@ -51,27 +56,39 @@ class Request:
     width:  float
     length: float
     shifts: tuple
+    target: float = None
+
+    @property
+    def sign(self):
+        return DEVICES[self.device][0]
 
     @property
     def supply(self):
-        return DEVICES[self.device]
+        return DEVICES[self.device][1]
 
     @property
     def current(self):
+        """|Id| of the threshold: the target when one was asked for, else 1 µA × W/L."""
+        if self.target is not None:
+            return self.target
         return CURRENT_SQUARE * self.width / self.length
 
     def sweep_stop(self, shift):
         """End of a sweep: the inner gate covers the device's range whatever the shift."""
-        return -(self.supply + math.ceil(shift / STEP - 1e-9) * STEP)
+        return self.sign * (self.supply + math.ceil(shift / STEP - 1e-9) * STEP)
 
     def sweep_points(self, shift):
-        return round(-self.sweep_stop(shift) / STEP) + 1
+        return round(abs(self.sweep_stop(shift)) / STEP) + 1
+
+
+def _listing(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
 
 def refusal(device):
     """Message for a device that vth does not take, naming the ones it does."""
-    names = list(DEVICES)
-    taken = f"vth takes the kit pMOS devices {', '.join(names[:-1])} and {names[-1]}"
+    nmos, pmos = ([name for name, (sign, _) in DEVICES.items() if sign == kind] for kind in (NMOS, PMOS))
+    taken = f"vth takes the kit nMOS {_listing(nmos)} and the kit pMOS {_listing(pmos)}"
     try:
         kit.device_bins(device)
     except InputError:
@@ -79,13 +96,15 @@ def refusal(device):
     return f"{taken}, not the kit device '{device}'"
 
 
-def request(device, temp, width=None, length=None, shifts_mv=None):
-    """A checked vth request; widths and lengths in µm, shifts in mV."""
+def request(device, temp, width=None, length=None, shifts_mv=None, current=None):
+    """A checked vth request; widths and lengths in µm, shifts in mV, the current in A."""
     if device not in DEVICES:
         raise InputError(refusal(device))
-    for name, value in (("temperature", temp), ("W", width), ("L", length)):
+    for name, value in (("temperature", temp), ("W", width), ("L", length), ("current", current)):
         if value is not None and not math.isfinite(value):
             raise InputError(f"{name} must be a finite number, not {value:g}")
+    if current is not None and not current > 0:
+        raise InputError(f"current must be above 0 A, not {current:g}")
     if not TEMP_MIN <= temp <= TEMP_MAX:
         raise InputError(f"temperature {temp:g} C is outside {TEMP_MIN:g} to {TEMP_MAX:g} C")
 
@@ -102,14 +121,14 @@ def request(device, temp, width=None, length=None, shifts_mv=None):
                          f"(L {lengths} um, W {widths} um)")
 
     shifts_mv = SHIFTS_MV if shifts_mv is None else shifts_mv
-    supply_mv = DEVICES[device] * 1e3
+    supply_mv = DEVICES[device][1] * 1e3
     for shift in shifts_mv:
         if not math.isfinite(shift):
             raise InputError(f"a shift must be a finite number, not {shift:g}")
         if not 0 < shift < supply_mv:
             raise InputError(f"a shift must lie above 0 and below {supply_mv:g} mV, not {shift:g}")
     return Request(device, float(temp), float(width), float(length),
-                   tuple(shift * 1e-3 for shift in shifts_mv))
+                   tuple(shift * 1e-3 for shift in shifts_mv), None if current is None else float(current))
 
 
 # ------------------------------------------------------------------------------
@@ -117,15 +136,29 @@ def request(device, temp, width=None, length=None, shifts_mv=None):
 # ------------------------------------------------------------------------------
 
 def netlist(item):
+    """The device in its own subcircuit, with a gate source that moves the inner gate toward off."""
     ports = ["D", "G", "S", "B"]
-    device = kit.Device(INSTANCE, ports, item.device, [f"w={number(item.width)}", f"l={number(item.length)}"])
-    return kit.write_subcircuit(kit.Subcircuit(SUBCIRCUIT, ports, [device]))
+    size = [f"w={number(item.width)}", f"l={number(item.length)}"]
+    if item.sign == PMOS:
+        device = kit.Device(INSTANCE, ports, item.device, size)
+        return kit.write_subcircuit(kit.Subcircuit(SUBCIRCUIT, ports, [device]))
+
+    # Cell netlists get pMOS gate sources only, so the nMOS source is written here
+    parameter = kit.shift_parameter_name(INSTANCE)
+    inner = f"G_{parameter}"
+    lines = [f"* {SUBCIRCUIT}: kit nMOS with a gate source that lowers its inner gate",
+             f".subckt {SUBCIRCUIT} {' '.join(ports)}",
+             f"+ {parameter}=0.0",
+             " ".join([INSTANCE, "D", inner, "S", "B", item.device, *size]),
+             f"V{parameter} {inner} G dc {{-{parameter}}}",
+             f".ends {SUBCIRCUIT}"]
+    return "\n".join(lines) + "\n"
 
 
 def _deck(item, title, body):
     return template("vth.sp").substitute(
         title=title, models=kit.device_models(), section=SECTION, netlist=NETLIST,
-        temp=number(item.temp), drain=number(-DRAIN), subcircuit=SUBCIRCUIT, body=body)
+        temp=number(item.temp), drain=number(item.sign * DRAIN), subcircuit=SUBCIRCUIT, body=body)
 
 
 def sweep_file(index):
@@ -140,7 +173,7 @@ def sweep_job(item):
         body.append(template("vth_sweep.sp").substitute(
             index=index, shift=number(shift), subcircuit=SUBCIRCUIT,
             parameter=kit.shift_parameter_name(INSTANCE), stop=number(item.sweep_stop(shift)),
-            step=number(-STEP), file=sweep_file(index)).rstrip())
+            step=number(item.sign * STEP), file=sweep_file(index)).rstrip())
     title = f"{item.device} gate sweeps, {SECTION}, {item.temp:g} C"
     deck = _deck(item, title, "\n".join(body))
     return Job(f"vth_{item.device}", deck, {NETLIST: netlist(item)},
@@ -157,8 +190,8 @@ def point_job(item, gate):
 # Results
 # ------------------------------------------------------------------------------
 
-def read_sweep(path, points):
-    """Gate-source voltages and drain currents of one sweep, in sweep order."""
+def read_sweep(path, points, sign):
+    """Gate-source voltages and drain currents of one sweep, in sweep order; sign is NMOS or PMOS."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no sweep was written")
@@ -181,8 +214,8 @@ def read_sweep(path, points):
             raise CheckError(f"{where}: not a number: '{line.strip()}'") from None
         if not (math.isfinite(gate[index]) and math.isfinite(current[index])):
             raise CheckError(f"{where}: not a finite number: '{line.strip()}'")
-        if abs(gate[index] + index * STEP) > STEP * 1e-3:
-            raise CheckError(f"{where}: gate at {gate[index]:g} V, expected {-index * STEP:g} V")
+        if abs(gate[index] - sign * index * STEP) > STEP * 1e-3:
+            raise CheckError(f"{where}: gate at {gate[index]:g} V, expected {sign * index * STEP:g} V")
     return gate, current
 
 
@@ -222,7 +255,7 @@ class Row:
 
     @property
     def recovered(self):
-        # The shift raises the inner gate, so |Vth| seen at the outer gate grows
+        # The gate source moves the inner gate toward off, so |Vth| at the outer gate grows
         return abs(self.vth) - abs(self.fresh)
 
     @property
@@ -260,7 +293,7 @@ def evaluate(item, outcome):
         raise _ngspice_failure(outcome, item.device)
     values = []
     for index, shift in enumerate((0.0, *item.shifts)):
-        gate, current = read_sweep(outcome.folder / sweep_file(index), item.sweep_points(shift))
+        gate, current = read_sweep(outcome.folder / sweep_file(index), item.sweep_points(shift), item.sign)
         try:
             values.append(threshold(gate, current, item.current))
         except CheckError as error:
@@ -288,6 +321,14 @@ def measure(item):
     """Vth of the fresh sweep and of each injected shift, from one ngspice session."""
     with run_folder() as root:
         return evaluate(item, run_one(sweep_job(item), root))
+
+
+def threshold_at(device, temp, width, length, current):
+    """Signed Vgs where |Id| reaches current at |Vd| = DRAIN, from one fresh sweep.
+
+    Temperature in C, W and L in µm, the current in A.
+    """
+    return measure(request(device, temp, width, length, shifts_mv=(), current=current)).fresh
 
 
 def operating_point(item, gate):

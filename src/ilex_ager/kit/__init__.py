@@ -145,6 +145,22 @@ def device_bins(device, path=None):
     return tuple(bins)
 
 
+@functools.cache
+def device_instance(device, path=None):
+    """Name of the MOSFET inside one kit device's subcircuit, as ngspice spells it."""
+    path = Path(path) if path else device_models_fet()
+    body = _subcircuit_body(device, path, "device")
+    instance = re.search(r"^(M\S*)(?:\s+\S+){4}\s+\S+", body, re.M)
+    if not instance:
+        raise InputError(f"{device}: no MOSFET instance in its subcircuit in {path.name}")
+    return instance.group(1).lower()
+
+
+def device_vector(instance_path, device, quantity):
+    """ngspice vector of one BSIM4 quantity (id, gds) of a kit device instance such as xdut.x0."""
+    return f"@m.{instance_path.lower()}.{device_instance(device)}[{quantity}]"
+
+
 # ------------------------------------------------------------------------------
 # Cell netlists
 # ------------------------------------------------------------------------------

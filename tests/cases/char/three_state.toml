@@ -1,4 +1,4 @@
-# A three-state buffer, whose arcs are not built yet
+# Three-state buffer on the small grid of three_state_grid.toml
 
 [[cell]]
 name = "sky130_fd_sc_hd__ebufn_4"

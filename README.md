@@ -37,10 +37,10 @@ environment is active (`. .venv/bin/activate`). Without it, call
 (section 6).
 
 CI runs `.ci/run`, which installs into a fresh environment, runs the tests,
-characterises the CI sample (clkinv_8, a21oi_2 and o2bb2ai_1) on the committed
-grids with the netlist of every listed cell, prints `signoff/pending`, runs
-`signoff run signoff/ilex.toml` and draws the kit-error histograms of that run
-into `build/figures/`.
+characterises the CI sample (clkinv_8, ebufn_4 and o2bb2ai_1) on the committed
+grids with the netlist of every listed cell, runs the second simulations of
+ebufn_4 (section 4), prints `signoff/pending`, runs `signoff run signoff/ilex.toml`
+and draws the kit-error histograms of that run into `build/figures/`.
 
 ## 2 Commands
 
@@ -51,7 +51,7 @@ describes each of its options.
 
 | Command | Does |
 |---|---|
-| `ilex-ager vth --device D --temp T [--w UM] [--l UM] [--shift MV...]` | extracts the constant-current Vth of one kit pMOS at tt and recovers each injected shift |
+| `ilex-ager vth --device D --temp T [--w UM] [--l UM] [--shift MV...]` | extracts the constant-current Vth of one kit pMOS or nfet_01v8 at tt and recovers each injected shift |
 | `ilex-ager char CELLS --corner C -o DIR [--refine] [--grids FILE] [--jobs N] [--only CELLS]` | characterises the listed cells, one Liberty file per cell, the simulated netlists and `manifest.toml` |
 | `ilex-ager merge LIB... -o FILE` | joins libraries of one corner whose cells do not repeat |
 
@@ -59,7 +59,7 @@ The options of `vth` are given in the table below.
 
 | Option | Meaning |
 |---|---|
-| `--device D` | sky130_fd_pr__pfet_01v8, sky130_fd_pr__pfet_01v8_lvt, sky130_fd_pr__pfet_01v8_hvt or sky130_fd_pr__pfet_g5v0d10v5, the full kit name |
+| `--device D` | sky130_fd_pr__pfet_01v8, sky130_fd_pr__pfet_01v8_lvt, sky130_fd_pr__pfet_01v8_hvt, sky130_fd_pr__pfet_g5v0d10v5 or sky130_fd_pr__nfet_01v8, the full kit name |
 | `--temp T` | temperature in °C, −40 to 150 |
 | `--w UM` | width in µm, by default 1 |
 | `--l UM` | length in µm, by default the device's minimum (0.15, 0.35, 0.15 and 0.5 µm) |
@@ -68,7 +68,7 @@ The options of `vth` are given in the table below.
 `vth` prints a table per device with Vth, each injected shift, the recovered
 shift, their difference and whether it is within the bound of 1 mV, and it exits 1
 when any shift misses. A W and L outside every model bin of the device is refused
-with exit 2, as are a device that is not one of the four (the message lists them),
+with exit 2, as are a device that is not one of the five (the message lists them),
 a temperature outside the range, a W, L or shift that is not above 0, and a value
 that is not a finite number (`inf`, `nan`). The 12.3456 mV shift lies between sweep
 points, so its recovery tests the interpolation as well as the injection path,
@@ -97,8 +97,8 @@ are a symbolic link, a folder that holds the current folder, and a second run in
 a `DIR` that a run is writing (a lock file `.DIR.ilex-ager.lock` is kept beside
 it). Staging folders that a killed run left beside `DIR` are removed by the next
 run into it. Cells that this release cannot characterise are refused with exit 2
-before any simulation: sequential cells, cells with three-state outputs, and cells
-without a grid in the grids file. An `--only` name that is not in the list, or
+before any simulation: sequential cells and cells without a grid in the grids
+file. An `--only` name that is not in the list, or
 that is given twice, is refused the same way. A missing grids file or table is refused with
 the refinement command and `--grids` named as remedies.
 
@@ -134,11 +134,13 @@ tables of the simulated cells replaced and those of other cells kept. A table wh
 error between points still passes the whole bound after the last round gets the
 verdict `miss` there, and its cell is left out.
 
-The search of the 19 tables of the six cells (44 side states, up to three
-doubled-grid runs each) took 10,172.5 CPU-s of ngspice, 535 CPU-s a table or 231
-CPU-s a side state, and 1,841 s wall on seven workers (`make grids JOBS=7` on the
-decks of commit ba645c7). The grids it wrote for clkinv_8 and a21oi_2 equal those of
-the earlier search. The committed grids and libraries are made again with:
+The search of the 19 tables of the six combinational cells (44 side states, up
+to three doubled-grid runs each) took 10,172.5 CPU-s of ngspice, 535 CPU-s a table
+or 231 CPU-s a side state, and 1,841 s wall on seven workers (`make grids JOBS=7`
+on the decks of commit ba645c7). The grids it wrote for clkinv_8 and a21oi_2 equal
+those of the earlier search. The two tables of ebufn_4 (3 side states) were
+searched alone, with `--only sky130_fd_sc_hd__ebufn_4`, in 424.7 CPU-s and 173 s
+wall on six workers, and the search kept the tables of the other cells. The committed grids and libraries are made again with:
 
     make grids CORNER=tt_1v80_25C
     make libraries CORNER=tt_1v80_25C
@@ -154,7 +156,7 @@ input's, with the largest `default_max_transition` of the inputs.
 ## 3 Libraries
 
 Only the corner tt_1v80_25C (typical models, 1.80 V, 25 °C) is built so far. The
-libraries in `libraries/` hold the six cells of `cells.toml`, given in the table
+libraries in `libraries/` hold the seven cells of `cells.toml`, given in the table
 below with their side states.
 
 | Cell | Outputs | Side states | Tables |
@@ -164,6 +166,7 @@ below with their side states.
 | sky130_fd_sc_hd__mux2i_1 | Y | 6 | 3 |
 | sky130_fd_sc_hd__o2bb2ai_1 | Y | 12 | 4 |
 | sky130_fd_sc_hd__fa_1 | COUT, SUM | 18 | 6 |
+| sky130_fd_sc_hd__ebufn_4 | Z (three-state) | 3 | 2 |
 | sky130_fd_sc_hd__nand2_1 | Y | 2 | 2 |
 
 nand2_1 is carried so that ABC can map the rest of a design around fa_1. fa_1 SUM
@@ -176,7 +179,9 @@ Each cell carries its area from the kit's LEF, and each input pin its rise, fall
 and mean capacitance and a `max_transition` equal to the largest slew of its
 cell's tables. Each output pin carries its function, a `max_capacitance` equal to
 the largest load of its grids, and per related pin and sense the `cell_rise`,
-`cell_fall`, `rise_transition` and `fall_transition` tables. The header's
+`cell_fall`, `rise_transition` and `fall_transition` tables. ebufn_4 Z also
+carries `three_state` and its capacitance with the driver off, and its TE_B
+groups are `three_state_enable` and `three_state_disable` (section 4). The header's
 `default_max_transition` is the largest slew of the library's cells. Both limits
 come from the project's own grids, so STA can flag a slew outside the
 characterised range. The libraries carry no power tables and no leakage power.
@@ -221,6 +226,84 @@ netlist against the function. Input capacitance is charge over swing on one risi
 and one falling ramp, with the other inputs in the state that gives the largest
 mean, which `manifest.toml` records.
 
+A three-state output (ebufn_4 Z, `three_state : "(TE_B)"`) gets three timing
+groups. A to Z is `combinational` with TE_B low, the only state in which Z follows
+A. TE_B to Z is `three_state_enable` (`negative_unate`, because TE_B falling
+enables) and `three_state_disable` (`positive_unate`), each from the side states of
+A. The senses come from the `three_state` function and match the kit's. The
+enable and disable of one side state share a deck, and the states and the
+measured values of each group are given in the table below.
+
+| Group | Table | Side state | Output | Read at |
+|---|---|---|---|---|
+| three_state_enable | cell_rise, rise_transition | A = 1 | Z to 1 | Z, at the delay and slew thresholds |
+| three_state_enable | cell_fall, fall_transition | A = 0 | Z to 0 | Z, at the delay and slew thresholds |
+| three_state_disable | cell_rise (0 to Z) | A = 0 | released from 0 | foot nMOS X0, X5, X7, X10 (gate a_214_47#, the TE_B inverter) |
+| three_state_disable | cell_fall (1 to Z) | A = 1 | released from 1 | head pMOS X11, X12, X15, X16 (gate TE_B) |
+
+Liberty's disable `cell_rise` is the release of an output that sat at 0 and
+`cell_fall` that of an output at 1, as OpenSTA reads them, and the disable
+transition tables are scalar zero, as in the kit's library.
+
+A disabled Z floats, and leakage sets it at 1.344 V with A = 1, past the delay
+threshold of the rising edge it should make. The enable edge therefore starts from
+an operating point in which a 1 mS conductance holds Z at the other rail. The
+conductance is released 10 ps before the TE_B ramp begins, and the delay and
+transition are then measured as for any other edge, with the same settle runs and
+step.
+
+A released output floats and never crosses 50 %, so the disable delay is read in
+the output stage. A 300 kΩ pull from Z to the other rail gives the enabled fingers
+a defined operating point, and the enabled driver holds Z within 0.23 % (from 0)
+and 0.72 % (from 1) of its rail, where the deck stops the cell above 1 %. The delay
+runs from the TE_B crossing to the last downward crossing of 10 % of the enabled
+channel conductance (BSIM4 `gds`) summed over the output-stage fingers whose gates
+the enable path drives. The fingers are found in the netlist as those between the
+rail and the output stack whose gate is TE_B or a net driven only by devices that
+TE_B gates. Fingers that A drives are no event, because Z and the node inside the
+stack keep charging through them under the pull.
+
+The conductance is read rather than the drain current that the plan names, because
+the pull's enabled current is only 6 µA and the TE_B edge couples about as much
+into the head's node a_320_309# through the fingers' gate overlap. The head
+current fell below 10 % within 75 ps of the start of a 0.4665 ns edge, while
+|Vgs| was still 1.63 V, and a grid search on that reading gave −322 ps and +35 ps at neighbouring
+slews. The conductance falls with the gate alone. Disable delays from 1 are
+negative at slow slews, as in the kit's table, because the head fingers are gated
+by TE_B itself and turn off before it reaches 50 %. The plan's wording stands on
+the pending list until its review changes it.
+
+The Z capacitance is charge over swing at Z, driven by a 0.1 ns ramp, with TE_B
+high and A in the state that gives the larger mean (A = 1). `manifest.toml`
+records the state, and `[[disable]]` entries record the fingers, their model and
+gate net, and the pull. A DC run checks that an enabled Z sits at its rail and a
+disabled one floats, read through a 10 MΩ resistor to mid-rail.
+
+Sign-off does not simulate `three_state_disable` entries and compares capacitance
+only roughly, so `python -m ilex_ager.char.second DIR` runs second simulations on a
+`char` output, with decks of its own. CI runs it on ebufn_4 of the CI sample. The
+checks and their bounds are given in the table below.
+
+| Figure | Second simulation | Bound |
+|---|---|---|
+| Z capacitance with the driver off | mean AC capacitance at Z over a bias sweep of 0 to 1.8 V in 36 steps, same state | 5 % |
+| disable delay at the largest slew and smallest load of each table | time at which the fingers' gate-source voltage crosses that device's constant-current threshold from `vth`, taken at 10 % of the current one enabled finger carries at \|Vd\| = 0.05 V; the source is the higher diffusion of a pMOS and the lower of an nMOS, because the edge couples the node inside the stack past the rail | 20 % of the second value |
+| the same point with the pull three times weaker | change of the disable delay | 5 % of the input's full-swing ramp |
+| the stand-alone deck against the table at that point | disable delay with the committed pull | 0.5 % or 0.1 ps |
+
+The threshold current follows from the reading: in the linear region the current
+at a small drain voltage is the conductance times that voltage, so 10 % of the
+conductance is 10 % of the current at |Vd| = 0.05 V. It is 4.33 µA a foot finger
+(threshold 0.8587 V, which is also 1 µA × W/L) and 1.28 µA a head finger (0.9637 V).
+At 1.5 ns and 5.7 fF the hand runs gave 67.18 ps against 63.70 ps from 0 and
+−86.13 ps against −88.53 ps from 1 (5.5 % and 2.7 %). 20 % catches a table doubled
+or halved (50 % or more) and a swap of the two tables (their signs differ). The
+threefold pull moved the delay from 0 by 0.1 ps and from 1 by 30.3 ps at that
+point (−86.13 to −55.79 ps, 1.2 % of the 2.5 ns ramp), because a weaker pull lowers
+the enabled Vds from 13 to 4 mV and the head fingers leave the linear region later
+as Z droops. Read at the data fingers instead, the delay moved from 653 to 2,716 ps
+for a threefold pull at a 16.7 ps ramp.
+
 Every netlist is a subcircuit with a `dvth_<device>` parameter per pMOS, driving a
 DC source in series with its gate. The defaults are zero for fresh cells.
 
@@ -251,7 +334,7 @@ every failing item stands on `signoff/pending` with its reason. The configuratio
 includes `signoff/ilex.limits.toml`, a locked copy of the specification's limits.
 
 Each corner reads the committed merged library `libraries/<corner>.lib`, and
-sign-off judges all six cells in it, each simulated with the netlist that CI writes
+sign-off judges all seven cells in it, each simulated with the netlist that CI writes
 under `build/<corner>/netlists/`. `[[rebuilt]]` compares the committed per-cell
 files of the CI sample under `libraries/<corner>/` with those CI has just built.
 The merged file must be the merge of the per-cell files, which `.ci/run` checks
