@@ -29,7 +29,7 @@ def _names(text):
     return names
 
 
-def _positive_int(text):
+def positive_int(text):
     try:
         value = int(text)
     except ValueError:
@@ -72,7 +72,7 @@ def _parser():
     char.add_argument("--grids", metavar="FILE",
                       help="grids file to read (default: the committed grids of CORNER, installed with the "
                            "package); with --refine the file to write, which must be given")
-    char.add_argument("--jobs", type=_positive_int, metavar="N",
+    char.add_argument("--jobs", type=positive_int, metavar="N",
                       help="ngspice processes at once (default: the cores this process may use)")
     char.add_argument("--only", type=_names, action=_Once, metavar="CELLS",
                       help="simulate only these cells of the list, comma-separated; the netlist of every "

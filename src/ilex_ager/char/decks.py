@@ -2,6 +2,8 @@
 # decks.py: arc and cell decks from the templates
 # ==============================================================================
 
+from dataclasses import dataclass
+
 from ilex_ager import kit
 from ilex_ager.spice import Job, number, template
 
@@ -93,6 +95,51 @@ def _settle_run(name, edge, ramp, load, window, output, vdd, levels, start=None)
         slew_to=levels[f"{edge}_to"]).rstrip()
 
 
+@dataclass(frozen=True)
+class Span:
+    """Slews and loads of one deck in seconds and farads, with the ramps of their ends."""
+
+    ramp_fraction: float
+    slews:         list
+    loads:         list
+
+    @classmethod
+    def of(cls, header, slews, loads):
+        return cls((header.slew_upper["rise"] - header.slew_lower["rise"]) / 100,
+                   [slew * header.time_unit for slew in slews], [load * header.capacitance_unit for load in loads])
+
+    @property
+    def ramp_min(self):
+        return min(self.slews) / self.ramp_fraction
+
+    @property
+    def ramp_max(self):
+        return max(self.slews) / self.ramp_fraction
+
+    def corners(self):
+        """Settle runs: the fastest slew at the largest and smallest load, the slowest at the smallest."""
+        return (("load", self.ramp_min, max(self.loads), SETTLE_WINDOW),
+                ("base", self.ramp_min, min(self.loads), SETTLE_SHORT),
+                ("ramp", self.ramp_max, min(self.loads), SETTLE_SHORT))
+
+    def fields(self):
+        """Placeholders of the state templates that the span and the step rule set."""
+        load_min, load_max = min(self.loads), max(self.loads)
+        return dict(load_min=number(load_min), load_max=number(load_max),
+                    load_span=number(load_max - load_min or 1.0),
+                    ramp_min=number(self.ramp_min), ramp_span=number(self.ramp_max - self.ramp_min or 1.0),
+                    ramp_fraction=number(self.ramp_fraction),
+                    settle_factor=number(SETTLE_FACTOR), settle_floor=number(SETTLE_FLOOR),
+                    step_max=number(STEP_MAX), step_min=number(STEP_MIN), step_divisor=number(STEP_DIVISOR))
+
+    def vectors(self):
+        return dict(slews=" ".join(number(value) for value in self.slews),
+                    loads=" ".join(number(value) for value in self.loads))
+
+    def points(self, states, sets):
+        return states * sets * len(self.slews) * len(self.loads)
+
+
 def arc_job(name, subcircuit, netlist, inputs, pin, output, states, shift_sets, slews, loads, corner,
             header):
     """One deck for one related pin and output, looping sets, states, slews and loads.
@@ -101,13 +148,7 @@ def arc_job(name, subcircuit, netlist, inputs, pin, output, states, shift_sets, 
     and `shift_sets` holds a dict per set, or None for the netlist's own parameter defaults.
     """
     vdd = corner.vdd
-    ramp_fraction = (header.slew_upper["rise"] - header.slew_lower["rise"]) / 100
-    slews_seconds = [slew * header.time_unit for slew in slews]
-    loads_farads = [load * header.capacitance_unit for load in loads]
-    ramp_min = min(slews_seconds) / ramp_fraction
-    ramp_max = max(slews_seconds) / ramp_fraction
-    load_min = min(loads_farads)
-    load_max = max(loads_farads)
+    span = Span.of(header, slews, loads)
     sides = "\n".join(f"v{port} {port} 0 dc 0" for port in inputs if port != pin)
     body = []
     for set_index, shifts in enumerate(shift_sets):
@@ -116,8 +157,7 @@ def arc_job(name, subcircuit, netlist, inputs, pin, output, states, shift_sets, 
             body.append(_set_alters(subcircuit.name, shifts))
         for state_index, state in states:
             levels = thresholds(header, vdd, state.sense)
-            corners = (("load", ramp_min, load_max, SETTLE_WINDOW), ("base", ramp_min, load_min, SETTLE_SHORT),
-                       ("ramp", ramp_max, load_min, SETTLE_SHORT))
+            corners = span.corners()
             settle = [_settle_run(f"{name}_{edge}", edge, ramp, load, window, output, vdd, levels)
                       for name, ramp, load, window in corners for edge in ("first", "second")]
             body.append(template("arc_state.sp").substitute(
@@ -126,13 +166,7 @@ def arc_job(name, subcircuit, netlist, inputs, pin, output, states, shift_sets, 
                 settle="\n".join(settle),
                 key=f"{state_index} {set_index}",
                 pin=pin, output=output, vdd=number(vdd),
-                load_min=number(load_min), load_max=number(load_max),
-                load_span=number(load_max - load_min or 1.0),
-                ramp_min=number(ramp_min), ramp_span=number(ramp_max - ramp_min or 1.0),
-                settle_factor=number(SETTLE_FACTOR),
-                settle_floor=number(SETTLE_FLOOR),
-                ramp_fraction=number(ramp_fraction),
-                step_max=number(STEP_MAX), step_min=number(STEP_MIN), step_divisor=number(STEP_DIVISOR),
+                **span.fields(),
                 **levels,
             ).rstrip())
 
@@ -141,11 +175,10 @@ def arc_job(name, subcircuit, netlist, inputs, pin, output, states, shift_sets, 
         models=kit.device_models(), section=corner.section, netlist=NETLIST,
         temp=number(corner.temp), vdd=number(vdd), pin=pin, sides=sides,
         ports=_ports(subcircuit), cell=subcircuit.name, output=output, fixtures="",
-        slews=" ".join(number(value) for value in slews_seconds),
-        loads=" ".join(number(value) for value in loads_farads),
+        **span.vectors(),
         body="\n".join(body),
     )
-    points = len(states) * len(shift_sets) * len(slews_seconds) * len(loads_farads)
+    points = span.points(len(states), len(shift_sets))
     return Job(name, deck, {NETLIST: netlist}, points)
 
 
@@ -263,13 +296,7 @@ def three_state_job(name, subcircuit, netlist, inputs, pin, output, states, stag
     `stages` maps the output level that a disable releases to its enable-driven fingers.
     """
     vdd = corner.vdd
-    ramp_fraction = (header.slew_upper["rise"] - header.slew_lower["rise"]) / 100
-    slews_seconds = [slew * header.time_unit for slew in slews]
-    loads_farads = [load * header.capacitance_unit for load in loads]
-    ramp_min = min(slews_seconds) / ramp_fraction
-    ramp_max = max(slews_seconds) / ramp_fraction
-    load_min = min(loads_farads)
-    load_max = max(loads_farads)
+    span = Span.of(header, slews, loads)
     sides = "\n".join(f"v{port} {port} 0 dc 0" for port in inputs if port != pin)
 
     body = []
@@ -284,8 +311,7 @@ def three_state_job(name, subcircuit, netlist, inputs, pin, output, states, stag
             slew_from, slew_to = (lower, upper) if edge == "rise" else (upper, lower)
             enabled = vdd if state.enable == "rise" else 0.0
             levels = {"first": edge, "first_from": number(slew_from), "first_to": number(slew_to)}
-            corners = (("load", ramp_min, load_max, SETTLE_WINDOW), ("base", ramp_min, load_min, SETTLE_SHORT),
-                       ("ramp", ramp_max, load_min, SETTLE_SHORT))
+            corners = span.corners()
             settle = [_settle_run(f"{name}_first", "first", ramp, load, window, output, vdd, levels,
                                   start=vdd - enabled)
                       for name, ramp, load, window in corners]
@@ -311,12 +337,7 @@ def three_state_job(name, subcircuit, netlist, inputs, pin, output, states, stag
                 channel=channel, event_fraction=number(EVENT_FRACTION),
                 disable_window=number(DISABLE_WINDOW), disable_divisor=number(DISABLE_DIVISOR),
                 disable_step_max=number(DISABLE_STEP_MAX),
-                load_min=number(load_min), load_max=number(load_max),
-                load_span=number(load_max - load_min or 1.0),
-                ramp_min=number(ramp_min), ramp_span=number(ramp_max - ramp_min or 1.0),
-                ramp_fraction=number(ramp_fraction),
-                settle_factor=number(SETTLE_FACTOR), settle_floor=number(SETTLE_FLOOR),
-                step_max=number(STEP_MAX), step_min=number(STEP_MIN), step_divisor=number(STEP_DIVISOR),
+                **span.fields(),
             ).rstrip())
 
     deck = template("arc.sp").substitute(
@@ -325,9 +346,8 @@ def three_state_job(name, subcircuit, netlist, inputs, pin, output, states, stag
         temp=number(corner.temp), vdd=number(vdd), pin=pin, sides=sides,
         ports=_ports(subcircuit), cell=subcircuit.name, output=output,
         fixtures=_fixtures(output, stages, pin),
-        slews=" ".join(number(value) for value in slews_seconds),
-        loads=" ".join(number(value) for value in loads_farads),
+        **span.vectors(),
         body="\n".join(body),
     )
-    points = len(states) * len(shift_sets) * len(slews_seconds) * len(loads_farads)
+    points = span.points(len(states), len(shift_sets))
     return Job(name, deck, {NETLIST: netlist}, points)

@@ -15,6 +15,7 @@ import numpy as np
 
 from ilex_ager import kit
 from ilex_ager.char.logic import parse_function
+from ilex_ager.cli import positive_int
 from ilex_ager.device import vth
 from ilex_ager.errors import CheckError, InputError, read_toml
 from ilex_ager.kit.header import CAPACITANCE_UNITS, TIME_UNITS
@@ -823,23 +824,13 @@ def run(folder, cell=None, workers=None):
 # Command
 # ------------------------------------------------------------------------------
 
-def _positive_int(text):
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"not a whole number: {text}") from None
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"must be at least 1: {text}")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m ilex_ager.char.second",
         description="Second simulations of the three-state figures of a char output folder.")
     parser.add_argument("folder", metavar="DIR", help="output folder of ilex-ager char")
     parser.add_argument("--cell", metavar="CELL", help="check this cell only")
-    parser.add_argument("--jobs", type=_positive_int, metavar="N",
+    parser.add_argument("--jobs", type=positive_int, metavar="N",
                         help="ngspice processes at once (default: the cores this process may use)")
     arguments = parser.parse_args(argv)
     try:

@@ -122,38 +122,40 @@ def device_models_fet():
     return path
 
 
+def _mosfet(device, path):
+    """Subcircuit body of one kit device, with the name and model of the MOSFET inside it."""
+    body = _subcircuit_body(device, path, "device")
+    instance = re.search(r"^(M\S*)(?:\s+\S+){4}\s+(\S+)", body, re.M)
+    if not instance:
+        raise InputError(f"{device}: no MOSFET instance in its subcircuit in {path.name}")
+    return body, instance.group(1), instance.group(2)
+
+
 @functools.cache
 def device_bins(device, path=None):
     """Model bins of one kit device, read from its subcircuit in the FET models."""
     path = Path(path) if path else device_models_fet()
-    body = _subcircuit_body(device, path, "device")
-    instance = re.search(r"^M\S*(?:\s+\S+){4}\s+(\S+)", body, re.M)
-    if not instance:
-        raise InputError(f"{device}: no MOSFET instance in its subcircuit in {path.name}")
+    body, _, model_name = _mosfet(device, path)
     bins = []
-    for model in re.finditer(rf"^\.model\s+{re.escape(instance.group(1))}\.\d+\s+\w+(.*?)(?=^\.model|\Z)",
+    for model in re.finditer(rf"^\.model\s+{re.escape(model_name)}\.\d+\s+\w+(.*?)(?=^\.model|\Z)",
                              body, re.M | re.S | re.I):
         limits = {}
         for key in ("lmin", "lmax", "wmin", "wmax"):
             value = re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", model.group(1))
             if not value:
-                raise InputError(f"{device}: a model bin of {instance.group(1)} has no {key}")
+                raise InputError(f"{device}: a model bin of {model_name} has no {key}")
             limits[key] = round(float(value.group(1)) * 1e6, 6)
         bins.append(Bin(limits["lmin"], limits["lmax"], limits["wmin"], limits["wmax"]))
     if not bins:
-        raise InputError(f"{device}: no model bins of {instance.group(1)} in {path.name}")
+        raise InputError(f"{device}: no model bins of {model_name} in {path.name}")
     return tuple(bins)
 
 
 @functools.cache
 def device_instance(device, path=None):
     """Name of the MOSFET inside one kit device's subcircuit, as ngspice spells it."""
-    path = Path(path) if path else device_models_fet()
-    body = _subcircuit_body(device, path, "device")
-    instance = re.search(r"^(M\S*)(?:\s+\S+){4}\s+\S+", body, re.M)
-    if not instance:
-        raise InputError(f"{device}: no MOSFET instance in its subcircuit in {path.name}")
-    return instance.group(1).lower()
+    _, name, _ = _mosfet(device, Path(path) if path else device_models_fet())
+    return name.lower()
 
 
 def device_vector(instance_path, device, quantity):

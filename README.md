@@ -318,7 +318,11 @@ device's range in every sweep. Vth is the gate voltage at which |Id| first reach
 sweep that never reaches the current, or that starts above it, fails, and the run
 folder of a failed run is kept and named. The shift raises the inner gate, so |Vth|
 seen at the outer gate grows by the shift, and the recovered shift is the growth of
-|Vth|.
+|Vth|. nfet_01v8 is swept with the signs mirrored (drain at +0.05 V, gate from 0 V
+to 1.8 V) through a one-device netlist of its own, whose gate source lowers the
+inner gate, because the cell netlists carry gate sources on pMOS devices only. The
+second simulation of the disable delay reads the threshold of nfet_01v8 and
+pfet_01v8_hvt from the same sweep at another current.
 
 At |Vd| = 0.05 V the current of 1 µA × W/L lies in strong inversion, so this Vth
 is well above the model's threshold. For pfet_01v8 at 125 °C it is 1.119 V, while
@@ -346,8 +350,13 @@ The figures below name the run that made them.
 
 | Figure | Value | Run |
 |---|---|---|
-| Kit median error of delays and slews, tt_1v80_25C, plain netlists, six cells | 10.87 % (limit 25 %) | `signoff run signoff/ilex.toml` on the libraries of commit c17bfe0 |
-| Worst delay or slew error against sign-off's ngspice runs, six cells | 0.44 of the bound (fa_1 B to SUM rise_transition at a grid point, 40.55 ps against 41.46 ps) | the same run, report of the arcs check |
+| Kit median error of delays and slews, tt_1v80_25C, plain netlists, seven cells | 10.77 % (limit 25 %) | `signoff run signoff/ilex.toml` on the libraries of commit 0381a2d |
+| Worst delay or slew error against sign-off's ngspice runs, seven cells | 0.48 of the bound (ebufn_4 TE_B to Z three_state_enable rise_transition at a grid point of 282.3 ps and 6.583 fF, 78.06 ps against 79.96 ps), 218 of 218 items passed | the same run, report of the arcs check |
+| Kit median error and arcs check, six cells | 10.87 %, worst 0.44 of the bound (fa_1 B to SUM rise_transition at a grid point, 40.55 ps against 41.46 ps) | `signoff run signoff/ilex.toml` on the libraries of commit c17bfe0 |
+| ebufn_4 Z capacitance with the driver off, A = 1 | 6.181 fF against 6.211 fF as the mean AC capacitance over 0 to 1.8 V (0.5 %, bound 5 %) | `python -m ilex_ager.char.second build/tt_1v80_25C` after `make libraries` on the code of commit 0381a2d |
+| ebufn_4 disable delay against the gate crossing, 1.5 ns and 5.7039 fF | 67.18 ps against 63.70 ps from 0 (foot, threshold 0.8587 V at 4.33 µA), −86.13 ps against −88.53 ps from 1 (head, −0.9637 V at 1.276 µA), bound 20 % | the same run |
+| ebufn_4 disable delay with the pull three times weaker, same point | 67.18 to 67.09 ps from 0, −86.13 to −55.79 ps from 1 (bound 125 ps, 5 % of the 2.5 ns ramp) | the same run |
+| Grid search of ebufn_4 alone | 424.7 CPU-s of ngspice, 173 s wall on six workers | `ilex-ager char cells.toml --corner tt_1v80_25C -o build/refine/tt_1v80_25C --refine --grids src/ilex_ager/grids/tt_1v80_25C.toml --only sky130_fd_sc_hd__ebufn_4 --jobs 6` on the code of commit 0381a2d |
 | Kit median error of delays and slews, tt_1v80_25C, plain netlists, clkinv_8 and a21oi_2 | 9.41 % (limit 25 %) | `.ci/run` on commit 10d9a30 under `taskset -c 0,1`, sign-off figure `kit_median_error_tt_1v80_25C_plain_pct` |
 | Worst delay or slew error against sign-off's ngspice runs, clkinv_8 and a21oi_2 | 0.34 of the bound (clkinv_8 A to Y rise between grid points, 42.93 ps against 43.68 ps) | the same run, report of the arcs check |
 | ngspice CPU time per table point, one pulse a point with a 5 ps step (commit aa8d94a) | 0.195 CPU-s (962 points in 4 arc decks, 187.2 CPU-s, model loads included) | `bench/char_cpu.sh aa8d94a 926fc7d 8` on commit 25fd11b, both on the committed grids |
@@ -364,32 +373,38 @@ The figures below name the run that made them.
 | vth, largest recovered-shift difference, shifts between sweep points (0.4 to 4999.9 mV) | 0.30 µV (999.5 mV on pfet_01v8 at 25 °C) | the runs in row 2 of section 7 of the design review, on the code of commit c3b2fed |
 | vth, four devices at 125 °C, whole commands one after another | 16.3 CPU-s (budget 1 CPU-min) | `/usr/bin/time` on commit c3b2fed, one core |
 
-The kit median error of the six-cell libraries per arc class is given in the
+The kit median error of the seven-cell libraries per arc class is given in the
 table below, from `signoff run signoff/ilex.toml` on the libraries of commit
-c17bfe0 (sign-off figure `kit_median_error_tt_1v80_25C_plain_pct` 10.87 %, limit
+0381a2d (sign-off figure `kit_median_error_tt_1v80_25C_plain_pct` 10.77 %, limit
 25 %). The medians are those that `make figures` printed from that run's reference
-CSV, and each class has its histogram in `doc/figures/`. The error of a point is
+CSV, and each class has its histogram in `doc/figures/`. The reference CSV holds no
+three_state_disable entries, because sign-off does not simulate them. The error of a point is
 (own − kit) / |kit|, because the kit ships negative delays for a21oi_2 B1 to Y.
 
 | Arc class | Median error | Points | Histogram |
 |---|---|---|---|
-| cell_rise | 11.49 % | 2,827 | `doc/figures/kit_error.tt_1v80_25C.cell_rise.png` |
-| cell_fall | 14.73 % | 2,827 | `doc/figures/kit_error.tt_1v80_25C.cell_fall.png` |
-| rise_transition | 9.30 % | 2,827 | `doc/figures/kit_error.tt_1v80_25C.rise_transition.png` |
-| fall_transition | 9.94 % | 2,827 | `doc/figures/kit_error.tt_1v80_25C.fall_transition.png` |
-| all four | 10.87 % | 11,308 | |
+| cell_rise | 11.41 % | 3,037 | `doc/figures/kit_error.tt_1v80_25C.cell_rise.png` |
+| cell_fall | 13.77 % | 3,037 | `doc/figures/kit_error.tt_1v80_25C.cell_fall.png` |
+| rise_transition | 9.47 % | 3,037 | `doc/figures/kit_error.tt_1v80_25C.rise_transition.png` |
+| fall_transition | 9.92 % | 3,037 | `doc/figures/kit_error.tt_1v80_25C.fall_transition.png` |
+| all four | 10.77 % | 12,148 | |
 
-In the same run the arcs check passed 200 of 200 items. Its worst delay or slew
-was 0.44 of the bound, fa_1 B to SUM rise_transition (negative_unate) at a grid
-point of 23.05 ps and 2.345 fF, 40.55 ps in the table against 41.46 ps for sign-off's
-slowest side state. At the same point sign-off's B to SUM cell_rise was 350.1 ps
+In the same run the arcs check passed 218 of 218 items. Its worst delay or slew
+was 0.48 of the bound, ebufn_4's enable rise_transition at a grid point of 282.3 ps
+and 6.583 fF, 78.06 ps in the table against 79.96 ps. At that point the enable
+cell_rise was 152.3 ps against sign-off's 149.3 ps. The table starts the enable
+from Z held at 0 V for as long as the operating point, so the stack node inside
+the head sits near Z, while sign-off starts Z at the other rail by its own method.
+The next worst was fa_1 B to SUM rise_transition (negative_unate) at a grid point
+of 23.05 ps and 2.345 fF, 40.55 ps in the table against 41.46 ps for sign-off's
+slowest side state, and at the same point sign-off's B to SUM cell_rise was 350.1 ps
 against the table's 356.1 ps. A stand-alone run of that edge from DC gave 356.1 ps
 with maximum steps of 3.1, 1 and 0.1 ps alike, so the 1.7 % lies in how the two
 start the edge and not in the step.
 
 The points of each table whose delay and transition came from different side
 states are counted in the table below, from `manifest.toml` of `make libraries` on
-the grids of commit c17bfe0.
+the grids of commit c17bfe0, and for ebufn_4 on those of commit 0381a2d.
 
 | Table | Sense | Side states | Points | Rise split | Fall split |
 |---|---|---|---|---|---|
@@ -414,6 +429,8 @@ the grids of commit c17bfe0.
 | fa_1 B to SUM | negative_unate | 2 | 90 | 27 | 53 |
 | fa_1 CIN to SUM | positive_unate | 2 | 90 | 11 | 0 |
 | fa_1 CIN to SUM | negative_unate | 2 | 90 | 90 | 0 |
+| ebufn_4 A to Z | positive_unate | 1 | 80 | 0 | 0 |
+| ebufn_4 TE_B to Z, three_state_enable | negative_unate | 2 (one a table) | 130 | 0 | 0 |
 | nand2_1 A to Y | negative_unate | 1 | 169 | 0 | 0 |
 | nand2_1 B to Y | negative_unate | 1 | 169 | 0 | 0 |
 
@@ -425,9 +442,11 @@ The CPU time per point that `char` prints rises with the load on the machine (th
 two runs of the bench were made one after the other for that reason), so only the
 bench's ratio compares two methods.
 
-The grid search, `make grids JOBS=7` on the decks of commit ba645c7, simulated every
-edge midpoint and cell centre of each final grid. Its worst errors between points
-are given in the table below, as they stand in `src/ilex_ager/grids/tt_1v80_25C.toml`.
+The grid search, `make grids JOBS=7` on the decks of commit ba645c7 and for ebufn_4
+the search of commit 0381a2d, simulated every edge midpoint and cell centre of each
+final grid. Its worst errors between points are given in the table below, as they
+stand in `src/ilex_ager/grids/tt_1v80_25C.toml`. The TE_B table of ebufn_4 holds its
+enable and disable tables on one grid.
 Half the bound (2.5 % or 1 ps) is the target of the search, and three tables stay
 above it within the plan's two rounds and six added points per axis. All three are
 inside the whole bound and listed on the pending list.
@@ -451,6 +470,8 @@ inside the whole bound and listed on the pending list.
 | fa_1 A to SUM | 9 x 10 | 2.40 ps (1.2 %) | 0.49 |
 | fa_1 B to SUM | 9 x 10 | 1.92 ps (1.4 %) | 0.54 |
 | fa_1 CIN to SUM | 9 x 10 | 0.84 ps (2.1 %) | 0.84 |
+| ebufn_4 A to Z | 8 x 10 | 0.96 ps (3.2 %) | 0.96 |
+| ebufn_4 TE_B to Z | 10 x 13 | 1.14 ps (2.4 %) | 0.97 |
 | nand2_1 A to Y | 13 x 13 | 1.16 ps (2.9 %) | 1.16 |
 | nand2_1 B to Y | 13 x 13 | 1.16 ps (2.2 %) | 0.87 |
 
