@@ -312,7 +312,7 @@ def test_deck_releases_the_hold_before_the_edge_and_pulls_only_the_disable():
                                 kit.corner("tt_1v80_25C"), facts)
     assert decks.RELEASE < 2e-11
     assert f"pulse] = [ 1 0 {decks.RELEASE:g} 1e-12" in job.deck
-    assert f"alter rpull = {number(decks.PULL_OFF)}" in job.deck and "alter rpull = 300000.0" in job.deck
+    assert f"alter rpull = {number(decks.PULL_OFF)}" in job.deck and f"alter rpull = {number(decks.PULL_OHM)}" in job.deck
     assert "@m.xdut.x0.msky130_fd_pr__nfet_01v8[gds]" in job.deck
     assert "@m.xdut.x11.msky130_fd_pr__pfet_01v8_hvt[gds]" in job.deck
 

@@ -210,16 +210,16 @@ library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
                 cell_rise ("delay_10x13") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.075371, 1.5") ;
                     index_2 ("0.0057039, 0.00614323, 0.00658256, 0.007793945, 0.00900533, 0.01234552, 0.0156857, 0.0248957, 0.0341057, 0.0595007, 0.0848957, 0.1549178, 0.22494") ;
-                    values ("0.0226873, 0.0226923, 0.0226971, 0.0227096, 0.0227209, 0.0227469, 0.0227669, 0.0228031, 0.0228242, 0.0228539, 0.0228675, 0.0228828, 0.0228888", \
-                        "0.0274595, 0.0274646, 0.0274694, 0.0274816, 0.0274925, 0.0275176, 0.027537, 0.0275726, 0.0275937, 0.0276227, 0.0276359, 0.0276508, 0.0276566", \
-                        "0.0382581, 0.0382626, 0.0382669, 0.0382778, 0.0382876, 0.0383099, 0.0383273, 0.0383605, 0.0383814, 0.0384122, 0.0384271, 0.0384447, 0.0384518", \
-                        "0.0537584, 0.0537624, 0.0537661, 0.0537757, 0.0537842, 0.0538038, 0.0538191, 0.0538488, 0.0538683, 0.0538985, 0.0539142, 0.0539337, 0.053942", \
-                        "0.0643886, 0.0643926, 0.0643965, 0.0644061, 0.0644147, 0.0644343, 0.0644498, 0.0644798, 0.0644997, 0.0645316, 0.0645487, 0.0645709, 0.0645807", \
-                        "0.0714509, 0.0714543, 0.0714576, 0.071466, 0.0714735, 0.0714905, 0.0715039, 0.0715299, 0.0715472, 0.0715753, 0.0715907, 0.0716112, 0.0716204", \
-                        "0.0804625, 0.0804659, 0.0804691, 0.0804774, 0.0804848, 0.0805016, 0.0805149, 0.0805407, 0.080558, 0.0805865, 0.0806027, 0.0806251, 0.0806357", \
-                        "0.0837348, 0.0837378, 0.0837407, 0.0837481, 0.0837546, 0.0837697, 0.0837815, 0.0838046, 0.0838201, 0.0838458, 0.0838606, 0.0838817, 0.0838919", \
-                        "0.0798896, 0.0798921, 0.0798944, 0.0799004, 0.0799058, 0.0799181, 0.0799279, 0.0799472, 0.07996, 0.0799816, 0.0799942, 0.0800127, 0.0800221", \
-                        "0.0671765, 0.0671784, 0.0671804, 0.0671852, 0.0671896, 0.0671998, 0.0672079, 0.0672239, 0.0672347, 0.0672527, 0.0672633, 0.0672792, 0.0672875") ;
+                    values ("0.0226755, 0.0226808, 0.0226859, 0.0226989, 0.0227107, 0.0227378, 0.0227586, 0.0227962, 0.0228181, 0.0228487, 0.0228628, 0.0228788, 0.022885", \
+                        "0.0274473, 0.0274525, 0.0274575, 0.0274703, 0.0274817, 0.0275078, 0.0275281, 0.0275651, 0.027587, 0.0276172, 0.0276309, 0.0276465, 0.0276526", \
+                        "0.0382412, 0.038246, 0.0382506, 0.0382623, 0.0382726, 0.0382963, 0.0383148, 0.0383499, 0.038372, 0.0384046, 0.0384203, 0.038439, 0.0384465", \
+                        "0.0537321, 0.0537365, 0.0537407, 0.0537514, 0.053761, 0.0537827, 0.0537998, 0.053833, 0.0538545, 0.053888, 0.0539053, 0.0539268, 0.053936", \
+                        "0.0643513, 0.064356, 0.0643605, 0.0643718, 0.0643819, 0.064405, 0.0644231, 0.0644582, 0.0644813, 0.0645181, 0.0645378, 0.0645632, 0.0645744", \
+                        "0.0714088, 0.071413, 0.0714171, 0.0714275, 0.0714367, 0.0714576, 0.0714741, 0.0715059, 0.0715269, 0.0715608, 0.0715793, 0.0716036, 0.0716145", \
+                        "0.0804002, 0.0804047, 0.0804091, 0.0804202, 0.0804301, 0.0804528, 0.0804705, 0.0805051, 0.0805279, 0.0805653, 0.0805862, 0.0806148, 0.0806281", \
+                        "0.0836597, 0.0836641, 0.0836683, 0.0836791, 0.0836887, 0.0837107, 0.083728, 0.0837616, 0.0837839, 0.0838205, 0.0838411, 0.08387, 0.0838837", \
+                        "0.0797861, 0.0797905, 0.0797946, 0.0798051, 0.0798146, 0.0798364, 0.0798537, 0.0798874, 0.0799099, 0.0799468, 0.0799678, 0.0799978, 0.0800125", \
+                        "0.0670471, 0.0670514, 0.0670555, 0.0670659, 0.0670753, 0.0670972, 0.0671145, 0.0671487, 0.0671716, 0.0672092, 0.0672306, 0.0672614, 0.0672769") ;
                 }
                 rise_transition ("scalar") {
                     values ("0.0") ;
@@ -227,16 +227,16 @@ library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
                 cell_fall ("delay_10x13") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.075371, 1.5") ;
                     index_2 ("0.0057039, 0.00614323, 0.00658256, 0.007793945, 0.00900533, 0.01234552, 0.0156857, 0.0248957, 0.0341057, 0.0595007, 0.0848957, 0.1549178, 0.22494") ;
-                    values ("8.46726e-05, 8.3452e-05, 8.23242e-05, 7.96175e-05, 7.73817e-05, 7.28451e-05, 6.97838e-05, 6.49072e-05, 6.23135e-05, 5.90537e-05, 5.76358e-05, 5.60599e-05, 5.54432e-05", \
-                        "-0.000211233, -0.000215007, -0.000218575, -0.000227473, -0.000235195, -0.000251988, -0.000264249, -0.000285513, -0.000297658, -0.000314178, -0.000321742, -0.000330443, -0.000333919", \
-                        "-0.00102757, -0.00103412, -0.00104044, -0.0010568, -0.00107171, -0.00110655, -0.00113424, -0.00118719, -0.00122046, -0.00126956, -0.00129362, -0.00132255, -0.00133455", \
-                        "-0.00321645, -0.00322432, -0.00323204, -0.00325251, -0.0032719, -0.00332033, -0.00336235, -0.00345284, -0.00351739, -0.00362484, -0.00368318, -0.00375876, -0.003792", \
-                        "-0.00601141, -0.00601782, -0.00602412, -0.00604095, -0.00605709, -0.0060986, -0.00613644, -0.00622522, -0.00629544, -0.00642593, -0.00650397, -0.00661323, -0.00666406", \
-                        "-0.0089718, -0.00897579, -0.00897972, -0.00899026, -0.00900046, -0.00902729, -0.00905279, -0.00911781, -0.0091748, -0.00929452, -0.00937483, -0.00949657, -0.00971527", \
-                        "-0.0172247, -0.0172103, -0.0171965, -0.0171611, -0.0171293, -0.017057, -0.0170036, -0.0169281, -0.0169224, -0.0170594, -0.0172466, -0.0176567, -0.0179078", \
-                        "-0.0285171, -0.0284698, -0.0284239, -0.0283038, -0.0281924, -0.027923, -0.0276976, -0.0272336, -0.0269209, -0.0264865, -0.0263417, -0.0263368, -0.0264316", \
-                        "-0.0565524, -0.0564328, -0.0563161, -0.0560085, -0.0557198, -0.0550058, -0.054387, -0.0530381, -0.0520296, -0.0502142, -0.0491489, -0.0477389, -0.0471632", \
-                        "-0.0861281, -0.0859448, -0.0857656, -0.0852909, -0.0848418, -0.0837174, -0.0827335, -0.0805351, -0.0788513, -0.0756688, -0.0736424, -0.0705926, -0.0691043") ;
+                    values ("8.59341e-05, 8.466e-05, 8.34829e-05, 8.06581e-05, 7.83251e-05, 7.35926e-05, 7.04004e-05, 6.53182e-05, 6.26191e-05, 5.92161e-05, 5.77503e-05, 5.61303e-05, 5.54919e-05", \
+                        "-0.000203334, -0.000207169, -0.000210793, -0.00021983, -0.000227663, -0.000244679, -0.000257086, -0.000278567, -0.000290816, -0.000307449, -0.000315052, -0.000323787, -0.000327285", \
+                        "-0.000990043, -0.000996774, -0.00100327, -0.00102005, -0.00103532, -0.00107095, -0.0010992, -0.00115308, -0.00118685, -0.00123655, -0.00126083, -0.00129002, -0.00130211", \
+                        "-0.00304712, -0.00305678, -0.00306596, -0.0030895, -0.00311162, -0.00316625, -0.00321304, -0.00331234, -0.00338227, -0.00349748, -0.00355961, -0.00363978, -0.00367484", \
+                        "-0.00560314, -0.00561347, -0.00562355, -0.00565014, -0.00567464, -0.0057348, -0.00578749, -0.00590509, -0.00599394, -0.00615322, -0.00624629, -0.00637413, -0.00643283", \
+                        "-0.00825197, -0.00826276, -0.00827307, -0.00830016, -0.00832548, -0.00838809, -0.00844265, -0.00856561, -0.00866148, -0.00884323, -0.00895621, -0.00912, -0.00919855", \
+                        "-0.0145096, -0.0145212, -0.0145325, -0.0145621, -0.0145897, -0.014657, -0.0147145, -0.0148411, -0.0149396, -0.0151362, -0.01527, -0.0154845, -0.0155968", \
+                        "-0.0208878, -0.0208997, -0.0209113, -0.0209416, -0.0209699, -0.0210392, -0.0210982, -0.0212266, -0.0213236, -0.0215147, -0.0216495, -0.0218813, -0.0220119", \
+                        "-0.0358006, -0.0358114, -0.0358219, -0.0358495, -0.0358755, -0.0359397, -0.0359951, -0.0361164, -0.0362079, -0.0363832, -0.0365055, -0.0367325, -0.0368771", \
+                        "-0.0508746, -0.0508836, -0.0508923, -0.0509154, -0.0509373, -0.0509917, -0.051039, -0.0511442, -0.0512248, -0.051379, -0.0514842, -0.0516808, -0.0518152") ;
                 }
                 fall_transition ("scalar") {
                     values ("0.0") ;

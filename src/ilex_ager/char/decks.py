@@ -266,8 +266,9 @@ def output_job(name, subcircuit, netlist, inputs, output, vectors, corner, heade
 HOLD_CONDUCTANCE = 1e-3
 RELEASE          = 1e-11
 
-# Disable edges: a DC pull to the other rail sets the enabled fingers' operating point
-PULL_OHM         = 3e5
+# Disable edges: a weak DC pull to the other rail; a strong one moved the head's conductance
+# event by 36 ps at 1.5 ns (300 kOhm), because its current raised the fingers' Vds
+PULL_OHM         = 3e6
 PULL_OFF         = 1e15
 EVENT_FRACTION   = 0.1
 DISABLE_WINDOW   = 5e-10

@@ -25,12 +25,16 @@ from ilex_ager.spice import DeckTemplate, Job, default_workers, ngspice, number,
 # Bounds
 CAPACITANCE_BOUND = 0.05
 GATE_BOUND        = 0.20
+SWEEP_BOUND       = 0.30
+GATE_FLOOR        = 2e-12
 AGREEMENT_BOUND   = 0.005
 AGREEMENT_FLOOR   = 0.1e-12
 MOVE_BOUND        = 0.05
+MOVE_FLOOR        = 1e-12
 
 # Disable event
 EVENT_FRACTION    = 0.1
+THRESHOLD_DRAIN   = 1e-3
 PULL_FACTOR       = 3
 EDGE_START        = 20e-12
 SETTLE            = 2e-9
@@ -45,6 +49,7 @@ FREQUENCY         = 1e6
 NETLIST           = "cell.sp"
 DISABLE_TABLES    = {0: "cell_rise", 1: "cell_fall"}
 RAILS             = {"VGND": 0, "VPWR": 1}
+SENSES            = ("three_state_enable", "three_state_disable")
 
 
 # ------------------------------------------------------------------------------
@@ -72,9 +77,15 @@ def capacitance_verdict(liberty, ac, bound=CAPACITANCE_BOUND):
     return _verdict(liberty, ac, bound * abs(ac), liberty > 0, ac > 0)
 
 
-def gate_verdict(table, second, bound=GATE_BOUND):
-    """Disable delay of the table against the gate's threshold crossing, within bound of the second."""
-    return _verdict(table, second, bound * abs(second))
+def gate_verdict(table, second, bound=GATE_BOUND, floor=GATE_FLOOR):
+    """Disable delay of the table against the gate's threshold crossing, within the larger of
+    bound of the second and floor."""
+    return _verdict(table, second, max(bound * abs(second), floor))
+
+
+def resolves_factor_two(verdict):
+    """Whether a table at half or twice the reference would miss this verdict's limit."""
+    return abs(verdict.reference) / 2 > verdict.limit
 
 
 def agreement_verdict(deck, table, bound=AGREEMENT_BOUND, floor=AGREEMENT_FLOOR):
@@ -82,13 +93,29 @@ def agreement_verdict(deck, table, bound=AGREEMENT_BOUND, floor=AGREEMENT_FLOOR)
     return _verdict(deck, table, max(bound * abs(table), floor))
 
 
-def move_verdict(tripled, delay, ramp, bound=MOVE_BOUND):
-    """Delay with the tripled pull against the delay with the manifest's pull, within bound of the ramp.
+def move_verdict(tripled, delay, bound=MOVE_BOUND, floor=MOVE_FLOOR):
+    """Delay with the tripled pull against the delay with the manifest's pull, within the larger
+    of bound of that delay and floor."""
+    return _verdict(tripled, delay, max(bound * abs(delay), floor))
 
-    The bound follows the full-swing ramp time, not the delay: an event read at the enable-driven
-    fingers moves with their gate, and that gate moves with the input ramp.
-    """
-    return _verdict(tripled, delay, bound * ramp, ramp > 0)
+
+@dataclass(frozen=True)
+class Sense:
+    found:    str
+    expected: str
+    passed:   bool
+
+
+def expected_sense(timing_type, disables_at):
+    """Sense of a three-state timing group: positive_unate when its edge of the enable rises."""
+    rises = bool(disables_at) if timing_type == "three_state_disable" else not disables_at
+    return "positive_unate" if rises else "negative_unate"
+
+
+def sense_verdict(found, timing_type, disables_at):
+    """The group's timing_sense against the sense that the three_state function gives."""
+    expected = expected_sense(timing_type, disables_at)
+    return Sense(found, expected, found == expected)
 
 
 # ------------------------------------------------------------------------------
@@ -106,25 +133,33 @@ class Library:
 
 @dataclass
 class Disable:
-    key:     str
-    liberty: str
-    start:   int
-    state:   dict
-    devices: list
-    model:   str
-    gate:    str
-    rail:    str
-    pull:    float
-    slew:    float = 0.0
-    load:    float = 0.0
-    table:   float = 0.0
-    width:   float = 0.0
-    length:  float = 0.0
-    inner:   str = ""
+    key:       str
+    liberty:   str
+    start:     int
+    state:     dict
+    devices:   list
+    model:     str
+    gate:      str
+    rail:      str
+    pull:      float
+    slews:     list = field(default_factory=list)
+    tables:    list = field(default_factory=list)
+    load:      float = 0.0
+    width:     float = 0.0
+    length:    float = 0.0
+    gate_node: str = ""
 
     @property
     def is_pmos(self):
         return "pfet" in self.model
+
+    @property
+    def slew(self):
+        return self.slews[-1]
+
+    @property
+    def table(self):
+        return self.tables[-1]
 
 
 @dataclass
@@ -133,8 +168,10 @@ class Output:
     name:              str
     enable:            str
     disables_at:       int
+    three_state:       str
     capacitance:       float
     capacitance_state: dict
+    senses:            dict = field(default_factory=dict)
     disables:          list = field(default_factory=list)
 
 
@@ -189,6 +226,9 @@ def read_manifest(folder):
     if manifest.get("kit") != expected:
         raise InputError(f"{where}: kit {manifest.get('kit')!r}, this check runs on {expected}")
     corner = kit.corner(_field(manifest, "corner", str, where))
+    section = _field(manifest, "section", str, where)
+    if section != corner.section:
+        raise InputError(f"{where}: section {section!r}, corner {corner.name} has {corner.section!r}")
     for name, value in (("vdd", corner.vdd), ("temperature", corner.temp)):
         if _field(manifest, name, (int, float), where) != value:
             raise InputError(f"{where}: {name} {manifest[name]!r}, corner {corner.name} has {value!r}")
@@ -253,12 +293,15 @@ def read_header(library, where):
                    input_pct, slew_fraction, derate)
 
 
+def _timings(pin, related, timing_type):
+    return [timing for timing in pin.groups("timing")
+            if timing.attribute("related_pin") == related and timing.attribute("timing_type") == timing_type]
+
+
 def _disable_table(pin, item, where):
-    """The table's value at its largest slew and smallest load."""
+    """Slews in order, the smallest load and the table's values at that load."""
     where = f"{where} three_state_disable {item.liberty}"
-    timings = [timing for timing in pin.groups("timing")
-               if timing.attribute("related_pin") == item.key.split("/")[2]
-               and timing.attribute("timing_type") == "three_state_disable"]
+    timings = _timings(pin, item.key.split("/")[2], "three_state_disable")
     if len(timings) != 1:
         raise InputError(f"{where}: {len(timings)} timing groups, expected one")
     tables = timings[0].groups(item.liberty)
@@ -272,10 +315,13 @@ def _disable_table(pin, item, where):
         raise InputError(f"{where}: values of shape {values.shape} on a {len(index_1)} x {len(index_2)} grid")
     if not (np.all(np.isfinite(values)) and np.all(np.isfinite(index_1)) and np.all(np.isfinite(index_2))):
         raise InputError(f"{where}: a value that is not a finite number")
-    row, column = int(np.argmax(index_1)), int(np.argmin(index_2))
-    if not (index_1[row] > 0 and index_2[column] > 0):
-        raise InputError(f"{where}: slew {index_1[row]:g} and load {index_2[column]:g} must be above 0")
-    return float(index_1[row]), float(index_2[column]), float(values[row, column])
+    slews = np.asarray(index_1, dtype=float)
+    if not (np.all(slews > 0) and np.all(np.diff(slews) > 0)):
+        raise InputError(f"{where}: index_1 must rise from above 0")
+    column = int(np.argmin(index_2))
+    if not index_2[column] > 0:
+        raise InputError(f"{where}: load {index_2[column]:g} must be above 0")
+    return [float(slew) for slew in slews], float(index_2[column]), [float(value) for value in values[:, column]]
 
 
 SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
@@ -291,7 +337,8 @@ def spice_value(text, where):
 
 
 def read_netlist(path, cell):
-    """Ports of the written subcircuit and the fields of each device line by lower-case name."""
+    """Ports and parameter defaults of the written subcircuit, and the fields of each device line
+    by lower-case name."""
     if not path.is_file():
         raise InputError(f"netlist not found: {path}")
     lines = []
@@ -303,20 +350,39 @@ def read_netlist(path, cell):
     heads = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]]
     if len(heads) != 1:
         raise InputError(f"{path}: {len(heads)} subcircuits {cell}, expected one")
-    ports = [word for word in lines[heads[0]].split()[2:] if "=" not in word]
+    words = lines[heads[0]].split()[2:]
+    ports = [word for word in words if "=" not in word]
+    parameters = {}
+    for word in words:
+        name, equals, text = word.partition("=")
+        if equals:
+            parameters[name.lower()] = text
     devices = {}
     for line in lines[heads[0] + 1:]:
         fields = line.split()
         if fields[0].lower() == ".ends":
-            return ports, devices
+            return ports, parameters, devices
         devices[fields[0].lower()] = fields
     raise InputError(f"{path}: subcircuit {cell} has no .ends")
 
 
-def _finger(item, devices, path, ports):
-    """Check every finger against the manifest and read W and L of the first, in µm."""
+def _shift(name, gate, inner, devices, parameters, where):
+    """Default of the gate source between a finger's gate and its inner gate, in V."""
+    parameter = kit.shift_parameter_name(name)
+    fields = devices.get(f"v{parameter}".lower())
+    expected = [f"v{parameter}", inner, gate, "dc", f"{{{parameter}}}"]
+    if fields is None or [word.lower() for word in fields] != [word.lower() for word in expected]:
+        raise InputError(f"{where}: no gate source {' '.join(expected)} for {name}")
+    if parameter.lower() not in parameters:
+        raise InputError(f"{where}: no default for {parameter}")
+    return spice_value(parameters[parameter.lower()], f"{where}: {parameter}")
+
+
+def _finger(item, devices, parameters, path, ports):
+    """Check every finger against the manifest, set the gate node to read and give W and L of the
+    first, in µm."""
     where = f"{path}: [[disable]] {item.key}"
-    inner = set()
+    gates, shifts = [], []
     for name in item.devices:
         fields = devices.get(name.lower())
         if fields is None or len(fields) < 6:
@@ -324,16 +390,23 @@ def _finger(item, devices, path, ports):
         drain, gate, source = fields[1:4]
         if fields[5] != item.model:
             raise InputError(f"{where}: {name} is a {fields[5]}, the manifest says {item.model}")
-        if gate not in (item.gate, f"{item.gate}_{kit.shift_parameter_name(fields[0])}"):
+        if gate == item.gate:
+            shifts.append(0.0)
+        elif gate == f"{item.gate}_{kit.shift_parameter_name(fields[0])}":
+            shifts.append(_shift(fields[0], item.gate, gate, devices, parameters, where))
+        else:
             raise InputError(f"{where}: gate of {name} is {gate}, the manifest says {item.gate}")
         if item.rail not in (drain, source):
             raise InputError(f"{where}: {name} is not on rail {item.rail}")
-        inner.add(source if drain == item.rail else drain)
+        gates.append(gate)
     if item.rail not in ports:
         raise InputError(f"{where}: rail {item.rail} is not a port")
-    if len(inner) != 1:
-        raise InputError(f"{where}: the fingers do not share the node away from the rail")
-    item.inner = inner.pop()
+
+    # One inner gate stands for every finger only while they carry the same shift
+    if len(set(shifts)) != 1:
+        listed = ", ".join(f"{name} {shift:g} V" for name, shift in zip(item.devices, shifts))
+        raise InputError(f"{where}: the fingers carry different gate shifts ({listed})")
+    item.gate_node = gates[0]
 
     # The kit's models scale instance sizes by 1e-6, so w=650000u is 0.65 µm
     sizes = {}
@@ -371,7 +444,7 @@ def read_cell(folder, name, manifest):
 
     library = read_header(library_group, path)
     netlist_path = folder / "netlists" / f"{name}.sp"
-    ports, devices = read_netlist(netlist_path, name)
+    ports, parameters, devices = read_netlist(netlist_path, name)
     inputs = [pin for pin, group in pins.items() if group.attribute("direction") == "input"]
     outputs = []
     for pin_name, pin in pins.items():
@@ -381,6 +454,8 @@ def read_cell(folder, name, manifest):
         enable, disables_at = _three_state_enable(pin, pin_where)
         function = parse_function(_attribute(pin, "function", pin_where))
         capacitance = _finite(_attribute(pin, "capacitance", pin_where), f"{pin_where}: capacitance")
+        senses = {timing_type: [timing.attribute("timing_sense") for timing in _timings(pin, enable, timing_type)]
+                  for timing_type in SENSES}
 
         # Driver-off capacitance entry
         key = f"{name}/{pin_name}"
@@ -394,7 +469,8 @@ def read_cell(folder, name, manifest):
             raise InputError(f"{where}: [[capacitance]] {key} state leaves the driver on")
 
         # Disable entries, one from each level
-        output = Output(name, pin_name, enable, disables_at, capacitance, capacitance_state)
+        output = Output(name, pin_name, enable, disables_at, pin.attribute("three_state"), capacitance,
+                        capacitance_state, senses)
         for start, table in DISABLE_TABLES.items():
             found = [item for item in disables if item.key == f"{key}/{enable}" and item.start == start]
             if len(found) != 1:
@@ -406,8 +482,8 @@ def read_cell(folder, name, manifest):
                 raise InputError(f"{entry_where}: state must set every input but {enable}")
             if function.evaluate({pin: bool(level) for pin, level in item.state.items()}) != bool(start):
                 raise InputError(f"{entry_where}: {pin_name} is not {start} in state {item.state}")
-            item.slew, item.load, item.table = _disable_table(pin, item, f"{path}: pin {pin_name}")
-            item.width, item.length = _finger(item, devices, netlist_path, ports)
+            item.slews, item.load, item.tables = _disable_table(pin, item, f"{path}: pin {pin_name}")
+            item.width, item.length = _finger(item, devices, parameters, netlist_path, ports)
             output.disables.append(item)
         outputs.append(output)
 
@@ -496,11 +572,11 @@ def capacitance_keys():
     return [f"capacitance {step}" for step in range(BIAS_STEPS + 1)]
 
 
-def ramp_time(cell, output, item):
-    """Full-swing time of the enable ramp for the table's slew."""
+def ramp_time(cell, output, slew):
+    """Full-swing time of the enable ramp for a slew in library units."""
     library = cell.library
     edge = "rise" if output.disables_at else "fall"
-    return item.slew * library.time_unit * library.slew_derate / library.slew_fraction[edge]
+    return slew * library.time_unit * library.slew_derate / library.slew_fraction[edge]
 
 
 def node(cell, name):
@@ -508,21 +584,27 @@ def node(cell, name):
     return f"v({name})" if name in cell.ports else f"v(xdut.{name})"
 
 
-def wave_file(index):
-    return f"wave_{index}.txt"
+def wave_file(index, position):
+    return f"wave_{index}_{position}.txt"
 
 
 def wave_columns(cell, output, item):
-    return list(dict.fromkeys([node(cell, output.enable), node(cell, item.gate), node(cell, item.rail),
-                               node(cell, item.inner)]))
+    return list(dict.fromkeys([node(cell, output.enable), node(cell, item.gate_node), node(cell, item.rail)]))
 
 
 def finger_conductances(item):
     return [kit.device_vector(f"xdut.{device}", item.model, "gds") for device in item.devices]
 
 
+def disable_runs(item):
+    """Slew position and pull factor of each run of one disable table: every slew with the
+    manifest's pull, then the largest slew with the tripled pull."""
+    last = len(item.slews) - 1
+    return [(position, 1) for position in range(len(item.slews))] + [(last, PULL_FACTOR)]
+
+
 def disable_job(cell, output, corner):
-    """Each disable table's point with the manifest's pull and with the tripled pull."""
+    """Each disable table at every slew and its smallest load, and at its largest slew with the tripled pull."""
     vdd = corner.vdd
     enabled = 1 - output.disables_at
     edge = "rise" if output.disables_at else "fall"
@@ -536,16 +618,17 @@ def disable_job(cell, output, corner):
     sources += ["vpull pull 0 dc 0", f"rpull {output.name} pull 1e6", f"cload {output.name} 0 1e-15"]
     saves = [node(cell, output.enable), node(cell, output.name)]
     for item in output.disables:
-        saves += [node(cell, item.gate), node(cell, item.rail), node(cell, item.inner), *finger_conductances(item)]
+        saves += [node(cell, item.gate_node), node(cell, item.rail), *finger_conductances(item)]
 
     body = [f"save {' '.join(dict.fromkeys(saves))}"]
     for index, item in enumerate(output.disables):
-        ramp = ramp_time(cell, output, item)
-        step = max(min(ramp / STEP_DIVISOR, STEP_MAX), STEP_MIN)
         state = " ".join(f"{pin}={level}" for pin, level in item.state.items()) or "no side inputs"
-        for factor in (1, PULL_FACTOR):
-            key = f"{index} {factor}"
-            body += [f"* ---- {item.liberty} from {item.start}, {state}, pull {factor} x {item.pull:g} ohm",
+        for position, factor in disable_runs(item):
+            ramp = ramp_time(cell, output, item.slews[position])
+            step = max(min(ramp / STEP_DIVISOR, STEP_MAX), STEP_MIN)
+            key = f"{index} {position} {factor}"
+            body += [f"* ---- {item.liberty} from {item.start}, slew {item.slews[position]:g}, {state}, "
+                     f"pull {factor} x {item.pull:g} ohm",
                      *[f"alter v{pin} dc = {_level(level, vdd)}" for pin, level in item.state.items()],
                      f"alter vpull dc = {_level(1 - item.start, vdd)}",
                      f"alter rpull = {number(item.pull * factor)}",
@@ -553,7 +636,7 @@ def disable_job(cell, output, corner):
                      f"alter @v{output.enable}[pulse] = [ {_level(enabled, vdd)} "
                      f"{_level(output.disables_at, vdd)} {number(EDGE_START)} {number(ramp)} {number(ramp)} 1 2 ]",
                      f"tran {number(step / 10)} {number(EDGE_START + ramp + SETTLE)} 0 {number(step)}",
-                     # Summed gds, not current: the edge couples as much as the pull's few uA through the gate overlap
+                     # Summed gds, not current: the edge couples more than the pull's current through the gate overlap
                      f"let channel = {' + '.join(finger_conductances(item))}",
                      f"let limit = {number(EVENT_FRACTION)} * channel[0]",
                      f"meas tran delay trig {node(cell, output.enable)} val={number(middle)} {edge}=1 "
@@ -564,17 +647,18 @@ def disable_job(cell, output, corner):
                      f'echo "delay {key} = $&delay" >> results.txt',
                      f'echo "rest {key} = $&rest" >> results.txt']
             if factor == 1:
-                body.append(f"wrdata {wave_file(index)} {' '.join(wave_columns(cell, output, item))}")
+                body.append(f"wrdata {wave_file(index, position)} {' '.join(wave_columns(cell, output, item))}")
             body.append("destroy all")
 
     title = f"{cell.name} {output.name} disable from {output.enable}, {corner.name}"
+    points = sum(len(disable_runs(item)) for item in output.disables)
     return Job(f"disable_{cell.name}_{output.name}", _deck(cell, corner, title, sources, body),
-               {NETLIST: cell.netlist}, 2 * len(output.disables))
+               {NETLIST: cell.netlist}, points)
 
 
 def disable_keys(output):
-    return [f"{name} {index} {factor}" for index in range(len(output.disables)) for factor in (1, PULL_FACTOR)
-            for name in ("conductance", "delay", "rest")]
+    return [f"{name} {index} {position} {factor}" for index, item in enumerate(output.disables)
+            for position, factor in disable_runs(item) for name in ("conductance", "delay", "rest")]
 
 
 # ------------------------------------------------------------------------------
@@ -644,8 +728,9 @@ class Line:
     scale:   float
     table:   float = math.nan
     second:  float = math.nan
-    verdict: Verdict | None = None
+    verdict: Verdict | Sense | None = None
     failure: str = ""
+    note:    str = ""
 
     @property
     def passed(self):
@@ -655,9 +740,9 @@ class Line:
         self.table, self.second, self.verdict = table, second, verdict
 
 
-def _point(cell, item):
-    slew = item.slew * cell.library.time_unit / 1e-9
-    load = item.load * cell.library.capacitance_unit / 1e-12
+def _point(cell, slew, load):
+    slew = slew * cell.library.time_unit / 1e-9
+    load = load * cell.library.capacitance_unit / 1e-12
     return f"{slew:g} ns, {load:g} pF"
 
 
@@ -674,50 +759,82 @@ def capacitance_line(cell, output, corner, outcome):
     return line
 
 
-def _event(values, index, factor, folder):
+def sense_lines(output):
+    """The enable and disable groups' timing_sense against the three_state function."""
+    lines = []
+    for timing_type in SENSES:
+        rises = bool(output.disables_at) == (timing_type == "three_state_disable")
+        line = Line(f"{output.name}/{output.enable} {timing_type} sense",
+                    f"three_state {output.three_state}, {output.enable} {'rise' if rises else 'fall'}", "", 1.0)
+        found = output.senses.get(timing_type, [])
+        if len(found) != 1:
+            line.failure = f"{len(found)} {timing_type} timing groups from {output.enable}, expected one"
+        elif found[0] is None:
+            line.failure = f"{timing_type} from {output.enable} has no timing_sense"
+        else:
+            line.verdict = sense_verdict(found[0], timing_type, output.disables_at)
+            if not line.verdict.passed:
+                line.failure = (f"timing_sense {found[0]} goes against three_state {output.three_state}: "
+                                f"{output.enable} {'rising' if rises else 'falling'} "
+                                f"{'disables' if timing_type == 'three_state_disable' else 'enables'} "
+                                f"{output.name}, so {line.verdict.expected}")
+        lines.append(line)
+    return lines
+
+
+def _event(values, key, folder):
     """Enabled conductance and disable delay of one run, refused when the fingers never settle off."""
-    conductance, rest = values[f"conductance {index} {factor}"], values[f"rest {index} {factor}"]
+    _, position, factor = key.split()
+    conductance, rest = values[f"conductance {key}"], values[f"rest {key}"]
+    run = f"slew {position}, pull {factor} x"
     if not conductance > 0:
-        raise CheckError(f"enabled conductance {conductance:g} S, pull {factor} x, in {folder}")
+        raise CheckError(f"enabled conductance {conductance:g} S, {run}, in {folder}")
     if not rest <= EVENT_FRACTION * conductance:
         raise CheckError(f"fingers still conduct {rest:.4g} S at the end of the run, above {EVENT_FRACTION:g} x "
-                         f"{conductance:.4g} S, pull {factor} x, in {folder}")
-    return conductance, values[f"delay {index} {factor}"]
+                         f"{conductance:.4g} S, {run}, in {folder}")
+    return conductance, values[f"delay {key}"]
 
 
-def threshold_current(conductance, fingers):
-    """A tenth of what one enabled finger carries at the drain level of the threshold sweep."""
-    return EVENT_FRACTION * conductance / fingers * vth.DRAIN
+def threshold_current(conductance, fingers, drain=THRESHOLD_DRAIN):
+    """A tenth of what one enabled finger carries at the drain level of the threshold sweep.
+
+    Near Vds = 0 the drain current is gds x Vds, so a tenth of the summed gds is a tenth of that
+    current only at a small drain level.
+    """
+    return EVENT_FRACTION * conductance / fingers * drain
 
 
-def _second_gate(cell, output, corner, item, wave_path, conductance, threshold_at):
-    """Gate-source threshold crossing after the enable's middle crossing, and its Vth and current."""
-    edge = "rise" if output.disables_at else "fall"
+def _threshold(corner, item, conductance, threshold_at):
     current = threshold_current(conductance, len(item.devices))
     try:
-        threshold = threshold_at(item.model, corner.temp, item.width, item.length, current)
-    except InputError as error:
+        threshold = threshold_at(item.model, corner.temp, item.width, item.length, current,
+                                 drain=THRESHOLD_DRAIN, section=corner.section)
+    except (InputError, CheckError) as error:
         raise CheckError(f"vth: {error}") from None
     if not math.isfinite(threshold):
         raise CheckError(f"vth gave {threshold} V")
-    wave = read_wave(wave_path, wave_columns(cell, output, item))
+    return threshold, current
 
-    # The source is the higher diffusion of a pMOS and the lower of an nMOS: the edge couples
-    # the node inside the stack past the rail, and the finger then conducts from that node
-    rail, inner = wave[node(cell, item.rail).lower()], wave[node(cell, item.inner).lower()]
-    source = np.maximum(rail, inner) if item.is_pmos else np.minimum(rail, inner)
-    gate_source = wave[node(cell, item.gate).lower()] - source
+
+def _second_gate(cell, output, corner, item, wave_path, threshold):
+    """Crossing of the gate-rail voltage through threshold after the enable's middle crossing.
+
+    The voltage is taken to the rail, not to the finger's own source: the edge couples the node
+    inside the stack past the rail, and a source-based voltage then lags the conductance event.
+    """
+    edge = "rise" if output.disables_at else "fall"
+    wave = read_wave(wave_path, wave_columns(cell, output, item))
+    gate_source = wave[node(cell, item.gate_node).lower()] - wave[node(cell, item.rail).lower()]
     try:
-        second = gate_delay(wave["time"], wave[node(cell, output.enable).lower()],
-                            corner.vdd * cell.library.input_pct[edge] / 100, edge, gate_source, threshold,
-                            item.is_pmos)
+        return gate_delay(wave["time"], wave[node(cell, output.enable).lower()],
+                          corner.vdd * cell.library.input_pct[edge] / 100, edge, gate_source, threshold,
+                          item.is_pmos)
     except CheckError as error:
         raise CheckError(f"{wave_path}: {error}") from None
-    return second, threshold, current
 
 
 def disable_lines(cell, output, corner, outcome, threshold_at):
-    """Gate, agreement and move lines of each disable table."""
+    """Gate lines at every slew, and the agreement and move lines at the largest, of each disable table."""
     lines = []
     try:
         values = read_results(outcome, disable_keys(output))
@@ -726,36 +843,66 @@ def disable_lines(cell, output, corner, outcome, threshold_at):
         values, failure = {}, str(error)
     for index, item in enumerate(output.disables):
         name = f"{output.name}/{output.enable} {item.liberty}"
-        point = _point(cell, item)
-        gate = Line(f"{name} gate Vth", point, "ps", 1e12, failure=failure)
+        last = len(item.slews) - 1
+        gates = [Line(f"{name} gate Vth", _point(cell, slew, item.load), "ps", 1e12, failure=failure)
+                 for slew in item.slews]
+        point = _point(cell, item.slew, item.load)
         agreement = Line(f"{name} pull {item.pull:g} ohm", point, "ps", 1e12, failure=failure)
         move = Line(f"{name} move to {item.pull * PULL_FACTOR:g} ohm", point, "ps", 1e12, failure=failure)
-        lines += [gate, agreement, move]
+        lines += [*gates, agreement, move]
         if failure:
             continue
-        table = item.table * cell.library.time_unit
+        scale = cell.library.time_unit
+
+        # Conductance event of every run
+        events = {}
+        for position, factor in disable_runs(item):
+            try:
+                events[position, factor] = _event(values, f"{index} {position} {factor}", outcome.folder)
+            except CheckError as error:
+                line = move if factor == PULL_FACTOR else gates[position]
+                line.failure = str(error)
+                if (position, factor) == (last, 1):
+                    agreement.failure = move.failure = str(error)
 
         # Stand-alone deck against the table, then the tripled pull
-        try:
-            conductance, delay = _event(values, index, 1, outcome.folder)
-            agreement.judge(table, delay, agreement_verdict(delay, table))
-        except CheckError as error:
-            agreement.failure = move.failure = gate.failure = str(error)
+        if (last, 1) in events:
+            delay = events[last, 1][1]
+            agreement.judge(item.table * scale, delay, agreement_verdict(delay, item.table * scale))
+            if (last, PULL_FACTOR) in events:
+                tripled = events[last, PULL_FACTOR][1]
+                move.judge(delay, tripled, move_verdict(tripled, delay))
+
+        # Threshold from the largest slew's enabled conductance, every run starting from one DC point
+        if (last, 1) not in events:
+            for line in gates:
+                line.failure = line.failure or gates[last].failure
             continue
         try:
-            _, tripled = _event(values, index, PULL_FACTOR, outcome.folder)
-            move.judge(delay, tripled, move_verdict(tripled, delay, ramp_time(cell, output, item)))
+            threshold, current = _threshold(corner, item, events[last, 1][0], threshold_at)
         except CheckError as error:
-            move.failure = str(error)
+            for line in gates:
+                line.failure = line.failure or str(error)
+            continue
 
-        # Threshold crossing of the fingers' gate
-        try:
-            second, threshold, current = _second_gate(cell, output, corner, item, outcome.folder / wave_file(index),
-                                                      conductance, threshold_at)
-            gate.judge(table, second, gate_verdict(table, second))
-            gate.point = f"{point}, Vth {threshold:.4f} V at {current * 1e6:.4g} uA"
-        except CheckError as error:
-            gate.failure = str(error)
+        # Threshold crossing of the fingers' gate at every slew
+        for position, line in enumerate(gates):
+            if line.failure:
+                continue
+            line.point += f", Vth {threshold:.4f} V at {current * 1e9:.4g} nA"
+            try:
+                second = _second_gate(cell, output, corner, item, outcome.folder / wave_file(index, position),
+                                      threshold)
+            except CheckError as error:
+                line.failure = str(error)
+                continue
+            # The check point, the largest slew, holds 20 %; the other slews 30 %, because the head's
+            # gate crossing leads its conductance event by 14 % to 26 % between 0.2 and 0.7 ns
+            table = item.tables[position] * scale
+            line.judge(table, second, gate_verdict(table, second, GATE_BOUND if position == last else SWEEP_BOUND))
+            if not resolves_factor_two(line.verdict):
+                line.note = (f"below {2 * GATE_FLOOR * 1e12:g} ps the {GATE_FLOOR * 1e12:g} ps floor "
+                             f"does not resolve a factor of 2")
     return lines
 
 
@@ -785,24 +932,29 @@ def check(folder, cell=None, workers=None, runs=None):
     lines = []
     for item, output in outputs:
         lines.append(capacitance_line(item, output, corner, outcomes[f"capacitance_{item.name}_{output.name}"]))
+        lines += sense_lines(output)
         lines += disable_lines(item, output, corner, outcomes[f"disable_{item.name}_{output.name}"],
                                vth.threshold_at)
     return lines, runs
 
 
 def format_line(line):
-    if line.failure or line.verdict is None:
+    if isinstance(line.verdict, Sense):
+        values = [line.verdict.found, line.verdict.expected, "-", "-"]
+    elif line.failure or line.verdict is None:
         values = ["-"] * 4
     else:
         values = [f"{value * line.scale:.6g}" for value in
                   (line.table, line.second, line.second - line.table, line.verdict.limit)]
     status = "pass" if line.passed else ("fail: " + line.failure if line.failure else "miss")
+    if line.note:
+        status += f" ({line.note})"
     unit = f" {line.unit}" if line.unit else ""
-    return (f"{line.figure:<36} {line.point:<48} " + " ".join(f"{value:>12}" for value in values)
+    return (f"{line.figure:<40} {line.point:<52} " + " ".join(f"{value:>14}" for value in values)
             + f"{unit}  {status}")
 
 
-HEADING = (f"{'figure':<36} {'point':<48} {'table':>12} {'second':>12} {'difference':>12} {'bound':>12}"
+HEADING = (f"{'figure':<40} {'point':<52} {'table':>14} {'second':>14} {'difference':>14} {'bound':>14}"
            "     verdict")
 
 

@@ -57,8 +57,8 @@ while si < length(slews)
     destroy all
 
     * Disable: channel conductance of the enable-driven fingers, the output under the pull
-    * Their current is no event: the edge couples the pull's few uA into the stack through
-    * the fingers' gate overlap, so it dips below a tenth while the fingers are fully on.
+    * Their current is no event: the edge couples more than the pull's current into the stack
+    * through the fingers' gate overlap, so it dips below a tenth while they are fully on.
     alter @@vholdgate[pulse] = [ 0 0 @release 1e-12 1e-12 1 2 ]
     alter rpull = @pull
     alter @@vin[pulse] = [ @enabled @disabled 2e-11 $&ramp $&ramp 1 2 ]

@@ -16,6 +16,7 @@ from ilex_ager.errors import CheckError, InputError
 from ilex_ager.spice import Job, number, read_results, run_one, template
 
 SECTION        = "tt"
+SECTIONS       = ("tt", "ss", "ff", "sf", "fs")
 DRAIN          = 0.05
 STEP           = 1e-3
 CURRENT_SQUARE = 1e-6
@@ -51,12 +52,14 @@ DEVICES = {
 
 @dataclass(frozen=True)
 class Request:
-    device: str
-    temp:   float
-    width:  float
-    length: float
-    shifts: tuple
-    target: float = None
+    device:  str
+    temp:    float
+    width:   float
+    length:  float
+    shifts:  tuple
+    target:  float = None
+    drain:   float = DRAIN
+    section: str = SECTION
 
     @property
     def sign(self):
@@ -96,15 +99,20 @@ def refusal(device):
     return f"{taken}, not the kit device '{device}'"
 
 
-def request(device, temp, width=None, length=None, shifts_mv=None, current=None):
-    """A checked vth request; widths and lengths in µm, shifts in mV, the current in A."""
+def request(device, temp, width=None, length=None, shifts_mv=None, current=None, drain=DRAIN, section=SECTION):
+    """A checked vth request; widths and lengths in µm, shifts in mV, the current in A, |Vd| in V."""
     if device not in DEVICES:
         raise InputError(refusal(device))
-    for name, value in (("temperature", temp), ("W", width), ("L", length), ("current", current)):
+    for name, value in (("temperature", temp), ("W", width), ("L", length), ("current", current),
+                        ("drain", drain)):
         if value is not None and not math.isfinite(value):
             raise InputError(f"{name} must be a finite number, not {value:g}")
     if current is not None and not current > 0:
         raise InputError(f"current must be above 0 A, not {current:g}")
+    if not 0 < drain <= DRAIN:
+        raise InputError(f"|Vd| must lie above 0 and at most {DRAIN:g} V, not {drain:g}")
+    if section not in SECTIONS:
+        raise InputError(f"unknown model section '{section}' (known: {', '.join(SECTIONS)})")
     if not TEMP_MIN <= temp <= TEMP_MAX:
         raise InputError(f"temperature {temp:g} C is outside {TEMP_MIN:g} to {TEMP_MAX:g} C")
 
@@ -128,7 +136,8 @@ def request(device, temp, width=None, length=None, shifts_mv=None, current=None)
         if not 0 < shift < supply_mv:
             raise InputError(f"a shift must lie above 0 and below {supply_mv:g} mV, not {shift:g}")
     return Request(device, float(temp), float(width), float(length),
-                   tuple(shift * 1e-3 for shift in shifts_mv), None if current is None else float(current))
+                   tuple(shift * 1e-3 for shift in shifts_mv), None if current is None else float(current),
+                   float(drain), section)
 
 
 # ------------------------------------------------------------------------------
@@ -157,8 +166,8 @@ def netlist(item):
 
 def _deck(item, title, body):
     return template("vth.sp").substitute(
-        title=title, models=kit.device_models(), section=SECTION, netlist=NETLIST,
-        temp=number(item.temp), drain=number(item.sign * DRAIN), subcircuit=SUBCIRCUIT, body=body)
+        title=title, models=kit.device_models(), section=item.section, netlist=NETLIST,
+        temp=number(item.temp), drain=number(item.sign * item.drain), subcircuit=SUBCIRCUIT, body=body)
 
 
 def sweep_file(index):
@@ -174,7 +183,7 @@ def sweep_job(item):
             index=index, shift=number(shift), subcircuit=SUBCIRCUIT,
             parameter=kit.shift_parameter_name(INSTANCE), stop=number(item.sweep_stop(shift)),
             step=number(item.sign * STEP), file=sweep_file(index)).rstrip())
-    title = f"{item.device} gate sweeps, {SECTION}, {item.temp:g} C"
+    title = f"{item.device} gate sweeps, {item.section}, {item.temp:g} C"
     deck = _deck(item, title, "\n".join(body))
     return Job(f"vth_{item.device}", deck, {NETLIST: netlist(item)},
                sum(item.sweep_points(shift) for shift in levels))
@@ -182,7 +191,7 @@ def sweep_job(item):
 
 def point_job(item, gate):
     body = template("vth_point.sp").substitute(gate=number(gate)).rstrip()
-    title = f"{item.device} operating point at {gate:.6f} V, {SECTION}, {item.temp:g} C"
+    title = f"{item.device} operating point at {gate:.6f} V, {item.section}, {item.temp:g} C"
     return Job(f"vth_point_{item.device}", _deck(item, title, body), {NETLIST: netlist(item)}, 1)
 
 
@@ -323,12 +332,14 @@ def measure(item):
         return evaluate(item, run_one(sweep_job(item), root))
 
 
-def threshold_at(device, temp, width, length, current):
-    """Signed Vgs where |Id| reaches current at |Vd| = DRAIN, from one fresh sweep.
+def threshold_at(device, temp, width, length, current, drain=DRAIN, section=SECTION):
+    """Signed Vgs where |Id| reaches current at |Vd| = drain, from one fresh sweep.
 
-    Temperature in C, W and L in µm, the current in A.
+    Temperature in C, W and L in µm, the current in A, the drain level in V, the model
+    section of the corner (tt, ss, ff, sf, fs).
     """
-    return measure(request(device, temp, width, length, shifts_mv=(), current=current)).fresh
+    return measure(request(device, temp, width, length, shifts_mv=(), current=current, drain=drain,
+                           section=section)).fresh
 
 
 def operating_point(item, gate):
@@ -346,8 +357,8 @@ def operating_point(item, gate):
 
 def report(result):
     item = result.request
-    lines = [f"vth: {item.device}, {SECTION}, {item.temp:g} C, W {item.width:g} um, L {item.length:g} um, "
-             f"|Vd| {DRAIN:g} V, |Id| {item.current * 1e6:.4f} uA, {STEP * 1e3:g} mV steps",
+    lines = [f"vth: {item.device}, {item.section}, {item.temp:g} C, W {item.width:g} um, L {item.length:g} um, "
+             f"|Vd| {item.drain:g} V, |Id| {item.current * 1e6:.4f} uA, {STEP * 1e3:g} mV steps",
              f"  {'shift (mV)':>10}  {'Vth (V)':>10}  {'recovered (mV)':>14}  {'difference (mV)':>15}  "
              f"within {BOUND * 1e3:g} mV",
              f"  {0:>10g}  {result.fresh:>10.6f}"]

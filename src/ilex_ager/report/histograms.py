@@ -123,7 +123,7 @@ def outside(values):
     return (sum(value < -BIN_LIMIT for value in values), sum(value > BIN_LIMIT for value in values))
 
 
-def plot(errors, corner, folder, csv_name, run):
+def plot(errors, corner, folder, csv_name, run, classes=CLASSES, generator=GENERATOR):
     """One histogram PNG per arc class in folder; returns the paths written."""
     try:
         from matplotlib import style
@@ -140,7 +140,7 @@ def plot(errors, corner, folder, csv_name, run):
 
     edges = [-BIN_LIMIT + BIN_WIDTH * step for step in range(2 * BIN_LIMIT // BIN_WIDTH + 1)]
     written = []
-    for table in CLASSES:
+    for table in classes:
         values = errors[table]
         below, above = outside(values)
 
@@ -167,7 +167,7 @@ def plot(errors, corner, folder, csv_name, run):
                 axes.text(0.98, 0.95, "\n".join(notes), transform=axes.transAxes,
                           ha="right", va="top", fontsize=8, color="0.3")
 
-            figure.text(0.01, 0.015, f"{GENERATOR} on {csv_name}, run {run}", fontsize=6, color="0.4")
+            figure.text(0.01, 0.015, f"{generator} on {csv_name}, run {run}", fontsize=6, color="0.4")
 
             path = folder / f"kit_error.{corner}.{table}.png"
             try:

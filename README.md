@@ -253,25 +253,28 @@ transition are then measured as for any other edge, with the same settle runs an
 step.
 
 A released output floats and never crosses 50 %, so the disable delay is read in
-the output stage. A 300 kΩ pull from Z to the other rail gives the enabled fingers
-a defined operating point, and the enabled driver holds Z within 0.23 % (from 0)
-and 0.72 % (from 1) of its rail, where the deck stops the cell above 1 %. The delay
-runs from the TE_B crossing to the last downward crossing of 10 % of the enabled
-channel conductance (BSIM4 `gds`) summed over the output-stage fingers whose gates
-the enable path drives. The fingers are found in the netlist as those between the
-rail and the output stack whose gate is TE_B or a net driven only by devices that
-TE_B gates. Fingers that A drives are no event, because Z and the node inside the
-stack keep charging through them under the pull.
+the output stage. The delay runs from the TE_B crossing to the last downward
+crossing of 10 % of the enabled channel conductance (BSIM4 `gds`) summed over the
+output-stage fingers whose gates the enable path drives. The fingers are found in
+the netlist as those between the rail and the output stack whose gate is TE_B or a
+net driven only by devices that TE_B gates. Fingers that A drives are no event,
+because Z and the node inside the stack keep charging through them under a pull.
+A 3 MΩ pull from Z to the other rail sets the enabled operating point, and the
+enabled driver holds Z within 0.023 % (from 0) and 0.072 % (from 1) of its rail,
+where the deck stops the cell above 1 %.
 
-The conductance is read rather than the drain current that the plan names, because
-the pull's enabled current is only 6 µA and the TE_B edge couples about as much
-into the head's node a_320_309# through the fingers' gate overlap. The head
-current fell below 10 % within 75 ps of the start of a 0.4665 ns edge, while
-|Vgs| was still 1.63 V, and a grid search on that reading gave −322 ps and +35 ps at neighbouring
-slews. The conductance falls with the gate alone. Disable delays from 1 are
-negative at slow slews, as in the kit's table, because the head fingers are gated
-by TE_B itself and turn off before it reaches 50 %. The plan's wording stands on
-the pending list until its review changes it.
+The conductance is read rather than the drain current that the plan names, and the
+pull is weak, for two measured reasons. The TE_B edge couples more than a pull's
+few µA into the head's node a_320_309# through the fingers' gate overlap, so with
+a 300 kΩ pull the head current fell below 10 % within 75 ps of the start of a
+0.4665 ns edge while |Vgs| was still 1.63 V, and a grid search on that reading gave
+−322 ps and +35 ps at neighbouring slews. The conductance falls with the gate, but
+a pull's current raises the fingers' Vds as it falls, so at 300 kΩ the head's event
+sat 36 ps earlier at 1.5 ns than without a pull. At 3 MΩ it moves by 0.6 ps when
+the pull is three times weaker. Disable delays from 1 are negative at slow slews,
+as in the kit's table, because the head fingers are gated by TE_B itself and turn
+off before it reaches 50 %. The plan's wording stands on the pending list until
+its review changes it.
 
 The Z capacitance is charge over swing at Z, driven by a 0.1 ns ramp, with TE_B
 high and A in the state that gives the larger mean (A = 1). `manifest.toml`
@@ -287,22 +290,34 @@ checks and their bounds are given in the table below.
 | Figure | Second simulation | Bound |
 |---|---|---|
 | Z capacitance with the driver off | mean AC capacitance at Z over a bias sweep of 0 to 1.8 V in 36 steps, same state | 5 % |
-| disable delay at the largest slew and smallest load of each table | time at which the fingers' gate-source voltage crosses that device's constant-current threshold from `vth`, taken at 10 % of the current one enabled finger carries at \|Vd\| = 0.05 V; the source is the higher diffusion of a pMOS and the lower of an nMOS, because the edge couples the node inside the stack past the rail | 20 % of the second value |
-| the same point with the pull three times weaker | change of the disable delay | 5 % of the input's full-swing ramp |
-| the stand-alone deck against the table at that point | disable delay with the committed pull | 0.5 % or 0.1 ps |
+| disable delay at the largest slew and smallest load of each table | time at which the fingers' gate-source voltage (to their rail, at the inner gate after a pMOS's dvth source) crosses that device's constant-current threshold from `vth` at the corner's models, taken at 10 % of the current one enabled finger carries at \|Vd\| = 1 mV | 20 % of the second value or 2 ps |
+| the same at every other slew of the table, smallest load | the same | 30 % of the second value or 2 ps |
+| the largest slew with the pull three times weaker | change of the disable delay | 5 % of the delay or 1 ps |
+| the stand-alone deck against the table at the largest slew | disable delay with the committed pull | 0.5 % or 0.1 ps |
+| timing senses of the enable and disable groups | against the `three_state` function | exact |
 
-The threshold current follows from the reading: in the linear region the current
-at a small drain voltage is the conductance times that voltage, so 10 % of the
-conductance is 10 % of the current at |Vd| = 0.05 V. It is 4.33 µA a foot finger
-(threshold 0.8587 V, which is also 1 µA × W/L) and 1.28 µA a head finger (0.9637 V).
-At 1.5 ns and 5.7 fF the hand runs gave 67.18 ps against 63.70 ps from 0 and
-−86.13 ps against −88.53 ps from 1 (5.5 % and 2.7 %). 20 % catches a table doubled
-or halved (50 % or more) and a swap of the two tables (their signs differ). The
-threefold pull moved the delay from 0 by 0.1 ps and from 1 by 30.3 ps at that
-point (−86.13 to −55.79 ps, 1.2 % of the 2.5 ns ramp), because a weaker pull lowers
-the enabled Vds from 13 to 4 mV and the head fingers leave the linear region later
-as Z droops. Read at the data fingers instead, the delay moved from 653 to 2,716 ps
-for a threefold pull at a 16.7 ps ramp.
+The threshold current follows from the reading: near Vds = 0 the current is the
+conductance times Vds, so 10 % of the conductance is 10 % of the current at
+|Vd| = 1 mV. It is 86.85 nA a foot finger (threshold 0.8330 V) and 25.72 nA a head
+finger (−0.9402 V). At the largest slew, 1.5 ns and 5.7039 fF, the table gives
+67.05 ps against 66.18 ps from 0 and −50.87 ps against −55.86 ps from 1 (1.3 % and
+8.9 %). 20 % catches a table doubled or halved (50 % or more) and a swap of the two
+tables (their signs differ). At the other slews the head's gate crossing leads its
+conductance event by 13.8 % to 25.7 % where the 2 ps floor does not govern (worst
+21.5 % at 0.282 ns), so the sweep's bound is 30 %, which still catches a doubled
+or halved table. Below 4 ps (the head's four fastest slews) the 2 ps floor cannot
+resolve a factor of 2, and the command's report says so on each such line. The
+threefold pull moved the delay from 0 by 0.01 ps and from 1 by 0.59 ps. Read at the
+data fingers instead, the delay moved from 653 to 2,716 ps for a threefold pull at
+a 16.7 ps ramp.
+
+The disable tables describe the driver, not the output under a load, so they stand
+far from the kit's tables, whose event the kit does not document: at the kit's 49
+points the median error is 40.2 % from 0 and 102.4 % from 1 (the kit has 47.61 ps
+and 41.36 ps at 10 ps and 5.7 fF, against 22.68 ps and 0.09 ps here).
+`python -m ilex_ager.report.disable` computes these figures and draws their
+histograms beside the others (`make figures`). Sign-off's kit median leaves the
+disable tables out, and pooled with its points they give 10.89 % (limit 25 %).
 
 Every netlist is a subcircuit with a `dvth_<device>` parameter per pMOS, driving a
 DC source in series with its gate. The defaults are zero for fresh cells.
