@@ -831,7 +831,7 @@ who had no part in the work, then read commit 0381a2d against the specification,
 the plan and the plan's review, in a clone, with at most two ngspice processes.
 The findings take the numbers after the plan's record, finding 26 of the plan's
 ageing review among them, and are given in the table below. Findings 36 to 42 are
-the reviewer's, and the fixes were made in the commit after 2f48a9a.
+the reviewer's, and their fixes are in commit 3f5854a.
 
 .. list-table::
    :header-rows: 1
@@ -973,3 +973,15 @@ charge over swing for ramps of 16.7 ps to 2.5 ns and 6.211 fF as the AC mean; th
 Liberty meaning of the disable cell_rise and cell_fall matched OpenSTA's reader; a
 disabled Z stayed within 2.9 mV of mid-rail from 25 to 150 °C. The reviewer did not
 run ``.ci/run`` or the whole test suite.
+
+The committed libraries were probed for this review, outside the repository, with
+decks written apart from the project's (each edge from DC, ebufn_4's enable edges
+from Z held at the other rail by a conductance released 20 ps before TE_B moves, a
+maximum step of 1 ps or less) at random log-uniform points that no grid holds (seed
+55813, five slews by five loads a timing group, every side state of each sense,
+2,500 values over the 25 groups of the seven cells, ebufn_4's disable group left
+out). None was over the sign-off bound. The worst was 0.443 of the bound, a21oi_2
+B1 to Y cell_fall at 1.31794 ns and 4.752 fF (31.42 ps in the library against
+32.31 ps), and the worst of ebufn_4's enable group was 0.104 of it. Every output
+crossed 50 % once and ended within 0.13 mV of its rail, and the six worst points
+agreed within 0.01 ps when run again with a 0.1 ps step.

@@ -80,10 +80,7 @@ def disable_points(own_path, kit_path):
 
 def disable_errors(points):
     """Signed error in % per disable class, (own - kit) / |kit|."""
-    errors = {name: [] for name in CLASSES_DISABLE}
-    for point in points:
-        errors[point.table].append((point.own - point.kit) / abs(point.kit) * 100)
-    return errors
+    return signed_errors(points, CLASSES_DISABLE)
 
 
 # ------------------------------------------------------------------------------

@@ -91,13 +91,13 @@ def read_reference(path, left_out=None):
     return points
 
 
-def signed_errors(points):
+def signed_errors(points, classes=CLASSES):
     """Signed error in % of every point, (own - kit) / |kit|, per arc class in file order.
 
     The kit ships negative delays at slow slews and small loads (a21oi_2 B1 to Y), so the
     error is taken over the kit value's size and keeps the sign of own - kit.
     """
-    errors = {table: [] for table in CLASSES}
+    errors = {table: [] for table in classes}
     for point in points:
         errors[point.table].append((point.own - point.kit) / abs(point.kit) * 100)
     return errors

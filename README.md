@@ -33,7 +33,7 @@ tests need.
 
 The commands below are written as `ilex-ager`, which is on PATH once the
 environment is active (`. .venv/bin/activate`). Without it, call
-`.venv/bin/ilex-ager`. The test suite took 685 s for 351 tests on two cores
+`.venv/bin/ilex-ager`. The test suite took 763 s for 669 tests on two cores
 (section 6).
 
 CI runs `.ci/run`, which installs into a fresh environment, runs the tests,
@@ -139,8 +139,8 @@ to three doubled-grid runs each) took 10,172.5 CPU-s of ngspice, 535 CPU-s a tab
 or 231 CPU-s a side state, and 1,841 s wall on seven workers (`make grids JOBS=7`
 on the decks of commit ba645c7). The grids it wrote for clkinv_8 and a21oi_2 equal
 those of the earlier search. The two tables of ebufn_4 (3 side states) were
-searched alone, with `--only sky130_fd_sc_hd__ebufn_4`, in 424.7 CPU-s and 173 s
-wall on six workers, and the search kept the tables of the other cells. The committed grids and libraries are made again with:
+searched alone, with `--only sky130_fd_sc_hd__ebufn_4`, in 453.6 CPU-s and 175 s
+wall on four workers (commit 3f5854a), and the search kept the tables of the other cells. The committed grids and libraries are made again with:
 
     make grids CORNER=tt_1v80_25C
     make libraries CORNER=tt_1v80_25C
@@ -365,13 +365,15 @@ The figures below name the run that made them.
 
 | Figure | Value | Run |
 |---|---|---|
-| Kit median error of delays and slews, tt_1v80_25C, plain netlists, seven cells | 10.77 % (limit 25 %) | `signoff run signoff/ilex.toml` on the libraries of commit 0381a2d |
+| Kit median error of delays and slews, tt_1v80_25C, plain netlists, seven cells | 10.77 % (limit 25 %) | `signoff run signoff/ilex.toml` on the libraries of commits 0381a2d and 3f5854a alike |
 | Worst delay or slew error against sign-off's ngspice runs, seven cells | 0.48 of the bound (ebufn_4 TE_B to Z three_state_enable rise_transition at a grid point of 282.3 ps and 6.583 fF, 78.06 ps against 79.96 ps), 218 of 218 items passed | the same run, report of the arcs check |
 | Kit median error and arcs check, six cells | 10.87 %, worst 0.44 of the bound (fa_1 B to SUM rise_transition at a grid point, 40.55 ps against 41.46 ps) | `signoff run signoff/ilex.toml` on the libraries of commit c17bfe0 |
 | ebufn_4 Z capacitance with the driver off, A = 1 | 6.181 fF against 6.211 fF as the mean AC capacitance over 0 to 1.8 V (0.5 %, bound 5 %) | `python -m ilex_ager.char.second build/tt_1v80_25C` after `make libraries` on the code of commit 0381a2d |
-| ebufn_4 disable delay against the gate crossing, 1.5 ns and 5.7039 fF | 67.18 ps against 63.70 ps from 0 (foot, threshold 0.8587 V at 4.33 µA), −86.13 ps against −88.53 ps from 1 (head, −0.9637 V at 1.276 µA), bound 20 % | the same run |
-| ebufn_4 disable delay with the pull three times weaker, same point | 67.18 to 67.09 ps from 0, −86.13 to −55.79 ps from 1 (bound 125 ps, 5 % of the 2.5 ns ramp) | the same run |
-| Grid search of ebufn_4 alone | 424.7 CPU-s of ngspice, 173 s wall on six workers | `ilex-ager char cells.toml --corner tt_1v80_25C -o build/refine/tt_1v80_25C --refine --grids src/ilex_ager/grids/tt_1v80_25C.toml --only sky130_fd_sc_hd__ebufn_4 --jobs 6` on the code of commit 0381a2d |
+| ebufn_4 disable delay against the gate crossing, 1.5 ns and 5.7039 fF | 67.05 ps against 66.18 ps from 0 (foot, threshold 0.8330 V at 86.85 nA), −50.87 ps against −55.86 ps from 1 (head, −0.9402 V at 25.72 nA), bound 20 % or 2 ps | `python -m ilex_ager.char.second build/tt_1v80_25C` after `make libraries` on the code of commit 3f5854a |
+| ebufn_4 disable delay against the gate crossing, the nine other slews at 5.7039 fF | worst 2.26 ps from the head at 0.282 ns (−8.25 against −10.51 ps, bound 3.15 ps), worst 0.76 ps from the foot; 27 of 27 lines pass | the same run |
+| ebufn_4 disable delay with the pull three times weaker, 1.5 ns and 5.7039 fF | 67.05 to 67.04 ps from 0, −50.87 to −50.29 ps from 1 (bounds 3.35 ps and 2.54 ps) | the same run |
+| ebufn_4 disable tables against the kit's at its 49 points | median 40.22 % from 0 (worst −55.88 %), 102.40 % from 1 (worst −346.20 %); all classes pooled with sign-off's points 10.89 % over 12,246 points | `make figures` on the libraries of commit 3f5854a |
+| Grid search of ebufn_4 alone | 453.6 CPU-s of ngspice, 175 s wall on four workers | `ilex-ager char cells.toml --corner tt_1v80_25C -o build/refine/tt_1v80_25C --refine --grids src/ilex_ager/grids/tt_1v80_25C.toml --only sky130_fd_sc_hd__ebufn_4 --jobs 4` on the code of commit 3f5854a |
 | Kit median error of delays and slews, tt_1v80_25C, plain netlists, clkinv_8 and a21oi_2 | 9.41 % (limit 25 %) | `.ci/run` on commit 10d9a30 under `taskset -c 0,1`, sign-off figure `kit_median_error_tt_1v80_25C_plain_pct` |
 | Worst delay or slew error against sign-off's ngspice runs, clkinv_8 and a21oi_2 | 0.34 of the bound (clkinv_8 A to Y rise between grid points, 42.93 ps against 43.68 ps) | the same run, report of the arcs check |
 | ngspice CPU time per table point, one pulse a point with a 5 ps step (commit aa8d94a) | 0.195 CPU-s (962 points in 4 arc decks, 187.2 CPU-s, model loads included) | `bench/char_cpu.sh aa8d94a 926fc7d 8` on commit 25fd11b, both on the committed grids |
@@ -380,6 +382,11 @@ The figures below name the run that made them.
 | CI wall time on 8 cores | 327 s | `.ci/run` on commit 73f82d3 |
 | CI wall time on 2 cores | 351 s | `.ci/run` on commit c3b2fed under `taskset -c 0,1` |
 | vth, largest recovered-shift difference, four devices at 125 °C, shifts of 10, 30 and 50 mV | below 0.005 µV (printed as +0.00000 mV on every device; bound 1 mV) | the same run |
+| CI wall time on 2 cores, CI sample of clkinv_8, ebufn_4 and o2bb2ai_1 (16 side states) | 1,221 s (limit 3,600 s) | `.ci/run` in a fresh clone of commit 3f5854a under `taskset -c 0,1`, with `CI=true` and an empty HOME |
+| Test suite wall time on 2 cores | 763 s for 669 tests | the same run |
+| Characterisation of the CI sample on 2 cores | 312 s wall, 559.4 CPU-s of ngspice, 1,946 table points (0.265 CPU-s a point with model loads) | the same run |
+| Second simulations of ebufn_4 in CI, and sign-off | 27 of 27 lines pass; kit median 10.77 %, 218 of 218 arcs items passed | the same run |
+| vth, largest recovered-shift difference, five devices at 125 °C (the four pMOS and nfet_01v8), shifts of 10, 12.3456, 30 and 50 mV | 0.18 µV (pfet_01v8 at the 12.3456 mV shift; nfet_01v8 0.06 µV; bound 1 mV) | the same run |
 | CI wall time on 2 cores, CI sample of clkinv_8, a21oi_2 and o2bb2ai_1 | 1,168 s (limit 3,600 s) | `.ci/run` in a fresh clone of commit 9963fe8 under `taskset -c 0,1`, with `CI=true` and an empty HOME |
 | Test suite wall time on 2 cores | 685 s for 351 tests | the same run |
 | Characterisation of the CI sample on 2 cores | 372 s wall, 682.8 CPU-s of ngspice, 2,399 table points (0.270 CPU-s a point with model loads) | the same run |
@@ -390,8 +397,9 @@ The figures below name the run that made them.
 
 The kit median error of the seven-cell libraries per arc class is given in the
 table below, from `signoff run signoff/ilex.toml` on the libraries of commit
-0381a2d (sign-off figure `kit_median_error_tt_1v80_25C_plain_pct` 10.77 %, limit
-25 %). The medians are those that `make figures` printed from that run's reference
+3f5854a (sign-off figure `kit_median_error_tt_1v80_25C_plain_pct` 10.77 %, limit
+25 %), and for the disable tables from `python -m ilex_ager.report.disable` in the
+same `make figures`. The medians are those that `make figures` printed from that run's reference
 CSV, and each class has its histogram in `doc/figures/`. The reference CSV holds no
 three_state_disable entries, because sign-off does not simulate them. The error of a point is
 (own − kit) / |kit|, because the kit ships negative delays for a21oi_2 B1 to Y.
@@ -403,8 +411,11 @@ three_state_disable entries, because sign-off does not simulate them. The error 
 | rise_transition | 9.47 % | 3,037 | `doc/figures/kit_error.tt_1v80_25C.rise_transition.png` |
 | fall_transition | 9.92 % | 3,037 | `doc/figures/kit_error.tt_1v80_25C.fall_transition.png` |
 | all four | 10.77 % | 12,148 | |
+| three_state_disable cell_rise (0 to Z) | 40.22 % | 49 | `doc/figures/kit_error.tt_1v80_25C.disable_cell_rise.png` |
+| three_state_disable cell_fall (1 to Z) | 102.40 % | 49 | `doc/figures/kit_error.tt_1v80_25C.disable_cell_fall.png` |
 
-In the same run the arcs check passed 218 of 218 items. Its worst delay or slew
+In the sign-off run on commit 0381a2d the arcs check passed 218 of 218 items, and
+on commit 3f5854a, whose ebufn_4 differs in its disable tables only, likewise. Its worst delay or slew
 was 0.48 of the bound, ebufn_4's enable rise_transition at a grid point of 282.3 ps
 and 6.583 fF, 78.06 ps in the table against 79.96 ps. At that point the enable
 cell_rise was 152.3 ps against sign-off's 149.3 ps. The table starts the enable
@@ -419,7 +430,7 @@ start the edge and not in the step.
 
 The points of each table whose delay and transition came from different side
 states are counted in the table below, from `manifest.toml` of `make libraries` on
-the grids of commit c17bfe0, and for ebufn_4 on those of commit 0381a2d.
+the grids of commit c17bfe0, and for ebufn_4 on those of commit 3f5854a.
 
 | Table | Sense | Side states | Points | Rise split | Fall split |
 |---|---|---|---|---|---|
@@ -458,7 +469,7 @@ two runs of the bench were made one after the other for that reason), so only th
 bench's ratio compares two methods.
 
 The grid search, `make grids JOBS=7` on the decks of commit ba645c7 and for ebufn_4
-the search of commit 0381a2d, simulated every edge midpoint and cell centre of each
+the search of commit 3f5854a, simulated every edge midpoint and cell centre of each
 final grid. Its worst errors between points are given in the table below, as they
 stand in `src/ilex_ager/grids/tt_1v80_25C.toml`. The TE_B table of ebufn_4 holds its
 enable and disable tables on one grid.
