@@ -20,7 +20,7 @@ EBUFN   = ROOT / "libraries" / "tt_1v80_25C" / "sky130_fd_sc_hd__ebufn_4.lib"
 
 def test_own_table_read_between_its_points_at_the_kit_points():
     points = disable.disable_points(OWN, KIT)
-    # Centre of the own grid, then 0.8 of the way in slew and half way in load, by hand
+    # Bilinear values: the own grid's centre, then 0.8 of the way in slew and half way in load
     assert [(point.table, round(point.own, 9), point.kit) for point in points] == [
         ("disable_cell_rise", 27.5, 25.0), ("disable_cell_rise", 35.0, 40.0),
         ("disable_cell_fall", -18.5, -20.0), ("disable_cell_fall", -31.4, -10.0)]
