@@ -340,3 +340,56 @@ def test_characterised_buffer(three_state_char):
                   if timing.attribute("timing_type") == "three_state_disable"]
     rise = disable.group("cell_rise", "delay_2x2").complex("values")
     assert (rise > 0).all() and (rise[1] > rise[0]).all()
+
+
+# ------------------------------------------------------------------------------
+# Load index of a three-state output
+# ------------------------------------------------------------------------------
+
+OWN     = 0.006180889
+SHIPPED = 0.005204
+
+
+def ebufn_plan(index_2):
+    return char_run.ArcPlan(EBUFN, "Z", "A", [], char_run.grids.Grid([0.01, 1.5], list(index_2)))
+
+
+def test_deck_places_each_index_less_the_written_capacitance():
+    plan = ebufn_plan([0.006680789, 0.2259169])
+    assert char_run.own_load(plan, OWN, SimpleNamespace(capacitance={"Z": SHIPPED}), False) == ""
+    assert plan.own == OWN and plan.grid.index_2 == [0.006680789, 0.2259169]
+    assert plan.placed([0.006680789, 0.2259169]) == [pytest.approx(0.0004999), pytest.approx(0.219736011)]
+
+
+def test_search_starts_from_the_shipped_external_loads_plus_the_written_capacitance():
+    # The shipped index 0.0057039 holds the kit's 0.005204 of Z, so its external load is 0.4999 fF
+    plan = ebufn_plan([0.0057039, 0.22494])
+    assert char_run.own_load(plan, OWN, SimpleNamespace(capacitance={"Z": SHIPPED}), True) == ""
+    assert plan.grid.index_2 == [0.006680789, 0.2259169]
+    assert plan.placed(plan.grid.index_2)[0] == pytest.approx(0.0004999)
+
+
+@pytest.mark.parametrize("least, refused", [(OWN * 1.0001, False), (OWN, True), (OWN * 0.9999, True), (0.0057039, True)])
+def test_index_at_or_below_the_written_capacitance_is_refused(least, refused):
+    message = char_run.own_load(ebufn_plan([least, 0.2]), OWN, SimpleNamespace(capacitance={"Z": SHIPPED}), False)
+    assert bool(message) is refused
+    if refused:
+        assert message == (f"{EBUFN}/Z/A: load index {least:g} is not above the written capacitance {OWN:g} of Z, "
+                           f"which the index of a three-state output holds")
+
+
+def test_ordinary_output_places_the_index_itself():
+    plan = char_run.ArcPlan("sky130_fd_sc_hd__clkinv_8", "Y", "A", [], char_run.grids.Grid([0.01], [0.0005]))
+    assert plan.placed([0.0005, 0.1]) == [0.0005, 0.1]
+
+
+def test_characterised_buffer_places_the_external_loads(three_state_char):
+    # The small grid's loads 0.01118089 and 0.05618089 pF hold the 0.006180889 pF of Z
+    library = parse_library(three_state_char / f"{EBUFN}.lib")
+    own = float(library.groups("cell")[0].group("pin", "Z").attribute("capacitance"))
+    for pin in ("A", "TE_B"):
+        deck = (three_state_char / "runs" / f"arc_{EBUFN}_Z_{pin}" / "deck.sp").read_text()
+        (line,) = [line for line in deck.splitlines() if line.startswith("compose loads values")]
+        placed = [float(word) for word in line.split()[3:]]
+        assert placed == [pytest.approx((0.01118089 - own) * 1e-12), pytest.approx((0.05618089 - own) * 1e-12)]
+        assert placed[0] == pytest.approx(0.005e-12, rel=1e-5)

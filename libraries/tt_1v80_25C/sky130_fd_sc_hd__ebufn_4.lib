@@ -1,6 +1,6 @@
 library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
     technology (cmos) ;
-    comment : "Made by ilex-ager 0.1.0 char --corner tt_1v80_25C from its own ngspice runs (ngspice-45), grids tt_1v80_25C.toml. Every input edge is a straight ramp from rail to rail, as the shipped driver waveform ramp is, and a slew index is the time between the slew thresholds of that ramp" ;
+    comment : "Made by ilex-ager 0.1.0 char --corner tt_1v80_25C from its own ngspice runs (ngspice-45), grids tt_1v80_25C.toml. Every input edge is a straight ramp from rail to rail, as the shipped driver waveform ramp is, and a slew index is the time between the slew thresholds of that ramp. The load index of a three-state output's tables is the whole capacitance of the net it drives, its own written capacitance included, which OpenSTA adds to the net" ;
     delay_model : "table_lookup" ;
     time_unit : "1ns" ;
     voltage_unit : "1V" ;
@@ -31,17 +31,17 @@ library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
     voltage_map ("VNB", 0.0) ;
     voltage_map ("VPB", 1.8) ;
     voltage_map ("VPWR", 1.8) ;
+    lu_table_template ("delay_10x10") {
+        variable_1 : input_net_transition ;
+        variable_2 : total_output_net_capacitance ;
+        index_1 ("1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0") ;
+        index_2 ("1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0") ;
+    }
     lu_table_template ("delay_10x13") {
         variable_1 : input_net_transition ;
         variable_2 : total_output_net_capacitance ;
         index_1 ("1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0") ;
         index_2 ("1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 11.0, 12.0, 13.0") ;
-    }
-    lu_table_template ("delay_8x10") {
-        variable_1 : input_net_transition ;
-        variable_2 : total_output_net_capacitance ;
-        index_1 ("1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0") ;
-        index_2 ("1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0") ;
     }
     cell ("sky130_fd_sc_hd__ebufn_4") {
         area : 16.2656 ;
@@ -88,58 +88,66 @@ library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
             function : "(A)" ;
             three_state : "(TE_B)" ;
             capacitance : 0.006180889 ;
-            max_capacitance : 0.22494 ;
+            max_capacitance : 0.2259169 ;
             timing () {
                 related_pin : "A" ;
                 timing_sense : positive_unate ;
                 timing_type : combinational ;
-                cell_rise ("delay_8x10") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.075371, 1.5") ;
-                    index_2 ("0.0057039, 0.00614323, 0.00658256, 0.007793945, 0.00900533, 0.01234552, 0.0156857, 0.0341057, 0.0848957, 0.22494") ;
-                    values ("0.086849, 0.0888065, 0.0907479, 0.0960727, 0.101333, 0.115606, 0.129642, 0.204558, 0.405439, 0.95467", \
-                        "0.0916743, 0.0936293, 0.0955756, 0.100897, 0.106162, 0.120448, 0.134468, 0.209406, 0.410332, 0.959571", \
-                        "0.102757, 0.104692, 0.106617, 0.111879, 0.117086, 0.131271, 0.145228, 0.220172, 0.421368, 0.970814", \
-                        "0.126365, 0.128252, 0.130121, 0.13527, 0.140388, 0.154355, 0.168172, 0.242991, 0.444697, 0.994714", \
-                        "0.162025, 0.163896, 0.165755, 0.17083, 0.17587, 0.189617, 0.203261, 0.277588, 0.479325, 1.02995", \
-                        "0.205178, 0.207126, 0.209049, 0.214233, 0.219305, 0.232936, 0.246346, 0.319742, 0.521071, 1.07186", \
-                        "0.228586, 0.230753, 0.232857, 0.238446, 0.243789, 0.257772, 0.271211, 0.343896, 0.544353, 1.09511", \
-                        "0.238156, 0.240548, 0.242891, 0.249021, 0.254803, 0.269532, 0.283274, 0.355644, 0.555298, 1.10575") ;
+                cell_rise ("delay_10x10") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.075371, 1.5") ;
+                    index_2 ("0.006680789, 0.007120119, 0.007559449, 0.008770834, 0.009982219, 0.0133224, 0.01666259, 0.03508259, 0.08587259, 0.2259169") ;
+                    values ("0.0621894, 0.0644951, 0.0667224, 0.0725992, 0.0782428, 0.0932238, 0.107681, 0.183659, 0.384967, 0.934283", \
+                        "0.0670049, 0.0693158, 0.0715449, 0.077425, 0.0830702, 0.098039, 0.112513, 0.188496, 0.389858, 0.939184", \
+                        "0.0782974, 0.0806018, 0.0828129, 0.0886552, 0.0942493, 0.109051, 0.123385, 0.199235, 0.400876, 0.950423", \
+                        "0.10249, 0.104772, 0.106952, 0.112644, 0.118083, 0.132504, 0.146577, 0.222027, 0.42416, 0.974314", \
+                        "0.122455, 0.124819, 0.127066, 0.132871, 0.138345, 0.152705, 0.166665, 0.241655, 0.443842, 0.994399", \
+                        "0.137364, 0.139867, 0.142216, 0.148189, 0.153736, 0.168103, 0.181961, 0.256725, 0.458758, 1.00953", \
+                        "0.161182, 0.164073, 0.166737, 0.173295, 0.179154, 0.193795, 0.207599, 0.281714, 0.483524, 1.03446", \
+                        "0.176483, 0.179734, 0.182716, 0.189961, 0.196276, 0.211456, 0.22537, 0.299034, 0.500499, 1.05143", \
+                        "0.194982, 0.198861, 0.202422, 0.211027, 0.218443, 0.235474, 0.250072, 0.323379, 0.523827, 1.07469", \
+                        "0.200467, 0.204786, 0.208768, 0.21846, 0.226805, 0.245764, 0.261492, 0.335286, 0.534817, 1.08532") ;
                 }
-                rise_transition ("delay_8x10") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.075371, 1.5") ;
-                    index_2 ("0.0057039, 0.00614323, 0.00658256, 0.007793945, 0.00900533, 0.01234552, 0.0156857, 0.0341057, 0.0848957, 0.22494") ;
-                    values ("0.049763, 0.0521464, 0.0545295, 0.0610722, 0.0676054, 0.0856917, 0.10375, 0.203005, 0.475843, 1.22748", \
-                        "0.0497908, 0.0521502, 0.0545019, 0.061075, 0.0676143, 0.0856945, 0.103726, 0.203005, 0.475849, 1.22748", \
-                        "0.0497703, 0.0521696, 0.05454, 0.0610858, 0.067608, 0.0857012, 0.103757, 0.203007, 0.475844, 1.22748", \
-                        "0.0500541, 0.0523761, 0.054733, 0.0612158, 0.0677422, 0.0857284, 0.103766, 0.203007, 0.475845, 1.22747", \
-                        "0.0521842, 0.0543817, 0.0566652, 0.0628887, 0.0692358, 0.0868352, 0.104595, 0.203271, 0.475851, 1.22748", \
-                        "0.0585559, 0.0605462, 0.0625472, 0.0681437, 0.0738746, 0.0901709, 0.107054, 0.204269, 0.476449, 1.22752", \
-                        "0.0668327, 0.0686594, 0.0705409, 0.0755369, 0.0807449, 0.0956275, 0.111281, 0.205618, 0.477082, 1.22793", \
-                        "0.074745, 0.076488, 0.0783393, 0.0832872, 0.088182, 0.102029, 0.116676, 0.207466, 0.477627, 1.2283") ;
+                rise_transition ("delay_10x10") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.075371, 1.5") ;
+                    index_2 ("0.006680789, 0.007120119, 0.007559449, 0.008770834, 0.009982219, 0.0133224, 0.01666259, 0.03508259, 0.08587259, 0.2259169") ;
+                    values ("0.0218721, 0.0242476, 0.0266008, 0.0330695, 0.0395285, 0.0575455, 0.0756014, 0.175, 0.447909, 1.19955", \
+                        "0.0218755, 0.0242507, 0.0265904, 0.0330672, 0.0395295, 0.0575479, 0.075605, 0.17499, 0.447912, 1.19955", \
+                        "0.0218721, 0.0242498, 0.026611, 0.0330756, 0.039561, 0.0575564, 0.0756033, 0.174998, 0.447909, 1.19955", \
+                        "0.0227877, 0.0250696, 0.0273069, 0.0336052, 0.0399697, 0.0577253, 0.0756941, 0.174998, 0.447906, 1.19955", \
+                        "0.0246114, 0.0268111, 0.0290231, 0.0351128, 0.0412671, 0.0586733, 0.0762811, 0.175074, 0.447912, 1.19955", \
+                        "0.0265432, 0.0286897, 0.0308592, 0.0366807, 0.0426393, 0.0595136, 0.0769695, 0.175357, 0.447908, 1.19955", \
+                        "0.0308495, 0.0330584, 0.0351615, 0.0407323, 0.0462462, 0.0620757, 0.0787407, 0.175959, 0.448224, 1.19955", \
+                        "0.0346039, 0.0369457, 0.0391481, 0.0448436, 0.0501522, 0.0650821, 0.0809484, 0.176515, 0.448547, 1.19961", \
+                        "0.042365, 0.0449112, 0.0472884, 0.0532272, 0.0588287, 0.0728488, 0.0871928, 0.178265, 0.44919, 1.20002", \
+                        "0.0489903, 0.0517129, 0.0543158, 0.0605902, 0.0663682, 0.0806643, 0.0942337, 0.180722, 0.44976, 1.2004") ;
                 }
-                cell_fall ("delay_8x10") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.075371, 1.5") ;
-                    index_2 ("0.0057039, 0.00614323, 0.00658256, 0.007793945, 0.00900533, 0.01234552, 0.0156857, 0.0341057, 0.0848957, 0.22494") ;
-                    values ("0.111337, 0.112422, 0.113472, 0.116245, 0.118859, 0.12555, 0.131604, 0.160676, 0.231037, 0.418919", \
-                        "0.116779, 0.117856, 0.118917, 0.121702, 0.124336, 0.131047, 0.137159, 0.166294, 0.236663, 0.424549", \
-                        "0.130031, 0.131118, 0.132165, 0.134951, 0.137588, 0.144294, 0.15043, 0.179575, 0.249958, 0.43785", \
-                        "0.16185, 0.162926, 0.163977, 0.166758, 0.169376, 0.176071, 0.182202, 0.211369, 0.281814, 0.469754", \
-                        "0.234081, 0.235208, 0.236289, 0.239126, 0.241816, 0.248601, 0.254794, 0.284177, 0.35481, 0.542863", \
-                        "0.360683, 0.362099, 0.363473, 0.367058, 0.370374, 0.378639, 0.385935, 0.418245, 0.490575, 0.678604", \
-                        "0.471798, 0.473446, 0.475065, 0.479288, 0.483233, 0.492973, 0.501512, 0.537732, 0.612466, 0.800681", \
-                        "0.56557, 0.56744, 0.569222, 0.573941, 0.578352, 0.589244, 0.598783, 0.638813, 0.7165, 0.904776") ;
+                cell_fall ("delay_10x10") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.075371, 1.5") ;
+                    index_2 ("0.006680789, 0.007120119, 0.007559449, 0.008770834, 0.009982219, 0.0133224, 0.01666259, 0.03508259, 0.08587259, 0.2259169") ;
+                    values ("0.0948267, 0.096684, 0.0984014, 0.102616, 0.106286, 0.114782, 0.121913, 0.152925, 0.223999, 0.411952", \
+                        "0.100237, 0.102097, 0.103815, 0.108032, 0.111708, 0.120223, 0.127394, 0.15854, 0.229626, 0.417582", \
+                        "0.113529, 0.115381, 0.117095, 0.121304, 0.124967, 0.133472, 0.140642, 0.171818, 0.242916, 0.430882", \
+                        "0.145415, 0.147262, 0.148971, 0.153161, 0.156817, 0.165285, 0.172426, 0.203603, 0.274765, 0.462787", \
+                        "0.182527, 0.184365, 0.186063, 0.190226, 0.19386, 0.202279, 0.209407, 0.240623, 0.311904, 0.500011", \
+                        "0.216745, 0.218729, 0.220553, 0.225, 0.228848, 0.237626, 0.244907, 0.276366, 0.347752, 0.535894", \
+                        "0.282852, 0.285143, 0.287244, 0.292389, 0.296822, 0.306864, 0.315038, 0.348552, 0.420946, 0.608922", \
+                        "0.33854, 0.341055, 0.34338, 0.349075, 0.354001, 0.365154, 0.374197, 0.40991, 0.483473, 0.671645", \
+                        "0.44594, 0.448849, 0.45153, 0.458144, 0.463905, 0.477062, 0.487723, 0.528653, 0.605295, 0.793715", \
+                        "0.537066, 0.540229, 0.543181, 0.550452, 0.55683, 0.571445, 0.583371, 0.628918, 0.709225, 0.897825") ;
                 }
-                fall_transition ("delay_8x10") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.075371, 1.5") ;
-                    index_2 ("0.0057039, 0.00614323, 0.00658256, 0.007793945, 0.00900533, 0.01234552, 0.0156857, 0.0341057, 0.0848957, 0.22494") ;
-                    values ("0.0287539, 0.0295613, 0.0303016, 0.0323711, 0.0344208, 0.040016, 0.0454962, 0.0761129, 0.163532, 0.412582", \
-                        "0.0287529, 0.0295618, 0.0302552, 0.0323726, 0.0344283, 0.0399359, 0.0455157, 0.0761226, 0.163535, 0.412581", \
-                        "0.0287615, 0.0295643, 0.0303198, 0.0323968, 0.0344416, 0.0400302, 0.0455412, 0.0761533, 0.163538, 0.412574", \
-                        "0.028852, 0.0296436, 0.0304222, 0.0324883, 0.0344785, 0.0400934, 0.0456894, 0.0761713, 0.163532, 0.412573", \
-                        "0.0315305, 0.0322624, 0.0328744, 0.0348872, 0.0367679, 0.0420341, 0.0472196, 0.0769653, 0.163716, 0.412582", \
-                        "0.0438279, 0.0446584, 0.045425, 0.0474047, 0.0491594, 0.054139, 0.0588512, 0.0854627, 0.167761, 0.413297", \
-                        "0.055095, 0.0560453, 0.0568744, 0.0590273, 0.0611561, 0.0663505, 0.0711658, 0.0961104, 0.17336, 0.41515", \
-                        "0.0643988, 0.0653329, 0.0662467, 0.0687429, 0.0710202, 0.076685, 0.0818026, 0.10646, 0.179573, 0.416903") ;
+                fall_transition ("delay_10x10") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.075371, 1.5") ;
+                    index_2 ("0.006680789, 0.007120119, 0.007559449, 0.008770834, 0.009982219, 0.0133224, 0.01666259, 0.03508259, 0.08587259, 0.2259169") ;
+                    values ("0.0184658, 0.0195744, 0.0205968, 0.0231044, 0.0253976, 0.0312497, 0.0368042, 0.0674404, 0.154425, 0.403272", \
+                        "0.0185112, 0.0195914, 0.0205715, 0.0230903, 0.0253689, 0.0312581, 0.0368589, 0.0674389, 0.154421, 0.40327", \
+                        "0.0184932, 0.0196079, 0.0205717, 0.0231364, 0.0254228, 0.0312832, 0.0369171, 0.0674068, 0.154407, 0.403278", \
+                        "0.0185268, 0.0196104, 0.0206184, 0.0231555, 0.0254711, 0.0313496, 0.0369963, 0.0674993, 0.154434, 0.40328", \
+                        "0.0189422, 0.0200483, 0.0210094, 0.023514, 0.0258982, 0.0317374, 0.0373245, 0.0676601, 0.15446, 0.403281", \
+                        "0.0216127, 0.0226967, 0.0236822, 0.0260947, 0.0283359, 0.0338317, 0.0390586, 0.0684305, 0.154651, 0.40329", \
+                        "0.0272624, 0.0284699, 0.0295865, 0.0323459, 0.0346819, 0.0402762, 0.0453962, 0.0729764, 0.15641, 0.403391", \
+                        "0.0321704, 0.0334707, 0.0346835, 0.0376863, 0.0402736, 0.0462347, 0.0514238, 0.0777668, 0.159005, 0.404037", \
+                        "0.0417652, 0.0432282, 0.0446, 0.0480474, 0.0510624, 0.0579339, 0.0634989, 0.0890063, 0.164924, 0.405939", \
+                        "0.0498543, 0.051384, 0.0528393, 0.0565427, 0.0598348, 0.0674209, 0.0736029, 0.0996809, 0.171546, 0.40775") ;
                 }
             }
             timing () {
@@ -148,59 +156,59 @@ library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
                 timing_type : three_state_enable ;
                 cell_rise ("delay_10x13") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.075371, 1.5") ;
-                    index_2 ("0.0057039, 0.00614323, 0.00658256, 0.007793945, 0.00900533, 0.01234552, 0.0156857, 0.0248957, 0.0341057, 0.0595007, 0.0848957, 0.1549178, 0.22494") ;
-                    values ("0.055585, 0.0573512, 0.0590962, 0.0639024, 0.0686968, 0.0818733, 0.0950194, 0.131184, 0.167301, 0.266787, 0.36623, 0.640376, 0.914499", \
-                        "0.0618932, 0.0636658, 0.0654063, 0.0702155, 0.0750125, 0.088195, 0.101336, 0.137508, 0.173623, 0.27311, 0.372553, 0.646698, 0.920821", \
-                        "0.0747137, 0.0764431, 0.0782071, 0.0830132, 0.0878073, 0.10099, 0.114143, 0.150309, 0.186419, 0.285908, 0.385353, 0.659498, 0.93362", \
-                        "0.100485, 0.102423, 0.104336, 0.10944, 0.11439, 0.127744, 0.140942, 0.177166, 0.213304, 0.312824, 0.412282, 0.686442, 0.960569", \
-                        "0.125363, 0.127631, 0.12987, 0.135886, 0.141699, 0.156897, 0.171189, 0.207927, 0.244162, 0.343796, 0.4433, 0.717511, 0.991658", \
-                        "0.147086, 0.149701, 0.152273, 0.159138, 0.165721, 0.182737, 0.198533, 0.238275, 0.274889, 0.374709, 0.47429, 0.748583, 1.02276", \
-                        "0.188828, 0.19225, 0.195602, 0.204483, 0.212885, 0.234162, 0.253439, 0.300482, 0.342334, 0.445532, 0.54541, 0.820015, 1.09431", \
-                        "0.222735, 0.226939, 0.231044, 0.241868, 0.252059, 0.277601, 0.300416, 0.3548, 0.402006, 0.514811, 0.616105, 0.891208, 1.16569", \
-                        "0.283338, 0.28917, 0.294851, 0.30981, 0.323828, 0.35862, 0.389254, 0.460442, 0.520024, 0.655981, 0.77197, 1.05445, 1.32963", \
-                        "0.32872, 0.336092, 0.34323, 0.361937, 0.379462, 0.422781, 0.46066, 0.547746, 0.61946, 0.778489, 0.909888, 1.21591, 1.49274") ;
+                    index_2 ("0.006680789, 0.007120119, 0.007559449, 0.008770834, 0.009982219, 0.0133224, 0.01666259, 0.02587259, 0.03508259, 0.06047759, 0.08587259, 0.1558947, 0.2259169") ;
+                    values ("0.0340347, 0.0360877, 0.0380583, 0.0431502, 0.0480513, 0.0613019, 0.0745252, 0.110756, 0.146899, 0.246405, 0.345853, 0.620003, 0.894126", \
+                        "0.040261, 0.0423136, 0.044276, 0.0493855, 0.0542978, 0.0676238, 0.0808396, 0.11708, 0.153222, 0.252727, 0.352176, 0.626325, 0.900449", \
+                        "0.0528145, 0.0549268, 0.0569317, 0.0621255, 0.0670763, 0.0804249, 0.0936455, 0.129884, 0.166018, 0.265527, 0.364976, 0.639125, 0.913248", \
+                        "0.0741197, 0.076787, 0.0793368, 0.0858602, 0.0918051, 0.106719, 0.120326, 0.156716, 0.19289, 0.292438, 0.391903, 0.666068, 0.940197", \
+                        "0.0933891, 0.0967126, 0.0998563, 0.107846, 0.115053, 0.132671, 0.14855, 0.187355, 0.223702, 0.323395, 0.422914, 0.697135, 0.971285", \
+                        "0.109229, 0.113235, 0.117009, 0.126553, 0.135072, 0.155477, 0.173426, 0.21637, 0.254327, 0.354284, 0.453892, 0.728204, 1.00239", \
+                        "0.137661, 0.143177, 0.148366, 0.161362, 0.17288, 0.199765, 0.222589, 0.274774, 0.319156, 0.425008, 0.524967, 0.799622, 1.07393", \
+                        "0.159087, 0.166025, 0.172523, 0.188736, 0.203056, 0.236125, 0.26376, 0.325289, 0.375975, 0.493041, 0.595587, 0.870795, 1.1453", \
+                        "0.193068, 0.203044, 0.212361, 0.235426, 0.255659, 0.301881, 0.339827, 0.422154, 0.487411, 0.630295, 0.749207, 1.03396, 1.3092", \
+                        "0.21362, 0.226471, 0.238443, 0.267927, 0.293617, 0.35202, 0.399418, 0.501076, 0.580349, 0.748917, 0.884344, 1.1948, 1.47226") ;
                 }
                 rise_transition ("delay_10x13") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.075371, 1.5") ;
-                    index_2 ("0.0057039, 0.00614323, 0.00658256, 0.007793945, 0.00900533, 0.01234552, 0.0156857, 0.0248957, 0.0341057, 0.0595007, 0.0848957, 0.1549178, 0.22494") ;
-                    values ("0.0496364, 0.0520484, 0.054338, 0.0609276, 0.0674695, 0.0855275, 0.103661, 0.153401, 0.202983, 0.339478, 0.475846, 0.851698, 1.22748", \
-                        "0.0496187, 0.0520439, 0.0543615, 0.060908, 0.0674729, 0.0855564, 0.103659, 0.153404, 0.202988, 0.339481, 0.475849, 0.851698, 1.22748", \
-                        "0.0498963, 0.0521495, 0.0545448, 0.0610198, 0.067496, 0.085586, 0.103676, 0.153383, 0.202984, 0.33948, 0.475849, 0.851694, 1.22748", \
-                        "0.0545715, 0.0567272, 0.0589207, 0.0648173, 0.0708801, 0.0878285, 0.105048, 0.153588, 0.203015, 0.339483, 0.475851, 0.851694, 1.22748", \
-                        "0.0641541, 0.0662514, 0.0683904, 0.0739557, 0.0794815, 0.0950912, 0.111204, 0.157208, 0.204588, 0.339494, 0.475851, 0.851696, 1.22748", \
-                        "0.0736303, 0.0758869, 0.0780565, 0.0839826, 0.0897604, 0.105322, 0.120393, 0.16385, 0.209325, 0.340369, 0.475855, 0.851697, 1.22747", \
-                        "0.0956175, 0.0980121, 0.100405, 0.106748, 0.112955, 0.129334, 0.145198, 0.186726, 0.227798, 0.350269, 0.479722, 0.851698, 1.22747", \
-                        "0.116996, 0.11961, 0.122142, 0.128987, 0.135628, 0.152968, 0.169494, 0.212317, 0.253184, 0.367584, 0.49112, 0.852797, 1.22748", \
-                        "0.163905, 0.166935, 0.169915, 0.177811, 0.185421, 0.205048, 0.223337, 0.269704, 0.312676, 0.424602, 0.535685, 0.8731, 1.23285", \
-                        "0.208327, 0.211734, 0.21507, 0.223963, 0.232462, 0.254303, 0.274395, 0.324616, 0.370135, 0.48586, 0.595975, 0.911101, 1.25518") ;
+                    index_2 ("0.006680789, 0.007120119, 0.007559449, 0.008770834, 0.009982219, 0.0133224, 0.01666259, 0.02587259, 0.03508259, 0.06047759, 0.08587259, 0.1558947, 0.2259169") ;
+                    values ("0.0220703, 0.0243448, 0.026697, 0.0330534, 0.0395411, 0.0573961, 0.0754673, 0.125319, 0.174959, 0.311515, 0.447902, 0.823768, 1.19955", \
+                        "0.0220036, 0.0243015, 0.0266085, 0.033001, 0.0394801, 0.0573682, 0.075476, 0.125328, 0.174967, 0.31152, 0.447903, 0.823768, 1.19955", \
+                        "0.0228341, 0.0250639, 0.0272369, 0.0334985, 0.0397211, 0.0575151, 0.075468, 0.125307, 0.174981, 0.311528, 0.447912, 0.823765, 1.19955", \
+                        "0.0295351, 0.0317381, 0.0340224, 0.039722, 0.0454741, 0.0616355, 0.0782741, 0.126002, 0.175065, 0.311529, 0.447911, 0.823768, 1.19955", \
+                        "0.0372611, 0.0396539, 0.0419717, 0.0484193, 0.0546741, 0.0709738, 0.0862848, 0.131031, 0.177676, 0.311562, 0.44791, 0.823769, 1.19955", \
+                        "0.045333, 0.0478611, 0.0504255, 0.0571701, 0.0638052, 0.0807627, 0.0967349, 0.138986, 0.183424, 0.313042, 0.447924, 0.823769, 1.19955", \
+                        "0.0640778, 0.0669915, 0.0697702, 0.0774412, 0.0847914, 0.10334, 0.120299, 0.163558, 0.204275, 0.324422, 0.452819, 0.823769, 1.19955", \
+                        "0.0823673, 0.0856274, 0.0887562, 0.0971864, 0.105249, 0.125356, 0.143411, 0.188519, 0.230224, 0.343197, 0.465298, 0.825286, 1.19955", \
+                        "0.122746, 0.126889, 0.130677, 0.140596, 0.150134, 0.173599, 0.194305, 0.244142, 0.28868, 0.402072, 0.51228, 0.847023, 1.20566", \
+                        "0.161413, 0.166295, 0.170853, 0.182035, 0.192743, 0.219229, 0.242378, 0.297019, 0.344786, 0.462817, 0.57362, 0.886417, 1.229") ;
                 }
                 cell_fall ("delay_10x13") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.075371, 1.5") ;
-                    index_2 ("0.0057039, 0.00614323, 0.00658256, 0.007793945, 0.00900533, 0.01234552, 0.0156857, 0.0248957, 0.0341057, 0.0595007, 0.0848957, 0.1549178, 0.22494") ;
-                    values ("0.0693643, 0.0702463, 0.071114, 0.0734405, 0.0756938, 0.0815942, 0.0871703, 0.101515, 0.115089, 0.150625, 0.185138, 0.279217, 0.372997", \
-                        "0.0746524, 0.0755345, 0.0764059, 0.0787429, 0.081003, 0.0869298, 0.0925298, 0.106943, 0.120518, 0.156055, 0.190568, 0.284646, 0.378426", \
-                        "0.0882929, 0.0891773, 0.0900496, 0.0923926, 0.094659, 0.100604, 0.106222, 0.120678, 0.134255, 0.169792, 0.204304, 0.298381, 0.39216", \
-                        "0.11989, 0.120781, 0.12166, 0.124016, 0.126291, 0.132253, 0.137881, 0.152353, 0.165942, 0.2015, 0.236021, 0.330107, 0.423891", \
-                        "0.150667, 0.151611, 0.152535, 0.155003, 0.157376, 0.163549, 0.169334, 0.18407, 0.197796, 0.233518, 0.2681, 0.362239, 0.45604", \
-                        "0.176657, 0.177658, 0.178632, 0.181231, 0.18371, 0.190107, 0.196055, 0.211116, 0.22507, 0.261124, 0.295814, 0.39003, 0.483853", \
-                        "0.22662, 0.227749, 0.228864, 0.23176, 0.234518, 0.2415, 0.247876, 0.263721, 0.278154, 0.314914, 0.349948, 0.444515, 0.538399", \
-                        "0.268653, 0.269921, 0.271143, 0.274346, 0.27735, 0.284935, 0.291767, 0.308447, 0.323398, 0.360905, 0.39625, 0.491087, 0.585151", \
-                        "0.350553, 0.352052, 0.35348, 0.357276, 0.360807, 0.369609, 0.377442, 0.396026, 0.412191, 0.451508, 0.487674, 0.583156, 0.677338", \
-                        "0.421586, 0.423274, 0.424868, 0.429128, 0.433092, 0.442925, 0.451582, 0.471892, 0.489221, 0.530379, 0.567432, 0.663723, 0.758046") ;
+                    index_2 ("0.006680789, 0.007120119, 0.007559449, 0.008770834, 0.009982219, 0.0133224, 0.01666259, 0.02587259, 0.03508259, 0.06047759, 0.08587259, 0.1558947, 0.2259169") ;
+                    values ("0.0571468, 0.0584016, 0.0595857, 0.0626028, 0.0653665, 0.0722114, 0.0783683, 0.0935878, 0.107496, 0.143472, 0.178104, 0.272242, 0.366029", \
+                        "0.0624143, 0.0636669, 0.0648533, 0.0678738, 0.0706406, 0.0774985, 0.0836771, 0.0989483, 0.112925, 0.148901, 0.183533, 0.27767, 0.371459", \
+                        "0.0760363, 0.0772914, 0.0784771, 0.0815012, 0.084272, 0.0911404, 0.0973339, 0.112659, 0.126658, 0.162635, 0.197266, 0.291404, 0.385194", \
+                        "0.107397, 0.108704, 0.10993, 0.113023, 0.115831, 0.122756, 0.128976, 0.144327, 0.15834, 0.194338, 0.228982, 0.323132, 0.416925", \
+                        "0.136976, 0.138466, 0.139846, 0.143281, 0.146339, 0.153687, 0.160164, 0.17592, 0.190126, 0.226335, 0.261051, 0.355261, 0.449073", \
+                        "0.161779, 0.16343, 0.16496, 0.168729, 0.172035, 0.179844, 0.186605, 0.202798, 0.217281, 0.253904, 0.288753, 0.383048, 0.476883", \
+                        "0.209227, 0.211192, 0.213018, 0.217458, 0.221324, 0.23023, 0.237701, 0.255014, 0.27012, 0.30759, 0.342833, 0.437528, 0.531428", \
+                        "0.249127, 0.251357, 0.253416, 0.258411, 0.262751, 0.27265, 0.280816, 0.299327, 0.315102, 0.353478, 0.389092, 0.484081, 0.578174", \
+                        "0.327157, 0.329847, 0.33232, 0.338335, 0.343515, 0.355265, 0.364848, 0.385949, 0.40326, 0.443821, 0.480393, 0.576132, 0.67035", \
+                        "0.39517, 0.398221, 0.401015, 0.407816, 0.413658, 0.426896, 0.437621, 0.460921, 0.479684, 0.522424, 0.560015, 0.656678, 0.751054") ;
                 }
                 fall_transition ("delay_10x13") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.075371, 1.5") ;
-                    index_2 ("0.0057039, 0.00614323, 0.00658256, 0.007793945, 0.00900533, 0.01234552, 0.0156857, 0.0248957, 0.0341057, 0.0595007, 0.0848957, 0.1549178, 0.22494") ;
-                    values ("0.0230948, 0.0240524, 0.0249092, 0.0273206, 0.0296997, 0.0360692, 0.0421994, 0.0585797, 0.0745707, 0.118679, 0.163239, 0.287519, 0.412575", \
-                        "0.0231481, 0.0239879, 0.0249416, 0.0273607, 0.0296977, 0.0360483, 0.0422291, 0.0585585, 0.074581, 0.118685, 0.163239, 0.287524, 0.412573", \
-                        "0.0231095, 0.0240179, 0.0249467, 0.0273517, 0.029755, 0.0361113, 0.0422416, 0.0585311, 0.074591, 0.118691, 0.163229, 0.287532, 0.412567", \
-                        "0.0233865, 0.024278, 0.0251485, 0.0275456, 0.0299216, 0.0361531, 0.0422543, 0.0585997, 0.0745808, 0.118684, 0.163226, 0.287534, 0.412575", \
-                        "0.024882, 0.0257646, 0.0266135, 0.0289098, 0.0311697, 0.0373456, 0.0432988, 0.0593493, 0.07516, 0.11898, 0.163385, 0.287574, 0.412581", \
-                        "0.0265456, 0.0273597, 0.0281556, 0.0304072, 0.0326181, 0.0386501, 0.044602, 0.0603445, 0.0760993, 0.119628, 0.163827, 0.287677, 0.412607", \
-                        "0.0302177, 0.031084, 0.0318888, 0.0340516, 0.0361816, 0.0419349, 0.0477155, 0.0630155, 0.0782633, 0.121185, 0.165014, 0.288235, 0.412879", \
-                        "0.0336356, 0.0344791, 0.0353168, 0.0375206, 0.0396051, 0.0454081, 0.0508896, 0.0658001, 0.0807587, 0.122835, 0.166182, 0.288833, 0.413202", \
-                        "0.0402757, 0.0411997, 0.0419742, 0.0443045, 0.0464984, 0.0522458, 0.057742, 0.0723149, 0.0867013, 0.127149, 0.169247, 0.290177, 0.413982", \
-                        "0.0458421, 0.0467097, 0.0474826, 0.0499461, 0.0521342, 0.0580583, 0.0636118, 0.0782348, 0.0923554, 0.131699, 0.172684, 0.291739, 0.414679") ;
+                    index_2 ("0.006680789, 0.007120119, 0.007559449, 0.008770834, 0.009982219, 0.0133224, 0.01666259, 0.02587259, 0.03508259, 0.06047759, 0.08587259, 0.1558947, 0.2259169") ;
+                    values ("0.0112284, 0.0123515, 0.0134658, 0.016337, 0.0190695, 0.026033, 0.0325524, 0.0493615, 0.0655304, 0.109611, 0.154057, 0.278256, 0.403267", \
+                        "0.0112209, 0.012359, 0.0134694, 0.0163224, 0.019067, 0.0260212, 0.0325385, 0.0494229, 0.0655019, 0.109598, 0.154045, 0.278256, 0.40327", \
+                        "0.0112357, 0.0123482, 0.0134519, 0.0163547, 0.0190811, 0.0260381, 0.0325154, 0.0493848, 0.0655259, 0.109585, 0.154068, 0.27825, 0.403275", \
+                        "0.0118504, 0.0129047, 0.0139879, 0.0167393, 0.0193758, 0.0262487, 0.0326869, 0.0494505, 0.0655974, 0.109629, 0.154087, 0.278243, 0.403275", \
+                        "0.0137419, 0.0147846, 0.0158442, 0.0185151, 0.0210692, 0.0276726, 0.0339216, 0.050377, 0.0662195, 0.109945, 0.154263, 0.27829, 0.403287", \
+                        "0.0155664, 0.0166189, 0.0176294, 0.0202785, 0.0227878, 0.029205, 0.0353296, 0.0515005, 0.0672088, 0.110596, 0.154705, 0.278418, 0.403315", \
+                        "0.0193219, 0.0203659, 0.0214195, 0.0240877, 0.0265613, 0.032868, 0.0388093, 0.0543828, 0.0696694, 0.112329, 0.156003, 0.278999, 0.403596", \
+                        "0.0225645, 0.0236625, 0.0247214, 0.0274301, 0.0299436, 0.0362573, 0.0422078, 0.0574253, 0.0723158, 0.114124, 0.157239, 0.279628, 0.403941", \
+                        "0.0287659, 0.0298728, 0.0309435, 0.0338133, 0.0364688, 0.0430784, 0.0490861, 0.0640927, 0.0785261, 0.118723, 0.160529, 0.281047, 0.404735", \
+                        "0.033882, 0.0350031, 0.0360911, 0.0390125, 0.0417539, 0.0486073, 0.0547042, 0.0700572, 0.0844226, 0.123529, 0.164176, 0.282701, 0.405487") ;
                 }
             }
             timing () {
@@ -209,34 +217,34 @@ library ("ilex_sky130_fd_sc_hd__tt_1v80_25C_fresh") {
                 timing_type : three_state_disable ;
                 cell_rise ("delay_10x13") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.075371, 1.5") ;
-                    index_2 ("0.0057039, 0.00614323, 0.00658256, 0.007793945, 0.00900533, 0.01234552, 0.0156857, 0.0248957, 0.0341057, 0.0595007, 0.0848957, 0.1549178, 0.22494") ;
-                    values ("0.0226755, 0.0226808, 0.0226859, 0.0226989, 0.0227107, 0.0227378, 0.0227586, 0.0227962, 0.0228181, 0.0228487, 0.0228628, 0.0228788, 0.022885", \
-                        "0.0274473, 0.0274525, 0.0274575, 0.0274703, 0.0274817, 0.0275078, 0.0275281, 0.0275651, 0.027587, 0.0276172, 0.0276309, 0.0276465, 0.0276526", \
-                        "0.0382412, 0.038246, 0.0382506, 0.0382623, 0.0382726, 0.0382963, 0.0383148, 0.0383499, 0.038372, 0.0384046, 0.0384203, 0.038439, 0.0384465", \
-                        "0.0537321, 0.0537365, 0.0537407, 0.0537514, 0.053761, 0.0537827, 0.0537998, 0.053833, 0.0538545, 0.053888, 0.0539053, 0.0539268, 0.053936", \
-                        "0.0643513, 0.064356, 0.0643605, 0.0643718, 0.0643819, 0.064405, 0.0644231, 0.0644582, 0.0644813, 0.0645181, 0.0645378, 0.0645632, 0.0645744", \
-                        "0.0714088, 0.071413, 0.0714171, 0.0714275, 0.0714367, 0.0714576, 0.0714741, 0.0715059, 0.0715269, 0.0715608, 0.0715793, 0.0716036, 0.0716145", \
-                        "0.0804002, 0.0804047, 0.0804091, 0.0804202, 0.0804301, 0.0804528, 0.0804705, 0.0805051, 0.0805279, 0.0805653, 0.0805862, 0.0806148, 0.0806281", \
-                        "0.0836597, 0.0836641, 0.0836683, 0.0836791, 0.0836887, 0.0837107, 0.083728, 0.0837616, 0.0837839, 0.0838205, 0.0838411, 0.08387, 0.0838837", \
-                        "0.0797861, 0.0797905, 0.0797946, 0.0798051, 0.0798146, 0.0798364, 0.0798537, 0.0798874, 0.0799099, 0.0799468, 0.0799678, 0.0799978, 0.0800125", \
-                        "0.0670471, 0.0670514, 0.0670555, 0.0670659, 0.0670753, 0.0670972, 0.0671145, 0.0671487, 0.0671716, 0.0672092, 0.0672306, 0.0672614, 0.0672769") ;
+                    index_2 ("0.006680789, 0.007120119, 0.007559449, 0.008770834, 0.009982219, 0.0133224, 0.01666259, 0.02587259, 0.03508259, 0.06047759, 0.08587259, 0.1558947, 0.2259169") ;
+                    values ("0.0225956, 0.0226041, 0.0226122, 0.0226324, 0.0226505, 0.022692, 0.0227236, 0.0227778, 0.022807, 0.0228443, 0.0228606, 0.0228781, 0.0228847", \
+                        "0.0273605, 0.0273704, 0.0273796, 0.0274022, 0.0274216, 0.0274636, 0.0274941, 0.0275468, 0.0275759, 0.027613, 0.0276288, 0.0276458, 0.0276523", \
+                        "0.0381559, 0.0381663, 0.0381759, 0.0381985, 0.0382173, 0.0382562, 0.0382839, 0.0383323, 0.0383606, 0.0383999, 0.0384178, 0.0384382, 0.0384461", \
+                        "0.0536542, 0.0536635, 0.0536721, 0.0536928, 0.05371, 0.0537458, 0.0537713, 0.0538162, 0.0538433, 0.053883, 0.0539025, 0.0539259, 0.0539355", \
+                        "0.0642771, 0.0642858, 0.0642939, 0.0643132, 0.0643293, 0.0643659, 0.0643929, 0.0644404, 0.0644693, 0.0645125, 0.0645346, 0.0645621, 0.0645738", \
+                        "0.0713339, 0.0713428, 0.0713511, 0.071371, 0.0713875, 0.071422, 0.0714466, 0.0714898, 0.071516, 0.0715556, 0.0715762, 0.0716024, 0.0716139", \
+                        "0.0803212, 0.0803305, 0.0803391, 0.0803599, 0.0803775, 0.0804144, 0.0804409, 0.0804876, 0.080516, 0.0805595, 0.0805827, 0.0806134, 0.0806274", \
+                        "0.0835841, 0.0835929, 0.0836011, 0.083621, 0.0836378, 0.0836734, 0.0836991, 0.0837446, 0.0837723, 0.0838148, 0.0838376, 0.0838686, 0.0838829", \
+                        "0.0797138, 0.0797221, 0.0797298, 0.0797488, 0.079765, 0.0797996, 0.0798249, 0.0798703, 0.0798981, 0.079941, 0.0799642, 0.0799963, 0.0800117", \
+                        "0.0669776, 0.0669853, 0.0669925, 0.0670106, 0.0670263, 0.0670604, 0.0670856, 0.0671313, 0.0671596, 0.0672033, 0.067227, 0.0672599, 0.067276") ;
                 }
                 rise_transition ("scalar") {
                     values ("0.0") ;
                 }
                 cell_fall ("delay_10x13") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.075371, 1.5") ;
-                    index_2 ("0.0057039, 0.00614323, 0.00658256, 0.007793945, 0.00900533, 0.01234552, 0.0156857, 0.0248957, 0.0341057, 0.0595007, 0.0848957, 0.1549178, 0.22494") ;
-                    values ("8.59341e-05, 8.466e-05, 8.34829e-05, 8.06581e-05, 7.83251e-05, 7.35926e-05, 7.04004e-05, 6.53182e-05, 6.26191e-05, 5.92161e-05, 5.77503e-05, 5.61303e-05, 5.54919e-05", \
-                        "-0.000203334, -0.000207169, -0.000210793, -0.00021983, -0.000227663, -0.000244679, -0.000257086, -0.000278567, -0.000290816, -0.000307449, -0.000315052, -0.000323787, -0.000327285", \
-                        "-0.000990043, -0.000996774, -0.00100327, -0.00102005, -0.00103532, -0.00107095, -0.0010992, -0.00115308, -0.00118685, -0.00123655, -0.00126083, -0.00129002, -0.00130211", \
-                        "-0.00304712, -0.00305678, -0.00306596, -0.0030895, -0.00311162, -0.00316625, -0.00321304, -0.00331234, -0.00338227, -0.00349748, -0.00355961, -0.00363978, -0.00367484", \
-                        "-0.00560314, -0.00561347, -0.00562355, -0.00565014, -0.00567464, -0.0057348, -0.00578749, -0.00590509, -0.00599394, -0.00615322, -0.00624629, -0.00637413, -0.00643283", \
-                        "-0.00825197, -0.00826276, -0.00827307, -0.00830016, -0.00832548, -0.00838809, -0.00844265, -0.00856561, -0.00866148, -0.00884323, -0.00895621, -0.00912, -0.00919855", \
-                        "-0.0145096, -0.0145212, -0.0145325, -0.0145621, -0.0145897, -0.014657, -0.0147145, -0.0148411, -0.0149396, -0.0151362, -0.01527, -0.0154845, -0.0155968", \
-                        "-0.0208878, -0.0208997, -0.0209113, -0.0209416, -0.0209699, -0.0210392, -0.0210982, -0.0212266, -0.0213236, -0.0215147, -0.0216495, -0.0218813, -0.0220119", \
-                        "-0.0358006, -0.0358114, -0.0358219, -0.0358495, -0.0358755, -0.0359397, -0.0359951, -0.0361164, -0.0362079, -0.0363832, -0.0365055, -0.0367325, -0.0368771", \
-                        "-0.0508746, -0.0508836, -0.0508923, -0.0509154, -0.0509373, -0.0509917, -0.051039, -0.0511442, -0.0512248, -0.051379, -0.0514842, -0.0516808, -0.0518152") ;
+                    index_2 ("0.006680789, 0.007120119, 0.007559449, 0.008770834, 0.009982219, 0.0133224, 0.01666259, 0.02587259, 0.03508259, 0.06047759, 0.08587259, 0.1558947, 0.2259169") ;
+                    values ("0.000116125, 0.000111636, 0.000107721, 9.91729e-05, 9.29187e-05, 8.2109e-05, 7.59791e-05, 6.77199e-05, 6.39661e-05, 5.9675e-05, 5.79803e-05, 5.62009e-05, 5.55256e-05", \
+                        "-0.000133729, -0.000141981, -0.000149678, -0.000168337, -0.000183835, -0.000215126, -0.000235902, -0.000268137, -0.000284632, -0.000305134, -0.00031385, -0.000323404, -0.000327099", \
+                        "-0.000888512, -0.000898914, -0.000908929, -0.000934678, -0.000957931, -0.00101121, -0.00105214, -0.0011261, -0.00116951, -0.00122935, -0.00125692, -0.00128871, -0.00130146", \
+                        "-0.00291019, -0.00292386, -0.00293703, -0.0029711, -0.00300241, -0.003077, -0.00313685, -0.00326085, -0.00334557, -0.00347983, -0.00354934, -0.00363605, -0.00367292", \
+                        "-0.00545346, -0.00546874, -0.00548338, -0.00552094, -0.00555503, -0.00563603, -0.00570229, -0.00584299, -0.00594662, -0.00612772, -0.00623055, -0.00636798, -0.00642958", \
+                        "-0.00809163, -0.00810812, -0.00812392, -0.00816435, -0.00820087, -0.00828581, -0.00835433, -0.00850031, -0.00861001, -0.00881317, -0.00893673, -0.00911189, -0.00919415", \
+                        "-0.0143385, -0.0143559, -0.0143727, -0.0144158, -0.0144549, -0.0145465, -0.0146209, -0.0147742, -0.0148865, -0.0151023, -0.0152461, -0.0154732, -0.0155903", \
+                        "-0.0207151, -0.0207325, -0.0207493, -0.0207926, -0.0208321, -0.0209255, -0.021002, -0.0211592, -0.0212718, -0.0214815, -0.021625, -0.0218686, -0.0220042", \
+                        "-0.0356477, -0.0356628, -0.0356775, -0.0357156, -0.0357506, -0.0358349, -0.0359051, -0.0360526, -0.036159, -0.0363532, -0.036483, -0.0367191, -0.0368681", \
+                        "-0.0507497, -0.0507619, -0.0507737, -0.0508046, -0.0508333, -0.0509032, -0.0509623, -0.0510887, -0.0511817, -0.0513528, -0.051465, -0.0516689, -0.0518066") ;
                 }
                 fall_transition ("scalar") {
                     values ("0.0") ;

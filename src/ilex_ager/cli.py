@@ -9,6 +9,7 @@ import sys
 from ilex_ager import __version__, kit
 from ilex_ager.device.vth import DEVICES, SHIFTS_MV, TEMP_MAX, TEMP_MIN, WIDTH
 from ilex_ager.errors import CheckError, InputError, Interrupted, stop
+from ilex_ager.options import positive_int
 
 STOPS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
 
@@ -27,16 +28,6 @@ def _names(text):
     if not all(names):
         raise argparse.ArgumentTypeError(f"an empty name in '{text}'")
     return names
-
-
-def positive_int(text):
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"not a whole number: {text}") from None
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"must be at least 1: {text}")
-    return value
 
 
 def _parser():

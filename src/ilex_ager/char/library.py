@@ -48,6 +48,11 @@ class Cell:
         return max(slews) if slews else None
 
 
+def written_capacitance(rise, fall):
+    """The `capacitance` attribute of a pin: the mean of rise and fall, to 7 significant digits."""
+    return float(f"{(rise + fall) / 2:.7g}")
+
+
 def library_name(corner_name, variant="fresh"):
     return f"ilex_sky130_fd_sc_hd__{corner_name}_{variant}"
 
@@ -132,8 +137,8 @@ def cell_group(cell):
         pin_group.add(Attribute.word("related_power_pin", "VPWR"))
         pin_group.add(Attribute.word("related_ground_pin", "VGND"))
         if pin.direction == "input":
-            mean = float(f"{(pin.rise_capacitance + pin.fall_capacitance) / 2:.7g}")
-            pin_group.add(Attribute.number("capacitance", mean))
+            pin_group.add(Attribute.number("capacitance", written_capacitance(pin.rise_capacitance,
+                                                                              pin.fall_capacitance)))
             pin_group.add(Attribute.number("rise_capacitance", pin.rise_capacitance))
             pin_group.add(Attribute.number("fall_capacitance", pin.fall_capacitance))
             if largest_slew is not None:
@@ -142,9 +147,9 @@ def cell_group(cell):
             pin_group.add(Attribute.string("function", pin.function))
             if pin.three_state:
                 # Charge over swing at the pin with the driver off
-                mean = float(f"{(pin.rise_capacitance + pin.fall_capacitance) / 2:.7g}")
                 pin_group.add(Attribute.string("three_state", pin.three_state))
-                pin_group.add(Attribute.number("capacitance", mean))
+                pin_group.add(Attribute.number("capacitance", written_capacitance(pin.rise_capacitance,
+                                                                                  pin.fall_capacitance)))
             if pin.arcs:
                 pin_group.add(Attribute.number("max_capacitance", max(arc.index_2[-1] for arc in pin.arcs)))
         for arc in pin.arcs:

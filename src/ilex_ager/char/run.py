@@ -16,7 +16,8 @@ import numpy as np
 from ilex_ager import __version__, kit
 from ilex_ager.char import decks, grid as grids
 from ilex_ager.char.three_state import output_stage
-from ilex_ager.char.library import Arc, Cell, Pin, cell_group, header, library_name, template_name
+from ilex_ager.char.library import (Arc, Cell, Pin, cell_group, header, library_name, template_name,
+                                   written_capacitance)
 from ilex_ager.char.logic import (enable_senses, enable_states, enabled_states, parse_function, side_states,
                                   slowest, vectors)
 from ilex_ager.errors import CheckError, InputError, read_toml
@@ -82,9 +83,15 @@ class ArcPlan:
     key:    str = ""
     kind:   str = COMBINATIONAL
     stages: dict = None
+    own:    float = 0.0
 
     def __post_init__(self):
         self.key = grids.table_key(self.cell, self.output, self.pin)
+
+    def placed(self, loads):
+        """External loads of the deck for load indices; a three-state output's index holds its own
+        written capacitance too, as OpenSTA adds it to the net."""
+        return [load - self.own for load in loads]
 
 
 @dataclass
@@ -231,9 +238,28 @@ def arc_plans(facts, stored, grids_path=None, remedy="run ilex-ager char with --
     return plans
 
 
+def own_load(plan, own, facts, refine_grid):
+    """Set the own capacitance of a three-state output's plan, and on a search move the shipped grid
+    onto it; a message when the grid has a load index at or below that capacitance.
+
+    The shipped index holds the shipped capacitance of the pin, so the search starts from the shipped
+    external loads plus the pin's own written capacitance.
+    """
+    plan.own = own
+    if refine_grid:
+        shipped = facts.capacitance[plan.output]
+        plan.grid = grids.Grid(plan.grid.index_1, [rounded(load - shipped + own) for load in plan.grid.index_2])
+    least = min(plan.grid.index_2)
+    if least <= own:
+        return (f"{plan.key}: load index {least:g} is not above the written capacitance {own:g} of "
+                f"{plan.output}, which the index of a three-state output holds")
+    return ""
+
+
 def arc_job_for(plan, context, slews, loads, state_indices, name):
     states = [(index, plan.states[index]) for index in state_indices]
     subcircuit = context.subcircuits[plan.cell]
+    loads = plan.placed(loads)
     if plan.kind == THREE_STATE:
         return decks.three_state_job(name, subcircuit, context.netlists[plan.cell],
                                      context.facts[plan.cell].inputs, plan.pin, plan.output, states, plan.stages,
@@ -626,6 +652,18 @@ def _run(names, corner, context, plans_by_cell, out, refine_grid, grids_path, va
             failures[name] = str(error)
     context.capacitances = capacitances
 
+    # Tables of a three-state output are indexed by the whole net load
+    for name in names:
+        if name in failures:
+            continue
+        for plan in plans_by_cell[name]:
+            if plan.output not in facts[name].three_state:
+                continue
+            _, rise, fall, _ = capacitances[name][plan.output]
+            message = own_load(plan, written_capacitance(rise, fall), facts[name], refine_grid)
+            if message:
+                failures[name] = message
+
     # Arcs
     plans = [plan for name in names if name not in failures for plan in plans_by_cell[name]]
     if refine_grid:
@@ -677,8 +715,12 @@ def _run(names, corner, context, plans_by_cell, out, refine_grid, grids_path, va
                f"Every input edge is a straight ramp from rail to rail, as the shipped driver waveform ramp is, "
                f"and a slew index is the time between the slew thresholds of that ramp")
     for name, cell in cells.items():
+        comment = made_by
+        if facts[name].three_state:
+            comment += (". The load index of a three-state output's tables is the whole capacitance of the net "
+                        "it drives, its own written capacitance included, which OpenSTA adds to the net")
         library = header(library_name(corner.name, variant), corner, header_facts, templates_by_cell[name],
-                         made_by, cell.largest_slew())
+                         comment, cell.largest_slew())
         library.add(cell_group(cell))
         write_file(library, out / f"{name}.lib")
         written.append(name)
@@ -734,6 +776,9 @@ def write_manifest(out, corner, header_facts, names, simulated, written, failure
                   f"index_1 = [{', '.join(repr(value) for value in plan.grid.index_1)}]",
                   f"index_2 = [{', '.join(repr(value) for value in plan.grid.index_2)}]",
                   f"states  = [{', '.join(_quote(state.description()) for state in plan.states)}]"]
+        if plan.own:
+            # The deck placed each load index less this, the output's own written capacitance
+            lines.append(f"own_capacitance = {plan.own!r}")
         if plan.key in tables:
             lines.append(f"slowest = [{', '.join(_quote(line) for line in state_summary(plan, tables[plan.key]))}]")
     for plan in plans:

@@ -39,6 +39,7 @@ class CellFacts:
     three_state: dict = field(default_factory=dict)
     grids:       dict = field(default_factory=dict)
     sequential:  str = ""
+    capacitance: dict = field(default_factory=dict)
 
 
 def _required(group, name):
@@ -88,7 +89,8 @@ def read_header(library):
 
 
 def read_cell(library, name):
-    """Pins, functions and the index grid of each timing arc, never a table value."""
+    """Pins, functions, the index grid of each timing arc and the capacitance of a three-state
+    output, never a table value."""
     cell = library.group("cell", name)
     if cell is None:
         raise InputError(f"unknown cell '{name}' in the shipped Liberty")
@@ -114,6 +116,9 @@ def read_cell(library, name):
         facts.outputs[pin_name] = function
         if pin.attribute("three_state") is not None:
             facts.three_state[pin_name] = pin.attribute("three_state")
+
+            # Only to take the pin out of the shipped load index, which counts it
+            facts.capacitance[pin_name] = _number(pin, "capacitance")
         for timing in pin.groups("timing"):
             related = timing.attribute("related_pin")
             table = timing.group("cell_rise", None) or _first_table(timing)

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_second.py: second simulations of the three-state figures
+# test_three_state_check.py: second simulations of three-state figures
 # ==============================================================================
 
 import dataclasses
@@ -11,19 +11,19 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ilex_ager.char import second
+from ilex_ager.checks import three_state
 from ilex_ager.device import vth
 from ilex_ager.errors import CheckError, InputError
 from ilex_ager.spice import Outcome
 
-CASES = Path(__file__).parent / "cases" / "second"
+CASES = Path(__file__).parent / "cases" / "checks" / "three_state"
 CELL  = "sky130_fd_sc_hd__ebufn_4"
 NFET  = "sky130_fd_pr__nfet_01v8"
 HVT   = "sky130_fd_pr__pfet_01v8_hvt"
 
-# Figures in ps at 0.0057 pF, tt, 25 C, from python -m ilex_ager.char.second --jobs 2 on this case
-# rewritten by measured_tables: the deck's gds event with the 3 MOhm pull, the gate-rail crossing of the
-# 1 mV threshold, and the gds event with the 9 MOhm pull at 1.5 ns
+# Figures in ps at an external 0.0057 pF, tt, 25 C, from python -m ilex_ager.checks.three_state --jobs 2 on
+# this case rewritten by measured_tables: the deck's gds event with the 3 MOhm pull, the gate-rail crossing
+# of the 1 mV threshold, and the gds event with the 9 MOhm pull at 1.5 ns
 SLEWS  = (0.01, 0.0531, 0.1224, 0.4665, 0.65, 1.5)
 FROM_0 = {"table":   (22.68, 38.21, 53.69, 80.40, 83.64, 67.05),
           "gate":    (22.43, 37.94, 53.34, 79.85, 83.02, 66.18),
@@ -32,36 +32,39 @@ FROM_1 = {"table":   (0.09, -0.99, -3.04, -14.51, -20.86, -50.87),
           "gate":    (-0.37, -1.98, -4.56, -17.37, -24.21, -55.86),
           "tripled": -50.29}
 MOVES  = (FROM_0["tripled"] - FROM_0["table"][-1], FROM_1["tripled"] - FROM_1["table"][-1])
-LOAD   = 0.0057
 RAMP   = 2500.0
+
+# Load index of the rewritten tables, the external 0.0057 pF plus the written capacitance of Z
+OWN    = 0.006180889
+LOAD   = 0.011881
 
 # Thresholds of that run: 0.1 x G0 / 4 fingers x 1 mV
 FOOT_VTH    = 0.8330
 HEAD_VTH    = -0.9402
 CONDUCTANCE = {0: 3.47418e-3, 1: 1.02861e-3}
 
-# Figures in ps of the same command on the case as char wrote it, 0.05 and 0.2 ns at 0.005 pF
+# Figures in ps of the same command on the case as char wrote it, 0.05 and 0.2 ns at an external 0.005 pF
 SMALL = {"gate":    ((36.97, 63.69), (-1.86, -7.45)),
          "deck":    (64.09, -5.51),
          "tripled": (64.09, -5.48)}
 
-# Head figures in ps at 0.0057039 pF on the committed grid, from ilex-ager char cells.toml --corner
-# tt_1v80_25C --only sky130_fd_sc_hd__ebufn_4 --jobs 2 and python -m ilex_ager.char.second on its output
+# Head figures in ps at 0.006680789 pF (an external 0.5 fF) on the committed grid, from make libraries and
+# python -m ilex_ager.checks.three_state build/tt_1v80_25C --cell sky130_fd_sc_hd__ebufn_4 on its output
 COMMITTED_HEAD = {"slew":  (0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743,
                             1.075371, 1.5),
-                  "table": (0.09, -0.20, -0.99, -3.05, -5.60, -8.25, -14.51, -20.89, -35.80, -50.87),
+                  "table": (0.12, -0.13, -0.89, -2.91, -5.45, -8.09, -14.34, -20.72, -35.65, -50.75),
                   "gate":  (-0.37, -0.86, -1.98, -4.56, -7.54, -10.51, -17.37, -24.23, -40.05, -55.86)}
 
 
 def written_folder(root):
-    """The char output of tests/cases/second, copied."""
+    """The char output of tests/cases/checks/three_state, copied."""
     out = root / "out"
     shutil.copytree(CASES, out)
     return out
 
 
 def measured_tables(folder):
-    """Rewrite both disable tables as SLEWS at 0.0057 pF holding the measured figures."""
+    """Rewrite both disable tables as SLEWS at the load index LOAD holding the measured figures."""
     path = folder / f"{CELL}.lib"
     head, tail = path.read_text().split("timing_type : three_state_disable ;")
     index_1 = ", ".join(f"{slew:g}" for slew in SLEWS)
@@ -97,13 +100,13 @@ def edit(path, old, new):
     (1.0, 1.05, True), (1.0, 1.06, False),
 ])
 def test_capacitance_bound_is_five_percent_of_the_ac_value(liberty, ac, passed):
-    assert second.capacitance_verdict(liberty, ac).passed is passed
+    assert three_state.capacitance_verdict(liberty, ac).passed is passed
 
 
 @pytest.mark.parametrize("liberty, ac", [(math.nan, 1.0), (1.0, math.nan), (-1.0, -1.0), (0.0, 0.0),
                                          (math.inf, math.inf)])
 def test_capacitance_not_a_positive_number_misses(liberty, ac):
-    assert not second.capacitance_verdict(liberty, ac).passed
+    assert not three_state.capacitance_verdict(liberty, ac).passed
 
 
 @pytest.mark.parametrize("table, second_value, passed", [
@@ -128,18 +131,19 @@ def test_capacitance_not_a_positive_number_misses(liberty, ac):
     (1.9, -0.05, True), (2.1, -0.05, False), (1.9, 0.0, True), (-2.1, 0.0, False),
 ])
 def test_gate_bound_is_the_larger_of_twenty_percent_and_two_ps(table, second_value, passed):
-    assert second.gate_verdict(table * 1e-12, second_value * 1e-12).passed is passed
+    assert three_state.gate_verdict(table * 1e-12, second_value * 1e-12).passed is passed
 
 
 def test_committed_grid_head_meets_the_sweep_bound_below_the_largest_slew():
-    # At 0.282311 ns the head's table is 2.26 ps from its gate crossing, past 20 % (2.10 ps)
+    # The head's table is 2.09 ps from its gate crossing at 0.2023925 ns, past the 2 ps floor, and
+    # 2.42 ps at 0.282311 ns, past 20 % (2.10 ps)
     slews, tables, gates = COMMITTED_HEAD["slew"], COMMITTED_HEAD["table"], COMMITTED_HEAD["gate"]
     at_twenty = [slew for slew, table, gate in zip(slews, tables, gates)
-                 if not second.gate_verdict(table * 1e-12, gate * 1e-12).passed]
-    assert at_twenty == [0.282311]
+                 if not three_state.gate_verdict(table * 1e-12, gate * 1e-12).passed]
+    assert at_twenty == [0.2023925, 0.282311]
     for position, (table, gate) in enumerate(zip(tables, gates)):
-        bound = second.GATE_BOUND if position == len(slews) - 1 else second.SWEEP_BOUND
-        assert second.gate_verdict(table * 1e-12, gate * 1e-12, bound).passed, slews[position]
+        bound = three_state.GATE_BOUND if position == len(slews) - 1 else three_state.SWEEP_BOUND
+        assert three_state.gate_verdict(table * 1e-12, gate * 1e-12, bound).passed, slews[position]
 
 
 @pytest.mark.parametrize("table, gate, passed", [
@@ -147,30 +151,30 @@ def test_committed_grid_head_meets_the_sweep_bound_below_the_largest_slew():
     (-10.51 * 1.2999, -10.51, True), (-10.51 * 1.3001, -10.51, False),
 ])
 def test_sweep_bound_is_thirty_percent_of_the_second_value(table, gate, passed):
-    assert second.gate_verdict(table * 1e-12, gate * 1e-12, second.SWEEP_BOUND).passed is passed
+    assert three_state.gate_verdict(table * 1e-12, gate * 1e-12, three_state.SWEEP_BOUND).passed is passed
 
 
 def test_sweep_bound_still_separates_doubled_and_halved_tables():
     table, gate = -17.37 * 1e-12, -17.37 * 1e-12
     for scale in (0.5, 2.0):
-        assert not second.gate_verdict(scale * table, gate, second.SWEEP_BOUND).passed
+        assert not three_state.gate_verdict(scale * table, gate, three_state.SWEEP_BOUND).passed
 
 
 def test_gate_verdict_on_negative_delays():
-    assert second.gate_verdict(FROM_1["table"][-1] * 1e-12, FROM_1["gate"][-1] * 1e-12).passed
-    assert not second.gate_verdict(-FROM_1["table"][-1] * 1e-12, FROM_1["gate"][-1] * 1e-12).passed
+    assert three_state.gate_verdict(FROM_1["table"][-1] * 1e-12, FROM_1["gate"][-1] * 1e-12).passed
+    assert not three_state.gate_verdict(-FROM_1["table"][-1] * 1e-12, FROM_1["gate"][-1] * 1e-12).passed
 
 
 def test_gate_bound_at_the_largest_slew_separates_swapped_doubled_and_halved_tables():
     rise, fall = (tuple(value * 1e-12 for value in (figures["table"][-1], figures["gate"][-1]))
                   for figures in (FROM_0, FROM_1))
     for table, gate in (rise, fall):
-        assert second.gate_verdict(table, gate).passed
-        assert second.gate_verdict(table, gate).limit == pytest.approx(0.2 * abs(gate))
+        assert three_state.gate_verdict(table, gate).passed
+        assert three_state.gate_verdict(table, gate).limit == pytest.approx(0.2 * abs(gate))
         for scale in (0.5, 2.0):
-            assert not second.gate_verdict(scale * table, gate).passed
-    assert not second.gate_verdict(fall[0], rise[1]).passed
-    assert not second.gate_verdict(rise[0], fall[1]).passed
+            assert not three_state.gate_verdict(scale * table, gate).passed
+    assert not three_state.gate_verdict(fall[0], rise[1]).passed
+    assert not three_state.gate_verdict(rise[0], fall[1]).passed
 
 
 @pytest.mark.parametrize("figures, position, resolved", [
@@ -179,9 +183,9 @@ def test_gate_bound_at_the_largest_slew_separates_swapped_doubled_and_halved_tab
 ])
 def test_factor_two_is_resolved_only_above_four_ps(figures, position, resolved):
     gate = figures["gate"][position] * 1e-12
-    verdict = second.gate_verdict(figures["table"][position] * 1e-12, gate)
-    assert verdict.passed and second.resolves_factor_two(verdict) is resolved
-    assert all(second.gate_verdict(scale * gate, gate).passed is not resolved for scale in (0.5, 2.0))
+    verdict = three_state.gate_verdict(figures["table"][position] * 1e-12, gate)
+    assert verdict.passed and three_state.resolves_factor_two(verdict) is resolved
+    assert all(three_state.gate_verdict(scale * gate, gate).passed is not resolved for scale in (0.5, 2.0))
 
 
 @pytest.mark.parametrize("deck, table, passed", [
@@ -200,7 +204,7 @@ def test_factor_two_is_resolved_only_above_four_ps(figures, position, resolved):
     (0.05, -0.04, True), (0.07, -0.04, False),
 ])
 def test_agreement_bound_is_the_larger_of_half_a_percent_and_a_tenth_of_a_ps(deck, table, passed):
-    assert second.agreement_verdict(deck * 1e-12, table * 1e-12).passed is passed
+    assert three_state.agreement_verdict(deck * 1e-12, table * 1e-12).passed is passed
 
 
 @pytest.mark.parametrize("tripled, delay, passed", [
@@ -221,28 +225,28 @@ def test_agreement_bound_is_the_larger_of_half_a_percent_and_a_tenth_of_a_ps(dec
     (95.1, 100.0, True), (100.0, 95.1, False),
 ])
 def test_move_bound_is_the_larger_of_five_percent_and_one_ps(tripled, delay, passed):
-    assert second.move_verdict(tripled * 1e-12, delay * 1e-12).passed is passed
+    assert three_state.move_verdict(tripled * 1e-12, delay * 1e-12).passed is passed
 
 
 def test_move_bound_follows_the_delay():
-    assert second.move_verdict(FROM_0["tripled"], FROM_0["table"][-1]).passed
-    assert second.move_verdict(FROM_1["tripled"], FROM_1["table"][-1]).passed
-    assert second.move_verdict(FROM_1["tripled"], FROM_1["table"][-1]).limit == pytest.approx(2.5435)
+    assert three_state.move_verdict(FROM_0["tripled"], FROM_0["table"][-1]).passed
+    assert three_state.move_verdict(FROM_1["tripled"], FROM_1["table"][-1]).passed
+    assert three_state.move_verdict(FROM_1["tripled"], FROM_1["table"][-1]).limit == pytest.approx(2.5435)
 
     # A pull strong enough to drive a data finger moved that event from 653 to 2,716 ps
-    assert not second.move_verdict(2716e-12, 653e-12).passed
+    assert not three_state.move_verdict(2716e-12, 653e-12).passed
 
 
-@pytest.mark.parametrize("verdict", [second.gate_verdict, second.agreement_verdict, second.move_verdict])
+@pytest.mark.parametrize("verdict", [three_state.gate_verdict, three_state.agreement_verdict, three_state.move_verdict])
 @pytest.mark.parametrize("value, reference", [(math.nan, 1e-10), (1e-10, math.nan), (math.inf, 1e-10)])
 def test_delay_that_is_not_a_number_misses(verdict, value, reference):
     assert not verdict(value, reference).passed
 
 
 def test_threshold_current_is_a_tenth_of_one_finger_at_one_millivolt():
-    assert second.threshold_current(CONDUCTANCE[0], 4) == pytest.approx(86.85e-9, rel=1e-4)
-    assert second.threshold_current(CONDUCTANCE[1], 4) == pytest.approx(25.72e-9, rel=1e-3)
-    assert second.threshold_current(CONDUCTANCE[0], 4, drain=0.05) == pytest.approx(4.343e-6, rel=1e-3)
+    assert three_state.threshold_current(CONDUCTANCE[0], 4) == pytest.approx(86.85e-9, rel=1e-4)
+    assert three_state.threshold_current(CONDUCTANCE[1], 4) == pytest.approx(25.72e-9, rel=1e-3)
+    assert three_state.threshold_current(CONDUCTANCE[0], 4, drain=0.05) == pytest.approx(4.343e-6, rel=1e-3)
 
 
 @pytest.mark.parametrize("timing_type, disables_at, expected", [
@@ -250,10 +254,10 @@ def test_threshold_current_is_a_tenth_of_one_finger_at_one_millivolt():
     ("three_state_enable", 1, "negative_unate"), ("three_state_enable", 0, "positive_unate"),
 ])
 def test_sense_follows_the_disabling_edge(timing_type, disables_at, expected):
-    assert second.sense_verdict(expected, timing_type, disables_at).passed
+    assert three_state.sense_verdict(expected, timing_type, disables_at).passed
     for found in ("positive_unate", "negative_unate", "non_unate"):
         if found != expected:
-            assert not second.sense_verdict(found, timing_type, disables_at).passed
+            assert not three_state.sense_verdict(found, timing_type, disables_at).passed
 
 
 # ------------------------------------------------------------------------------
@@ -262,20 +266,20 @@ def test_sense_follows_the_disabling_edge(timing_type, disables_at, expected):
 
 def test_crossing_interpolates_between_points():
     time = np.array([0.0, 1.0, 2.0, 3.0])
-    assert second.crossing(time, np.array([0.0, 0.4, 1.2, 1.8]), 0.9, "rise") == pytest.approx(1.625)
-    assert second.crossing(time, np.array([1.8, 1.0, 0.2, 0.0]), 0.6, "fall") == pytest.approx(1.5)
+    assert three_state.crossing(time, np.array([0.0, 0.4, 1.2, 1.8]), 0.9, "rise") == pytest.approx(1.625)
+    assert three_state.crossing(time, np.array([1.8, 1.0, 0.2, 0.0]), 0.6, "fall") == pytest.approx(1.5)
 
 
 def test_crossing_takes_the_first_or_the_last():
     time = np.arange(5.0)
     values = np.array([1.0, 0.0, 1.0, 0.0, 0.0])
-    assert second.crossing(time, values, 0.5, "fall") == pytest.approx(0.5)
-    assert second.crossing(time, values, 0.5, "fall", last=True) == pytest.approx(2.5)
+    assert three_state.crossing(time, values, 0.5, "fall") == pytest.approx(0.5)
+    assert three_state.crossing(time, values, 0.5, "fall", last=True) == pytest.approx(2.5)
 
 
 def test_no_crossing_fails():
     with pytest.raises(CheckError, match="never rises through 2"):
-        second.crossing(np.arange(3.0), np.array([0.0, 1.0, 1.8]), 2.0, "rise")
+        three_state.crossing(np.arange(3.0), np.array([0.0, 1.0, 1.8]), 2.0, "rise")
 
 
 def test_gate_left_conducting_fails():
@@ -283,14 +287,14 @@ def test_gate_left_conducting_fails():
     enable = np.array([0.0, 0.9, 1.8, 1.8])
     gate_source = np.array([1.8, 0.2, 0.3, 0.9])
     with pytest.raises(CheckError, match="conducting side"):
-        second.gate_delay(time, enable, 0.9, "rise", gate_source, 0.64, is_pmos=False)
+        three_state.gate_delay(time, enable, 0.9, "rise", gate_source, 0.64, is_pmos=False)
 
 
 def test_head_gate_rises_through_its_negative_threshold():
     time = np.arange(4.0)
     enable = np.array([0.0, 0.6, 1.2, 1.8])
     gate_source = enable - 1.8
-    assert second.gate_delay(time, enable, 0.9, "rise", gate_source, -0.79, is_pmos=True) == pytest.approx(
+    assert three_state.gate_delay(time, enable, 0.9, "rise", gate_source, -0.79, is_pmos=True) == pytest.approx(
         (1.8 - 0.79) / 0.6 - 1.5)
 
 
@@ -303,10 +307,10 @@ def no_simulation(*arguments, **options):
 
 
 def refused(folder, monkeypatch, capsys, *options):
-    monkeypatch.setattr(second, "run_jobs", no_simulation)
-    assert second.main([str(folder), *options]) == 2
+    monkeypatch.setattr(three_state, "run_jobs", no_simulation)
+    assert three_state.main([str(folder), *options]) == 2
     message = capsys.readouterr().err.strip()
-    assert message.startswith("second: ") and "\n" not in message
+    assert message.startswith("three_state: ") and "\n" not in message
     return message
 
 
@@ -378,8 +382,8 @@ def test_garbled_manifest_entry_is_bad_input(folder, monkeypatch, capsys, old, n
     ("capacitance : 0.006180889 ;", "", "pin Z: no capacitance"),
     ('"0.037246, 0.0373807"', '"nan, 0.0373807"', "expected a number in the table, found 'nan'"),
     ('"0.037246, 0.0373807"', '"0.037246"', "values row has 1 numbers"),
-    ('index_1 ("0.05, 0.2") ;\n                    index_2 ("0.005, 0.05") ;\n                    values ("0.037246',
-     'index_1 ("0.2, 0.05") ;\n                    index_2 ("0.005, 0.05") ;\n                    values ("0.037246',
+    ('index_1 ("0.05, 0.2") ;\n                    index_2 ("0.01118089, 0.05618089") ;\n                    values ("0.037246',
+     'index_1 ("0.2, 0.05") ;\n                    index_2 ("0.01118089, 0.05618089") ;\n                    values ("0.037246',
      "index_1 must rise from above 0"),
     ("timing_type : three_state_disable ;", "timing_type : combinational ;", "0 timing groups, expected one"),
     ('three_state : "(TE_B)" ;', 'three_state : "(TE_B & A)" ;', "three_state must name one pin"),
@@ -388,6 +392,13 @@ def test_garbled_manifest_entry_is_bad_input(folder, monkeypatch, capsys, old, n
 def test_garbled_liberty_value_is_bad_input(folder, monkeypatch, capsys, old, new, message):
     edit(folder / f"{CELL}.lib", old, new)
     assert message in refused(folder, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("capacitance", ["0.01118089", "0.012"])
+def test_load_index_at_or_below_the_written_capacitance_is_bad_input(folder, monkeypatch, capsys, capacitance):
+    edit(folder / f"{CELL}.lib", "capacitance : 0.006180889 ;", f"capacitance : {capacitance} ;")
+    assert (f"three_state_disable cell_rise: load index 0.0111809 is not above the written capacitance "
+            f"{float(capacitance):g} of Z") in refused(folder, monkeypatch, capsys)
 
 
 @pytest.mark.parametrize("section", ["ss", "xx"])
@@ -418,9 +429,9 @@ def test_fingers_read_their_inner_gate(folder):
     cell, output, corner = read_ebufn(folder)
     rise, fall = output.disables
     assert (rise.gate_node, fall.gate_node) == ("a_214_47#", "TE_B_dvth_X11")
-    assert second.wave_columns(cell, output, fall) == ["v(TE_B)", "v(xdut.TE_B_dvth_X11)", "v(VPWR)"]
-    assert second.wave_columns(cell, output, rise) == ["v(TE_B)", "v(xdut.a_214_47#)", "v(VGND)"]
-    deck = second.disable_job(cell, output, corner).deck
+    assert three_state.wave_columns(cell, output, fall) == ["v(TE_B)", "v(xdut.TE_B_dvth_X11)", "v(VPWR)"]
+    assert three_state.wave_columns(cell, output, rise) == ["v(TE_B)", "v(xdut.a_214_47#)", "v(VGND)"]
+    deck = three_state.disable_job(cell, output, corner).deck
     assert "v(xdut.TE_B_dvth_X11)" in deck and "a_320_309#" not in deck and "a_393_47#" not in deck
 
 
@@ -462,26 +473,26 @@ def write_waves(folder, cell, output, seconds):
     for index, item in enumerate(output.disables):
         threshold = HEAD_VTH + vdd if item.is_pmos else FOOT_VTH
         for position, slew in enumerate(item.slews):
-            ramp = second.ramp_time(cell, output, slew)
-            stop = second.EDGE_START + ramp + second.SETTLE
-            middle = second.EDGE_START + ramp / 2
+            ramp = three_state.ramp_time(cell, output, slew)
+            stop = three_state.EDGE_START + ramp + three_state.SETTLE
+            middle = three_state.EDGE_START + ramp / 2
             cross = middle + seconds[index][position] * 1e-12
             swing = 20e-12
             begin = cross - swing * (threshold if item.is_pmos else vdd - threshold) / vdd
-            corners = [0.0, second.EDGE_START, second.EDGE_START + ramp, begin, begin + swing, stop]
+            corners = [0.0, three_state.EDGE_START, three_state.EDGE_START + ramp, begin, begin + swing, stop]
             time = np.union1d(np.arange(0.0, stop, 5e-12), corners)
             enable = np.interp(time, corners[:3] + [stop], [0.0, 0.0, vdd, vdd])
             levels = [0.0, vdd] if item.is_pmos else [vdd, 0.0]
             gate = np.interp(time, [0.0, begin, begin + swing, stop], [levels[0], *levels, levels[1]])
             rail = np.full_like(time, vdd if item.is_pmos else 0.0)
-            names = " ".join(second.wave_columns(cell, output, item))
-            np.savetxt(folder / second.wave_file(index, position), np.column_stack([time, enable, gate, rail]),
+            names = " ".join(three_state.wave_columns(cell, output, item))
+            np.savetxt(folder / three_state.wave_file(index, position), np.column_stack([time, enable, gate, rail]),
                        fmt="%.10e", header=f"time {names}", comments="")
 
 
 def read_ebufn(folder):
-    manifest, corner = second.read_manifest(folder)
-    cell = second.read_cell(folder, CELL, manifest)
+    manifest, corner = three_state.read_manifest(folder)
+    cell = three_state.read_cell(folder, CELL, manifest)
     return cell, cell.outputs[0], corner
 
 
@@ -501,7 +512,7 @@ def waves(tmp_path, ebufn):
 
 def disable_lines(ebufn, waves, text, status=0, threshold=stand_in_threshold, corner=None):
     cell, output, case_corner = ebufn
-    return second.disable_lines(cell, output, corner or case_corner, Outcome("disable", waves, status, text),
+    return three_state.disable_lines(cell, output, corner or case_corner, Outcome("disable", waves, status, text),
                                 threshold)
 
 
@@ -530,12 +541,13 @@ def failing(*places):
 def test_case_reads_as_char_wrote_it(folder):
     cell, output, _ = read_ebufn(folder)
     rise, fall = output.disables
-    assert (rise.slews, rise.load, fall.slews, fall.load) == ([0.05, 0.2], 0.005, [0.05, 0.2], 0.005)
+    assert (rise.slews, rise.load, fall.slews, fall.load) == ([0.05, 0.2], 0.01118089, [0.05, 0.2], 0.01118089)
+    assert output.capacitance == OWN
     assert (rise.tables, fall.tables) == ([0.037246, 0.0640972], [-0.000894501, -0.00550633])
     assert (rise.pull, fall.pull) == (3e6, 3e6)
     assert rise.devices == ["X0", "X5", "X7", "X10"] and fall.devices == ["X11", "X12", "X15", "X16"]
     assert (rise.gate_node, fall.gate_node) == ("a_214_47#", "TE_B_dvth_X11")
-    assert second.ramp_time(cell, output, rise.slew) == pytest.approx(0.2e-9 / 0.6)
+    assert three_state.ramp_time(cell, output, rise.slew) == pytest.approx(0.2e-9 / 0.6)
     assert output.senses == {"three_state_enable": ["negative_unate"], "three_state_disable": ["positive_unate"]}
 
 
@@ -545,22 +557,35 @@ def test_measured_tables_have_a_ramp_of_two_and_a_half_ns_at_their_largest_slew(
     assert rise.slews == fall.slews == list(SLEWS) and rise.load == fall.load == LOAD
     assert rise.tables == [pytest.approx(value / 1000) for value in FROM_0["table"]]
     assert fall.tables == [pytest.approx(value / 1000) for value in FROM_1["table"]]
-    assert second.ramp_time(cell, output, fall.slew) == pytest.approx(RAMP * 1e-12)
+    assert three_state.ramp_time(cell, output, fall.slew) == pytest.approx(RAMP * 1e-12)
+
+
+def cloads(deck):
+    return [float(value) for value in re.findall(r"^alter cload = (\S+)$", deck, flags=re.M)]
+
+
+def test_disable_deck_places_the_load_index_less_the_written_capacitance(folder):
+    cell, output, corner = read_ebufn(folder)
+    assert cloads(three_state.disable_job(cell, output, corner).deck) == [(0.01118089 - OWN) * 1e-12] * 6
+
+    edit(folder / f"{CELL}.lib", "capacitance : 0.006180889 ;", "capacitance : 0.002 ;")
+    cell, output, corner = read_ebufn(folder)
+    assert cloads(three_state.disable_job(cell, output, corner).deck) == [(0.01118089 - 0.002) * 1e-12] * 6
 
 
 def test_disable_deck_runs_every_slew_and_the_tripled_pull_at_the_largest(ebufn):
     cell, output, corner = ebufn
-    job = second.disable_job(cell, output, corner)
+    job = three_state.disable_job(cell, output, corner)
     deck = job.deck
     foot = " + ".join(f"@m.xdut.{name}.msky130_fd_pr__nfet_01v8[gds]" for name in ("x0", "x5", "x7", "x10"))
     head = " + ".join(f"@m.xdut.{name}.msky130_fd_pr__pfet_01v8_hvt[gds]" for name in ("x11", "x12", "x15", "x16"))
     assert deck.count(f"let channel = {foot}\n") == GATES + 1 and deck.count(f"let channel = {head}\n") == GATES + 1
     assert "abs(" not in deck
     assert deck.count("alter rpull = 3000000.0\n") == 2 * GATES and deck.count("alter rpull = 9000000.0\n") == 2
-    assert deck.count("alter cload = 5.7e-15\n") == 2 * GATES + 2
+    assert cloads(deck) == [(LOAD - OWN) * 1e-12] * (2 * GATES + 2)
     for index in (0, 1):
         for position in range(GATES):
-            assert deck.count(f"wrdata {second.wave_file(index, position)} ") == 1
+            assert deck.count(f"wrdata {three_state.wave_file(index, position)} ") == 1
     assert deck.count("wrdata ") == 2 * GATES
     assert job.points == 2 * GATES + 2
 
@@ -572,7 +597,7 @@ def test_stand_in_results_pass(ebufn, waves):
         ("Z/TE_B cell_rise pull 3e+06 ohm", "1.5 ns"), ("Z/TE_B cell_rise move to 9e+06 ohm", "1.5 ns"),
         *[("Z/TE_B cell_fall gate Vth", f"{slew:g} ns") for slew in SLEWS],
         ("Z/TE_B cell_fall pull 3e+06 ohm", "1.5 ns"), ("Z/TE_B cell_fall move to 9e+06 ohm", "1.5 ns")]
-    assert passed(lines) == ALL, [second.format_line(line) for line in lines]
+    assert passed(lines) == ALL, [three_state.format_line(line) for line in lines]
     for index, figures_ in enumerate((FROM_0, FROM_1)):
         gates = lines[index * (GATES + 2):index * (GATES + 2) + GATES]
         assert [line.second for line in gates] == [pytest.approx(value * 1e-12, abs=1e-16)
@@ -584,7 +609,7 @@ def test_unresolved_factor_of_two_is_reported(ebufn, waves):
     lines = disable_lines(ebufn, waves, disable_text())
     noted = [(line.figure, line.point.split(",")[0]) for line in lines if line.note]
     assert noted == [("Z/TE_B cell_fall gate Vth", "0.01 ns"), ("Z/TE_B cell_fall gate Vth", "0.0531 ns")]
-    assert second.format_line(lines[GATES + 2]).endswith(
+    assert three_state.format_line(lines[GATES + 2]).endswith(
         "pass (below 4 ps the 2 ps floor does not resolve a factor of 2)")
 
 
@@ -603,7 +628,7 @@ def test_gate_bound_on_a_table_value(folder, waves, table, position, value, verd
     old = f'"{figures_["table"][position] / 1000:g}"'
     edit(folder / f"{CELL}.lib", old, f'"{value}"')
     lines = disable_lines(read_ebufn(folder), waves, disable_text())
-    assert passed(lines) == verdicts, [second.format_line(line) for line in lines]
+    assert passed(lines) == verdicts, [three_state.format_line(line) for line in lines]
 
 
 @pytest.mark.parametrize("table, verdicts", [
@@ -620,7 +645,7 @@ def test_negative_delay_pair_passes_and_its_flipped_sign_misses(ebufn, waves):
     lines = disable_lines(ebufn, waves, disable_text())
     head = lines[GATES + 2 + GATES - 1]
     assert head.table < 0 and head.second < 0 and head.passed
-    assert not second.gate_verdict(-head.table, head.second).passed
+    assert not three_state.gate_verdict(-head.table, head.second).passed
 
 
 def test_swapped_disable_tables_fail_every_gate(folder, waves):
@@ -648,7 +673,7 @@ def test_missing_or_garbled_disable_result_fails(ebufn, waves, drop, replace, st
     assert len(lines) == 16
     assert not any(line.passed for line in lines)
     assert all(line.failure for line in lines)
-    assert all(second.format_line(line).endswith(line.failure) for line in lines)
+    assert all(three_state.format_line(line).endswith(line.failure) for line in lines)
 
 
 @pytest.mark.parametrize("key, rest, verdicts", [
@@ -698,7 +723,7 @@ def test_move_floor_of_one_ps_on_a_small_delay(folder, tmp_path):
     for delay, verdict in (("-4.51e-12", True), ("-4.49e-12", False), ("-6.50e-12", True), ("-6.52e-12", False)):
         replaced = "\n".join(f"delay 1 1 3 = {delay}" if line.startswith("delay 1 1 3 ") else line
                              for line in text.splitlines())
-        lines = second.disable_lines(cell, output, corner, Outcome("disable", waves, 0, replaced),
+        lines = three_state.disable_lines(cell, output, corner, Outcome("disable", waves, 0, replaced),
                                      stand_in_threshold)
         assert lines[-1].verdict.limit == pytest.approx(1e-12)
         assert [line.passed for line in lines] == [True] * 7 + [verdict]
@@ -706,7 +731,7 @@ def test_move_floor_of_one_ps_on_a_small_delay(folder, tmp_path):
 
 @pytest.mark.parametrize("damage", ["missing", "nan", "columns", "order", "port"])
 def test_missing_or_garbled_waveform_fails_its_gate(ebufn, waves, damage):
-    path = waves / second.wave_file(1, 5)
+    path = waves / three_state.wave_file(1, 5)
     lines = path.read_text().splitlines()
     if damage == "missing":
         path.unlink()
@@ -799,7 +824,7 @@ def test_corner_section_refused_by_vth_fails_every_gate(ebufn, waves):
 def test_sense_against_three_state_fails_its_line(folder, old, new, verdicts, message):
     edit(folder / f"{CELL}.lib", old, new)
     _, output, _ = read_ebufn(folder)
-    lines = second.sense_lines(output)
+    lines = three_state.sense_lines(output)
     assert [line.figure for line in lines] == ["Z/TE_B three_state_enable sense", "Z/TE_B three_state_disable sense"]
     assert [line.passed for line in lines] == verdicts
     assert message in next(line.failure for line in lines if not line.passed)
@@ -807,18 +832,18 @@ def test_sense_against_three_state_fails_its_line(folder, old, new, verdicts, me
 
 def test_case_senses_pass(folder):
     _, output, _ = read_ebufn(folder)
-    lines = second.sense_lines(output)
+    lines = three_state.sense_lines(output)
     assert all(line.passed for line in lines)
-    assert second.format_line(lines[1]).split()[-4:] == ["positive_unate", "-", "-", "pass"]
+    assert three_state.format_line(lines[1]).split()[-4:] == ["positive_unate", "-", "-", "pass"]
 
 
 def capacitance_text():
-    return "".join(f"capacitance {step} = 6.2e-15\n" for step in range(second.BIAS_STEPS + 1))
+    return "".join(f"capacitance {step} = 6.2e-15\n" for step in range(three_state.BIAS_STEPS + 1))
 
 
 def capacitance_line(ebufn, text, status=0):
     cell, output, corner = ebufn
-    return second.capacitance_line(cell, output, corner, Outcome("capacitance", Path("run"), status, text))
+    return three_state.capacitance_line(cell, output, corner, Outcome("capacitance", Path("run"), status, text))
 
 
 def test_stand_in_capacitance_passes(ebufn):
@@ -858,17 +883,17 @@ def stand_in_runs(jobs, root, workers):
 def run_main(folder, tmp_path, monkeypatch, capsys, runner):
     runs = tmp_path / "runs"
     runs.mkdir()
-    monkeypatch.setattr(second.tempfile, "mkdtemp", lambda prefix: str(runs))
-    monkeypatch.setattr(second, "run_jobs", runner)
+    monkeypatch.setattr(three_state.tempfile, "mkdtemp", lambda prefix: str(runs))
+    monkeypatch.setattr(three_state, "run_jobs", runner)
     monkeypatch.setattr(vth, "threshold_at", stand_in_threshold)
-    status = second.main([str(folder)])
+    status = three_state.main([str(folder)])
     return status, capsys.readouterr().out.splitlines(), runs
 
 
 def test_stand_in_runs_of_the_case_exit_0(folder, tmp_path, monkeypatch, capsys):
     status, out, runs = run_main(folder, tmp_path, monkeypatch, capsys, stand_in_runs)
     assert status == 0, out
-    assert len(out) == 13 and out[12] == "second: 11 comparisons pass"
+    assert len(out) == 13 and out[12] == "three_state: 11 comparisons pass"
     assert not runs.exists()
 
 
@@ -880,7 +905,7 @@ def test_flipped_disable_sense_exits_1(folder, tmp_path, monkeypatch, capsys):
     failed = [line for line in out[1:12] if "  pass" not in line]
     assert len(failed) == 1 and failed[0].startswith("Z/TE_B three_state_disable sense")
     assert "fail: timing_sense negative_unate goes against three_state (TE_B)" in failed[0]
-    assert out[12] == f"second: 1 of 11 comparisons fail or miss; run folder kept: {runs}"
+    assert out[12] == f"three_state: 1 of 11 comparisons fail or miss; run folder kept: {runs}"
 
 
 def test_failed_runs_exit_1(folder, tmp_path, monkeypatch, capsys):
@@ -891,7 +916,7 @@ def test_failed_runs_exit_1(folder, tmp_path, monkeypatch, capsys):
     assert status == 1
     assert len(out) == 13 and all(": ngspice exited 1 in " in line for line in out[1:2] + out[4:12])
     assert out[2].endswith("pass") and out[3].endswith("pass")
-    assert out[12] == f"second: 9 of 11 comparisons fail or miss; run folder kept: {runs}"
+    assert out[12] == f"three_state: 9 of 11 comparisons fail or miss; run folder kept: {runs}"
 
 
 # ------------------------------------------------------------------------------
@@ -901,9 +926,9 @@ def test_failed_runs_exit_1(folder, tmp_path, monkeypatch, capsys):
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
     """One command run on the case with the measured tables, two ngspice processes at once."""
-    out = measured_tables(written_folder(tmp_path_factory.mktemp("second")))
+    out = measured_tables(written_folder(tmp_path_factory.mktemp("three_state")))
     found = {}
-    check = second.check
+    check = three_state.check
 
     def recording(*arguments, **options):
         lines, runs = check(*arguments, **options)
@@ -912,8 +937,8 @@ def simulated(tmp_path_factory):
         return lines, runs
 
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(second, "check", recording)
-        found["status"] = second.main([str(out), "--jobs", "2"])
+        patch.setattr(three_state, "check", recording)
+        found["status"] = three_state.main([str(out), "--jobs", "2"])
     return found
 
 
@@ -961,17 +986,17 @@ def test_aged_netlist_reads_the_inner_gate_of_the_head(tmp_path):
     for finger in ("X11", "X12", "X15", "X16"):
         edit(path, f"dvth_{finger}=0.0", f"dvth_{finger}=0.04")
     cell, output, corner = read_ebufn(folder)
-    job = second.disable_job(cell, output, corner)
-    outcome = second.run_jobs([job], tmp_path / "runs", 2)[job.name]
+    job = three_state.disable_job(cell, output, corner)
+    outcome = three_state.run_jobs([job], tmp_path / "runs", 2)[job.name]
     assert outcome.status == 0
-    columns = second.wave_columns(cell, output, output.disables[1])
-    wave = second.read_wave(outcome.folder / second.wave_file(1, 1), columns)
+    columns = three_state.wave_columns(cell, output, output.disables[1])
+    wave = three_state.read_wave(outcome.folder / three_state.wave_file(1, 1), columns)
     assert np.allclose(wave["v(xdut.te_b_dvth_x11)"] - wave["v(te_b)"], 0.04, atol=1e-9, rtol=0)
 
 
 def test_small_grid_output_passes_every_check(tmp_path):
-    lines, _ = second.check(written_folder(tmp_path), workers=2)
-    assert all(line.passed for line in lines), [second.format_line(line) for line in lines]
+    lines, _ = three_state.check(written_folder(tmp_path), workers=2)
+    assert all(line.passed for line in lines), [three_state.format_line(line) for line in lines]
     assert len(lines) == 11
     gates = [[line.second for line in lines[start:start + 2]] for start in (3, 7)]
     assert gates == [[pytest.approx(value * 1e-12, abs=0.006e-12) for value in row] for row in SMALL["gate"]]

@@ -1,5 +1,5 @@
 # ==============================================================================
-# second.py: second simulations of three-state figures
+# three_state.py: second simulations of three-state figures
 # ==============================================================================
 
 import argparse
@@ -15,11 +15,11 @@ import numpy as np
 
 from ilex_ager import kit
 from ilex_ager.char.logic import parse_function
-from ilex_ager.cli import positive_int
 from ilex_ager.device import vth
 from ilex_ager.errors import CheckError, InputError, read_toml
 from ilex_ager.kit.header import CAPACITANCE_UNITS, TIME_UNITS
 from ilex_ager.liberty.parser import parse_library
+from ilex_ager.options import positive_int
 from ilex_ager.spice import DeckTemplate, Job, default_workers, ngspice, number, read_results, run_jobs
 
 # Bounds
@@ -299,7 +299,7 @@ def _timings(pin, related, timing_type):
 
 
 def _disable_table(pin, item, where):
-    """Slews in order, the smallest load and the table's values at that load."""
+    """Slews in order, the smallest load index and the table's values at that index."""
     where = f"{where} three_state_disable {item.liberty}"
     timings = _timings(pin, item.key.split("/")[2], "three_state_disable")
     if len(timings) != 1:
@@ -483,6 +483,10 @@ def read_cell(folder, name, manifest):
             if function.evaluate({pin: bool(level) for pin, level in item.state.items()}) != bool(start):
                 raise InputError(f"{entry_where}: {pin_name} is not {start} in state {item.state}")
             item.slews, item.load, item.tables = _disable_table(pin, item, f"{path}: pin {pin_name}")
+            if not item.load > capacitance:
+                raise InputError(f"{path}: pin {pin_name} three_state_disable {table}: load index {item.load:g} "
+                                 f"is not above the written capacitance {capacitance:g} of {pin_name}, which the "
+                                 f"index holds")
             item.width, item.length = _finger(item, devices, parameters, netlist_path, ports)
             output.disables.append(item)
         outputs.append(output)
@@ -603,8 +607,18 @@ def disable_runs(item):
     return [(position, 1) for position in range(len(item.slews))] + [(last, PULL_FACTOR)]
 
 
+def external_load(output, item):
+    """Load placed at the output for the table's smallest load index, in library units.
+
+    OpenSTA adds the output's written capacitance to its net, so a three-state table's index holds
+    it, while the netlist already carries the pin itself.
+    """
+    return item.load - output.capacitance
+
+
 def disable_job(cell, output, corner):
-    """Each disable table at every slew and its smallest load, and at its largest slew with the tripled pull."""
+    """Each disable table at every slew and its smallest load index, and at its largest slew with the
+    tripled pull."""
     vdd = corner.vdd
     enabled = 1 - output.disables_at
     edge = "rise" if output.disables_at else "fall"
@@ -632,7 +646,7 @@ def disable_job(cell, output, corner):
                      *[f"alter v{pin} dc = {_level(level, vdd)}" for pin, level in item.state.items()],
                      f"alter vpull dc = {_level(1 - item.start, vdd)}",
                      f"alter rpull = {number(item.pull * factor)}",
-                     f"alter cload = {number(item.load * cell.library.capacitance_unit)}",
+                     f"alter cload = {number(external_load(output, item) * cell.library.capacitance_unit)}",
                      f"alter @v{output.enable}[pulse] = [ {_level(enabled, vdd)} "
                      f"{_level(output.disables_at, vdd)} {number(EDGE_START)} {number(ramp)} {number(ramp)} 1 2 ]",
                      f"tran {number(step / 10)} {number(EDGE_START + ramp + SETTLE)} 0 {number(step)}",
@@ -923,7 +937,7 @@ def check(folder, cell=None, workers=None, runs=None):
         raise InputError(f"{folder}: no three-state output in {', '.join(names) or 'the written cells'}")
     ngspice()
 
-    runs = Path(runs) if runs else Path(tempfile.mkdtemp(prefix="ilex-ager-second-"))
+    runs = Path(runs) if runs else Path(tempfile.mkdtemp(prefix="ilex-ager-three-state-"))
     jobs = []
     for item, output in outputs:
         jobs += [capacitance_job(item, output, corner), disable_job(item, output, corner)]
@@ -965,10 +979,10 @@ def run(folder, cell=None, workers=None):
         print(format_line(line), flush=True)
     misses = [line for line in lines if not line.passed]
     if misses:
-        print(f"second: {len(misses)} of {len(lines)} comparisons fail or miss; run folder kept: {runs}")
+        print(f"three_state: {len(misses)} of {len(lines)} comparisons fail or miss; run folder kept: {runs}")
         return 1
     shutil.rmtree(runs, ignore_errors=True)
-    print(f"second: {len(lines)} comparisons pass")
+    print(f"three_state: {len(lines)} comparisons pass")
     return 0
 
 
@@ -978,7 +992,7 @@ def run(folder, cell=None, workers=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python -m ilex_ager.char.second",
+        prog="python -m ilex_ager.checks.three_state",
         description="Second simulations of the three-state figures of a char output folder.")
     parser.add_argument("folder", metavar="DIR", help="output folder of ilex-ager char")
     parser.add_argument("--cell", metavar="CELL", help="check this cell only")
@@ -988,7 +1002,7 @@ def main(argv=None):
     try:
         return run(arguments.folder, arguments.cell, arguments.jobs)
     except (InputError, CheckError) as error:
-        print(f"second: {error}", file=sys.stderr)
+        print(f"three_state: {error}", file=sys.stderr)
         return error.exit_code
 
 
