@@ -24,11 +24,13 @@ grids:
 	$(ILEX) char cells.toml --corner $(CORNER) -o build/refine/$(CORNER) --refine --jobs $(JOBS) \
 		--grids src/ilex_ager/grids/$(CORNER).toml
 
-# Kit-error histograms of the sign-off reference CSV and of the disable tables, labelled with the run
+# Kit-error histograms of the sign-off reference CSV, of ebufn_4 alone and of the disable tables, labelled with the run
 figures:
 	$(if $(strip $(RUN)),,$(error RUN must name the run that made the reference CSV (make figures RUN="...")))
 	$(PYTHON) -m ilex_ager.report.histograms build/signoff/ilex/models/reference.$(CORNER).csv \
 		--corner $(CORNER) -o doc/figures --run "$(RUN)"
+	$(PYTHON) -m ilex_ager.report.histograms build/signoff/ilex/models/reference.$(CORNER).csv \
+		--corner $(CORNER) --cell sky130_fd_sc_hd__ebufn_4 -o doc/figures --run "$(RUN)"
 	$(PYTHON) -m ilex_ager.report.disable libraries/$(CORNER)/sky130_fd_sc_hd__ebufn_4.lib \
 		--corner $(CORNER) -o doc/figures --run "$(RUN)" \
 		--reference build/signoff/ilex/models/reference.$(CORNER).csv

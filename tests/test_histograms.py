@@ -188,3 +188,38 @@ def test_points_just_past_the_drawn_range_are_counted():
     assert outside([-50.0, 50.0, 0.0]) == (0, 0)
     assert outside([-50.01, 50.01, 50.02, 0.0]) == (1, 2)
     assert outside([50.02, -50.01, 50.01]) == (1, 2)
+
+
+# ------------------------------------------------------------------------------
+# One cell of the file
+# ------------------------------------------------------------------------------
+
+def test_one_cell_keeps_its_rows_only():
+    errors = signed_errors(read_reference(CASES / "two_cells.csv", cell="tiny_buf"))
+    assert errors == {"cell_rise": [pytest.approx(30.0), pytest.approx(0.0)], "cell_fall": [pytest.approx(50.0)],
+                      "rise_transition": [pytest.approx(-40.0)], "fall_transition": [pytest.approx(100.0)]}
+    errors = signed_errors(read_reference(CASES / "two_cells.csv", cell="tiny_inv"))
+    assert errors == {"cell_rise": [pytest.approx(10.0)], "cell_fall": [pytest.approx(-10.0)],
+                      "rise_transition": [pytest.approx(5.0)], "fall_transition": [pytest.approx(0.0)]}
+
+
+def test_one_cell_names_its_files_and_medians(tmp_path, capsys):
+    assert main([str(CASES / "two_cells.csv"), "--corner", "tt_1v80_25C", "-o", str(tmp_path), "--run", "test",
+                 "--cell", "tiny_inv"]) == 0
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(
+        f"kit_error.tt_1v80_25C.tiny_inv.{table}.png" for table in CLASSES)
+    assert capsys.readouterr().out.splitlines()[:4] == [
+        "cell_rise median 10.00 % over 1 points", "cell_fall median 10.00 % over 1 points",
+        "rise_transition median 5.00 % over 1 points", "fall_transition median 0.00 % over 1 points"]
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("nokit_cell", "two_cells.csv: no rows of cell nokit_cell"),
+    ("", "cell is not a plain name: ''"),
+    ("../tiny_inv", "cell is not a plain name"),
+])
+def test_cell_without_rows_or_not_a_name_exits_2(tmp_path, capsys, cell, message):
+    assert main([str(CASES / "two_cells.csv"), "--corner", "tt_1v80_25C", "-o", str(tmp_path / "figures"),
+                 "--run", "test", "--cell", cell]) == 2
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "figures").exists()

@@ -45,8 +45,8 @@ def _number(text, column, where):
     return value
 
 
-def read_reference(path, left_out=None):
-    """Points of a sign-off reference CSV, every arc class present.
+def read_reference(path, left_out=None, cell=None):
+    """Points of a sign-off reference CSV, every arc class present, of one cell when it is named.
 
     Rows of constraint classes are counted into left_out, a dict by class, and not read.
     """
@@ -69,6 +69,8 @@ def read_reference(path, left_out=None):
         where = f"{path}:{reader.line_num}"
         if len(fields) != len(header):
             raise InputError(f"{where}: {len(fields)} fields, the header has {len(header)}")
+        if cell is not None and fields[position["cell"]].strip() != cell:
+            continue
         table = fields[position["table"]].strip()
         if table in LEFT_OUT:
             if left_out is not None:
@@ -83,7 +85,7 @@ def read_reference(path, left_out=None):
         points.append(Point(table, own, kit))
 
     if not points:
-        raise InputError(f"{path}: no rows below the header")
+        raise InputError(f"{path}: no rows of cell {cell}" if cell else f"{path}: no rows below the header")
     present = {point.table for point in points}
     for table in CLASSES:
         if table not in present:
@@ -123,8 +125,9 @@ def outside(values):
     return (sum(value < -BIN_LIMIT for value in values), sum(value > BIN_LIMIT for value in values))
 
 
-def plot(errors, corner, folder, csv_name, run, classes=CLASSES, generator=GENERATOR):
-    """One histogram PNG per arc class in folder; returns the paths written."""
+def plot(errors, corner, folder, csv_name, run, classes=CLASSES, generator=GENERATOR, cell=None):
+    """One histogram PNG per arc class in folder, of one cell when it is named; returns the paths
+    written."""
     try:
         from matplotlib import style
         from matplotlib.backends.backend_agg import FigureCanvasAgg
@@ -154,8 +157,8 @@ def plot(errors, corner, folder, csv_name, run, classes=CLASSES, generator=GENER
             axes.set_xlim(-BIN_LIMIT, BIN_LIMIT)
             axes.set_xlabel("signed error (own - kit) / |kit| (%)")
             axes.set_ylabel("points")
-            axes.set_title(f"{corner} {table}: median |error| {median_absolute(values):.2f} % "
-                           f"over {len(values)} points", fontsize=10)
+            axes.set_title(f"{corner}{' ' + cell if cell else ''} {table}: median |error| "
+                           f"{median_absolute(values):.2f} % over {len(values)} points", fontsize=10)
 
             # Points beyond the axis are counted, not drawn
             notes = []
@@ -169,7 +172,7 @@ def plot(errors, corner, folder, csv_name, run, classes=CLASSES, generator=GENER
 
             figure.text(0.01, 0.015, f"{generator} on {csv_name}, run {run}", fontsize=6, color="0.4")
 
-            path = folder / f"kit_error.{corner}.{table}.png"
+            path = folder / f"kit_error.{corner}.{cell + '.' if cell else ''}{table}.png"
             try:
                 figure.savefig(path, dpi=DPI, metadata={"Software": None})
             except OSError as error:
@@ -189,10 +192,11 @@ def _parser():
     parser.add_argument("--corner", required=True, metavar="CORNER", help="corner of the CSV")
     parser.add_argument("-o", "--output", required=True, metavar="FOLDER", help="folder for the PNG files")
     parser.add_argument("--run", required=True, metavar="TEXT", help="the run that made the CSV")
+    parser.add_argument("--cell", metavar="CELL", help="the rows of this cell only")
     return parser
 
 
-def histograms(reference, corner, output, run):
+def histograms(reference, corner, output, run, cell=None):
     if not corner or "/" in corner or corner.startswith("."):
         raise InputError(f"corner is not a plain name: {corner!r}")
     if not run.strip():
@@ -201,9 +205,12 @@ def histograms(reference, corner, output, run):
     if named and named.group(1) != corner:
         raise InputError(f"{reference}: is the reference CSV of corner {named.group(1)}, not {corner}")
 
+    if cell is not None and (not cell or "/" in cell or cell.startswith(".")):
+        raise InputError(f"cell is not a plain name: {cell!r}")
+
     left_out = {}
-    errors = signed_errors(read_reference(reference, left_out))
-    plot(errors, corner, output, Path(reference).name, run)
+    errors = signed_errors(read_reference(reference, left_out, cell))
+    plot(errors, corner, output, Path(reference).name, run, cell=cell)
 
     for table in CLASSES:
         values = errors[table]
@@ -218,7 +225,7 @@ def histograms(reference, corner, output, run):
 def main(argv=None):
     arguments = _parser().parse_args(argv)
     try:
-        return histograms(arguments.reference, arguments.corner, arguments.output, arguments.run)
+        return histograms(arguments.reference, arguments.corner, arguments.output, arguments.run, arguments.cell)
     except InputError as error:
         print(f"histograms: {error}", file=sys.stderr)
         return error.exit_code
