@@ -76,10 +76,10 @@ The findings of the first review are given in the table below, most serious firs
      - serious
      - The disable arc is a named exception measured at a 10 % move under a stated
        resistor. The second review changed the tabulated event (section 3, case 4),
-       and findings 18, 26, 32 and 37 changed it again (section 10).
+       and findings 18, 26 and 32 and row R5 of section 10 changed it again.
      - ``tests/test_three_state.py`` (the disable group with scalar zero transitions,
        the end-of-run and hold checks of the disable edge) and the second
-       simulations of ``tests/test_second.py``, run on ebufn_4 in CI.
+       simulations of ``tests/test_three_state_check.py``, run on ebufn_4 in CI.
    * - 7
      - ``--duty`` meant stress duty in ``vth`` and signal probability in ``age``,
        and devices with no stressing vector divided zero by zero.
@@ -121,8 +121,8 @@ The findings of the first review are given in the table below, most serious firs
      - The second simulation is the mean AC capacitance over a 0 to VDD bias sweep
        in the same state. Input pins use the same comparison now.
      - ``tests/test_capacitance.py`` (an input pin of a21oi_2), and for ebufn_4 Z
-       with TE_B high ``python -m ilex_ager.char.second`` in CI (6.181 fF against
-       6.211 fF, 0.5 %, bound 5 %) with ``tests/test_second.py``.
+       with TE_B high ``python -m ilex_ager.checks.three_state`` in CI (6.181 fF against
+       6.211 fF, 0.5 %, bound 5 %) with ``tests/test_three_state_check.py``.
    * - 13
      - There are 45 side states, not 41. The parse budget of 0.7 of liberty-parser's
        time was missed by an untuned probe.
@@ -192,9 +192,9 @@ cases are given in the table below, each with what this project found.
        output stage's channel current falling to 10 % of its enabled value, and checked
        at a large load against the output-voltage run less the computed RC time.
        Findings 18 and 19 of section 5 replaced this fix.
-     - The disable delay is read in the output stage (section 10, findings 32 and 37), and
+     - The disable delay is read in the output stage (section 10, finding 32 and row R5), and
        its second simulation is the gate crossing of the fingers' threshold
-       (``tests/test_second.py``, and ``python -m ilex_ager.char.second`` in CI).
+       (``tests/test_three_state_check.py``, and ``python -m ilex_ager.checks.three_state`` in CI).
 
 4. Review of the changes made in the first step
 ===============================================
@@ -329,8 +329,8 @@ below.
        downward 10 % crossing after the spike is taken. This replaces the fix of
        case 4 of section 3.
      - A 3 MOhm pull (0.023 % and 0.072 % from the rail), checked at every point to
-       1 %. The current was replaced by the conductance (section 10, findings 32
-       and 37).
+       1 %. The current was replaced by the conductance (section 10, finding 32
+       and row R5).
        ``tests/test_three_state.py`` (the hold just inside and past 1 %, fingers
        that do not conduct, a conductance left above a tenth at the end).
    * - 19
@@ -340,10 +340,10 @@ below.
      - The second simulation is the time at which the output-stage gate crosses its
        constant-current Vth, within a stated bound tight enough to catch a factor
        of 2. This replaces the check named in case 4 of section 3.
-     - ``python -m ilex_ager.char.second`` in CI at every slew of each disable
-       table at its smallest load (section 10, finding 38), 20 % or 2 ps at the
+     - ``python -m ilex_ager.checks.three_state`` in CI at every slew of each disable
+       table at its smallest load (section 10, row R6), 20 % or 2 ps at the
        largest slew (67.05 against 66.18 ps from 0, -50.87 against -55.86 ps from
-       1), with ``tests/test_second.py`` (cases just inside and past the bound,
+       1), with ``tests/test_three_state_check.py`` (cases just inside and past the bound,
        doubled, halved and swapped tables).
    * - 20
      - A parser that drops ``three_state`` or the numberless ``define`` statements
@@ -829,9 +829,10 @@ and 26 set them. Stand-alone ngspice-45 runs of the kit's netlist at tt and 25 �
 during the work showed faults in the method as written, and one fresh reviewer,
 who had no part in the work, then read commit 0381a2d against the specification,
 the plan and the plan's review, in a clone, with at most two ngspice processes.
-The findings take the numbers after the plan's record, finding 26 of the plan's
-ageing review among them, and are given in the table below. Findings 36 to 42 are
-the reviewer's, and their fixes are in commit 3f5854a.
+The findings are given in the table below. Findings 26 and 32 keep the numbers of
+the plan's review record. The others are numbered within this section: R1 to R3
+were found during the work, and R4 to R10 are the reviewer's, whose fixes are in
+commit 3f5854a.
 
 .. list-table::
    :header-rows: 1
@@ -854,8 +855,8 @@ the reviewer's, and their fixes are in commit 3f5854a.
        -50.87 to -50.29 ps from 1.
      - ``tests/test_three_state.py`` (the fingers of ebufn_4 and of a made-up buffer
        whose data-gated device sits on the foot's rail), and the move line of
-       ``python -m ilex_ager.char.second`` in CI with its cases in
-       ``tests/test_second.py`` (the data-finger move fails).
+       ``python -m ilex_ager.checks.three_state`` in CI with its cases in
+       ``tests/test_three_state_check.py`` (the data-finger move fails).
    * - 32
      - ebufn_4 with A = 1, 300 kOhm, 5.7 fF, TE_B slew 0.4665 ns. The edge couples
        more than the pull's 6 uA into a_320_309# through the head fingers' gate
@@ -865,35 +866,36 @@ the reviewer's, and their fixes are in commit 3f5854a.
        table missed the whole bound between points 63.8 times.
      - critical
      - The event is the last downward crossing of 10 % of the summed channel
-       conductance (BSIM4 ``gds``) of the same fingers. The grid search then
-       passed both ebufn_4 tables at 0.96 and 0.97 of half the bound. The plan
-       still names the drain current, so the change stands on the pending list.
-     - ``ilex-ager:plan:disable-event`` on the pending list, the grids file, and
+       conductance (BSIM4 ``gds``) of the same fingers under a 3 MOhm pull. The
+       grid search then passed both ebufn_4 tables at 0.96 and 0.97 of half the
+       bound. The plan now names this event (its finding 32), so the pending row
+       that stood for the difference was removed (section 11).
+     - The 27 lines of ``python -m ilex_ager.checks.three_state`` in CI, the grids file, and
        ``tests/test_three_state.py::test_deck_releases_the_hold_before_the_edge_and_pulls_only_the_disable``.
-   * - 33
+   * - R1
      - With a 300 kOhm pull and the threshold taken at |Vd| = 0.05 V, the gate
        check read against the rail missed at 0.2 ns (-5.92 ps in the table against
        -11.80 ps).
      - serious
-     - Superseded by findings 37 and 38: with a 3 MOhm pull and the threshold at
+     - Superseded by R5 and R6: with a 3 MOhm pull and the threshold at
        |Vd| = 1 mV, the rail reading agrees at every slew (-5.60 against -7.54 ps
        at 0.202 ns). Reading to the higher diffusion, tried in between, lagged the
        event by up to 6.5 ps once the pull was weak, and was dropped.
-     - ``tests/test_second.py`` on the small-grid output, which passes every line.
-   * - 34
+     - ``tests/test_three_state_check.py`` on the small-grid output, which passes every line.
+   * - R2
      - The head's check at 0.2 ns and 5 fF on the small test grid missed 20 %
        (1.91 ps against 1.57 ps) and stood as a listed miss.
      - minor
-     - Resolved by findings 37 and 38 (-5.51 against -7.45 ps, within the 2 ps
+     - Resolved by R5 and R6 (-5.51 against -7.45 ps, within the 2 ps
        floor). The listed miss and its pending row were removed.
-     - ``tests/test_second.py::test_small_grid_output_passes_every_check``.
-   * - 35
+     - ``tests/test_three_state_check.py::test_small_grid_output_passes_every_check``.
+   * - R3
      - The threefold pull moved the head's delay by 30.3 ps at 1.5 ns and 5.7 fF
        (300 kOhm).
      - minor
-     - Resolved by finding 37 (0.59 ps at 3 MOhm).
+     - Resolved by R5 (0.59 ps at 3 MOhm).
      - The move line in CI.
-   * - 36
+   * - R4
      - The disable tables are far from the kit's at its 49 points: median 40.2 %
        from 0 and 102.5 % from 1, worst 461.5 %, and sign-off's reference CSV
        leaves them out, so no figure reported them.
@@ -905,7 +907,7 @@ the reviewer's, and their fixes are in commit 3f5854a.
        points the median is 10.89 %, inside 25 %.
      - ``tests/test_disable_report.py``, ``make figures`` and the step in
        ``.ci/run``.
-   * - 37
+   * - R5
      - The head table was set by the pull: at 1.5 ns and 5.7 fF it gave -86.13 ps
        with 300 kOhm, -55.79 ps with 900 kOhm and -50.00 ps with no pull, and the
        load dependence (to -69.10 ps at 225 fF) came from the pull too. The move
@@ -914,8 +916,8 @@ the reviewer's, and their fixes are in commit 3f5854a.
      - A 3 MOhm pull (Z within 0.023 % and 0.072 % of its rail). The move bound is
        5 % of the delay or 1 ps. Run: 0.01 ps from 0 and 0.59 ps from 1.
      - The move line in CI and its cases just inside and past both limits in
-       ``tests/test_second.py``.
-   * - 38
+       ``tests/test_three_state_check.py``.
+   * - R6
      - The head's gate check agreed only at its check point: cutting the tables so
        that 0.4665 ns or 0.6507 ns became the largest slew gave misses of 10.31 ps
        and 9.89 ps, and without a pull the two readings at 1.5 ns were 34 % apart,
@@ -927,40 +929,40 @@ the reviewer's, and their fixes are in commit 3f5854a.
        2 ps at the others, where the head's gate leads its event by 13.8 % to
        25.7 % (worst 21.5 % at 0.282 ns, past 20 %). Lines below 4 ps say that
        the floor cannot resolve a factor of 2.
-     - The 27 lines of ``python -m ilex_ager.char.second`` in CI, and
-       ``tests/test_second.py`` (each bound just inside and past, doubled, halved
+     - The 27 lines of ``python -m ilex_ager.checks.three_state`` in CI, and
+       ``tests/test_three_state_check.py`` (each bound just inside and past, doubled, halved
        and swapped tables).
-   * - 39
+   * - R7
      - With every dvth default of the ebufn_4 netlist at 40 mV, ``second`` read the
        head gate at the TE_B port and failed a correct table by 53.8 ps.
      - serious
      - The gate of a pMOS finger is read after its dvth source, and fingers whose
        defaults differ are refused.
-     - ``tests/test_second.py`` (a copied netlist with the head's defaults at
+     - ``tests/test_three_state_check.py`` (a copied netlist with the head's defaults at
        0.04 V, and one finger alone at 0.04 V refused).
-   * - 40
+   * - R8
      - ``second`` took every threshold from the tt models, 82 mV off for the head
        at ss and 100 °C.
      - minor
      - ``vth.threshold_at`` takes the corner's model section, and ``second`` passes
        the manifest's.
-     - ``tests/test_second.py`` and ``tests/test_vth.py`` (a bad section or drain
+     - ``tests/test_three_state_check.py`` and ``tests/test_vth.py`` (a bad section or drain
        refused).
-   * - 41
+   * - R9
      - The 300 kOhm pull held Z 1.013 % from its rail at ss, 1.6 V, 100 °C with every
        pMOS 40 mV weaker, so the cell would have been dropped.
      - minor
-     - Resolved by finding 37. The margins are to be measured again when step 7
+     - Resolved by R5. The margins are to be measured again when step 7
        builds those corners.
      - The hold check at every point of the deck.
-   * - 42
+   * - R10
      - A disable group flipped to negative_unate passed sign-off's senses item and
        ``second``.
      - minor
      - ``second`` checks the senses of the enable and disable groups against the
        ``three_state`` function. Sign-off's miss stands on the pending list with a
        reason that starts with 'tool:'.
-     - ``tests/test_second.py`` (flipped and missing senses fail) and
+     - ``tests/test_three_state_check.py`` (flipped and missing senses fail) and
        ``ilex-ager:tool:signoff-disable-sense``.
 
 What held, as the reviewer ran it: the reason for reading the conductance (the
@@ -985,3 +987,156 @@ B1 to Y cell_fall at 1.31794 ns and 4.752 fF (31.42 ps in the library against
 32.31 ps), and the worst of ebufn_4's enable group was 0.104 of it. Every output
 crossed 50 % once and ended within 0.13 mV of its rail, and the six worst points
 agreed within 0.01 ps when run again with a 0.1 ps step.
+
+11. Three-state load repair
+===========================
+
+A probe of the libraries of commit 322d6b0, each edge run from DC, read ebufn_4 A
+to Z through OpenSTA at the load a design draws. OpenSTA adds the written
+capacitance of Z (6.181 fF) to the net, while the decks had placed each load index
+as the external load, so the library was the slower side at every point (94.88 ps
+against 65.88 ps, and a slew of 55.04 ps against 21.83 ps, at 0.02 ns and 0.5 fF).
+The plan was changed by its findings 32 and 34 to 37, and the repair followed it.
+The findings are given in the table below with what covers each now. Rows R1 and
+after are those of the fresh review of the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The disable event read on the enable-driven fingers' drain current jumped
+       between slews (section 10). The plan named the drain current and a pull of
+       the 300 kOhm class until its finding 32.
+     - serious
+     - The plan now names 10 % of the fingers' channel conductance under a 3 MOhm
+       pull, the threefold-pull bound of 5 % or 1 ps, and the gate threshold at
+       \|Vd\| = 1 mV with 20 % or 2 ps at the largest slew and 30 % or 2 ps at the
+       others. The pending row ``ilex-ager:plan:disable-event`` was removed.
+     - The 27 lines of ``python -m ilex_ager.checks.three_state`` in CI and
+       ``tests/test_three_state_check.py``.
+   * - 34
+     - ebufn_4 A to Z with ``set_load 0.0005`` on Z. OpenSTA read the tables at
+       6.68 fF while the deck had simulated each index as the external load, so
+       the library was the slower side at every one of 32 random points,
+       rise_transition by up to 67 %.
+     - serious
+     - Every timing table of a three-state output is simulated with an external
+       load of the index less the written pin capacitance, on the shipped
+       external grid (the shipped index less the shipped 5.204 fF of Z) plus the
+       written capacitance, so the first index, 6.681 fF, is an external load of
+       0.5 fF. ``char`` leaves out a cell whose grid holds an index at or below
+       that capacitance. The grids of ebufn_4 were searched again (both tables
+       within half the bound, 0.68 and 0.98 of it), and the libraries were made
+       again, ebufn_4 alone changing. The second simulations of the disable
+       tables place the same external load.
+     - ``tests/test_three_state.py`` (the placed loads of a characterised buffer,
+       the search's start grid, an index just above, at and below the
+       capacitance), ``tests/test_three_state_check.py`` (the disable deck's load
+       and its refusal) and the load check in CI.
+   * - 36
+     - Sign-off's grid point of ebufn_4 A to Z rise lay away from the first row and
+       column, so an own check of the first row and column alone could leave a
+       real miss there open under a 'tool:' row, and a wildcard row would also
+       cover capacitance and energy items.
+     - serious
+     - ``python -m ilex_ager.checks.load`` also runs the point of every sign-off
+       arcs item that stands as a 'tool:' row, read from that run's
+       ``report.json``, and ``python -m ilex_ager.checks.pending`` lets an arcs
+       row stand only under the exact name of a delay or slew item whose point the
+       load check passed on the same ``report.json`` (compared by SHA-256).
+     - ``tests/test_pending_guard.py`` (a wildcard row, a row on clkinv_8, a row the
+       load check did not run or failed, a result of another report, a row without
+       'tool:', each failing) and the 14 tool rows of ebufn_4, whose points pass
+       in CI.
+   * - 37
+     - An own check that builds its deck through char's load code repeats char's
+       convention and passes a library that counts the pin twice.
+     - serious
+     - The load check reads each library through OpenSTA with ``set_load`` and runs
+       its own deck (``decks/check_load.sp``) at that external load. It also checks
+       that OpenSTA's net capacitance is the set load plus the written
+       capacitance.
+     - ``tests/test_load_check.py``: the ebufn_4 library of commit 322d6b0, kept as
+       ``tests/cases/checks/ebufn_4_double_counted.lib``, fails every table, and at
+       the probe's 0.02 ns and 0.5 fF it reads 94.88 ps against 65.88 ps, while
+       the committed library passes at the probe's three points.
+
+12. Findings of the plan's review whose part is not built
+=========================================================
+
+The plan's findings on ageing (23 to 31, 26 aside, which is in section 10) and on
+the Liberty core (33, 35, 38 and 39) concern steps not built yet. Each is given in
+the table below with its row of the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 50 8 38
+
+   * - No.
+     - Finding
+     - Severity
+     - Pending row
+   * - 23
+     - The clkinv_8 duty check contradicted ``--duty``; it is exactly d under
+       ``--duty d`` and exactly 1 − p under ``--signal-probability p``.
+     - serious
+     - ``ilex-ager:build:age``
+   * - 24
+     - The pinned stress vector of a21oi_2 stresses no device; X4 is pinned in two
+       vectors.
+     - serious
+     - ``ilex-ager:build:age``
+   * - 25
+     - Aged-not-faster fails on a correct three_state_disable table; the check
+       covers combinational and three_state_enable cell_rise tables only.
+     - serious
+     - ``ilex-ager:build:aged-corner``
+   * - 27
+     - Sign-off needs the aged netlists of every listed cell, not only the CI
+       sample's.
+     - minor
+     - ``ilex-ager:build:aged-corner``
+   * - 28
+     - The model loader must refuse zero exponents, τ, β and period.
+     - minor
+     - ``ilex-ager:build:nbti-model``
+   * - 29
+     - The stress criterion uses the 100 nA × W/L threshold, which keeps margin at
+       the lower supplies.
+     - minor
+     - ``ilex-ager:build:age``
+   * - 30
+     - The device-state counts are 159, 180 and 13 under the pull.
+     - minor
+     - ``ilex-ager:build:age``
+   * - 31
+     - What held in the ageing review.
+     - none
+     - ``ilex-ager:build:age``
+   * - 33
+     - The merge allowance applies at every point that only one of the two arcs
+       simulated.
+     - serious
+     - ``ilex-ager:build:merge-worse-arc``
+   * - 35
+     - The aged corner ends OPEN on its own 'tool:' rows of ebufn_4 Z, and the load
+       check takes every library that sign-off judges, so it will take the aged
+       one when step 4b lists its ``lib``.
+     - serious
+     - ``ilex:liberty:tt_1v80_25C_aged/present`` and ``ilex-ager:build:aged-corner``
+   * - 38
+     - The syntax cases of step 5a run without the peer where liberty-parser
+       refuses what OpenSTA reads.
+     - serious
+     - ``ilex-ager:build:roundtrip``
+   * - 39
+     - When both duplicate arcs qualify, merge keeps the one with the larger least
+       margin, so the slower arc wins in either order.
+     - serious
+     - ``ilex-ager:build:merge-worse-arc``

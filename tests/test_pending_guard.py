@@ -79,18 +79,58 @@ def run(tmp_path):
 # Rows that stand
 # ------------------------------------------------------------------------------
 
-def test_current_pending_list_passes_without_report_or_load():
+def current_items():
+    """Items of the tool rows of the committed pending list."""
+    rows = pending.read_rows(PENDING.read_text(), PENDING)
+    return [row.key.removeprefix(pending.ARCS_PREFIX) for row in rows if row.key.startswith(pending.ARCS_PREFIX)]
+
+
+def passed_evidence(folder, items):
+    """report.json holding the items and a load JSON of that report in which each of them passed."""
+    report = folder / "report.json"
+    report.write_text(json.dumps({"checks": {"arcs": {"items": [{"name": item, "status": "fail"} for item in items]}}}))
+    load = folder / "load.json"
+    load.write_text(json.dumps({"report_sha256": hashlib.sha256(report.read_bytes()).hexdigest(),
+                                "points": [_point(item, True) for item in items],
+                                "items": {item: {"passed": True, "ratio": 0.1, "failure": None} for item in items}}))
+    return report, load
+
+
+def test_current_pending_list_holds_tool_rows_that_need_the_own_check():
+    items = current_items()
+    assert items and all(item.startswith(f"{EBUFN}/") for item in items)
     out = io.StringIO()
-    assert pending.guard(PENDING, out=out) == 0
-    assert out.getvalue() == PENDING.read_text()
+    assert pending.guard(PENDING, out=out) == 2
+    verdicts = out.getvalue().removeprefix(PENDING.read_text()).splitlines()
+    assert len(verdicts) == len(items) and all(": fail ilex:arcs:" in line and "cannot be judged" in line
+                                               for line in verdicts)
+
+
+def test_current_pending_list_passes_with_its_items_passed(tmp_path):
+    report, load = passed_evidence(tmp_path, current_items())
+    out = io.StringIO()
+    assert pending.guard(PENDING, report, load, out=out) == 0
+    assert out.getvalue().startswith(PENDING.read_text())
 
 
 def test_current_pending_list_passes_from_the_command_line(tmp_path):
+    report, load = passed_evidence(tmp_path, current_items())
     result = subprocess.run([sys.executable, "-m", "ilex_ager.checks.pending", str(PENDING),
-                             "--report", str(tmp_path / "none.json"), "--load", str(tmp_path / "none.json")],
+                             "--report", str(report), "--load", str(load)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert result.stdout == PENDING.read_text()
+    assert result.stdout.startswith(PENDING.read_text())
+
+
+def test_current_pending_list_fails_when_one_of_its_items_is_missing_from_the_own_check(tmp_path):
+    items = current_items()
+    report, load = passed_evidence(tmp_path, items)
+    data = json.loads(load.read_text())
+    del data["items"][items[-1]]
+    load.write_text(json.dumps(data))
+    out = io.StringIO()
+    assert pending.guard(PENDING, report, load, out=out) == 1
+    assert f"fail ilex:arcs:{items[-1]}: the own check did not run this item" in out.getvalue()
 
 
 @pytest.mark.parametrize("item", [RISE, BETWEEN])

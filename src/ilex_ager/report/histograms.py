@@ -158,7 +158,7 @@ def plot(errors, corner, folder, csv_name, run, classes=CLASSES, generator=GENER
             axes.set_xlabel("signed error (own - kit) / |kit| (%)")
             axes.set_ylabel("points")
             axes.set_title(f"{corner}{' ' + cell if cell else ''} {table}: median |error| "
-                           f"{median_absolute(values):.2f} % over {len(values)} points", fontsize=10)
+                           f"{median_absolute(values):.2f} % over {len(values)} points", fontsize=8 if cell else 10)
 
             # Points beyond the axis are counted, not drawn
             notes = []

@@ -5,7 +5,8 @@ from its own ngspice runs, and reads, edits and merges Liberty with its own pars
 Every table comes from a simulation of the kit's cell netlist with the kit's
 device models (libs.tech/combined). The shipped Liberty of a corner is read only
 for its units, thresholds, driver waveform, index grids, functions and pin
-directions, and no table value of it is copied.
+directions, and for the capacitance of a three-state output, which its load index
+holds (section 3). No table value of it is copied.
 
 ## 1 Set-up
 
@@ -39,8 +40,10 @@ environment is active (`. .venv/bin/activate`). Without it, call
 CI runs `.ci/run`, which installs into a fresh environment, runs the tests,
 characterises the CI sample (clkinv_8, ebufn_4 and o2bb2ai_1) on the committed
 grids with the netlist of every listed cell, runs the second simulations of
-ebufn_4 (section 4), prints `signoff/pending`, runs `signoff run signoff/ilex.toml`
-and draws the kit-error histograms of that run into `build/figures/`.
+ebufn_4 (section 4), runs `signoff run signoff/ilex.toml`, checks the three-state
+tables through OpenSTA against ngspice at the load a design draws (section 5),
+prints `signoff/pending` with a verdict on each accuracy row, and draws the
+kit-error histograms of that run into `build/figures/`.
 
 ## 2 Commands
 
@@ -98,7 +101,8 @@ a `DIR` that a run is writing (a lock file `.DIR.ilex-ager.lock` is kept beside
 it). Staging folders that a killed run left beside `DIR` are removed by the next
 run into it. Cells that this release cannot characterise are refused with exit 2
 before any simulation: sequential cells and cells without a grid in the grids
-file. An `--only` name that is not in the list, or
+file. A three-state cell whose grid holds a load index at or below its output's
+measured capacitance is left out after the capacitance run, with exit 1 (section 3). An `--only` name that is not in the list, or
 that is given twice, is refused the same way. A missing grids file or table is refused with
 the refinement command and `--grids` named as remedies.
 
@@ -139,8 +143,9 @@ to three doubled-grid runs each) took 10,172.5 CPU-s of ngspice, 535 CPU-s a tab
 or 231 CPU-s a side state, and 1,841 s wall on seven workers (`make grids JOBS=7`
 on the decks of commit ba645c7). The grids it wrote for clkinv_8 and a21oi_2 equal
 those of the earlier search. The two tables of ebufn_4 (3 side states) were
-searched alone, with `--only sky130_fd_sc_hd__ebufn_4`, in 453.6 CPU-s and 175 s
-wall on four workers (commit 3f5854a), and the search kept the tables of the other cells. The committed grids and libraries are made again with:
+searched alone, with `--only sky130_fd_sc_hd__ebufn_4`, from the shipped external
+grid plus the Z capacitance (section 3), in 516.4 CPU-s and 194 s wall on four
+workers (code of commit 1d373e7), and the search kept the tables of the other cells. The committed grids and libraries are made again with:
 
     make grids CORNER=tt_1v80_25C
     make libraries CORNER=tt_1v80_25C
@@ -189,6 +194,21 @@ characterised range. The libraries carry no power tables and no leakage power.
 The tables assume a straight input ramp between the rails, timed between the slew
 thresholds (the shipped driver waveform `ramp` is the same ramp), and the header
 comment of every written library says so.
+
+The load index of a table is the whole capacitance of the net that the output
+drives, as OpenSTA reads it. OpenSTA adds the written capacitance of an output pin
+to the load of its net, so with `set_load 0` on ebufn_4 Z it reads the tables at
+the 6.181 fF that Z carries. Every timing table of a three-state output is
+therefore simulated with an external load of the index less the pin's written
+capacitance (enable, disable and data arcs alike), and its load grid is the
+shipped external grid plus that capacitance. The shipped grid is taken less the
+shipped pin capacitance (5.204 fF for ebufn_4 Z), because the kit indexes its
+ebufn_4 tables the same way, so the first index, 6.681 fF, is an external load of
+0.5 fF. A grid whose least index is not above the written capacitance leaves the
+cell out, and `manifest.toml` records the capacitance that was taken off as
+`own_capacitance`. The header comment of a library with a three-state output says
+what its index means. An output without a written capacitance places the index as
+its external load.
 
 ## 4 Method
 
@@ -263,8 +283,8 @@ A 3 MΩ pull from Z to the other rail sets the enabled operating point, and the
 enabled driver holds Z within 0.023 % (from 0) and 0.072 % (from 1) of its rail,
 where the deck stops the cell above 1 %.
 
-The conductance is read rather than the drain current that the plan names, and the
-pull is weak, for two measured reasons. The TE_B edge couples more than a pull's
+The conductance is read rather than the drain current, and the pull is weak, for
+two measured reasons. The TE_B edge couples more than a pull's
 few µA into the head's node a_320_309# through the fingers' gate overlap, so with
 a 300 kΩ pull the head current fell below 10 % within 75 ps of the start of a
 0.4665 ns edge while |Vgs| was still 1.63 V, and a grid search on that reading gave
@@ -273,8 +293,7 @@ a pull's current raises the fingers' Vds as it falls, so at 300 kΩ the head's e
 sat 36 ps earlier at 1.5 ns than without a pull. At 3 MΩ it moves by 0.6 ps when
 the pull is three times weaker. Disable delays from 1 are negative at slow slews,
 as in the kit's table, because the head fingers are gated by TE_B itself and turn
-off before it reaches 50 %. The plan's wording stands on the pending list until
-its review changes it.
+off before it reaches 50 %.
 
 The Z capacitance is charge over swing at Z, driven by a 0.1 ns ramp, with TE_B
 high and A in the state that gives the larger mean (A = 1). `manifest.toml`
@@ -283,8 +302,10 @@ gate net, and the pull. A DC run checks that an enabled Z sits at its rail and a
 disabled one floats, read through a 10 MΩ resistor to mid-rail.
 
 Sign-off does not simulate `three_state_disable` entries and compares capacitance
-only roughly, so `python -m ilex_ager.char.second DIR` runs second simulations on a
-`char` output, with decks of its own. CI runs it on ebufn_4 of the CI sample. The
+only roughly, so `python -m ilex_ager.checks.three_state DIR` runs second
+simulations on a `char` output, with decks of its own. Each disable run places the
+table's smallest load index less the written capacitance of Z as the external
+load, as OpenSTA reads the table. CI runs it on ebufn_4 of the CI sample. The
 checks and their bounds are given in the table below.
 
 | Figure | Second simulation | Bound |
@@ -299,13 +320,13 @@ checks and their bounds are given in the table below.
 The threshold current follows from the reading: near Vds = 0 the current is the
 conductance times Vds, so 10 % of the conductance is 10 % of the current at
 |Vd| = 1 mV. It is 86.85 nA a foot finger (threshold 0.8330 V) and 25.72 nA a head
-finger (−0.9402 V). At the largest slew, 1.5 ns and 5.7039 fF, the table gives
-67.05 ps against 66.18 ps from 0 and −50.87 ps against −55.86 ps from 1 (1.3 % and
-8.9 %). 20 % catches a table doubled or halved (50 % or more) and a swap of the two
-tables (their signs differ). At the other slews the head's gate crossing leads its
-conductance event by 13.8 % to 25.7 % where the 2 ps floor does not govern (worst
-21.5 % at 0.282 ns), so the sweep's bound is 30 %, which still catches a doubled
-or halved table. Below 4 ps (the head's four fastest slews) the 2 ps floor cannot
+finger (−0.9402 V). At the largest slew, 1.5 ns and an index of 6.681 fF (0.5 fF
+external), the table gives 66.98 ps against 66.07 ps from 0 and −50.75 ps against
+−55.86 ps from 1 (1.4 % and 9.1 %). 20 % catches a table doubled or halved (50 % or
+more) and a swap of the two tables (their signs differ). At the other slews the
+head's gate crossing leads its conductance event by 11.0 % to 27.6 % where the 2 ps
+floor does not govern (worst at 0.202 ns, 0.92 of the bound), so the sweep's bound
+is 30 %, which still catches a doubled or halved table. Below 4 ps (the head's four fastest slews) the 2 ps floor cannot
 resolve a factor of 2, and the command's report says so on each such line. The
 threefold pull moved the delay from 0 by 0.01 ps and from 1 by 0.59 ps. Read at the
 data fingers instead, the delay moved from 653 to 2,716 ps for a threefold pull at
@@ -313,11 +334,11 @@ a 16.7 ps ramp.
 
 The disable tables describe the driver, not the output under a load, so they stand
 far from the kit's tables, whose event the kit does not document: at the kit's 49
-points the median error is 40.2 % from 0 and 102.4 % from 1 (the kit has 47.61 ps
-and 41.36 ps at 10 ps and 5.7 fF, against 22.68 ps and 0.09 ps here).
-`python -m ilex_ager.report.disable` computes these figures and draws their
-histograms beside the others (`make figures`). Sign-off's kit median leaves the
-disable tables out, and pooled with its points they give 10.89 % (limit 25 %).
+points the median error is 40.3 % from 0 and 102.1 % from 1 (the kit has 47.61 ps
+and 41.36 ps at 10 ps and an index of 5.7 fF, against 22.60 ps and 0.12 ps here at
+6.7 fF). `python -m ilex_ager.report.disable` computes these figures and draws
+their histograms beside the others (`make figures`). Sign-off's kit median leaves
+the disable tables out, and pooled with its points they give 12.01 % (limit 25 %).
 
 Every netlist is a subcircuit with a `dvth_<device>` parameter per pMOS, driving a
 DC source in series with its gate. The defaults are zero for fresh cells.
@@ -359,21 +380,64 @@ files of the CI sample under `libraries/<corner>/` with those CI has just built.
 The merged file must be the merge of the per-cell files, which `.ci/run` checks
 with `cmp`.
 
+Sign-off's arcs check places a load index as the external load, so on the tables
+of a three-state output it simulates one pin capacitance more than the table
+holds (section 3). Its delay and slew items on those tables that fail for that
+reason stand on `signoff/pending` as rows whose reason starts with `tool:`, each
+under the exact item name, with the table value, sign-off's value and the value at
+the external load that OpenSTA implies. For tt_1v80_25C these are 14 of the 16
+items of ebufn_4 Z, and sign-off therefore ends OPEN. No other arcs row may stand
+there.
+
+`python -m ilex_ager.checks.load signoff/ilex.toml` takes their place in CI, with
+the same bound (5 % or 2 ps). It reads every library that sign-off judges (every
+`[[corner]]` with a `lib`) and, for every three-state output, its combinational
+and `three_state_enable` delay and transition tables. Each point is read through
+OpenSTA as a design reads it (`set_input_transition S` on the input, `set_load L`
+on the output, then `report_dcalc`, whose net capacitance must be L plus the
+written pin capacitance) and compared with a direct ngspice run from DC of the
+netlist that sign-off simulates for that corner, with L placed on the output and
+the input driven by a straight ramp. An enable edge starts from the output held at
+the rail it leaves (`.ic`). Where several side states make an edge, the slowest
+delay and the slowest transition are taken. The check has its own deck
+(`decks/check_load.sp`) and does not use char's load code. The points are given
+in the table below.
+
+| Points | Load L placed |
+|---|---|
+| every grid point of the smallest-slew row and of the smallest-load column | index less the written capacitance |
+| the centre of the middle interval of each axis (interval (n − 1) // 2 from 0, mean of its ends) | the same |
+| the point of every sign-off arcs item that stands as a `tool:` row, read from that run's `report.json` | the item's load less the written capacitance |
+| `--at SLEW:LOAD`, any number, in library units | LOAD |
+
+A missing or unreadable library, table, netlist, OpenSTA or ngspice result, an
+output that did not settle within 2 % of its rail, a point whose external load is
+not above 0, or a `tool:` row whose item is not in `report.json` fails the check.
+It prints one line per point and a summary, writes `build/checks/load.json`, and
+exits 1 on any failed point. `python -m ilex_ager.checks.pending` then prints
+`signoff/pending` and fails CI when an accuracy row stands (a key with the field
+`arcs`, `reference` or `accuracy`), unless it is an `ilex:arcs:` row whose reason
+starts with `tool:`, whose key holds no `*` and names one delay or slew item, and
+whose point the load check passed on the very `report.json` of that run (compared
+by its SHA-256).
+
 ## 6 Measured figures
 
 The figures below name the run that made them.
 
 | Figure | Value | Run |
 |---|---|---|
-| Kit median error of delays and slews, tt_1v80_25C, plain netlists, seven cells | 10.77 % (limit 25 %) | `signoff run signoff/ilex.toml` on the libraries of commits 0381a2d and 3f5854a alike |
-| Worst delay or slew error against sign-off's ngspice runs, seven cells | 0.48 of the bound (ebufn_4 TE_B to Z three_state_enable rise_transition at a grid point of 282.3 ps and 6.583 fF, 78.06 ps against 79.96 ps), 218 of 218 items passed | the same run, report of the arcs check |
-| Kit median error and arcs check, six cells | 10.87 %, worst 0.44 of the bound (fa_1 B to SUM rise_transition at a grid point, 40.55 ps against 41.46 ps) | `signoff run signoff/ilex.toml` on the libraries of commit c17bfe0 |
-| ebufn_4 Z capacitance with the driver off, A = 1 | 6.181 fF against 6.211 fF as the mean AC capacitance over 0 to 1.8 V (0.5 %, bound 5 %) | `python -m ilex_ager.char.second build/tt_1v80_25C` after `make libraries` on the code of commit 0381a2d |
-| ebufn_4 disable delay against the gate crossing, 1.5 ns and 5.7039 fF | 67.05 ps against 66.18 ps from 0 (foot, threshold 0.8330 V at 86.85 nA), −50.87 ps against −55.86 ps from 1 (head, −0.9402 V at 25.72 nA), bound 20 % or 2 ps | `python -m ilex_ager.char.second build/tt_1v80_25C` after `make libraries` on the code of commit 3f5854a |
-| ebufn_4 disable delay against the gate crossing, the nine other slews at 5.7039 fF | worst 2.26 ps from the head at 0.282 ns (−8.25 against −10.51 ps, bound 3.15 ps), worst 0.76 ps from the foot; 27 of 27 lines pass | the same run |
-| ebufn_4 disable delay with the pull three times weaker, 1.5 ns and 5.7039 fF | 67.05 to 67.04 ps from 0, −50.87 to −50.29 ps from 1 (bounds 3.35 ps and 2.54 ps) | the same run |
-| ebufn_4 disable tables against the kit's at its 49 points | median 40.22 % from 0 (worst −55.88 %), 102.40 % from 1 (worst −346.20 %); all classes pooled with sign-off's points 10.89 % over 12,246 points | `make figures` on the libraries of commit 3f5854a |
-| Grid search of ebufn_4 alone | 453.6 CPU-s of ngspice, 175 s wall on four workers | `ilex-ager char cells.toml --corner tt_1v80_25C -o build/refine/tt_1v80_25C --refine --grids src/ilex_ager/grids/tt_1v80_25C.toml --only sky130_fd_sc_hd__ebufn_4 --jobs 4` on the code of commit 3f5854a |
+| Kit median error of delays and slews, tt_1v80_25C, plain netlists, seven cells | 11.85 % (limit 25 %) | `signoff run signoff/ilex.toml` on the libraries of commit 1d373e7 |
+| Sign-off's arcs check, seven cells | 204 of 218 items passed; the 14 that failed are sign-off's items on ebufn_4 Z, which stand as `tool:` rows (section 5); the worst of the others 0.81 of the bound (ebufn_4 TE_B to Z three_state_enable fall_transition at 23.05 ps and an index of 155.9 fF, 278.3 ps against 289.9 ps with the index placed as the external load), the worst of the other cells 0.44 (fa_1 B to SUM rise_transition, 40.55 ps against 41.46 ps) | the same run, report of the arcs check |
+| Own load check of the ebufn_4 Z tables, OpenSTA against ngspice at the drawn load | 186 of 186 points pass (172 fixed points and the 14 points of the tool rows), worst 0.186 of the bound (A to Z fall_transition at 242.35 ps and 5.471 fF external) | `python -m ilex_ager.checks.load signoff/ilex.toml --report build/signoff/ilex/report.json` after that run |
+| The same check on the ebufn_4 library of commit 322d6b0 | 14 of 164 points pass, worst 16.7 of the bound (A to Z rise_transition at 10 ps and 2.824 fF external, 67.61 ps against 34.29 ps); the 80 points whose index is not above the Z capacitance fail as such | `python -m ilex_ager.checks.load` on a copy of the project at commit 322d6b0 with the netlists of that run |
+| ebufn_4 Z capacitance with the driver off, A = 1 | 6.181 fF against 6.211 fF as the mean AC capacitance over 0 to 1.8 V (0.5 %, bound 5 %) | `python -m ilex_ager.checks.three_state build/tt_1v80_25C --cell sky130_fd_sc_hd__ebufn_4` after `make libraries` on the code of commit 1d373e7 |
+| ebufn_4 disable delay against the gate crossing, 1.5 ns and an index of 6.681 fF (0.5 fF external) | 66.98 ps against 66.07 ps from 0 (foot, threshold 0.8330 V at 86.85 nA), −50.75 ps against −55.86 ps from 1 (head, −0.9402 V at 25.72 nA), bound 20 % or 2 ps | the same run |
+| ebufn_4 disable delay against the gate crossing, the nine other slews at 6.681 fF | worst 0.92 of the bound from the head at 0.202 ns (−5.45 against −7.54 ps, bound 2.26 ps), worst 0.49 ps from the foot; 27 of 27 lines pass | the same run |
+| ebufn_4 disable delay with the pull three times weaker, 1.5 ns and 6.681 fF | 66.98 to 66.97 ps from 0, −50.75 to −50.10 ps from 1 (bounds 3.35 ps and 2.54 ps) | the same run |
+| ebufn_4 disable tables against the kit's at its 49 points | median 40.28 % from 0 (worst −55.94 %), 102.12 % from 1 (worst −346.00 %); all classes pooled with sign-off's points 12.01 % over 12,326 points | `python -m ilex_ager.report.disable` on the libraries of commit 1d373e7 with the reference CSV of the sign-off run above |
+| Grid search of ebufn_4 alone, from the shipped external grid plus the Z capacitance | 516.4 CPU-s of ngspice, 194 s wall on four workers; A to Z 10 x 10 at 0.68 and TE_B to Z 10 x 13 at 0.98 of half the bound | `ilex-ager char cells.toml --corner tt_1v80_25C -o build/refine/tt_1v80_25C --refine --grids src/ilex_ager/grids/tt_1v80_25C.toml --only sky130_fd_sc_hd__ebufn_4 --jobs 4` on the code of commit 1d373e7 |
+| `make libraries`, seven cells | 395 s wall, 1,913.4 CPU-s of ngspice on six workers; only ebufn_4's file changed | `make libraries JOBS=6` on the code of commit 1d373e7 |
 | Kit median error of delays and slews, tt_1v80_25C, plain netlists, clkinv_8 and a21oi_2 | 9.41 % (limit 25 %) | `.ci/run` on commit 10d9a30 under `taskset -c 0,1`, sign-off figure `kit_median_error_tt_1v80_25C_plain_pct` |
 | Worst delay or slew error against sign-off's ngspice runs, clkinv_8 and a21oi_2 | 0.34 of the bound (clkinv_8 A to Y rise between grid points, 42.93 ps against 43.68 ps) | the same run, report of the arcs check |
 | ngspice CPU time per table point, one pulse a point with a 5 ps step (commit aa8d94a) | 0.195 CPU-s (962 points in 4 arc decks, 187.2 CPU-s, model loads included) | `bench/char_cpu.sh aa8d94a 926fc7d 8` on commit 25fd11b, both on the committed grids |
@@ -397,40 +461,63 @@ The figures below name the run that made them.
 
 The kit median error of the seven-cell libraries per arc class is given in the
 table below, from `signoff run signoff/ilex.toml` on the libraries of commit
-3f5854a (sign-off figure `kit_median_error_tt_1v80_25C_plain_pct` 10.77 %, limit
+1d373e7 (sign-off figure `kit_median_error_tt_1v80_25C_plain_pct` 11.85 %, limit
 25 %), and for the disable tables from `python -m ilex_ager.report.disable` in the
-same `make figures`. The medians are those that `make figures` printed from that run's reference
-CSV, and each class has its histogram in `doc/figures/`. The reference CSV holds no
-three_state_disable entries, because sign-off does not simulate them. The error of a point is
-(own − kit) / |kit|, because the kit ships negative delays for a21oi_2 B1 to Y.
+same `make figures`. The medians are those that `make figures` printed from that
+run's reference CSV, and each class has its histogram in `doc/figures/`. The
+reference CSV holds no three_state_disable entries, because sign-off does not
+simulate them. The error of a point is (own − kit) / |kit|, because the kit ships
+negative delays for a21oi_2 B1 to Y.
 
 | Arc class | Median error | Points | Histogram |
 |---|---|---|---|
-| cell_rise | 11.41 % | 3,037 | `doc/figures/kit_error.tt_1v80_25C.cell_rise.png` |
-| cell_fall | 13.77 % | 3,037 | `doc/figures/kit_error.tt_1v80_25C.cell_fall.png` |
-| rise_transition | 9.47 % | 3,037 | `doc/figures/kit_error.tt_1v80_25C.rise_transition.png` |
-| fall_transition | 9.92 % | 3,037 | `doc/figures/kit_error.tt_1v80_25C.fall_transition.png` |
-| all four | 10.77 % | 12,148 | |
-| three_state_disable cell_rise (0 to Z) | 40.22 % | 49 | `doc/figures/kit_error.tt_1v80_25C.disable_cell_rise.png` |
-| three_state_disable cell_fall (1 to Z) | 102.40 % | 49 | `doc/figures/kit_error.tt_1v80_25C.disable_cell_fall.png` |
+| cell_rise | 12.54 % | 3,057 | `doc/figures/kit_error.tt_1v80_25C.cell_rise.png` |
+| cell_fall | 14.35 % | 3,057 | `doc/figures/kit_error.tt_1v80_25C.cell_fall.png` |
+| rise_transition | 9.82 % | 3,057 | `doc/figures/kit_error.tt_1v80_25C.rise_transition.png` |
+| fall_transition | 10.99 % | 3,057 | `doc/figures/kit_error.tt_1v80_25C.fall_transition.png` |
+| all four | 11.85 % | 12,228 | |
+| three_state_disable cell_rise (0 to Z) | 40.28 % | 49 | `doc/figures/kit_error.tt_1v80_25C.disable_cell_rise.png` |
+| three_state_disable cell_fall (1 to Z) | 102.12 % | 49 | `doc/figures/kit_error.tt_1v80_25C.disable_cell_fall.png` |
 
-In the sign-off run on commit 0381a2d the arcs check passed 218 of 218 items, and
-on commit 3f5854a, whose ebufn_4 differs in its disable tables only, likewise. Its worst delay or slew
-was 0.48 of the bound, ebufn_4's enable rise_transition at a grid point of 282.3 ps
-and 6.583 fF, 78.06 ps in the table against 79.96 ps. At that point the enable
-cell_rise was 152.3 ps against sign-off's 149.3 ps. The table starts the enable
-from Z held at 0 V for as long as the operating point, so the stack node inside
-the head sits near Z, while sign-off starts Z at the other rail by its own method.
-The next worst was fa_1 B to SUM rise_transition (negative_unate) at a grid point
-of 23.05 ps and 2.345 fF, 40.55 ps in the table against 41.46 ps for sign-off's
-slowest side state, and at the same point sign-off's B to SUM cell_rise was 350.1 ps
-against the table's 356.1 ps. A stand-alone run of that edge from DC gave 356.1 ps
-with maximum steps of 3.1, 1 and 0.1 ps alike, so the 1.7 % lies in how the two
-start the edge and not in the step.
+The kit median of ebufn_4 alone per arc class is given in the table below, before
+the three-state load rule (`signoff run signoff/ilex.toml` on the libraries of
+commit 322d6b0) and after it (the run above), each from `python -m
+ilex_ager.report.histograms` with `--cell sky130_fd_sc_hd__ebufn_4` on that run's
+reference CSV. The histograms after the rule are
+`doc/figures/kit_error.tt_1v80_25C.sky130_fd_sc_hd__ebufn_4.*.png`.
+
+| Arc class | Before | After | Points before, after |
+|---|---|---|---|
+| cell_rise | 10.49 % | 24.14 % | 210, 230 |
+| cell_fall | 5.77 % | 11.70 % | 210, 230 |
+| rise_transition | 14.01 % | 26.34 % | 210, 230 |
+| fall_transition | 9.82 % | 24.06 % | 210, 230 |
+| all four | 9.92 % | 22.24 % | 840, 920 |
+
+The ebufn_4 tables now lie below the kit's at every point of the histograms. The
+kit's A to Z rise at 10 ps and its smallest index of 5.7039 fF is 93.12 ps with a
+rise_transition of 39.29 ps. Here the same index is 0.48 fF below the first, and
+the first index (0.5 fF external) gives 62.19 ps, while the earlier libraries, which
+placed 5.7039 fF itself as the external load, gave 86.85 ps. The kit's values thus
+lie between an external load of 0.5 fF and one of 5.7 fF of the plain netlist. The
+kit's netlist with parasitics is not in the PDK, so whether the kit's index holds
+more capacitance at Z than the plain netlist has was not measured. The library's
+median stays inside the specification's 25 %.
+
+In the sign-off run on commit 1d373e7 the arcs check passed 204 of 218 items. The
+14 that failed are sign-off's items on ebufn_4 Z, whose index it places as the
+external load, and they stand as `tool:` rows (section 5). The two that passed are
+the enable fall items at 155.9 fF, where one pin capacitance more is within 5 %.
+Of the other cells the worst was fa_1 B to SUM rise_transition (negative_unate) at
+a grid point of 23.05 ps and 2.345 fF, 40.55 ps in the table against 41.46 ps for
+sign-off's slowest side state, and at the same point sign-off's B to SUM cell_rise
+was 350.1 ps against the table's 356.1 ps. A stand-alone run of that edge from DC
+gave 356.1 ps with maximum steps of 3.1, 1 and 0.1 ps alike, so the 1.7 % lies in
+how the two start the edge and not in the step.
 
 The points of each table whose delay and transition came from different side
 states are counted in the table below, from `manifest.toml` of `make libraries` on
-the grids of commit c17bfe0, and for ebufn_4 on those of commit 3f5854a.
+the grids of commit c17bfe0, and for ebufn_4 on those of commit 1d373e7.
 
 | Table | Sense | Side states | Points | Rise split | Fall split |
 |---|---|---|---|---|---|
@@ -455,7 +542,7 @@ the grids of commit c17bfe0, and for ebufn_4 on those of commit 3f5854a.
 | fa_1 B to SUM | negative_unate | 2 | 90 | 27 | 53 |
 | fa_1 CIN to SUM | positive_unate | 2 | 90 | 11 | 0 |
 | fa_1 CIN to SUM | negative_unate | 2 | 90 | 90 | 0 |
-| ebufn_4 A to Z | positive_unate | 1 | 80 | 0 | 0 |
+| ebufn_4 A to Z | positive_unate | 1 | 100 | 0 | 0 |
 | ebufn_4 TE_B to Z, three_state_enable | negative_unate | 2 (one a table) | 130 | 0 | 0 |
 | nand2_1 A to Y | negative_unate | 1 | 169 | 0 | 0 |
 | nand2_1 B to Y | negative_unate | 1 | 169 | 0 | 0 |
@@ -469,7 +556,7 @@ two runs of the bench were made one after the other for that reason), so only th
 bench's ratio compares two methods.
 
 The grid search, `make grids JOBS=7` on the decks of commit ba645c7 and for ebufn_4
-the search of commit 3f5854a, simulated every edge midpoint and cell centre of each
+the search on the code of commit 1d373e7, simulated every edge midpoint and cell centre of each
 final grid. Its worst errors between points are given in the table below, as they
 stand in `src/ilex_ager/grids/tt_1v80_25C.toml`. The TE_B table of ebufn_4 holds its
 enable and disable tables on one grid.
@@ -496,8 +583,8 @@ inside the whole bound and listed on the pending list.
 | fa_1 A to SUM | 9 x 10 | 2.40 ps (1.2 %) | 0.49 |
 | fa_1 B to SUM | 9 x 10 | 1.92 ps (1.4 %) | 0.54 |
 | fa_1 CIN to SUM | 9 x 10 | 0.84 ps (2.1 %) | 0.84 |
-| ebufn_4 A to Z | 8 x 10 | 0.96 ps (3.2 %) | 0.96 |
-| ebufn_4 TE_B to Z | 10 x 13 | 1.14 ps (2.4 %) | 0.97 |
+| ebufn_4 A to Z | 10 x 10 | 2.28 ps (1.7 %) | 0.68 |
+| ebufn_4 TE_B to Z | 10 x 13 | 1.15 ps (2.5 %) | 0.98 |
 | nand2_1 A to Y | 13 x 13 | 1.16 ps (2.9 %) | 1.16 |
 | nand2_1 B to Y | 13 x 13 | 1.16 ps (2.2 %) | 0.87 |
 
