@@ -1066,6 +1066,56 @@ after are those of the fresh review of the repair.
        ``tests/cases/checks/ebufn_4_double_counted.lib``, fails every table, and at
        the probe's 0.02 ns and 0.5 fF it reads 94.88 ps against 65.88 ps, while
        the committed library passes at the probe's three points.
+   * - R1
+     - At commit 16a5743 two tests of the pending guard still expected the committed
+       list to pass with no sign-off report and no load check result, while it now
+       holds 14 tool rows, so ``.ci/run`` stopped at its test step.
+     - critical
+     - The tests run the committed list with evidence built from its own tool
+       rows (exit 0), without it (exit 2) and with one item left out of the load
+       check's result (exit 1).
+     - ``tests/test_pending_guard.py`` and the clean-clone CI run of the final
+       commit.
+   * - R2
+     - At commit 16a5743 the README still named ``python -m ilex_ager.char.second``
+       and the disable figures at 5.7039 fF, the review table had no findings 32
+       to 37, and no figure of the change was committed.
+     - serious
+     - README sections 3 to 6, this table and the histograms follow the change.
+     - This section and the README's figures, each naming its run.
+   * - R3
+     - A sign-off configuration with ``[[cell]] netlist``, ``[spice] options`` or
+       ``[models] waveform`` is valid for sign-off, but the load check ignored
+       those keys and would simulate another netlist or stimulus than sign-off
+       judges.
+     - minor
+     - The load check refuses, with exit 2, every key by which sign-off would
+       simulate otherwise than its own deck: ``[spice]``, ``models.waveform``, and
+       the schematic, parasitics, extracted, bias, fixture, levels and start keys
+       of ``[library]`` and ``[[cell]]``, ``[[cell]] netlist`` and the corner's
+       params, cap, res and hbt.
+     - ``tests/test_load_check.py::test_configuration_that_sign_off_simulates_otherwise_is_bad_input``.
+   * - R4
+     - Sign-off adds items at a sharp bend of a table (``.../rise/bend1``), and
+       neither the guard nor the load check took such a name, so a bend in a Z
+       table after a new grid search would turn CI red with no allowed row.
+     - minor
+     - Both take a ``/bend1`` to ``/bend9`` suffix, and the load check runs its
+       point like that of a grid item.
+     - ``tests/test_pending_guard.py::test_bend_item_is_a_delay_or_slew_item_name``
+       and ``tests/test_load_check.py::test_bend_item_is_placed_like_a_grid_item``.
+
+The fresh reviewer read commits 1d373e7 and 16a5743 in a clone with at most two
+ngspice processes. What held, as the reviewer ran it: the load check passed 186 of
+186 points and 14 of 14 items on the committed library; OpenSTA's enable blocks map
+to the right tables (a swap of cell_rise and cell_fall at 10 ps and 0.5 fF is 34.06
+against 57.15 ps); a written Z capacitance changed to 4.0 fF or 5.5 fF after the
+tables were made fails 126 and 46 of 172 points; the check's step agreed with a
+0.1 ps step within 0.021 ps at all four corners of every table; a floating Z
+drifted 4.6 uV in 2.5 ns before the enable edge, and the enable delays lay 1.6 to
+2.8 ps above sign-off's own at the same external load; the refine start grid and
+char's refusal of an index at or below the capacitance were right. The reviewer
+did not run ``.ci/run``, the whole test suite, ``signoff run`` or a grid search.
 
 12. Findings of the plan's review whose part is not built
 =========================================================

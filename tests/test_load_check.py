@@ -259,6 +259,16 @@ def test_items_that_are_not_three_state_delay_or_slew_items_fail(netlist):
     assert not any(entry["passed"] for entry in verdicts.values())
 
 
+def test_bend_item_is_placed_like_a_grid_item(netlist):
+    name = f"{CELL}/tt_1v80_25C/delay/A-Z/rise/bend2"
+    text = "the table gives 111.9 ps at slew 53.13 ps (a straight ramp), load 7.794 fF; ngspice 111.9 ps"
+    points, failures = load.plan([target(DOUBLE_COUNTED, netlist)], {name: text})
+    assert not failures
+    (point,) = [point for point in points if point.item == name]
+    assert (point.related_pin, point.table) == ("A", "cell_rise")
+    assert point.external == pytest.approx(0.007794 - OWN)
+
+
 def test_item_point_is_placed_at_its_load_less_the_written_capacitance(netlist):
     name = f"{CELL}/tt_1v80_25C/slew/TE_B-Z~neg/rise/between"
     text = ("the table gives 94.62 ps at slew 38.09 ps (a straight ramp), load 14.02 fF, Z starting at 0 V; "
@@ -408,6 +418,31 @@ def test_configuration_of_another_kit_is_bad_input(tmp_path, monkeypatch):
     code, result = run_command(project(tmp_path, str(DOUBLE_COUNTED), kit_name="nokit"), monkeypatch)
     assert code == 2
     assert "nokit" in result["error"]
+
+
+@pytest.mark.parametrize("where, text, key", [
+    ("ilex.toml", '\n[spice]\noptions = "gmin=1e-9"\n', "[spice]"),
+    ("ilex.toml", '\n[[cell]]\nname = "sky130_fd_sc_hd__ebufn_4"\nnetlist = "aged/{corner}/{cell}.sp"\n',
+     "cell.netlist"),
+    ("ilex.toml", '\n[models]\nwaveform = [[0, 0], [1, 0.7], [3, 1]]\n', "models.waveform"),
+    ("limits.toml", 'params = "mc=1"\n', "corner.params"),
+])
+def test_configuration_that_sign_off_simulates_otherwise_is_bad_input(tmp_path, monkeypatch, where, text, key):
+    project(tmp_path, str(DOUBLE_COUNTED))
+    with open(tmp_path / where, "a") as handle:
+        handle.write(text)
+    code, result = run_command(tmp_path, monkeypatch)
+    assert code == 2
+    assert key in result["error"] and "the load check does not model it" in result["error"]
+
+
+def test_library_keys_that_change_nothing_simulated_are_taken(tmp_path, monkeypatch):
+    project(tmp_path, "a.lib")
+    with open(tmp_path / "ilex.toml", "a") as handle:
+        handle.write('cells = ["sky130_fd_sc_hd__ebufn_4"]\n')
+    monkeypatch.chdir(tmp_path)
+    name, targets, skipped = load.read_configuration("ilex.toml")
+    assert name == "ilex" and len(targets) == 1 and skipped == ["tt_1v80_25C_aged"]
 
 
 def test_corners_merge_by_name_and_one_without_lib_is_skipped(tmp_path, monkeypatch):

@@ -190,6 +190,8 @@ def test_reason_after_tabs_still_starts_with_tool(tmp_path, run):
     (f"ilex:arcs:{EBUFN}/capacitance/A", TOOL, "not the name of one delay or slew item"),
     (f"ilex:arcs:{EBUFN}/delay/A-Z", TOOL, "not the name of one delay or slew item"),
     (f"ilex:arcs:{RISE}/between/1", TOOL, "not the name of one delay or slew item"),
+    (f"ilex:arcs:{RISE}/bend", TOOL, "not the name of one delay or slew item"),
+    (f"ilex:arcs:{RISE}/bend1/between", TOOL, "not the name of one delay or slew item"),
     (f"ilex:arcs:{EBUFN}/delay/TE_B-Z~both/rise", TOOL, "not the name of one delay or slew item"),
     (f"ilex:arcs:{EBUFN}/delays/A-Z/rise", TOOL, "not the name of one delay or slew item"),
     ("ilex:arcs:", TOOL, "not the name of one delay or slew item"),
@@ -306,3 +308,8 @@ def test_list_is_printed_as_it_stands_before_the_verdicts(run, tmp_path):
     assert pending.guard(path, run.report, run.load, out=out) == 0
     assert out.getvalue().startswith(path.read_text() + "\n")
     assert out.getvalue().endswith(f"{path}:3: pass ilex:arcs:{RISE}: passed in the own check (ratio 0.420)\n")
+
+
+@pytest.mark.parametrize("item", [f"{RISE}/bend1", f"{EBUFN}/slew/TE_B-Z~neg/fall/bend3"])
+def test_bend_item_is_a_delay_or_slew_item_name(item):
+    assert pending.rule_failure(pending.Row(1, f"ilex:arcs:{item}", TOOL)) is None

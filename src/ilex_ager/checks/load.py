@@ -465,7 +465,7 @@ def table_points(arc, table):
 # ------------------------------------------------------------------------------
 
 ITEM_NAME  = re.compile(r"(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>[^/]+)/(?P<pin>[^/~-]+)-(?P<output>[^/~-]+)"
-                        r"(?:~(?P<sense>pos|neg))?/(?P<edge>rise|fall)(?P<between>/between)?")
+                        r"(?:~(?P<sense>pos|neg))?/(?P<edge>rise|fall)(?P<between>/between|/bend[1-9])?")
 NUMBER     = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 ITEM_SLEW  = re.compile(rf"\bat slew {NUMBER} ?(ps|ns)\b")
 ITEM_LOAD  = re.compile(rf"\bload {NUMBER} ?(fF|pF)\b")
@@ -980,9 +980,30 @@ def _expand(text, variables, where):
     return VARIABLE.sub(substitute, text)
 
 
+# Keys by which sign-off simulates another netlist, stimulus or device set than the check's deck
+UNMODELLED = {"library": ("schematic", "parasitics", "extracted", "bias", "fixture", "levels", "start"),
+              "cell":    ("netlist", "schematic", "parasitics", "extracted", "bias", "fixture", "levels", "start"),
+              "corner":  ("params", "cap", "res", "hbt"),
+              "models":  ("waveform",)}
+
+
+def _unmodelled(data, path):
+    """Refuse a configuration that sign-off would simulate otherwise than the check's own deck."""
+    if "spice" in data:
+        raise InputError(f"{path}: [spice] changes what sign-off simulates, and the load check does not model it")
+    for table, keys in UNMODELLED.items():
+        entries = data.get(table, [])
+        for entry in entries if isinstance(entries, list) else [entries]:
+            found = [key for key in keys if isinstance(entry, dict) and key in entry]
+            if found:
+                raise InputError(f"{path}: {table}.{found[0]} changes what sign-off simulates, and the load check "
+                                 f"does not model it")
+
+
 def _included(path, variables, seen):
     """Kits and corner entries of a configuration and of the files it includes."""
     data = read_toml(path, "sign-off configuration")
+    _unmodelled(data, path)
     include = data.get("include", [])
     includes = [include] if isinstance(include, str) else include
     if not isinstance(includes, list) or not all(isinstance(entry, str) for entry in includes):

@@ -16,9 +16,9 @@ ACCURACY_FIELDS = ("arcs", "reference", "accuracy")
 TOOL_PREFIX     = "tool:"
 ARCS_PREFIX     = "ilex:arcs:"
 
-# CELL/CORNER/(delay|slew)/PIN-OUTPUT[~pos|~neg]/(rise|fall)[/between]
+# CELL/CORNER/(delay|slew)/PIN-OUTPUT[~pos|~neg]/(rise|fall)[/between|/bendN]
 _NAME = r"[^/:*\s~-]+"
-ITEM  = re.compile(rf"{_NAME}/{_NAME}/(delay|slew)/{_NAME}-{_NAME}(~pos|~neg)?/(rise|fall)(/between)?")
+ITEM  = re.compile(rf"{_NAME}/{_NAME}/(delay|slew)/{_NAME}-{_NAME}(~pos|~neg)?/(rise|fall)(/between|/bend[1-9])?")
 
 
 class Row(NamedTuple):

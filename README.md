@@ -413,6 +413,11 @@ in the table below.
 A missing or unreadable library, table, netlist, OpenSTA or ngspice result, an
 output that did not settle within 2 % of its rail, a point whose external load is
 not above 0, or a `tool:` row whose item is not in `report.json` fails the check.
+A sign-off configuration that would make sign-off simulate another netlist or
+stimulus than the check's deck (`[spice]`, `models.waveform`, a `[[cell]]`
+netlist, the schematic, parasitics, bias, fixture, levels or start keys, or corner
+params) is refused with exit 2. Items at a sharp bend (`.../bend1`) are taken like
+grid items.
 It prints one line per point and a summary, writes `build/checks/load.json`, and
 exits 1 on any failed point. `python -m ilex_ager.checks.pending` then prints
 `signoff/pending` and fails CI when an accuracy row stands (a key with the field
