@@ -911,7 +911,7 @@ def disable_lines(cell, output, corner, outcome, threshold_at):
                 line.failure = str(error)
                 continue
             # The check point, the largest slew, holds 20 %; the other slews 30 %, because the head's
-            # gate crossing leads its conductance event by 14 % to 26 % between 0.2 and 0.7 ns
+            # gate crossing leads its conductance event by 11 % to 28 % between 0.2 and 1.1 ns
             table = item.tables[position] * scale
             line.judge(table, second, gate_verdict(table, second, GATE_BOUND if position == last else SWEEP_BOUND))
             if not resolves_factor_two(line.verdict):
