@@ -34,7 +34,7 @@ tests need.
 
 The commands below are written as `ilex-ager`, which is on PATH once the
 environment is active (`. .venv/bin/activate`). Without it, call
-`.venv/bin/ilex-ager`. The test suite took 763 s for 669 tests on two cores
+`.venv/bin/ilex-ager`. The test suite took 903 s for 820 tests on two cores
 (section 6).
 
 CI runs `.ci/run`, which installs into a fresh environment, runs the tests,
@@ -432,6 +432,10 @@ The figures below name the run that made them.
 
 | Figure | Value | Run |
 |---|---|---|
+| CI wall time on 2 cores, CI sample of clkinv_8, ebufn_4 and o2bb2ai_1 | 1,418 s (limit 3,600 s) | `.ci/run` in a fresh clone of commit a5242ac under `taskset -c 0,1`, with `CI=true` and an empty HOME |
+| Test suite wall time on 2 cores | 903 s for 820 tests | the same run |
+| Characterisation of the CI sample on 2 cores | 303 s wall, 531.9 CPU-s of ngspice, 1,966 table points (0.253 CPU-s a point with model loads) | the same run |
+| Sign-off, load check and second simulations in CI | SIGNOFF OPEN on `ilex:liberty:tt_1v80_25C_aged/present` and the 14 `tool:` rows; load check 186 of 186 points, worst 0.186 of the bound; 27 of 27 second simulations pass | the same run |
 | Kit median error of delays and slews, tt_1v80_25C, plain netlists, seven cells | 11.85 % (limit 25 %) | `signoff run signoff/ilex.toml` on the libraries of commit 1d373e7 |
 | Sign-off's arcs check, seven cells | 204 of 218 items passed; the 14 that failed are sign-off's items on ebufn_4 Z, which stand as `tool:` rows (section 5); the worst of the others 0.81 of the bound (ebufn_4 TE_B to Z three_state_enable fall_transition at 23.05 ps and an index of 155.9 fF, 278.3 ps against 289.9 ps with the index placed as the external load), the worst of the other cells 0.44 (fa_1 B to SUM rise_transition, 40.55 ps against 41.46 ps) | the same run, report of the arcs check |
 | Own load check of the ebufn_4 Z tables, OpenSTA against ngspice at the drawn load | 186 of 186 points pass (172 fixed points and the 14 points of the tool rows), worst 0.186 of the bound (A to Z fall_transition at 242.35 ps and 5.471 fF external) | `python -m ilex_ager.checks.load signoff/ilex.toml --report build/signoff/ilex/report.json` after that run |
