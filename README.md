@@ -488,6 +488,28 @@ negative delays for a21oi_2 B1 to Y.
 | three_state_disable cell_rise (0 to Z) | 40.28 % | 49 | `doc/figures/kit_error.tt_1v80_25C.disable_cell_rise.png` |
 | three_state_disable cell_fall (1 to Z) | 102.12 % | 49 | `doc/figures/kit_error.tt_1v80_25C.disable_cell_fall.png` |
 
+The load check's lines of ebufn_4 A to Z at the three drawn loads of the probe
+that found the double count are given in the table below, from `python -m
+ilex_ager.checks.load signoff/ilex.toml --at 0.02:0.0005 --at 0.5:0.005 --at
+0.02:0.05` on the libraries of commit 1d373e7 (times in ps). On the library of
+commit 322d6b0 the same check reads 94.88 ps in OpenSTA against 65.88 ps from
+ngspice for cell_rise at 20 ps and 0.5 fF (`tests/test_load_check.py`).
+
+| Table | Slew, drawn load | OpenSTA | ngspice | Difference | Bound |
+|---|---|---|---|---|---|
+| cell_rise | 20 ps, 0.5 fF | 65.88 | 65.88 | 0.00 | 3.29 |
+| cell_rise | 500 ps, 5 fF | 187.55 | 188.21 | −0.66 | 9.41 |
+| cell_rise | 20 ps, 50 fF | 271.01 | 271.63 | −0.62 | 13.58 |
+| cell_fall | 20 ps, 0.5 fF | 98.97 | 98.95 | 0.02 | 4.95 |
+| cell_fall | 500 ps, 5 fF | 310.89 | 311.85 | −0.96 | 15.59 |
+| cell_fall | 20 ps, 50 fF | 186.76 | 187.76 | −1.00 | 9.39 |
+| rise_transition | 20 ps, 0.5 fF | 21.88 | 21.86 | 0.02 | 2.00 |
+| rise_transition | 500 ps, 5 fF | 52.58 | 52.36 | 0.22 | 2.62 |
+| rise_transition | 20 ps, 50 fF | 288.36 | 288.43 | −0.06 | 14.42 |
+| fall_transition | 20 ps, 0.5 fF | 18.50 | 18.46 | 0.04 | 2.00 |
+| fall_transition | 500 ps, 5 fF | 37.73 | 37.83 | −0.10 | 2.00 |
+| fall_transition | 20 ps, 50 fF | 103.57 | 102.97 | 0.60 | 5.15 |
+
 The kit median of ebufn_4 alone per arc class is given in the table below, before
 the three-state load rule (`signoff run signoff/ilex.toml` on the libraries of
 commit 322d6b0) and after it (the run above), each from `python -m
