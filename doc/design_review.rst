@@ -1117,6 +1117,22 @@ drifted 4.6 uV in 2.5 ns before the enable edge, and the enable delays lay 1.6 t
 char's refusal of an index at or below the capacitance were right. The reviewer
 did not run ``.ci/run``, the whole test suite, ``signoff run`` or a grid search.
 
+The committed libraries of commit 1d373e7 were probed for this review, outside the
+repository, with decks written apart from the project's (each edge from DC,
+ebufn_4's enable edges from Z held at the rail it leaves by a switch released
+20 ps before the input moves, a maximum step of 1 ps, or 0.1 ps below 30 ps) and
+read through OpenSTA with ``set_load`` at the drawn external load, at random
+log-uniform points that no grid holds (seed 3749183937, five slews by five loads a
+timing group, every side state of each sense, 2,500 values over the 25 timing
+groups of the seven cells, ebufn_4's disable group left out). OpenSTA's net
+capacitance was the set load plus 6.181 fF on every ebufn_4 Z point. None was over
+the bound. The worst was 0.426 of it, a21oi_2 B1 to Y cell_fall at 358.0 ps and
+11.40 fF (93.51 ps in OpenSTA against 95.55 ps), and the worst of ebufn_4 was 0.304
+(A to Z rise_transition at 1.012 ns and 17.37 fF). OpenSTA's delay lay below
+ngspice's in 1,092 of the 1,250 delay values, by 0.06 % to 0.62 % in the mean of a
+group. The four worst points agreed within 0.012 ps when run again with a 0.1 ps
+step.
+
 12. Findings of the plan's review whose part is not built
 =========================================================
 
