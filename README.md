@@ -18,7 +18,7 @@ The tools below must be on the machine. Python packages come from PyPI.
 | ngspice 45 | every simulation |
 | sky130A in `$PDK_ROOT` | device models, cell netlists, shipped Liberty and LEF |
 | `signoff` | the project's sign-off (see section 5) |
-| OpenSTA (`sta`) and Yosys | read by `signoff` |
+| OpenSTA (`sta`) and Yosys | run by `signoff`, and OpenSTA by the load check too (section 5) |
 
 On a fresh machine, the main job (characterise the cells of `cells.toml` at
 tt_1v80_25C and merge them) is installed and run with:
