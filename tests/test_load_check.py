@@ -621,3 +621,10 @@ def test_double_counted_library_misses_at_the_smallest_probe_load(probe):
     assert len(missed) == 4 and not any(point.passed for point in missed)
     rise = next(point for point in missed if point.table == "cell_rise")
     assert rise.sta == pytest.approx(0.09488, abs=2e-5) and rise.ngspice == pytest.approx(0.06588, abs=1e-4)
+
+
+def test_pending_row_without_a_reason_is_bad_input(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(f"ilex:arcs:{CELL}/tt_1v80_25C/delay/A-Z/rise   tool: one delay\nilex:arcs:{CELL}/x\n")
+    with pytest.raises(InputError, match="pending:2: .* has no reason"):
+        load.tool_rows(pending)

@@ -21,6 +21,7 @@ from pathlib import Path
 
 from ilex_ager import kit
 from ilex_ager.char.logic import parse_function
+from ilex_ager.checks.pending import read_rows
 from ilex_ager.errors import CheckError, InputError, read_text, read_toml
 from ilex_ager.kit.header import CAPACITANCE_UNITS, TIME_UNITS
 from ilex_ager.liberty.parser import parse_library
@@ -520,24 +521,9 @@ def item_points(name, text, libraries):
     return points
 
 
-@dataclass
-class Row:
-    line:   int
-    key:    str
-    reason: str
-
-
 def tool_rows(path):
     """Rows of a pending list whose reason starts with 'tool:'."""
-    rows = []
-    for line_number, line in enumerate(read_text(path).splitlines(), start=1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        words = line.split(None, 1)
-        reason = words[1].strip() if len(words) == 2 else ""
-        if reason.startswith(TOOL):
-            rows.append(Row(line_number, words[0], reason))
-    return rows
+    return [row for row in read_rows(read_text(path), path) if row.reason.startswith(TOOL)]
 
 
 def requested_items(rows, configuration):
