@@ -73,7 +73,7 @@ def test_header_carries_default_max_transition():
 
 
 @pytest.mark.parametrize("larger", [0, 1])
-def test_merged_per_cell_files_keep_the_largest_slew(larger):
+def test_merged_per_cell_files_keep_the_least_limit(larger):
     libraries = []
     for position, name in enumerate(("nand_a", "nand_b")):
         cell = nand([0.05, 1.2 if position == larger else 0.5], [0.05, 0.5])
@@ -83,7 +83,7 @@ def test_merged_per_cell_files_keep_the_largest_slew(larger):
         libraries.append(library)
     assert [library.attribute("default_max_transition") for library in libraries] == \
         (["1.2", "0.5"] if larger == 0 else ["0.5", "1.2"])
-    assert merge(libraries).attribute("default_max_transition") == "1.2"
+    assert merge(libraries).attribute("default_max_transition") == "0.5"
 
 
 def test_char_writes_the_limits(small_char):

@@ -178,10 +178,10 @@ def simple_names(library):
 
 
 @pytest.mark.parametrize("values", [("1.5", "0.75"), ("0.75", "1.5")])
-def test_greatest_max_transition_is_kept(values):
+def test_least_max_transition_is_kept(values):
     first, second = given(inverter(), values[0]), given(latch(), values[1])
     merged = merge([first, second])
-    assert merged.attribute("default_max_transition") == "1.5"
+    assert merged.attribute("default_max_transition") == "0.75"
     assert simple_names(merged) == simple_names(first)
     assert parse_text(format_group(merged)) == merged
 

@@ -154,24 +154,24 @@ def _set_max_transition(merged, loaded):
     given = [found for found in (_max_transition(source) for source in loaded) if found is not None]
     if not given:
         return
-    statement, _ = max(given, key=lambda found: found[1])
-    greatest = Attribute(statement.name, statement.value, statement.kind)
+    statement, _ = min(given, key=lambda found: found[1])
+    least = Attribute(statement.name, statement.value, statement.kind)
 
     # Replace the first header's value in place, else follow its last simple attribute
     if merged.attribute(MAX_TRANSITION) is not None:
-        merged.set_attribute(MAX_TRANSITION, greatest)
+        merged.set_attribute(MAX_TRANSITION, least)
         return
     simple = [place for place, line in enumerate(merged.statements) if isinstance(line, Attribute)]
-    merged.statements.insert(simple[-1] + 1 if simple else 0, greatest)
+    merged.statements.insert(simple[-1] + 1 if simple else 0, least)
 
 
 def merge(libraries):
     """One library holding the cells of all inputs, under the first header.
 
-    The merged default_max_transition is the greatest of the inputs that give one,
-    so that it covers every cell; inputs without one take no part, and when no input
-    gives one the merged library has none. A value that is not a number above 0 is
-    bad input.
+    The merged default_max_transition is the least of the inputs that give one,
+    because a larger one would let STA extrapolate a cell past its own grid; inputs
+    without one take no part, and when no input gives one the merged library has
+    none. A value that is not a number above 0 is bad input.
     """
     sources = list(libraries)
     if not sources:
