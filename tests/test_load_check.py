@@ -381,11 +381,11 @@ def test_unparsed_or_unsettled_ngspice_result_fails(netlist, tmp_path, monkeypat
         assert message in point.failure
 
 
-def test_missing_netlist_fails_its_points(tmp_path):
+def test_missing_netlist_is_bad_input(tmp_path):
     arc = arc_of(target(DOUBLE_COUNTED, tmp_path / "none" / "{cell}.sp"), "A")
     points = [load.point_at(arc, "cell_rise", 0.0531329, 0.0156857)]
-    load.run_decks(load.plan_decks(points), points, tmp_path, 1)
-    assert "netlist not found" in points[0].failure
+    with pytest.raises(InputError, match="netlist not found"):
+        load.run_decks(load.plan_decks(points), points, tmp_path, 1)
 
 
 # ------------------------------------------------------------------------------

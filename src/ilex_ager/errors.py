@@ -2,6 +2,7 @@
 # errors.py: exceptions that map onto command exit codes
 # ==============================================================================
 
+import re
 import tomllib
 from contextlib import contextmanager
 from pathlib import Path
@@ -37,9 +38,59 @@ def read_toml(path, what):
     if not path.is_file():
         raise InputError(f"{what} not found: {path}")
     try:
-        return tomllib.loads(path.read_text())
+        return tomllib.loads(read_text(path))
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"{path}: {error}") from None
+
+
+# ------------------------------------------------------------------------------
+# Keys of the project's own TOML files
+# ------------------------------------------------------------------------------
+
+TOML_HEADER = re.compile(r"^\s*(\[\[?)\s*([^\]]+?)\s*\]")
+TOML_KEY    = re.compile(r"""^\s*(?:"([^"]*)"|'([^']*)'|([\w-]+))\s*[.=]""")
+
+
+def _header_name(text):
+    return [part.strip().strip("\"'") for part in text.split(".")]
+
+
+def key_line(text, key, table=None, position=0):
+    """Line of a key in TOML text: in the position-th [[table]] entry, or at the top level when
+    table is None; the entry's header line when the key is None or has no line of its own."""
+    direct, count, head = table is None, -1, None
+    for number, line in enumerate(text.splitlines(), start=1):
+        header = TOML_HEADER.match(line)
+        if header:
+            name = _header_name(header.group(2))
+            if table is None and name[0] == key:
+                return number
+            if table is not None and name == [table, key] and count == position:
+                return number
+            entry = table is not None and header.group(1) == "[[" and name == [table]
+            count += entry
+            direct = entry and count == position
+            head = number if direct else head
+            continue
+        found = TOML_KEY.match(line)
+        if direct and found and key is not None and key in found.groups():
+            return number
+    return head
+
+
+def refuse_unknown(path, text, entry, known, table=None, position=0):
+    """Refuse a key of a TOML table that its reader does not take, at its line; the top level of
+    the project's files holds [[table]] entries only, and the message names them so."""
+    for key in entry:
+        if key in known:
+            continue
+        line = key_line(text, key, table, position)
+        where = f"{path}:{line}" if line else str(path)
+        if table is None:
+            raise InputError(f"{where}: unknown key '{key}' at the top level "
+                             f"(the file takes: {', '.join(f'[[{name}]]' for name in known)})")
+        raise InputError(f"{where}: unknown key '{key}' in a [[{table}]] entry "
+                         f"(a {table} takes: {', '.join(known)})")
 
 
 class Interrupted(BaseException):
@@ -75,12 +126,20 @@ def stop(name):
 def stops_held(finished=True):
     """Hold stops through a block; finished tells whether the output is in place at its end."""
     _stops["held"] += 1
+    failed = None
     try:
         yield
+    except (InputError, CheckError) as error:
+        failed = error
+        raise
     finally:
         _stops["held"] -= 1
         pending = None
         if not _stops["held"]:
             pending, _stops["pending"] = _stops["pending"], None
+
+        # The block's own error is what the command reports, and it names the stop that waited
+        if pending and failed is not None:
+            failed.args = (f"{failed}; {pending} came meanwhile and was held until this failure",)
     if pending:
         raise Interrupted(pending, finished=finished)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ilex_ager.errors import InputError, read_toml
+from ilex_ager.errors import InputError, key_line, read_text, read_toml, refuse_unknown
 from ilex_ager.liberty.interpolate import interpolate
 from ilex_ager.liberty.writer import write_text
 
@@ -20,7 +20,9 @@ MAX_ADDED_PER_AXIS  = 6
 POINT_DIGITS        = 7
 
 
-VERDICTS = ("pass", "miss")
+VERDICTS   = ("pass", "miss")
+TABLE_KEYS = ("cell", "output", "related_pin", "index_1", "index_2", "added_1", "added_2", "verdict",
+              "worst_ps", "worst_pct", "worst_ratio")
 
 
 @dataclass
@@ -180,11 +182,16 @@ def packaged(corner_name):
 def read_grids(path):
     path = Path(path)
     data = read_toml(path, "grids file")
-    heads = [number for number, line in enumerate(path.read_text().splitlines(), start=1)
-             if line.strip() == "[[table]]"]
+    text = read_text(path)
+    refuse_unknown(path, text, data, ("table",))
+    entries = data.get("table", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise InputError(f"{path}: table must be [[table]] entries")
     grids = {}
-    for position, entry in enumerate(data.get("table", [])):
-        where = f"{path}:{heads[position]}" if position < len(heads) else str(path)
+    for position, entry in enumerate(entries):
+        head = key_line(text, None, "table", position)
+        where = f"{path}:{head}" if head else str(path)
+        refuse_unknown(path, text, entry, TABLE_KEYS, "table", position)
         try:
             key = table_key(entry["cell"], entry["output"], entry["related_pin"])
         except KeyError as error:

@@ -546,7 +546,10 @@ def requested_items(rows, configuration):
 
 
 def read_report(path):
-    """SHA-256 of the report's bytes and its arcs items by name."""
+    """SHA-256 of the report's bytes and its arcs items by name.
+
+    A report that is not there fails the items that need it; one that is there but garbled is bad input.
+    """
     path = Path(path)
     try:
         data = path.read_bytes()
@@ -554,13 +557,20 @@ def read_report(path):
         raise CheckError(f"sign-off report {path}: {error.strerror}") from None
     sha = hashlib.sha256(data).hexdigest()
     try:
-        report = json.loads(data.decode("utf-8"))
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise InputError(f"sign-off report {path}: byte {error.start} is not UTF-8 text") from None
+    try:
+        report = json.loads(text)
+    except ValueError as error:
+        raise InputError(f"sign-off report {path}: not JSON ({error})") from None
+    try:
         items = report["checks"]["arcs"]["items"]
         if not isinstance(items, list):
             raise TypeError
-        named = {item["name"]: item for item in items if isinstance(item, dict) and isinstance(item.get("name"), str)}
-    except (UnicodeDecodeError, ValueError, KeyError, TypeError):
-        return sha, None
+    except (KeyError, TypeError):
+        raise InputError(f"sign-off report {path}: no checks.arcs.items list") from None
+    named = {item["name"]: item for item in items if isinstance(item, dict) and isinstance(item.get("name"), str)}
     return sha, named
 
 
@@ -812,38 +822,35 @@ def plan_decks(points):
     return decks
 
 
-def run_decks(decks, points, root, workers):
-    """ngspice values of the points, the slowest side state for the delay and the transition each."""
-    netlists, jobs, failures = {}, [], {}
-    for deck in decks:
-        arc = deck.arc
-        key = (arc.target, arc.cell)
-        if key not in netlists:
-            path = arc.target.netlist_for(arc.cell)
-            try:
-                if not path.is_file():
-                    raise InputError(f"netlist not found: {path}")
-                ports = read_ports(path, arc.cell)
-                strays = [port for port in ports if port not in kit.SUPPLY_PORTS and port not in arc.pins]
-                undriven = [pin for pin in arc.inputs if pin not in ports]
-                if strays or undriven:
-                    raise InputError(f"{path}: ports {' '.join(ports)} do not match the pins of {arc.cell}")
-                netlists[key] = (path, ports)
-            except InputError as error:
-                netlists[key] = str(error)
-        if isinstance(netlists[key], str):
-            failures[deck.name] = netlists[key]
+def read_netlists(points):
+    """Path and ports of the netlist of each cell of the placed points, by (target, cell); a missing or
+    garbled netlist, or one whose ports are not the cell's pins, is bad input."""
+    netlists = {}
+    for point in points:
+        arc = point.arc
+        if not point.placed or (arc.target, arc.cell) in netlists:
             continue
-        jobs.append(deck_job(deck, *netlists[key]))
+        path = arc.target.netlist_for(arc.cell)
+        if not path.is_file():
+            raise InputError(f"netlist not found: {path}")
+        ports = read_ports(path, arc.cell)
+        strays = [port for port in ports if port not in kit.SUPPLY_PORTS and port not in arc.pins]
+        undriven = [pin for pin in arc.inputs if pin not in ports]
+        if strays or undriven:
+            raise InputError(f"{path}: ports {' '.join(ports)} do not match the pins of {arc.cell}")
+        netlists[(arc.target, arc.cell)] = (path, ports)
+    return netlists
+
+
+def run_decks(decks, points, root, workers, netlists=None):
+    """ngspice values of the points, the slowest side state for the delay and the transition each."""
+    netlists = netlists or read_netlists(points)
+    jobs = [deck_job(deck, *netlists[(deck.arc.target, deck.arc.cell)]) for deck in decks]
     outcomes = run_jobs(jobs, root, workers) if jobs else {}
 
     results = {}
     for deck in decks:
-        if deck.name in failures:
-            found = {place: failures[deck.name] for place in deck.places}
-        else:
-            found = deck_values(deck, outcomes[deck.name])
-        for place, value in found.items():
+        for place, value in deck_values(deck, outcomes[deck.name]).items():
             results.setdefault((deck.arc.key, deck.edge, place), {})[state_label(deck.state)] = value
 
     for point in points:
@@ -911,15 +918,16 @@ def plan(targets, items=None, item_failures=None, drawn=()):
 
 def measure(points, workers=None, runs=None):
     """OpenSTA and ngspice values of the points, each then judged."""
-    runs = Path(runs) if runs else Path(tempfile.mkdtemp(prefix="ilex-ager-load-"))
     live = [point for point in points if point.placed]
+    netlists = read_netlists(live)
+    runs = Path(runs) if runs else Path(tempfile.mkdtemp(prefix="ilex-ager-load-"))
     if live:
         ngspice()
         targets = list(dict.fromkeys(point.arc.target for point in live))
         for index, target in enumerate(targets):
             run_sta(target, [point for point in live if point.arc.target == target], runs / f"sta_{index}")
         decks = plan_decks(live)
-        run_decks(decks, live, runs, workers or default_workers())
+        run_decks(decks, live, runs, workers or default_workers(), netlists)
     for point in points:
         if point.arc is not None:
             point.judge()
@@ -1141,8 +1149,6 @@ def write_json(path, data):
 
 def run(configuration, report=None, pending="signoff/pending", workers=None, output=None, drawn=()):
     name, targets, skipped = read_configuration(configuration)
-    for corner in skipped:
-        print(f"load: corner {corner} has no lib, so sign-off does not judge it and it is skipped")
     if not targets:
         raise InputError(f"{configuration}: no corner with a lib to judge")
 
@@ -1153,8 +1159,6 @@ def run(configuration, report=None, pending="signoff/pending", workers=None, out
     if items:
         try:
             sha, named = read_report(report)
-            if named is None:
-                raise CheckError(f"sign-off report {report}: no checks.arcs.items list")
             for item in items:
                 texts[item] = named[item].get("text") if item in named else CheckError(
                     f"{report} has no arcs item of this name")
@@ -1162,6 +1166,8 @@ def run(configuration, report=None, pending="signoff/pending", workers=None, out
             texts = {item: error for item in items}
 
     result = check(targets, texts, failures, sha, workers, drawn=drawn)
+    for corner in skipped:
+        print(f"load: corner {corner} has no lib, so sign-off does not judge it and it is skipped")
     print(HEADING)
     for point in result.points:
         print(format_point(point), flush=True)

@@ -80,8 +80,12 @@ def _read_json(path, what, option):
     except OSError as error:
         raise InputError(f"{what} {path}: cannot read ({error.strerror})") from None
     try:
-        return data, json.loads(data.decode("utf-8"))
-    except (UnicodeDecodeError, ValueError) as error:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise InputError(f"{what} {path}: byte {error.start} is not UTF-8 text") from None
+    try:
+        return data, json.loads(text)
+    except ValueError as error:
         raise InputError(f"{what} {path}: not JSON ({error})") from None
 
 
@@ -163,7 +167,7 @@ class Evidence:
 # ------------------------------------------------------------------------------
 
 def judge(rows, report_path=None, load_path=None):
-    """Verdict lines of the accuracy rows and the exit code.
+    """Verdict lines of the accuracy rows, the exit code, and why the evidence could not be read.
 
     The report and the load JSON are read only when a row passes its text rules,
     so the guard can run before sign-off has made them.
@@ -186,15 +190,18 @@ def judge(rows, report_path=None, load_path=None):
         else:
             lines.append((row, "fail", failure))
             failed = True
-    return lines, 2 if trouble else 1 if failed else 0
+    return lines, 2 if trouble else 1 if failed else 0, trouble
 
 
 def guard(pending, report_path=None, load_path=None, out=None):
     out = out or sys.stdout
     text = read_text(pending)
-    out.write(text if not text or text.endswith("\n") else text + "\n")
     rows = read_rows(text, pending)
-    lines, code = judge(rows, report_path, load_path)
+    lines, code, trouble = judge(rows, report_path, load_path)
+    if trouble:
+        print(f"pending: {trouble}", file=sys.stderr)
+
+    out.write(text if not text or text.endswith("\n") else text + "\n")
     for row, verdict, why in lines:
         print(f"{pending}:{row.line}: {verdict} {row.key}: {why}", file=out)
     return code

@@ -16,7 +16,7 @@ import numpy as np
 from ilex_ager import kit
 from ilex_ager.char.logic import parse_function
 from ilex_ager.device import vth
-from ilex_ager.errors import CheckError, InputError, read_toml
+from ilex_ager.errors import CheckError, InputError, read_text, read_toml
 from ilex_ager.kit.header import CAPACITANCE_UNITS, TIME_UNITS
 from ilex_ager.liberty.parser import parse_library
 from ilex_ager.options import positive_int
@@ -342,7 +342,7 @@ def read_netlist(path, cell):
     if not path.is_file():
         raise InputError(f"netlist not found: {path}")
     lines = []
-    for line in path.read_text().splitlines():
+    for line in read_text(path).splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         elif line.strip() and not line.startswith("*"):
@@ -498,7 +498,7 @@ def read_cell(folder, name, manifest):
     for port in ports:
         if port not in kit.SUPPLY_PORTS and port not in pins:
             raise InputError(f"{netlist_path}: port {port} is not a pin of {path}")
-    return Cell(name, netlist_path.read_text(), ports, inputs, library, outputs)
+    return Cell(name, read_text(netlist_path), ports, inputs, library, outputs)
 
 
 def chosen_cells(folder, manifest, only=None):
@@ -691,7 +691,7 @@ def read_wave(path, columns):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no waveform was written")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    lines = [line for line in path.read_text(encoding="utf-8", errors="replace").splitlines() if line.strip()]
     header = ["time", *columns]
     if not lines or [word.lower() for word in lines[0].split()] != [word.lower() for word in header]:
         raise CheckError(f"{path}:1: expected the columns {' '.join(header)}")

@@ -204,7 +204,7 @@ def read_sweep(path, points, sign):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no sweep was written")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    lines = [line for line in path.read_text(encoding="utf-8", errors="replace").splitlines() if line.strip()]
     if not lines or lines[0].split() != HEADER:
         raise CheckError(f"{path}:1: expected the columns {' '.join(HEADER)}")
     if len(lines) - 1 != points:

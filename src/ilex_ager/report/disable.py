@@ -10,7 +10,8 @@ from ilex_ager import kit
 from ilex_ager.errors import InputError
 from ilex_ager.liberty.interpolate import interpolate
 from ilex_ager.liberty.parser import parse_library
-from ilex_ager.report.histograms import CLASSES, Point, median_absolute, plot, read_reference, signed_errors
+from ilex_ager.report.histograms import (CLASSES, Point, check_corner, median_absolute, plot, read_reference,
+                                        signed_errors)
 
 GENERATOR       = "src/ilex_ager/report/disable.py"
 TABLES          = ("cell_rise", "cell_fall")
@@ -103,6 +104,11 @@ def report(library, corner, output, run, reference=None):
     if not run.strip():
         raise InputError("--run is empty, give the run that made the library")
     errors = disable_errors(disable_points(library, kit.shipped_liberty(kit.corner(corner))))
+    if reference is not None:
+        check_corner(reference, corner)
+    referenced = [] if reference is None else [
+        value for values in signed_errors(read_reference(reference)).values() for value in values]
+
     plot(errors, corner, output, Path(library).name, run, classes=CLASSES_DISABLE, generator=GENERATOR)
     for name in CLASSES_DISABLE:
         values = errors[name]
@@ -110,11 +116,9 @@ def report(library, corner, output, run, reference=None):
         print(f"{name} median {median_absolute(values):.2f} % over {len(values)} points, "
               f"worst {worst:+.2f} %")
     if reference is not None:
-        pooled = [value for values in signed_errors(read_reference(reference)).values() for value in values]
-        count = len(pooled)
-        pooled += [value for values in errors.values() for value in values]
+        pooled = referenced + [value for values in errors.values() for value in values]
         print(f"all median with the disable tables {median_absolute(pooled):.2f} % over {len(pooled)} points "
-              f"({count} from {Path(reference).name}, classes {', '.join(CLASSES)})")
+              f"({len(referenced)} from {Path(reference).name}, classes {', '.join(CLASSES)})")
     return 0
 
 

@@ -196,14 +196,19 @@ def _parser():
     return parser
 
 
+def check_corner(reference, corner):
+    """Refuse a reference CSV whose name gives another corner."""
+    named = re.fullmatch(r"reference\.(.+)\.csv", Path(reference).name)
+    if named and named.group(1) != corner:
+        raise InputError(f"{reference}: is the reference CSV of corner {named.group(1)}, not {corner}")
+
+
 def histograms(reference, corner, output, run, cell=None):
     if not corner or "/" in corner or corner.startswith("."):
         raise InputError(f"corner is not a plain name: {corner!r}")
     if not run.strip():
         raise InputError("--run is empty, give the run that made the CSV")
-    named = re.fullmatch(r"reference\.(.+)\.csv", Path(reference).name)
-    if named and named.group(1) != corner:
-        raise InputError(f"{reference}: is the reference CSV of corner {named.group(1)}, not {corner}")
+    check_corner(reference, corner)
 
     if cell is not None and (not cell or "/" in cell or cell.startswith(".")):
         raise InputError(f"cell is not a plain name: {cell!r}")

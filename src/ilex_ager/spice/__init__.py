@@ -184,7 +184,9 @@ def run_one(job, root, processes=None, progress=None):
             process.stdout.close()
             processes.finish(process)
     results = folder / RESULTS
-    text = results.read_text() if results.is_file() else ""
+
+    # A byte that is not UTF-8 fails its line in read_results, not this worker thread
+    text = results.read_text(encoding="utf-8", errors="replace") if results.is_file() else ""
     return Outcome(job.name, folder, status, text)
 
 
