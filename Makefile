@@ -36,4 +36,4 @@ figures:
 		--reference build/signoff/ilex/models/reference.$(CORNER).csv
 
 test:
-	python -m pytest -q
+	$(PYTHON) -m pytest -q

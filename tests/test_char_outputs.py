@@ -91,6 +91,20 @@ def test_second_run_replaces_the_earlier_folder(earlier, capsys):
     assert f"char: wrote {earlier / f'{CLKINV}.lib'}" in err
     assert " s wall, " in err and "CPU-s of ngspice" in err
 
+    # What was replaced, and counts in the singular
+    assert (f"char: replaced the earlier output in {earlier} (a char run of corner {CORNER} with 2 of 2 "
+            f"listed cells written)") in err.splitlines()
+    assert "char: simulated 1 of 1 listed cell" in err.splitlines()
+    assert f", 1 netlist in {earlier / 'netlists'} and the run folders" in err
+    assert "char: 4 table points in 1 arc deck, " in err
+    assert not (earlier.parent / ".out.ilex-ager.lock").exists()
+
+
+def test_run_into_a_new_folder_names_nothing_replaced(tmp_path, quick_run, capsys):
+    assert char(CASES / "one_cell.toml", tmp_path / "out") == 0
+    assert "replaced" not in capsys.readouterr().err
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["out"]
+
 
 def test_written_files_follow_the_umask(small_char):
     for path in [*small_char.glob("*.lib"), small_char / "manifest.toml"]:
@@ -168,6 +182,51 @@ def test_second_run_at_once_is_refused(earlier, no_simulation, capsys):
         assert char(CASES / "one_cell.toml", earlier) == 2
     assert capsys.readouterr().err.strip() == f"ilex-ager char: {earlier}: another char run is writing this folder"
     assert snapshot(earlier) == before and leftovers(earlier.parent) == []
+    assert (earlier.parent / ".out.ilex-ager.lock").exists()
+
+
+def test_lock_file_removed_by_a_run_that_was_ending_is_taken_again(earlier, quick_run, monkeypatch):
+    import fcntl
+    lock_path = earlier.parent / ".out.ilex-ager.lock"
+    lock_path.write_text("")
+    flock = fcntl.flock
+    calls = []
+
+    # The first lock is taken on a file that an ending run removes just before
+    def after_removal(handle, operation):
+        if not calls:
+            lock_path.unlink()
+        calls.append(operation)
+        return flock(handle, operation)
+
+    monkeypatch.setattr(fcntl, "flock", after_removal)
+    assert char(CASES / "one_cell.toml", earlier) == 0
+    assert len(calls) == 2 and not lock_path.exists()
+
+
+def test_lock_file_that_keeps_being_replaced_is_refused(earlier, no_simulation, monkeypatch, capsys):
+    import fcntl
+    lock_path = earlier.parent / ".out.ilex-ager.lock"
+    flock = fcntl.flock
+
+    def replaced(handle, operation):
+        lock_path.unlink(missing_ok=True)
+        lock_path.write_text("")
+        return flock(handle, operation)
+
+    monkeypatch.setattr(fcntl, "flock", replaced)
+    assert char(CASES / "one_cell.toml", earlier) == 2
+    assert capsys.readouterr().err.strip() == f"ilex-ager char: {earlier}: another char run is writing this folder"
+
+
+def test_stopped_run_removes_its_lock_file(earlier, monkeypatch, capsys):
+    def stopped(*arguments, **options):
+        os.kill(os.getpid(), signal.SIGINT)
+
+    monkeypatch.setattr(char_run, "_run", stopped)
+    assert char(CASES / "one_cell.toml", earlier) == 130
+    assert "stopped by SIGINT" in capsys.readouterr().err
+    assert not (earlier.parent / ".out.ilex-ager.lock").exists()
 
 
 def test_stop_while_the_output_is_put_in_place(earlier, monkeypatch, capsys):
@@ -239,9 +298,25 @@ def test_missing_grids_file_names_both_remedies(tmp_path, no_simulation, capsys)
     assert main(["char", str(CASES / "one_cell.toml"), "--corner", CORNER, "-o", str(tmp_path / "out"),
                  "--grids", str(missing)]) == 2
     message = capsys.readouterr().err.strip()
-    assert message == (f"ilex-ager char: {missing}: no grids file of corner {CORNER}; make one with "
-                       f"`ilex-ager char {CASES / 'one_cell.toml'} --corner {CORNER} -o DIR --refine --grids "
-                       f"{missing}` (`make grids CORNER={CORNER}` in a clone), or give another with --grids FILE")
+    assert message == (f"ilex-ager char: {missing}: no grids file of corner {CORNER}; search the missing grids "
+                       f"with `ilex-ager char {CASES / 'one_cell.toml'} --corner {CORNER} -o DIR --refine --grids "
+                       f"{missing}`, which writes the searched grids into {missing} and DIR/grids.toml, then give "
+                       f"--grids {missing}")
+    assert not (tmp_path / "out").exists()
+
+
+def test_missing_grid_of_the_installed_file_points_at_a_file_of_your_own(tmp_path, no_simulation, capsys):
+    installed = char_run.grids.packaged(CORNER)
+    cells = tmp_path / "cells.toml"
+    cells.write_text('[[cell]]\nname = "sky130_fd_sc_hd__nor2_1"\n')
+    assert main(["char", str(cells), "--corner", CORNER, "-o", str(tmp_path / "out")]) == 2
+    message = capsys.readouterr().err.strip()
+    assert message == (f"ilex-ager char: {installed}: no grid for table sky130_fd_sc_hd__nor2_1/Y/A; copy "
+                       f"{installed} to a file of your own (grids.toml), search the missing cells with "
+                       f"`ilex-ager char {cells} --corner {CORNER} -o DIR --refine --grids grids.toml "
+                       f"--only CELLS`, which writes the searched grids into grids.toml and DIR/grids.toml, "
+                       f"then give --grids grids.toml")
+    assert f"--grids {installed}" not in message
     assert not (tmp_path / "out").exists()
 
 
@@ -318,6 +393,26 @@ def test_install_error_keeps_the_results(before, earlier, quick_run, monkeypatch
     monkeypatch.setattr(os, "rename", rename)
     assert char(CASES / "one_cell.toml", out) == 0
     assert staging.is_dir() and (out / "manifest.toml").is_file()
+
+
+def test_stop_during_an_install_that_fails_is_named(earlier, quick_run, monkeypatch, capsys):
+    stops = []
+
+    # The new output's rename fails once after the stop, and the earlier one is put back
+    def stop_then_fail(source, target):
+        if quick_run["simulated"] and target == earlier and not stops:
+            os.kill(os.getpid(), signal.SIGINT)
+            stops.append(source)
+            return True
+        return False
+
+    failing_renames(monkeypatch, stop_then_fail)
+    assert char(CASES / "one_cell.toml", earlier) == 1
+    message = capsys.readouterr().err.strip()
+    assert "\n" not in message
+    assert message.startswith("ilex-ager char: cannot put the run in place: ")
+    assert message.endswith("; SIGINT came meanwhile and was held until this failure")
+    assert (earlier / "manifest.toml").is_file()
 
 
 def test_failed_undo_leaves_the_earlier_output_for_the_next_run(earlier, quick_run, monkeypatch, capsys):
@@ -420,7 +515,7 @@ def test_grids_file_that_cannot_be_replaced_after_the_install(tmp_path, quick_ru
     assert message.startswith("ilex-ager char: the output is in place, but the grids file cannot be written: ")
     assert message.endswith(f"No space left on device; the searched grids are in {out / 'grids.toml'}")
     assert (out / "grids.toml").is_file() and grids_path.read_bytes() == before
-    assert sorted(tmp_path.iterdir()) == sorted([grids_path, out, tmp_path / ".out.ilex-ager.lock"])
+    assert sorted(tmp_path.iterdir()) == sorted([grids_path, out])
 
 
 def test_refine_needs_a_grids_file(tmp_path, no_simulation, capsys):
@@ -455,8 +550,8 @@ def test_missing_ngspice_writes_nothing(tmp_path, monkeypatch, no_simulation, ca
 @pytest.mark.parametrize("cells, message", [
     ("sequential.toml", "sequential.toml:7: sky130_fd_sc_hd__dfxtp_1 is sequential (ff(IQ,IQ_N)); "
                         "sequential cells are not in this release"),
-    ("no_grid.toml", "small_grid.toml: no grid for table sky130_fd_sc_hd__nand2_1/Y/A; make one with "
-                     "`ilex-ager char "),
+    ("no_grid.toml", "small_grid.toml: no grid for table sky130_fd_sc_hd__nand2_1/Y/A; search the missing "
+                     "cells with `ilex-ager char "),
     ("repeated.toml", "repeated.toml:10: cell sky130_fd_sc_hd__clkinv_8 is listed twice (first at line 4)"),
     ("unknown.toml", "unknown.toml:7: unknown cell sky130_fd_sc_hd__nokit_1, not in sky130_fd_sc_hd.spice"),
 ])
@@ -580,9 +675,7 @@ def test_only_refuses_a_bad_name_before_simulation(options, message, tmp_path, n
 ])
 def test_only_refuses_a_bad_list_on_the_command_line(options, message, tmp_path, no_simulation, capsys):
     out = tmp_path / "out"
-    with pytest.raises(SystemExit) as stopped:
-        char(CASES / "two_cells.toml", out, *options)
-    assert stopped.value.code == 2
+    assert char(CASES / "two_cells.toml", out, *options) == 2
     assert message in capsys.readouterr().err
     assert not out.exists()
 

@@ -63,6 +63,45 @@ def test_missing_cell_list_exits_2(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Argument errors and commands of later steps
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("arguments, message", [
+    (["char", "cells.toml", "--corner", "tt_1v80_25C", "-o", "out", "--jobs", "0"],
+     "ilex-ager char: argument --jobs: must be at least 1: 0 (see ilex-ager char --help)"),
+    (["char", "cells.toml", "--corner", "tt_1v80_25C", "-o", "out", "--jobs", "two"],
+     "ilex-ager char: argument --jobs: not a whole number: two (see ilex-ager char --help)"),
+    (["char", "cells.toml", "--corner", "tt_1v80_25C", "-o", "out", "--bogus"],
+     "ilex-ager char: unrecognized arguments: --bogus (see ilex-ager char --help)"),
+    (["merge", "a.lib"], "ilex-ager merge: the following arguments are required: -o/--output "
+                         "(see ilex-ager merge --help)"),
+    ([], "ilex-ager: the following arguments are required: COMMAND (see ilex-ager --help)"),
+])
+def test_argument_error_is_one_line(arguments, message, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert main(arguments) == 2
+    captured = capsys.readouterr()
+    assert captured.err == message + "\n" and captured.out == ""
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("arguments, step", [
+    (["age", "build/fresh", "--model", "models/nbti.toml", "--years", "10", "--temp", "125", "--duty", "0.5",
+      "-o", "build/aged/"], 4),
+    (["subset", "build/aged", "--cells", "sky130_fd_sc_hd__fa_1", "-o", "fa.lib"], 5),
+    (["scale", "fresh.lib", "--arc-class", "cell_rise", "--by", "1.03", "-o", "check.lib"], 5),
+    (["roundtrip", "fresh.lib"], 5),
+    (["roundtrip"], 5),
+])
+def test_command_of_a_later_step_is_not_built_yet(arguments, step, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert main(arguments) == 2
+    captured = capsys.readouterr()
+    assert captured.err == f"ilex-ager {arguments[0]}: not built yet (step {step})\n" and captured.out == ""
+    assert list(tmp_path.iterdir()) == []
+
+
+# ------------------------------------------------------------------------------
 # Help, version and the README
 # ------------------------------------------------------------------------------
 
@@ -114,9 +153,12 @@ def test_readme_commands_parse():
 
 
 def test_readme_options_table_matches_the_cli():
+    from ilex_ager.cli import UNBUILT
     _, commands = subparsers()
     text = readme()
     for name, command in commands.items():
+        if name in UNBUILT:
+            continue
         rows = [line for line in text.splitlines() if line.startswith(f"| `ilex-ager {name} ")]
         assert len(rows) == 1, name
         shown = set(re.findall(r"(?<![\w-])(--?[a-z][\w-]*)", rows[0]))

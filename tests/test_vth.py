@@ -291,11 +291,16 @@ def test_temperature_at_the_range_ends_is_taken(temp):
     (["--device", "pfet_01v8_lvt", "--temp", "25"], "unknown device 'pfet_01v8_lvt'"),
     (["--device", PFET, "--temp", "150.001"], "outside -40 to 150"),
     (["--device", PFET, "--temp", "-40.001"], "outside -40 to 150"),
-    (["--device", PFET, "--temp", "nan"], "temperature must be a finite number, not nan"),
-    (["--device", PFET, "--temp", "25", "--w", "inf"], "W must be a finite number, not inf"),
-    (["--device", PFET, "--temp", "25", "--w", "nan"], "W must be a finite number, not nan"),
-    (["--device", PFET, "--temp", "25", "--l=-inf"], "L must be a finite number, not -inf"),
-    (["--device", PFET, "--temp", "25", "--shift", "inf"], "a shift must be a finite number, not inf"),
+    (["--device", PFET, "--temp", "nan"], "argument --temp: not a finite number: nan"),
+    (["--device", PFET, "--temp", "25", "--w", "inf"], "argument --w: not a finite number: inf"),
+    (["--device", PFET, "--temp", "25", "--w", "nan"], "argument --w: not a finite number: nan"),
+    (["--device", PFET, "--temp", "25", "--w", "1e400"],
+     "argument --w: not a finite number: 1e400 overflows to inf as a float"),
+    (["--device", PFET, "--temp", "25", "--w=-1e400"],
+     "argument --w: not a finite number: -1e400 overflows to -inf as a float"),
+    (["--device", PFET, "--temp", "25", "--w", "wide"], "argument --w: not a number: wide"),
+    (["--device", PFET, "--temp", "25", "--l=-inf"], "argument --l: not a finite number: -inf"),
+    (["--device", PFET, "--temp", "25", "--shift", "inf"], "argument --shift: not a finite number: inf"),
     (["--device", PFET, "--temp", "25", "--w", "0"], "W must be above 0"),
     (["--device", PFET, "--temp", "25", "--l", "-0.15"], "L must be above 0"),
     (["--device", PFET, "--temp", "25", "--l", "0.1"], "no model bin"),
@@ -309,6 +314,19 @@ def test_bad_input_exits_2(arguments, message, capsys):
     assert main(["vth", *arguments]) == 2
     captured = capsys.readouterr()
     assert message in captured.err and captured.out == ""
+    assert len(captured.err.splitlines()) == 1 and "usage:" not in captured.err
+
+
+@pytest.mark.parametrize("given, message", [
+    (dict(temp=math.nan), "temperature must be a finite number, not nan"),
+    (dict(temp=25.0, width=math.inf), "W must be a finite number, not inf"),
+    (dict(temp=25.0, length=-math.inf), "L must be a finite number, not -inf"),
+    (dict(temp=25.0, shifts_mv=[math.inf]), "a shift must be a finite number, not inf"),
+])
+def test_request_refuses_a_value_that_is_not_finite(given, message):
+    with pytest.raises(InputError) as caught:
+        vth.request(PFET, **given)
+    assert str(caught.value) == message
 
 
 def test_a_miss_exits_1_after_the_table(monkeypatch, capsys):

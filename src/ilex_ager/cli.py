@@ -9,9 +9,24 @@ import sys
 from ilex_ager import __version__, kit
 from ilex_ager.device.vth import DEVICES, SHIFTS_MV, TEMP_MAX, TEMP_MIN, WIDTH
 from ilex_ager.errors import CheckError, InputError, Interrupted, stop
-from ilex_ager.options import positive_int
+from ilex_ager.options import finite_float, positive_int
 
-STOPS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
+STOPS   = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
+UNBUILT = {"age": 4, "subset": 5, "scale": 5, "roundtrip": 5}
+
+
+class ArgumentError(InputError):
+    """A command line that the parser refuses, told in one line without the usage block."""
+
+    def __init__(self, prog, message):
+        super().__init__(f"{message} (see {prog} --help)")
+        self.prog = prog
+
+
+class _Parser(argparse.ArgumentParser):
+
+    def error(self, message):
+        raise ArgumentError(self.prog, message)
 
 
 class _Once(argparse.Action):
@@ -31,9 +46,10 @@ def _names(text):
 
 
 def _parser():
-    parser = argparse.ArgumentParser(prog="ilex-ager", description="Fresh and aged sky130 Liberty.")
+    parser = _Parser(prog="ilex-ager", description="Fresh and aged sky130 Liberty.")
     parser.add_argument("--version", action="version", version=f"%(prog)s {__version__}")
-    commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND", help="vth, char or merge")
+    commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND",
+                                     help=f"vth, char or merge; {', '.join(UNBUILT)} are not built yet")
 
     # vth
     vth = commands.add_parser(
@@ -42,11 +58,11 @@ def _parser():
                     "for each shift injected in series with its gate, which grows |Vth| by the shift.")
     vth.add_argument("--device", required=True, metavar="DEVICE",
                      help=f"kit nMOS or pMOS (known: {', '.join(DEVICES)})")
-    vth.add_argument("--temp", required=True, type=float, metavar="C",
+    vth.add_argument("--temp", required=True, type=finite_float, metavar="C",
                      help=f"temperature in C, {TEMP_MIN:g} to {TEMP_MAX:g}")
-    vth.add_argument("--w", type=float, metavar="UM", help=f"width in um (default {WIDTH:g})")
-    vth.add_argument("--l", type=float, metavar="UM", help="length in um (default: the device's minimum)")
-    vth.add_argument("--shift", type=float, nargs="+", metavar="MV",
+    vth.add_argument("--w", type=finite_float, metavar="UM", help=f"width in um (default {WIDTH:g})")
+    vth.add_argument("--l", type=finite_float, metavar="UM", help="length in um (default: the device's minimum)")
+    vth.add_argument("--shift", type=finite_float, nargs="+", metavar="MV",
                      help=f"shifts to inject in mV (default {' '.join(f'{shift:g}' for shift in SHIFTS_MV)})")
 
     # char
@@ -75,6 +91,11 @@ def _parser():
         description="Join Liberty libraries of one corner whose cells do not repeat.")
     merge.add_argument("libraries", nargs="+", metavar="LIB", help="Liberty files, the first gives the header")
     merge.add_argument("-o", "--output", required=True, metavar="FILE", help="merged Liberty file")
+
+    # Commands of later steps
+    for name, step in UNBUILT.items():
+        commands.add_parser(name, help=f"not built yet (step {step})", description=f"Not built yet (step {step}).")
+    parser.commands = commands.choices
     return parser
 
 
@@ -97,7 +118,11 @@ def _merge(arguments):
     return 0
 
 
-COMMANDS = {"vth": _vth, "char": _char, "merge": _merge}
+def _unbuilt(arguments):
+    raise InputError(f"not built yet (step {UNBUILT[arguments.command]})")
+
+
+COMMANDS = {"vth": _vth, "char": _char, "merge": _merge, **{name: _unbuilt for name in UNBUILT}}
 
 
 def _stop(number, frame):
@@ -108,7 +133,16 @@ def _stop(number, frame):
 
 
 def main(argv=None):
-    arguments = _parser().parse_args(argv)
+    parser = _parser()
+    try:
+        arguments, extra = parser.parse_known_args(argv)
+
+        # A command of a later step is refused whatever it was given
+        if extra and arguments.command not in UNBUILT:
+            parser.commands[arguments.command].error(f"unrecognized arguments: {' '.join(extra)}")
+    except ArgumentError as error:
+        print(f"{error.prog}: {error}", file=sys.stderr)
+        return error.exit_code
     handlers = {number: signal.signal(number, _stop) for number in STOPS}
     try:
         return COMMANDS[arguments.command](arguments)

@@ -8,16 +8,16 @@ import os
 import shutil
 import sys
 import tempfile
-import tomllib
 from contextlib import contextmanager
 from pathlib import Path
 
-from ilex_ager.errors import CheckError, InputError, stops_held
+from ilex_ager.errors import CheckError, InputError, read_toml, stops_held
 
 MANIFEST_TITLE = "# manifest.toml: written by ilex-ager char"
 OWN_ENTRIES    = ("manifest.toml", "netlists", "runs", "grids.toml")
 KEPT           = "install-failed.txt"
 EARLIER        = ".old"
+LOCK_TRIES     = 3
 
 
 class InstallError(CheckError):
@@ -36,21 +36,32 @@ def failure(error):
 
 def is_output_folder(folder):
     """True for a folder that an earlier char run wrote, told by its manifest's title."""
+    title = MANIFEST_TITLE.encode()
     try:
-        with open(Path(folder) / "manifest.toml") as manifest:
-            return manifest.readline().rstrip("\n") == MANIFEST_TITLE
-    except (OSError, UnicodeDecodeError):
+        with open(Path(folder) / "manifest.toml", "rb") as manifest:
+            return manifest.readline(len(title) + 2).rstrip(b"\r\n") == title
+    except OSError:
         return False
 
 
 def foreign_entries(folder):
     """Entries of an earlier output folder that its run did not write."""
-    try:
-        written = tomllib.loads((folder / "manifest.toml").read_text()).get("written", [])
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise InputError(f"{folder / 'manifest.toml'}: cannot be read ({error})") from None
+    written = read_toml(folder / "manifest.toml", "manifest").get("written", [])
     own = set(OWN_ENTRIES) | {f"{name}.lib" for name in written if isinstance(name, str)}
     return sorted(entry.name for entry in folder.iterdir() if entry.name not in own)
+
+
+def earlier_run(out):
+    """What an earlier char run left in an output folder, for the line that says it was replaced."""
+    if not is_output_folder(out):
+        return None
+    manifest = read_toml(out / "manifest.toml", "manifest")
+    written = manifest.get("written", [])
+    cells = manifest.get("cells", [])
+    count = len(written) if isinstance(written, list) else 0
+    listed = len(cells) if isinstance(cells, list) else 0
+    return (f"a char run of corner {manifest.get('corner', 'unknown')} with {count} of {listed} listed "
+            f"cell{'' if listed == 1 else 's'} written")
 
 
 def check_target(out):
@@ -86,22 +97,55 @@ def staging_prefix(out):
     return f".{out.resolve().name}.ilex-ager-"
 
 
-@contextmanager
-def locked(out):
-    """One char run at a time into one output folder, or exit 2."""
+def lock_path(out):
     target = out.resolve()
-    lock_path = target.with_name(f".{target.name}.ilex-ager.lock")
+    return target.with_name(f".{target.name}.ilex-ager.lock")
+
+
+def _take_lock(out, path):
+    """Open and lock the lock file, or None when a run that was ending removed it meanwhile."""
     try:
-        target.parent.mkdir(parents=True, exist_ok=True)
-        handle = open(lock_path, "a")
+        out.resolve().parent.mkdir(parents=True, exist_ok=True)
+        handle = open(path, "a")
     except OSError as error:
         raise InputError(f"{out}: cannot make the output folder beside it ({error.strerror})") from None
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        raise InputError(f"{out}: another char run is writing this folder") from None
+    try:
+        same = os.stat(path).st_ino == os.fstat(handle.fileno()).st_ino
+    except FileNotFoundError:
+        same = False
+    if same:
+        return handle
+    handle.close()
+    return None
+
+
+@contextmanager
+def locked(out):
+    """One char run at a time into one output folder, or exit 2.
+
+    The lock file is removed while it is still held, so a run that opened it just before
+    finds another file or none under its name and opens it again.
+    """
+    path = lock_path(out)
+    for _ in range(LOCK_TRIES):
+        handle = _take_lock(out, path)
+        if handle is not None:
+            break
+    else:
+        raise InputError(f"{out}: another char run is writing this folder")
     with handle:
         try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            raise InputError(f"{out}: another char run is writing this folder") from None
-        yield
+            yield
+        finally:
+            try:
+                path.unlink(missing_ok=True)
+            except OSError as error:
+                print(f"char: left the lock file {path} in place ({failure(error)})", file=sys.stderr)
 
 
 def clear_stale(out):

@@ -20,11 +20,11 @@ from ilex_ager.char.library import (Arc, Cell, Pin, cell_group, header, library_
                                    written_capacitance)
 from ilex_ager.char.logic import (enable_senses, enable_states, enabled_states, parse_function, side_states,
                                   slowest, vectors)
-from ilex_ager.errors import CheckError, InputError, read_toml
+from ilex_ager.errors import CheckError, InputError, read_text, read_toml, refuse_unknown
 from ilex_ager.kit.header import read_shipped
 from ilex_ager.liberty.writer import write_file
-from ilex_ager.outputs import (MANIFEST_TITLE, check_target, discard, failure, install, keep, locked,
-                               make_staging, probe_rename)
+from ilex_ager.outputs import (MANIFEST_TITLE, check_target, discard, earlier_run, failure, install, keep,
+                               locked, make_staging, probe_rename)
 from ilex_ager.spice import default_workers, ngspice, read_results, run_jobs
 
 SIGNIFICANT     = 7
@@ -36,6 +36,7 @@ ENABLE_MEASURES = ("delay_enable", "slew_enable", "level_enable")
 DISABLE_VALUES  = ("delay_disable", "level_disable", "conductance_disable", "rest_disable")
 COMBINATIONAL   = "combinational"
 THREE_STATE     = "three_state"
+CELL_KEYS       = ("name",)
 
 
 # ------------------------------------------------------------------------------
@@ -48,7 +49,7 @@ NAME_LINE = re.compile(r"""^\s*name\s*=\s*(["'])(.*?)\1""")
 def listed_lines(path):
     """Lines of each cell name in a cell list, in the order they appear."""
     lines = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+    for number, line in enumerate(read_text(path).splitlines(), start=1):
         match = NAME_LINE.match(line)
         if match:
             lines.setdefault(match.group(2), []).append(number)
@@ -63,7 +64,14 @@ def where_listed(path, name, occurrence=0):
 def read_cells(path):
     path = Path(path)
     data = read_toml(path, "cell list")
-    names = [entry.get("name") for entry in data.get("cell", [])]
+    text = read_text(path)
+    refuse_unknown(path, text, data, ("cell",))
+    entries = data.get("cell", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise InputError(f"{path}: cell must be [[cell]] entries, each with a name")
+    for position, entry in enumerate(entries):
+        refuse_unknown(path, text, entry, CELL_KEYS, "cell", position)
+    names = [entry.get("name") for entry in entries]
     if not names or not all(isinstance(name, str) and name for name in names):
         raise InputError(f"{path}: needs [[cell]] entries, each with a name")
     for position, name in enumerate(names):
@@ -123,6 +131,10 @@ def make_context(names, corner, runs, workers=None, shifts=None):
 def rounded(value):
     """Value in library units, cut to the digits that ngspice printed."""
     return float(f"{value:.{SIGNIFICANT}g}")
+
+
+def counted(number, noun, plural=None):
+    return f"{number} {noun}" if number == 1 else f"{number} {plural or noun + 's'}"
 
 
 # ------------------------------------------------------------------------------
@@ -457,7 +469,8 @@ def refine(plans, context):
             coarse_tables = {group: _coarse_result(tables, chosen)
                              for group, (tables, chosen) in results[plan.key].items()}
             print(f"refine: round {round_number} {plan.key} grid {plan.grid.shape()} "
-                  f"worst {review.worst_ratio:.2f} of half the bound, {len(review.misses)} misses",
+                  f"worst {review.worst_ratio:.2f} of half the bound, "
+                  f"{counted(len(review.misses), 'miss', 'misses')}",
                   file=sys.stderr)
             bigger = grids.refined(plan.grid, review) if review.misses else plan.grid
             if bigger.shape() == plan.grid.shape() or round_number > grids.MAX_ROUNDS:
@@ -535,6 +548,20 @@ def chosen_cells(names, only, cells_path):
     return [name for name in names if name in only]
 
 
+def grid_remedy(cells_path, corner_name, grids_path, missing="cells"):
+    """How to get a missing grid without writing into the installed package."""
+    own = grids_path
+    steps = ""
+    if grids_path == grids.packaged(corner_name):
+        own = Path("grids.toml")
+        if grids_path.is_file():
+            steps = f"copy {grids_path} to a file of your own ({own}), "
+    only = " --only CELLS" if missing == "cells" else ""
+    return (f"{steps}search the missing {missing} with `ilex-ager char {cells_path} --corner {corner_name} "
+            f"-o DIR --refine --grids {own}{only}`, which writes the searched grids into {own} and "
+            f"DIR/grids.toml, then give --grids {own}")
+
+
 def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=None, grids_path=None,
                  shifts=None, variant="fresh", only=None):
     started = time.monotonic()
@@ -557,16 +584,15 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
                              f"not in {kit.cell_spice().name}")
     context = make_context(names, corner, None, workers, shifts)
     refuse_unbuilt({name: context.facts[name] for name in simulated}, cells_path)
-    remedy = (f"make one with `ilex-ager char {cells_path} --corner {corner.name} -o DIR --refine "
-              f"--grids {grids_path}` (`make grids CORNER={corner.name}` in a clone), "
-              f"or give another with --grids FILE")
+    remedy = grid_remedy(cells_path, corner.name, grids_path)
     if refine_grid:
         check_grids_target(grids_path)
         kept = grids.read_grids(grids_path) if grids_path.exists() else {}
         kept = {key: grid for key, grid in kept.items() if key.split("/")[0] not in simulated}
         stored = None
     elif not grids_path.is_file():
-        raise InputError(f"{grids_path}: no grids file of corner {corner.name}; {remedy}")
+        raise InputError(f"{grids_path}: no grids file of corner {corner.name}; "
+                         f"{grid_remedy(cells_path, corner.name, grids_path, 'grids')}")
     else:
         stored = grids.read_grids(grids_path)
     plans_by_cell = {name: arc_plans(context.facts[name], stored, grids_path, remedy, context.subcircuits[name])
@@ -574,6 +600,7 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
 
     with locked(out):
         check_target(out)
+        earlier = earlier_run(out)
         staging = make_staging(out)
         try:
             probe_rename(out, staging)
@@ -599,15 +626,17 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
         install(staging, out, grids_path if refine_grid else None)
 
     # Summary
+    if earlier:
+        print(f"char: replaced the earlier output in {out} ({earlier})", file=sys.stderr)
     for name, message in failures.items():
         print(f"char: {name} left out: {message}", file=sys.stderr)
     for name in written:
         print(f"char: wrote {out / f'{name}.lib'}", file=sys.stderr)
     if refine_grid:
         print(f"char: wrote {grids_path}", file=sys.stderr)
-    print(f"char: simulated {len(simulated)} of the {len(names)} listed cells", file=sys.stderr)
-    print(f"char: wrote {out / 'manifest.toml'}, {len(names)} netlists in {out / 'netlists'} and the run "
-          f"folders in {out / 'runs'}; {time.monotonic() - started:.0f} s wall, "
+    print(f"char: simulated {len(simulated)} of {counted(len(names), 'listed cell')}", file=sys.stderr)
+    print(f"char: wrote {out / 'manifest.toml'}, {counted(len(names), 'netlist')} in {out / 'netlists'} "
+          f"and the run folders in {out / 'runs'}; {time.monotonic() - started:.0f} s wall, "
           f"{_child_cpu() - cpu_before:.1f} CPU-s of ngspice", file=sys.stderr)
     return 1 if failures else 0
 
@@ -678,7 +707,8 @@ def _run(names, corner, context, plans_by_cell, out, refine_grid, grids_path, va
         arc_failures.update(recorded)
         points = sum(len(plan.states) * len(plan.grid.index_1) * len(plan.grid.index_2) for plan in plans)
         seconds = _child_cpu() - before
-        print(f"char: {points} table points in {len(plans)} arc decks, {seconds:.1f} CPU-s of ngspice, "
+        print(f"char: {counted(points, 'table point')} in {counted(len(plans), 'arc deck')}, "
+              f"{seconds:.1f} CPU-s of ngspice, "
               f"{seconds / max(points, 1):.3f} CPU-s per point with model loads", file=sys.stderr)
     for key, message in arc_failures.items():
         failures.setdefault(key.split("/")[0], message)
