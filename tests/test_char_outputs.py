@@ -219,6 +219,25 @@ def test_lock_file_that_keeps_being_replaced_is_refused(earlier, no_simulation, 
     assert capsys.readouterr().err.strip() == f"ilex-ager char: {earlier}: another char run is writing this folder"
 
 
+def test_stop_while_the_lock_is_taken_leaves_a_lock_that_the_next_run_takes(earlier, quick_run, monkeypatch,
+                                                                            capsys):
+    import fcntl
+    flock = fcntl.flock
+    stops = []
+
+    def stop_first(handle, operation):
+        if not stops:
+            stops.append(operation)
+            os.kill(os.getpid(), signal.SIGINT)
+        return flock(handle, operation)
+
+    monkeypatch.setattr(fcntl, "flock", stop_first)
+    assert char(CASES / "one_cell.toml", earlier) == 130
+    assert "stopped by SIGINT" in capsys.readouterr().err
+    assert char(CASES / "one_cell.toml", earlier) == 0
+    assert not (earlier.parent / ".out.ilex-ager.lock").exists()
+
+
 def test_stopped_run_removes_its_lock_file(earlier, monkeypatch, capsys):
     def stopped(*arguments, **options):
         os.kill(os.getpid(), signal.SIGINT)
@@ -240,8 +259,10 @@ def test_stop_while_the_output_is_put_in_place(earlier, monkeypatch, capsys):
 
     monkeypatch.setattr(os, "rename", rename_then_stop)
     assert char(CASES / "one_cell.toml", earlier) == 130
-    assert capsys.readouterr().err.strip().splitlines()[-1] == ("ilex-ager char: stopped by SIGINT; the run had "
-                                                               "ended and its output is in place")
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert lines[-2:] == [f"char: replaced the earlier output in {earlier} (a char run of corner {CORNER} with "
+                          f"2 of 2 listed cells written)",
+                          "ilex-ager char: stopped by SIGINT; the run had ended and its output is in place"]
     assert sorted(path.name for path in earlier.glob("*.lib")) == [f"{CLKINV}.lib"]
     assert leftovers(earlier.parent) == []
 
@@ -305,7 +326,8 @@ def test_missing_grids_file_names_both_remedies(tmp_path, no_simulation, capsys)
     assert not (tmp_path / "out").exists()
 
 
-def test_missing_grid_of_the_installed_file_points_at_a_file_of_your_own(tmp_path, no_simulation, capsys):
+def test_missing_grid_of_the_installed_file_points_at_a_file_of_your_own(tmp_path, no_simulation, monkeypatch,
+                                                                         capsys):
     installed = char_run.grids.packaged(CORNER)
     cells = tmp_path / "cells.toml"
     cells.write_text('[[cell]]\nname = "sky130_fd_sc_hd__nor2_1"\n')
@@ -318,6 +340,14 @@ def test_missing_grid_of_the_installed_file_points_at_a_file_of_your_own(tmp_pat
                        f"then give --grids grids.toml")
     assert f"--grids {installed}" not in message
     assert not (tmp_path / "out").exists()
+
+    # The installed file named by another spelling is still not offered as the file to write
+    spelled = Path(os.path.relpath(installed, tmp_path))
+    monkeypatch.chdir(tmp_path)
+    assert main(["char", str(cells), "--corner", CORNER, "-o", "out", "--grids", str(spelled)]) == 2
+    message = capsys.readouterr().err.strip()
+    assert f"copy {spelled} to a file of your own (grids.toml)" in message
+    assert "--refine --grids grids.toml --only CELLS" in message
 
 
 # ------------------------------------------------------------------------------
@@ -419,7 +449,7 @@ def test_failed_undo_leaves_the_earlier_output_for_the_next_run(earlier, quick_r
     kept = snapshot(earlier)
 
     # The new output and the undo both fail, so the earlier output stays aside
-    failing_renames(monkeypatch, lambda source, target: quick_run["simulated"] and target == earlier)
+    rename = failing_renames(monkeypatch, lambda source, target: quick_run["simulated"] and target == earlier)
     assert char(CASES / "one_cell.toml", earlier) == 1
     message = capsys.readouterr().err.strip()
     assert "\n" not in message and f"the next run into {earlier} puts it back" in message
@@ -433,6 +463,15 @@ def test_failed_undo_leaves_the_earlier_output_for_the_next_run(earlier, quick_r
     err = capsys.readouterr().err
     assert f"char: put the earlier output back in place from {aside}" in err
     assert snapshot(earlier) == kept and not aside.exists()
+
+    # The next run replaces the output put back, and says so
+    monkeypatch.setattr(os, "rename", rename)
+    rename(earlier, aside)
+    assert char(CASES / "one_cell.toml", earlier) == 0
+    err = capsys.readouterr().err
+    assert f"char: put the earlier output back in place from {aside}" in err
+    assert (f"char: replaced the earlier output in {earlier} (a char run of corner {CORNER} with 2 of 2 listed "
+            f"cells written)") in err.splitlines()
 
 
 def test_earlier_output_that_cannot_be_removed(earlier, quick_run, monkeypatch, capsys):

@@ -191,3 +191,11 @@ def test_readme_device_row_names_what_vth_takes():
     words = set(re.findall(r"[\w]+", row.split("|")[2]))
     named = {word for word in words if "pfet" in word or "nfet" in word}
     assert named == set(DEVICES)
+
+
+def test_counts_agree_in_number():
+    from ilex_ager.options import counted, passing
+    assert [counted(number, "netlist") for number in (0, 1, 2)] == ["0 netlists", "1 netlist", "2 netlists"]
+    assert counted(1, "miss", "misses") == "1 miss" and counted(3, "miss", "misses") == "3 misses"
+    assert [passing(passed, total, "point") for passed, total in ((1, 1), (0, 1), (1, 2), (2, 2))] == \
+        ["1 of 1 point passes", "0 of 1 point pass", "1 of 2 points passes", "2 of 2 points pass"]

@@ -209,8 +209,8 @@ def test_one_cell_names_its_files_and_medians(tmp_path, capsys):
     assert sorted(path.name for path in tmp_path.iterdir()) == sorted(
         f"kit_error.tt_1v80_25C.tiny_inv.{table}.png" for table in CLASSES)
     assert capsys.readouterr().out.splitlines()[:4] == [
-        "cell_rise median 10.00 % over 1 points", "cell_fall median 10.00 % over 1 points",
-        "rise_transition median 5.00 % over 1 points", "fall_transition median 0.00 % over 1 points"]
+        "cell_rise median 10.00 % over 1 point", "cell_fall median 10.00 % over 1 point",
+        "rise_transition median 5.00 % over 1 point", "fall_transition median 0.00 % over 1 point"]
 
 
 @pytest.mark.parametrize("cell, message", [

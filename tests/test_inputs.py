@@ -211,7 +211,12 @@ def test_binary_waveform_or_sweep_of_a_run_fails_its_check(tmp_path):
 # Unknown keys of the cell list and the grids file
 # ------------------------------------------------------------------------------
 
-GRID_KEYS = "cell, output, related_pin, index_1, index_2, added_1, added_2, verdict, worst_ps, worst_pct, worst_ratio"
+GRID_KEYS = ("cell, output, related_pin, index_1, index_2, added_1, added_2, verdict, worst_ps, worst_pct, "
+             "worst_ratio")
+
+
+def char_argv(cells, tmp_path):
+    return ["char", cells, "--corner", CORNER, "-o", tmp_path / "out"]
 
 
 @pytest.mark.parametrize("cells, grids, message", [
@@ -232,11 +237,47 @@ def test_unknown_key_exits_2_with_its_line_and_the_keys_taken(cells, grids, mess
     assert not (tmp_path / "out").exists()
 
 
-@pytest.mark.parametrize("text", ['cell = "sky130_fd_sc_hd__clkinv_8"\n', "cell = [1, 2]\n"])
-def test_cell_entries_that_are_not_tables_exit_2(text, tmp_path, capsys):
+@pytest.mark.parametrize("text, line_number", [('cell = "sky130_fd_sc_hd__clkinv_8"\n', 1), ("cell = [1, 2]\n", 1),
+                                               ('# cells\n[cell]\nname = "sky130_fd_sc_hd__clkinv_8"\n', 2)])
+def test_cell_entries_that_are_not_tables_exit_2(text, line_number, tmp_path, capsys):
     (tmp_path / "cells.toml").write_text(text)
-    line, _ = refused(cli.main, ["char", tmp_path / "cells.toml", "--corner", CORNER, "-o", tmp_path / "out"], capsys)
-    assert "cell must be [[cell]] entries" in line
+    line, _ = refused(cli.main, char_argv(tmp_path / "cells.toml", tmp_path), capsys)
+    assert line.endswith(f"cells.toml:{line_number}: cell must be [[cell]] entries, each with a name")
+
+
+def test_unknown_key_of_an_inline_cell_array_names_its_line(tmp_path, capsys):
+    (tmp_path / "cells.toml").write_text('# cells\ncell = [{name = "sky130_fd_sc_hd__clkinv_8", size = 4}]\n')
+    line, _ = refused(cli.main, char_argv(tmp_path / "cells.toml", tmp_path), capsys)
+    assert line.endswith("cells.toml:2: unknown key 'size' in a [[cell]] entry (a cell takes: name)")
+
+
+def test_grids_file_entry_lines_are_found_in_one_pass(monkeypatch):
+    from ilex_ager.char import grid
+    calls = []
+    monkeypatch.setattr(grid, "key_line", lambda *arguments: calls.append(arguments))
+    assert grid.read_grids(CHAR / "small_grid.toml")
+    assert calls == []
+
+
+@pytest.mark.parametrize("option", ["cells", "--grids"])
+def test_folder_given_as_a_file_exits_2(option, tmp_path, capsys):
+    folder = tmp_path / "folder"
+    folder.mkdir()
+    cells = folder if option == "cells" else CHAR / "one_cell.toml"
+    grids = [] if option == "cells" else ["--grids", folder]
+    line, _ = refused(cli.main, ["char", cells, "--corner", CORNER, "-o", tmp_path / "out", *grids], capsys)
+    what = "cell list" if option == "cells" else "grids file"
+    assert line == f"ilex-ager char: {folder}: is a folder, not a {what}"
+
+
+def test_byte_order_mark_is_taken_and_counted(tmp_path, capsys):
+    text = (CHAR / "unknown.toml").read_text()
+    (tmp_path / "cells.toml").write_bytes(b"\xef\xbb\xbf" + text.encode())
+    line, _ = refused(cli.main, char_argv(tmp_path / "cells.toml", tmp_path), capsys)
+    assert line.endswith("cells.toml:7: unknown cell sky130_fd_sc_hd__nokit_1, not in sky130_fd_sc_hd.spice")
+    (tmp_path / "bad.toml").write_bytes(b"\xef\xbb\xbf# x\n\xff\n")
+    line, _ = refused(cli.main, char_argv(tmp_path / "bad.toml", tmp_path), capsys)
+    assert line.endswith("bad.toml: byte 7 is not UTF-8 text")
 
 
 def test_key_line_finds_keys_of_the_chosen_entry():
@@ -313,3 +354,28 @@ def test_load_check_refuses_a_missing_netlist_before_opensta(tmp_path, monkeypat
     monkeypatch.setattr(load, "run_sta", no_simulation)
     line, printed = refused(load.main, argv, capsys)
     assert line == f"load: netlist not found: netlists/{CELL}.sp" and printed == ""
+
+
+# ------------------------------------------------------------------------------
+# Argument errors of the module commands
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("main, argv, message", [
+    (three_state.main, ["build/x", "--cell", CELL, "--jobs", "0"],
+     "python -m ilex_ager.checks.three_state: argument --jobs: must be at least 1: 0"),
+    (load.main, ["ilex.toml", "-o", "load.json", "--at", "1e400:1"],
+     "python -m ilex_ager.checks.load: argument --at: 1e400:1: not a finite number: 1e400 overflows to inf "
+     "as a float"),
+    (load.main, ["ilex.toml", "-o", "load.json", "--at", "0.02:1e-400"],
+     "python -m ilex_ager.checks.load: argument --at: 0.02:1e-400: 1e-400 underflows to 0 as a float"),
+    (pending.main, [], "python -m ilex_ager.checks.pending: the following arguments are required: PENDING"),
+    (histograms.main, ["a.csv"], "python -m ilex_ager.report.histograms: the following arguments are required: "
+                                 "--corner, -o/--output, --run"),
+    (disable.main, ["a.lib", "--corner"], "python -m ilex_ager.report.disable: argument --corner: expected one "
+                                          "argument"),
+])
+def test_module_argument_error_is_one_line(main, argv, message, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    line, out = refused(main, argv, capsys)
+    assert message in line and line.endswith("--help)") and out == ""
+    assert list(tmp_path.iterdir()) == []

@@ -219,6 +219,15 @@ def test_garbled_max_transition_fails(value, position):
                                  "not a number above 0")
 
 
+@pytest.mark.parametrize("value, shown", [("1e400", "1e400 (overflows to inf as a float)"),
+                                          ("-1e400", "-1e400 (overflows to -inf as a float)"),
+                                          ("1e-400", "1e-400 (underflows to 0 as a float)")])
+def test_max_transition_beyond_a_float_is_shown_as_written(value, shown):
+    with pytest.raises(InputError) as caught:
+        merge([given(inverter(), "1.5"), given(latch(), value)])
+    assert str(caught.value) == f"library(tiny_tt) (input 2): default_max_transition is {shown}, not a number above 0"
+
+
 def test_repeated_max_transition_fails(tmp_path):
     path = tmp_path / "inv.lib"
     path.write_text(format_group(given(given(inverter(), "1.5"), "0.75")))

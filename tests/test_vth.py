@@ -299,6 +299,8 @@ def test_temperature_at_the_range_ends_is_taken(temp):
     (["--device", PFET, "--temp", "25", "--w=-1e400"],
      "argument --w: not a finite number: -1e400 overflows to -inf as a float"),
     (["--device", PFET, "--temp", "25", "--w", "wide"], "argument --w: not a number: wide"),
+    (["--device", PFET, "--temp", "25", "--w", "1e-400"], "argument --w: 1e-400 underflows to 0 as a float"),
+    (["--device", PFET, "--temp", "25", "--l", "0.0"], "L must be above 0"),
     (["--device", PFET, "--temp", "25", "--l=-inf"], "argument --l: not a finite number: -inf"),
     (["--device", PFET, "--temp", "25", "--shift", "inf"], "argument --shift: not a finite number: inf"),
     (["--device", PFET, "--temp", "25", "--w", "0"], "W must be above 0"),

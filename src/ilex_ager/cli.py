@@ -9,24 +9,10 @@ import sys
 from ilex_ager import __version__, kit
 from ilex_ager.device.vth import DEVICES, SHIFTS_MV, TEMP_MAX, TEMP_MIN, WIDTH
 from ilex_ager.errors import CheckError, InputError, Interrupted, stop
-from ilex_ager.options import finite_float, positive_int
+from ilex_ager.options import ArgumentError, Parser, finite_float, positive_int
 
 STOPS   = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
 UNBUILT = {"age": 4, "subset": 5, "scale": 5, "roundtrip": 5}
-
-
-class ArgumentError(InputError):
-    """A command line that the parser refuses, told in one line without the usage block."""
-
-    def __init__(self, prog, message):
-        super().__init__(f"{message} (see {prog} --help)")
-        self.prog = prog
-
-
-class _Parser(argparse.ArgumentParser):
-
-    def error(self, message):
-        raise ArgumentError(self.prog, message)
 
 
 class _Once(argparse.Action):
@@ -46,7 +32,7 @@ def _names(text):
 
 
 def _parser():
-    parser = _Parser(prog="ilex-ager", description="Fresh and aged sky130 Liberty.")
+    parser = Parser(prog="ilex-ager", description="Fresh and aged sky130 Liberty.")
     parser.add_argument("--version", action="version", version=f"%(prog)s {__version__}")
     commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND",
                                      help=f"vth, char or merge; {', '.join(UNBUILT)} are not built yet")

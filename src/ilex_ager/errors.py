@@ -2,6 +2,7 @@
 # errors.py: exceptions that map onto command exit codes
 # ==============================================================================
 
+import codecs
 import re
 import tomllib
 from contextlib import contextmanager
@@ -21,20 +22,29 @@ class CheckError(Exception):
 
 
 def read_text(path):
-    """UTF-8 text of an input file; a missing or unreadable file is bad input."""
+    """UTF-8 text of an input file with universal line ends and no byte order mark; a missing or
+    unreadable file is bad input."""
     try:
-        return Path(path).read_text(encoding="utf-8")
+        data = Path(path).read_bytes()
     except FileNotFoundError:
         raise InputError(f"{path}: no such file") from None
-    except UnicodeDecodeError as error:
-        raise InputError(f"{path}: byte {error.start} is not UTF-8 text") from None
+    except IsADirectoryError:
+        raise InputError(f"{path}: is a folder, not a file") from None
     except OSError as error:
         raise InputError(f"{path}: cannot read ({error.strerror})") from None
+    skip = len(codecs.BOM_UTF8) if data.startswith(codecs.BOM_UTF8) else 0
+    try:
+        text = data[skip:].decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise InputError(f"{path}: byte {error.start + skip} is not UTF-8 text") from None
+    return text.replace("\r\n", "\n").replace("\r", "\n")
 
 
 def read_toml(path, what):
     """Contents of a TOML input file; a missing or garbled file is bad input."""
     path = Path(path)
+    if path.is_dir():
+        raise InputError(f"{path}: is a folder, not a {what}")
     if not path.is_file():
         raise InputError(f"{what} not found: {path}")
     try:
@@ -78,6 +88,16 @@ def key_line(text, key, table=None, position=0):
     return head
 
 
+def entry_lines(text, table):
+    """Header line of each [[table]] entry, in order, found in one pass."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        header = TOML_HEADER.match(line)
+        if header and header.group(1) == "[[" and _header_name(header.group(2)) == [table]:
+            lines.append(number)
+    return lines
+
+
 def refuse_unknown(path, text, entry, known, table=None, position=0):
     """Refuse a key of a TOML table that its reader does not take, at its line; the top level of
     the project's files holds [[table]] entries only, and the message names them so."""
@@ -85,6 +105,10 @@ def refuse_unknown(path, text, entry, known, table=None, position=0):
         if key in known:
             continue
         line = key_line(text, key, table, position)
+
+        # An inline array of tables has no entry headers, so its own line is given
+        if line is None and table is not None:
+            line = key_line(text, table)
         where = f"{path}:{line}" if line else str(path)
         if table is None:
             raise InputError(f"{where}: unknown key '{key}' at the top level "

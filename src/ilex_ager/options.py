@@ -1,9 +1,39 @@
 # ==============================================================================
-# options.py: argument types shared by the commands
+# options.py: argument types and wording shared by the commands
 # ==============================================================================
 
 import argparse
 import math
+import re
+import sys
+
+from ilex_ager.errors import InputError
+
+MANTISSA = re.compile(r"^\s*[+-]?([0-9_.]*)")
+
+
+class ArgumentError(InputError):
+    """A command line that the parser refuses, told in one line without the usage block."""
+
+    def __init__(self, prog, message):
+        super().__init__(f"{message} (see {prog} --help)")
+        self.prog = prog
+
+
+class Parser(argparse.ArgumentParser):
+    """An argument parser whose errors raise ArgumentError, so the command prints one line."""
+
+    def error(self, message):
+        raise ArgumentError(self.prog, message)
+
+
+def parsed(parser, argv=None):
+    """Arguments of a command line, or None once its refusal is printed in one line."""
+    try:
+        return parser.parse_args(argv)
+    except ArgumentError as error:
+        print(f"{error.prog}: {error}", file=sys.stderr)
+        return None
 
 
 def positive_int(text):
@@ -17,13 +47,24 @@ def positive_int(text):
 
 
 def finite_float(text):
-    """A float that is a finite number; a literal too large for a float is named as such."""
+    """A float that is a finite number; a literal beyond the range of a float is named as such."""
     try:
         value = float(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"not a number: {text}") from None
+    if value == 0 and re.search(r"[1-9]", MANTISSA.match(text).group(1)):
+        raise argparse.ArgumentTypeError(f"{text} underflows to 0 as a float")
     if math.isfinite(value):
         return value
     if math.isnan(value) or text.strip().lower().lstrip("+-") in ("inf", "infinity"):
         raise argparse.ArgumentTypeError(f"not a finite number: {text}")
     raise argparse.ArgumentTypeError(f"not a finite number: {text} overflows to {value:g} as a float")
+
+
+def counted(number, noun, plural=None):
+    return f"{number} {noun}" if number == 1 else f"{number} {plural or noun + 's'}"
+
+
+def passing(passed, total, noun):
+    """'2 of 3 points pass', '1 of 1 point passes'."""
+    return f"{passed} of {counted(total, noun)} {'passes' if passed == 1 else 'pass'}"

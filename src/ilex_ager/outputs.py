@@ -111,13 +111,15 @@ def _take_lock(out, path):
         raise InputError(f"{out}: cannot make the output folder beside it ({error.strerror})") from None
     try:
         fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        same = os.stat(path).st_ino == os.fstat(handle.fileno()).st_ino
     except BlockingIOError:
         handle.close()
         raise InputError(f"{out}: another char run is writing this folder") from None
-    try:
-        same = os.stat(path).st_ino == os.fstat(handle.fileno()).st_ino
     except FileNotFoundError:
         same = False
+    except BaseException:
+        handle.close()
+        raise
     if same:
         return handle
     handle.close()

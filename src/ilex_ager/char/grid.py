@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ilex_ager.errors import InputError, key_line, read_text, read_toml, refuse_unknown
+from ilex_ager.errors import InputError, entry_lines, key_line, read_text, read_toml, refuse_unknown
 from ilex_ager.liberty.interpolate import interpolate
 from ilex_ager.liberty.writer import write_text
 
@@ -186,11 +186,12 @@ def read_grids(path):
     refuse_unknown(path, text, data, ("table",))
     entries = data.get("table", [])
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-        raise InputError(f"{path}: table must be [[table]] entries")
+        line = key_line(text, "table")
+        raise InputError(f"{f'{path}:{line}' if line else path}: table must be [[table]] entries")
+    heads = entry_lines(text, "table")
     grids = {}
     for position, entry in enumerate(entries):
-        head = key_line(text, None, "table", position)
-        where = f"{path}:{head}" if head else str(path)
+        where = f"{path}:{heads[position]}" if position < len(heads) else str(path)
         refuse_unknown(path, text, entry, TABLE_KEYS, "table", position)
         try:
             key = table_key(entry["cell"], entry["output"], entry["related_pin"])

@@ -20,11 +20,12 @@ from ilex_ager.char.library import (Arc, Cell, Pin, cell_group, header, library_
                                    written_capacitance)
 from ilex_ager.char.logic import (enable_senses, enable_states, enabled_states, parse_function, side_states,
                                   slowest, vectors)
-from ilex_ager.errors import CheckError, InputError, read_text, read_toml, refuse_unknown
+from ilex_ager.errors import CheckError, InputError, Interrupted, key_line, read_text, read_toml, refuse_unknown
 from ilex_ager.kit.header import read_shipped
 from ilex_ager.liberty.writer import write_file
-from ilex_ager.outputs import (MANIFEST_TITLE, check_target, discard, earlier_run, failure, install, keep,
-                               locked, make_staging, probe_rename)
+from ilex_ager.options import counted
+from ilex_ager.outputs import (MANIFEST_TITLE, InstallError, check_target, discard, earlier_run, failure,
+                               install, keep, locked, make_staging, probe_rename)
 from ilex_ager.spice import default_workers, ngspice, read_results, run_jobs
 
 SIGNIFICANT     = 7
@@ -68,7 +69,8 @@ def read_cells(path):
     refuse_unknown(path, text, data, ("cell",))
     entries = data.get("cell", [])
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-        raise InputError(f"{path}: cell must be [[cell]] entries, each with a name")
+        line = key_line(text, "cell")
+        raise InputError(f"{f'{path}:{line}' if line else path}: cell must be [[cell]] entries, each with a name")
     for position, entry in enumerate(entries):
         refuse_unknown(path, text, entry, CELL_KEYS, "cell", position)
     names = [entry.get("name") for entry in entries]
@@ -131,10 +133,6 @@ def make_context(names, corner, runs, workers=None, shifts=None):
 def rounded(value):
     """Value in library units, cut to the digits that ngspice printed."""
     return float(f"{value:.{SIGNIFICANT}g}")
-
-
-def counted(number, noun, plural=None):
-    return f"{number} {noun}" if number == 1 else f"{number} {plural or noun + 's'}"
 
 
 # ------------------------------------------------------------------------------
@@ -552,7 +550,7 @@ def grid_remedy(cells_path, corner_name, grids_path, missing="cells"):
     """How to get a missing grid without writing into the installed package."""
     own = grids_path
     steps = ""
-    if grids_path == grids.packaged(corner_name):
+    if grids_path.resolve() == grids.packaged(corner_name).resolve():
         own = Path("grids.toml")
         if grids_path.is_file():
             steps = f"copy {grids_path} to a file of your own ({own}), "
@@ -590,6 +588,8 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
         kept = grids.read_grids(grids_path) if grids_path.exists() else {}
         kept = {key: grid for key, grid in kept.items() if key.split("/")[0] not in simulated}
         stored = None
+    elif grids_path.is_dir():
+        raise InputError(f"{grids_path}: is a folder, not a grids file")
     elif not grids_path.is_file():
         raise InputError(f"{grids_path}: no grids file of corner {corner.name}; "
                          f"{grid_remedy(cells_path, corner.name, grids_path, 'grids')}")
@@ -600,9 +600,9 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
 
     with locked(out):
         check_target(out)
-        earlier = earlier_run(out)
         staging = make_staging(out)
         try:
+            earlier = earlier_run(out)
             probe_rename(out, staging)
             context.runs = staging / "runs"
             failures, written = _run(simulated, corner, context, plans_by_cell, staging, refine_grid,
@@ -623,7 +623,12 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
         except BaseException:
             discard(staging)
             raise
-        install(staging, out, grids_path if refine_grid else None)
+        try:
+            install(staging, out, grids_path if refine_grid else None)
+        except (Interrupted, InstallError):
+            if earlier and not staging.exists():
+                print(f"char: replaced the earlier output in {out} ({earlier})", file=sys.stderr)
+            raise
 
     # Summary
     if earlier:

@@ -25,7 +25,7 @@ from ilex_ager.checks.pending import read_rows
 from ilex_ager.errors import CheckError, InputError, read_text, read_toml
 from ilex_ager.kit.header import CAPACITANCE_UNITS, TIME_UNITS
 from ilex_ager.liberty.parser import parse_library
-from ilex_ager.options import positive_int
+from ilex_ager.options import ArgumentError, Parser, finite_float, parsed, passing, positive_int
 from ilex_ager.spice import Job, default_workers, ngspice, number, read_results, run_jobs, template
 
 # Bound
@@ -1113,7 +1113,7 @@ HEADING = (f"{'library/corner':<40} {'cell':<26} {'arc':<32} {'table':<16} {'poi
 def summary(result):
     points = result.points
     passed = sum(point.passed for point in points)
-    line = f"load: {passed} of {len(points)} points pass"
+    line = f"load: {passing(passed, len(points), 'point')}"
     judged = [point for point in points if point.verdict is not None]
     if judged:
         worst = max(judged, key=lambda point: point.verdict.ratio)
@@ -1121,7 +1121,7 @@ def summary(result):
                  f"{worst.output} {worst.table} {' '.join(place(worst).split())}")
     if result.items:
         failed = sum(not entry["passed"] for entry in result.items.values())
-        line += f", {len(result.items) - failed} of {len(result.items)} sign-off items pass"
+        line += f", {passing(len(result.items) - failed, len(result.items), 'sign-off item')}"
     return line
 
 
@@ -1190,17 +1190,19 @@ def run(configuration, report=None, pending="signoff/pending", workers=None, out
 def drawn_point(text):
     """SLEW:LOAD in library units, the load as set_load places it on the output."""
     slew, colon, load = text.partition(":")
+    if not colon:
+        raise argparse.ArgumentTypeError(f"not SLEW:LOAD: {text}")
     try:
-        values = (float(slew), float(load))
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"not SLEW:LOAD: {text}") from None
-    if not colon or not all(math.isfinite(value) and value > 0 for value in values):
+        values = (finite_float(slew), finite_float(load))
+    except argparse.ArgumentTypeError as error:
+        raise argparse.ArgumentTypeError(f"{text}: {error}") from None
+    if not all(value > 0 for value in values):
         raise argparse.ArgumentTypeError(f"SLEW and LOAD must be numbers above 0: {text}")
     return values
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
+    parser = Parser(
         prog="python -m ilex_ager.checks.load",
         description="Three-state tables as OpenSTA reads them against ngspice at the same net load.")
     parser.add_argument("configuration", metavar="CONFIG", help="sign-off configuration, signoff/ilex.toml")
@@ -1213,7 +1215,9 @@ def main(argv=None):
     parser.add_argument("--at", type=drawn_point, action="append", default=[], metavar="SLEW:LOAD",
                         help="also check every table at this input slew and external load (set_load), in "
                              "library units, as a design draws it")
-    arguments = parser.parse_args(argv)
+    arguments = parsed(parser, argv)
+    if arguments is None:
+        return ArgumentError.exit_code
     try:
         return run(arguments.configuration, arguments.report, arguments.pending, arguments.jobs, arguments.output,
                    arguments.at)

@@ -2,7 +2,6 @@
 # pending.py: CI guard on accuracy rows of the pending list
 # ==============================================================================
 
-import argparse
 import hashlib
 import json
 import re
@@ -11,6 +10,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from ilex_ager.errors import InputError, read_text
+from ilex_ager.options import ArgumentError, Parser, parsed
 
 ACCURACY_FIELDS = ("arcs", "reference", "accuracy")
 TOOL_PREFIX     = "tool:"
@@ -212,8 +212,9 @@ def guard(pending, report_path=None, load_path=None, out=None):
 # ------------------------------------------------------------------------------
 
 def _parser():
-    parser = argparse.ArgumentParser(
-        prog="pending", description="Fail CI when an accuracy row stands on the pending list without leave.")
+    parser = Parser(
+        prog="python -m ilex_ager.checks.pending",
+        description="Fail CI when an accuracy row stands on the pending list without leave.")
     parser.add_argument("pending", metavar="PENDING", help="the pending list, signoff/pending")
     parser.add_argument("--report", metavar="JSON", help="report.json of the sign-off run")
     parser.add_argument("--load", metavar="JSON", help="result of python -m ilex_ager.checks.load on that report")
@@ -221,7 +222,9 @@ def _parser():
 
 
 def main(argv=None):
-    arguments = _parser().parse_args(argv)
+    arguments = parsed(_parser(), argv)
+    if arguments is None:
+        return ArgumentError.exit_code
     try:
         return guard(arguments.pending, arguments.report, arguments.load)
     except InputError as error:

@@ -2,7 +2,6 @@
 # three_state.py: second simulations of three-state figures
 # ==============================================================================
 
-import argparse
 import math
 import re
 import shutil
@@ -19,7 +18,7 @@ from ilex_ager.device import vth
 from ilex_ager.errors import CheckError, InputError, read_text, read_toml
 from ilex_ager.kit.header import CAPACITANCE_UNITS, TIME_UNITS
 from ilex_ager.liberty.parser import parse_library
-from ilex_ager.options import positive_int
+from ilex_ager.options import ArgumentError, Parser, counted, parsed, positive_int
 from ilex_ager.spice import DeckTemplate, Job, default_workers, ngspice, number, read_results, run_jobs
 
 # Bounds
@@ -979,10 +978,11 @@ def run(folder, cell=None, workers=None):
         print(format_line(line), flush=True)
     misses = [line for line in lines if not line.passed]
     if misses:
-        print(f"three_state: {len(misses)} of {len(lines)} comparisons fail or miss; run folder kept: {runs}")
+        print(f"three_state: {len(misses)} of {counted(len(lines), 'comparison')} fail or miss; "
+              f"run folder kept: {runs}")
         return 1
     shutil.rmtree(runs, ignore_errors=True)
-    print(f"three_state: {len(lines)} comparisons pass")
+    print(f"three_state: {counted(len(lines), 'comparison')} {'passes' if len(lines) == 1 else 'pass'}")
     return 0
 
 
@@ -991,14 +991,16 @@ def run(folder, cell=None, workers=None):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
+    parser = Parser(
         prog="python -m ilex_ager.checks.three_state",
         description="Second simulations of the three-state figures of a char output folder.")
     parser.add_argument("folder", metavar="DIR", help="output folder of ilex-ager char")
     parser.add_argument("--cell", metavar="CELL", help="check this cell only")
     parser.add_argument("--jobs", type=positive_int, metavar="N",
                         help="ngspice processes at once (default: the cores this process may use)")
-    arguments = parser.parse_args(argv)
+    arguments = parsed(parser, argv)
+    if arguments is None:
+        return ArgumentError.exit_code
     try:
         return run(arguments.folder, arguments.cell, arguments.jobs)
     except (InputError, CheckError) as error:

@@ -143,11 +143,17 @@ def _max_transition(source):
         raise InputError(f"{source.label}: {MAX_TRANSITION} is given {len(found)} times")
 
     statement = found[0]
+    shown = _shown(found)
     if isinstance(statement, Attribute) and statement.kind == "number":
         value = float(statement.value)
         if math.isfinite(value) and value > 0:
             return statement, value
-    raise InputError(f"{source.label}: {MAX_TRANSITION} is {_shown(found)}, not a number above 0")
+
+        # A literal beyond the range of a float is shown as written
+        if math.isinf(value) or (value == 0 and any(digit in "123456789" for digit in
+                                                     statement.value.lower().partition("e")[0])):
+            shown = f"{statement.value} ({'over' if value else 'under'}flows to {value:g} as a float)"
+    raise InputError(f"{source.label}: {MAX_TRANSITION} is {shown}, not a number above 0")
 
 
 def _set_max_transition(merged, loaded):

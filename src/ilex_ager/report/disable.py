@@ -2,7 +2,6 @@
 # disable.py: kit error of three_state_disable tables
 # ==============================================================================
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ from ilex_ager import kit
 from ilex_ager.errors import InputError
 from ilex_ager.liberty.interpolate import interpolate
 from ilex_ager.liberty.parser import parse_library
+from ilex_ager.options import ArgumentError, Parser, counted, parsed
 from ilex_ager.report.histograms import (CLASSES, Point, check_corner, median_absolute, plot, read_reference,
                                         signed_errors)
 
@@ -89,8 +89,9 @@ def disable_errors(points):
 # ------------------------------------------------------------------------------
 
 def _parser():
-    parser = argparse.ArgumentParser(
-        prog="disable", description="Kit error of the three_state_disable tables of a library.")
+    parser = Parser(
+        prog="python -m ilex_ager.report.disable",
+        description="Kit error of the three_state_disable tables of a library.")
     parser.add_argument("library", metavar="LIB", help="own Liberty file holding three_state_disable groups")
     parser.add_argument("--corner", required=True, metavar="CORNER", help="corner of the library")
     parser.add_argument("-o", "--output", required=True, metavar="FOLDER", help="folder for the PNG files")
@@ -113,17 +114,20 @@ def report(library, corner, output, run, reference=None):
     for name in CLASSES_DISABLE:
         values = errors[name]
         worst = max(values, key=abs)
-        print(f"{name} median {median_absolute(values):.2f} % over {len(values)} points, "
+        print(f"{name} median {median_absolute(values):.2f} % over {counted(len(values), 'point')}, "
               f"worst {worst:+.2f} %")
     if reference is not None:
         pooled = referenced + [value for values in errors.values() for value in values]
-        print(f"all median with the disable tables {median_absolute(pooled):.2f} % over {len(pooled)} points "
-              f"({len(referenced)} from {Path(reference).name}, classes {', '.join(CLASSES)})")
+        print(f"all median with the disable tables {median_absolute(pooled):.2f} % over "
+              f"{counted(len(pooled), 'point')} ({len(referenced)} from {Path(reference).name}, "
+              f"classes {', '.join(CLASSES)})")
     return 0
 
 
 def main(argv=None):
-    arguments = _parser().parse_args(argv)
+    arguments = parsed(_parser(), argv)
+    if arguments is None:
+        return ArgumentError.exit_code
     try:
         return report(arguments.library, arguments.corner, arguments.output, arguments.run, arguments.reference)
     except InputError as error:

@@ -2,7 +2,6 @@
 # histograms.py: kit-error histograms per arc class
 # ==============================================================================
 
-import argparse
 import csv
 import io
 import math
@@ -12,6 +11,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from ilex_ager.errors import InputError, read_text
+from ilex_ager.options import ArgumentError, Parser, counted, parsed
 
 GENERATOR = "src/ilex_ager/report/histograms.py"
 CLASSES   = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -158,7 +158,7 @@ def plot(errors, corner, folder, csv_name, run, classes=CLASSES, generator=GENER
             axes.set_xlabel("signed error (own - kit) / |kit| (%)")
             axes.set_ylabel("points")
             axes.set_title(f"{corner}{' ' + cell if cell else ''} {table}: median |error| "
-                           f"{median_absolute(values):.2f} % over {len(values)} points", fontsize=8 if cell else 10)
+                           f"{median_absolute(values):.2f} % over {counted(len(values), 'point')}", fontsize=8 if cell else 10)
 
             # Points beyond the axis are counted, not drawn
             notes = []
@@ -186,8 +186,9 @@ def plot(errors, corner, folder, csv_name, run, classes=CLASSES, generator=GENER
 # ------------------------------------------------------------------------------
 
 def _parser():
-    parser = argparse.ArgumentParser(
-        prog="histograms", description="Histograms of the signed kit error per arc class.")
+    parser = Parser(
+        prog="python -m ilex_ager.report.histograms",
+        description="Histograms of the signed kit error per arc class.")
     parser.add_argument("reference", metavar="CSV", help="sign-off reference CSV")
     parser.add_argument("--corner", required=True, metavar="CORNER", help="corner of the CSV")
     parser.add_argument("-o", "--output", required=True, metavar="FOLDER", help="folder for the PNG files")
@@ -219,16 +220,18 @@ def histograms(reference, corner, output, run, cell=None):
 
     for table in CLASSES:
         values = errors[table]
-        print(f"{table} median {median_absolute(values):.2f} % over {len(values)} points")
+        print(f"{table} median {median_absolute(values):.2f} % over {counted(len(values), 'point')}")
     pooled = [value for table in CLASSES for value in errors[table]]
-    print(f"all median {median_absolute(pooled):.2f} % over {len(pooled)} points")
+    print(f"all median {median_absolute(pooled):.2f} % over {counted(len(pooled), 'point')}")
     for table, count in sorted(left_out.items()):
         print(f"{table} left out, {count} rows: these histograms hold delays and slews")
     return 0
 
 
 def main(argv=None):
-    arguments = _parser().parse_args(argv)
+    arguments = parsed(_parser(), argv)
+    if arguments is None:
+        return ArgumentError.exit_code
     try:
         return histograms(arguments.reference, arguments.corner, arguments.output, arguments.run, arguments.cell)
     except InputError as error:
