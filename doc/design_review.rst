@@ -555,10 +555,10 @@ are given in the table below.
        ``test_run_folder_removed_after_a_run`` and
        ``test_stop_ends_ngspice_and_removes_the_run_folder``.
    * - 6
-     - Run: at |Vd| = 0.05 V, 1 µA × W/L is 49 % of |Id| at |Vg| = 1.8 V on pfet_01v8
+     - Run: at \|Vd\| = 0.05 V, 1 µA × W/L is 49 % of \|Id\| at \|Vg\| = 1.8 V on pfet_01v8
        at 125 °C. The same sweep gives 0.539 V at 100 nA × W/L and 0.545 V by
        gm-max extrapolation, against 1.119 V here. The plan counts a pMOS as
-       stressed when |Vgs| is above the fresh |Vth|, so a stacked device near
+       stressed when \|Vgs\| is above the fresh \|Vth\|, so a stacked device near
        1.1 V would count as unstressed.
      - none now
      - None for this step, because the specification sets the method. The README
@@ -790,9 +790,9 @@ given in the table below.
      - Read: the CI sample has a21oi_2 in place of ebufn_4, 18 fresh side states
        against the 16 of the plan's budget.
      - minor
-     - The pending row of the CI sample says so, and the README gives the CI
-       wall time on two cores with this sample.
-     - ``signoff/pending`` and the README, section 6.
+     - The pending row of the CI sample says so, and the README gave the CI
+       wall time on two cores with this sample. The CI sample now holds ebufn_4.
+     - ``signoff/pending`` and the history of measured figures, section 4.
    * - 6
      - What held, as run: no case in which the window was too short. The least
        margin between the probe and the 98 % settle time was 253 ps (mux2i_1 A0
@@ -861,7 +861,7 @@ commit 3f5854a.
      - ebufn_4 with A = 1, 300 kOhm, 5.7 fF, TE_B slew 0.4665 ns. The edge couples
        more than the pull's 6 uA into a_320_309# through the head fingers' gate
        overlap, so their drain current fell below 10 % within 75 ps of the ramp's
-       start (TE_B at 0.17 V, |Vgs| 1.63 V) and stayed there. A grid search on the
+       start (TE_B at 0.17 V, \|Vgs\| 1.63 V) and stayed there. A grid search on the
        drain current gave -322 ps and +35 ps at neighbouring slews, and the head
        table missed the whole bound between points 63.8 times.
      - critical
@@ -873,12 +873,12 @@ commit 3f5854a.
      - The 27 lines of ``python -m ilex_ager.checks.three_state`` in CI, the grids file, and
        ``tests/test_three_state.py::test_deck_releases_the_hold_before_the_edge_and_pulls_only_the_disable``.
    * - R1
-     - With a 300 kOhm pull and the threshold taken at |Vd| = 0.05 V, the gate
+     - With a 300 kOhm pull and the threshold taken at \|Vd\| = 0.05 V, the gate
        check read against the rail missed at 0.2 ns (-5.92 ps in the table against
        -11.80 ps).
      - serious
      - Superseded by R5 and R6: with a 3 MOhm pull and the threshold at
-       |Vd| = 1 mV, the rail reading agrees at every slew (-5.60 against -7.54 ps
+       \|Vd\| = 1 mV, the rail reading agrees at every slew (-5.60 against -7.54 ps
        at 0.202 ns). Reading to the higher diffusion, tried in between, lagged the
        event by up to 6.5 ps once the pull was weak, and was dropped.
      - ``tests/test_three_state_check.py`` on the small-grid output, which passes every line.
@@ -921,10 +921,10 @@ commit 3f5854a.
      - The head's gate check agreed only at its check point: cutting the tables so
        that 0.4665 ns or 0.6507 ns became the largest slew gave misses of 10.31 ps
        and 9.89 ps, and without a pull the two readings at 1.5 ns were 34 % apart,
-       because 10 % of the current at |Vd| = 0.05 V is not 10 % of gds near
+       because 10 % of the current at \|Vd\| = 0.05 V is not 10 % of gds near
        Vds = 0.
      - serious
-     - The threshold is taken at |Vd| = 1 mV, and the check runs at every slew of
+     - The threshold is taken at \|Vd\| = 1 mV, and the check runs at every slew of
        each table at its smallest load: 20 % or 2 ps at the largest slew, 30 % or
        2 ps at the others, where the head's gate leads its event by 13.8 % to
        25.7 % (worst 21.5 % at 0.282 ns, past 20 %). Lines below 4 ps say that
@@ -1206,3 +1206,168 @@ the table below with its row of the pending list.
        margin, so the slower arc wins in either order.
      - serious
      - ``ilex-ager:build:merge-worse-arc``
+
+13. Input and command-line repair
+=================================
+
+The repair of how the commands read their inputs and answer a new user was made
+from cases seen on commit 322d6b0 (a fresh clone, an empty HOME, two cores) and
+read in the code. It changes no table, deck or grid. The merged library keeps its
+value of ``default_max_transition`` (1.5 ns), because every per-cell file gives
+the same one. The commits 0750056, 27db54b and aaa5054 were then read by one fresh
+reviewer, who ran each case marked as run below in a clone and reasoned about the
+rest. The findings of the repair are given in the table below, with the
+reviewer's as rows R1 to R10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Run: a binary file as the cell list or as ``--grids`` ended in a
+       UnicodeDecodeError traceback with exit 1.
+     - minor
+     - Every file that a user gives is read through one reader, which names the
+       first byte that is not UTF-8 text, with exit 2 and one line. This holds
+       for ``char``, ``merge`` and the module commands of the checks and reports.
+     - ``tests/test_inputs.py`` (a binary file for each command's inputs, and an
+       earlier output folder whose manifest holds binary bytes).
+   * - 2
+     - Run: ``size = 4`` in a ``[[cell]]`` was ignored without a word.
+     - serious
+     - An unknown key of the cell list or the grids file is refused with its file
+       and line and the keys that an entry takes, with exit 2.
+     - ``test_unknown_key_exits_2_with_its_line_and_the_keys_taken``.
+   * - 3
+     - Run: ``report.disable`` with a missing ``--reference`` printed its figures
+       and wrote its pictures before it exited 2.
+     - minor
+     - The reports, the load check and the pending guard read and check every
+       input before they print, draw or simulate anything.
+     - ``test_disable_report_checks_its_reference_before_any_figure`` and the
+       other tests of that section of ``tests/test_inputs.py``.
+   * - 4
+     - Read: the hint for a cell without a grid named the grids file installed
+       with the package as the file that ``--refine`` rewrites.
+     - serious
+     - The hint copies the installed file to a file of the user's own, searches
+       the missing cells into it with ``--refine --only``, and gives it with
+       ``--grids``.
+     - ``test_missing_grid_of_the_installed_file_points_at_a_file_of_your_own``.
+   * - 5
+     - Run: ``make test`` called a bare ``python`` and failed without the
+       environment active.
+     - minor
+     - ``make test`` runs ``$(PYTHON)``, the environment's Python when it
+       exists, and the README says when the environment must be active.
+     - ``tests/test_makefile.py``.
+   * - 6
+     - Run: ``age``, ``subset``, ``scale`` and ``roundtrip`` answered argparse's
+       "invalid choice".
+     - minor
+     - Each answers "not built yet" with the step that builds it, exit 2.
+     - ``test_command_of_a_later_step_is_not_built_yet``.
+   * - 7
+     - Run: ``char`` into an earlier output replaced it without a word,
+       ``--jobs 0`` printed the usage block and one netlist was "1 netlists".
+     - minor
+     - One line names the earlier run that was replaced, an argument error is one
+       line, and counts agree in number.
+     - ``test_second_run_replaces_the_earlier_folder`` and
+       ``test_argument_error_is_one_line``.
+   * - 8
+     - Read: ``merge`` took the greatest ``default_max_transition`` of its inputs,
+       so STA could extrapolate a cell past its own grid.
+     - serious
+     - The least of the inputs' values is taken. An input without one takes no
+       part, and every pin keeps its own ``max_transition``.
+     - ``test_least_max_transition_is_kept`` (both orders),
+       ``test_input_without_max_transition_takes_no_part`` and
+       ``test_garbled_max_transition_fails``.
+   * - 9
+     - Run: ``vth --w 1e400`` was refused as "not inf", a stop during an install
+       that then failed was not named, and the lock file stayed beside ``DIR``.
+     - minor
+     - A literal beyond the range of a float is named as an overflow. The install
+       error names the stop that waited for it. The lock file is removed while it
+       is held, and a run that opened it just before takes the new one.
+     - ``test_bad_input_exits_2`` of ``tests/test_vth.py``,
+       ``test_stop_during_an_install_that_fails_is_named`` and the lock tests of
+       ``tests/test_char_outputs.py``.
+   * - 10
+     - Read: README section 6 held the figures of earlier libraries, decks and CI
+       runs beside those of the committed libraries.
+     - minor
+     - README section 6 keeps the figures of the committed libraries and the
+       current CI, and the earlier ones moved to the history of measured figures.
+     - The README and the history of measured figures.
+   * - R1
+     - Run: reading the grids file grew with the square of its size (2,000 tables
+       took 94.3 s against 0.79 s before).
+     - serious
+     - The entry lines are found in one pass, and a key's line is looked for only
+       when the key is refused.
+     - ``test_grids_file_entry_lines_are_found_in_one_pass``.
+   * - R2
+     - Run: no line named the replaced output when the earlier output had first
+       been put back, or when a stop came during the install.
+     - minor
+     - The replaced run is read after the put-back, and the line is also printed
+       when the install ends in a stop or an error once the output is in place.
+     - ``test_failed_undo_leaves_the_earlier_output_for_the_next_run`` and
+       ``test_stop_while_the_output_is_put_in_place``.
+   * - R3
+     - Run: the installed grids file named by a relative path got the hint that
+       writes into it.
+     - minor
+     - The installed file is told by its resolved path.
+     - ``test_missing_grid_of_the_installed_file_points_at_a_file_of_your_own``.
+   * - R4
+     - Run: a folder given as ``--grids`` got the hint to search into it.
+     - minor
+     - A folder given as a file is refused as such.
+     - ``test_folder_given_as_a_file_exits_2``.
+   * - R5
+     - Run: ``[cell]`` in place of ``[[cell]]`` and an inline array of cells were
+       refused without a line.
+     - minor
+     - Both name the line of the key.
+     - ``test_cell_entries_that_are_not_tables_exit_2`` and
+       ``test_unknown_key_of_an_inline_cell_array_names_its_line``.
+   * - R6
+     - Run: a cell list with a UTF-8 byte order mark was refused at line 1.
+     - minor
+     - The reader drops the mark and counts it in the byte it names.
+     - ``test_byte_order_mark_is_taken_and_counted``.
+   * - R7
+     - Run: a stop while the lock was taken left its file open.
+     - minor
+     - The file is closed on any stop. The file can stay beside ``DIR``, and the
+       next run takes and removes it.
+     - ``test_stop_while_the_lock_is_taken_leaves_a_lock_that_the_next_run_takes``.
+   * - R8
+     - Run: ``merge`` showed ``default_max_transition : 1e400`` as inf, the load
+       check's ``--at 1e400:1`` was refused as not above 0, and ``vth --w 1e-400``
+       as 0.
+     - minor
+     - Each names the literal as written and its overflow or underflow.
+     - ``test_max_transition_beyond_a_float_is_shown_as_written``,
+       ``test_module_argument_error_is_one_line`` and ``test_bad_input_exits_2``.
+   * - R9
+     - Run: the module commands still printed the usage block on an argument
+       error, and "1 points".
+     - minor
+     - They share the command's one-line argument errors and counts.
+     - ``test_module_argument_error_is_one_line`` and
+       ``test_counts_agree_in_number``.
+   * - R10
+     - Read: at commit aaa5054 the README still gave the largest limit and a lock
+       file that is kept.
+     - minor
+     - Both lines were corrected with the README of the repair.
+     - The README, section 2.

@@ -32,10 +32,12 @@ The tests are run with:
 The `figures` extra installs matplotlib, which the histogram generator and its
 tests need.
 
-The commands below are written as `ilex-ager`, which is on PATH once the
-environment is active (`. .venv/bin/activate`). Without it, call
-`.venv/bin/ilex-ager`. The test suite took 903 s for 820 tests on two cores
-(section 6).
+The commands below are written as `ilex-ager` and `python -m ilex_ager...`, which
+need the environment to be active (`. .venv/bin/activate`). Without it, call
+`.venv/bin/ilex-ager` and `.venv/bin/python`, as the targets of the Makefile do
+(`make test` runs the tests above). On two cores the main job (`make libraries`)
+took 1,240 s wall and 2,415.8 CPU-s of ngspice for the seven cells, and the test
+suite took 903 s for 820 tests (section 6).
 
 CI runs `.ci/run`, which installs into a fresh environment, runs the tests,
 characterises the CI sample (clkinv_8, ebufn_4 and o2bb2ai_1) on the committed
@@ -57,6 +59,11 @@ describes each of its options.
 | `ilex-ager vth --device D --temp T [--w UM] [--l UM] [--shift MV...]` | extracts the constant-current Vth of one kit pMOS or nfet_01v8 at tt and recovers each injected shift |
 | `ilex-ager char CELLS --corner C -o DIR [--refine] [--grids FILE] [--jobs N] [--only CELLS]` | characterises the listed cells, one Liberty file per cell, the simulated netlists and `manifest.toml` |
 | `ilex-ager merge LIB... -o FILE` | joins libraries of one corner whose cells do not repeat |
+
+The commands `age` (step 4), `subset`, `scale` and `roundtrip` (step 5) are not
+built yet and answer so, with exit 2. A command line that the parser refuses (an
+unknown option, a missing argument, `--jobs 0`) is named in one line on stderr,
+also with exit 2.
 
 The options of `vth` are given in the table below.
 
@@ -97,14 +104,18 @@ cells left out, named in `manifest.toml` and on stderr, and exit 1. `DIR` must b
 new, empty or the output of an earlier `char` run (told by its `manifest.toml`)
 holding nothing that run did not write. Anything else is refused with exit 2, as
 are a symbolic link, a folder that holds the current folder, and a second run into
-a `DIR` that a run is writing (a lock file `.DIR.ilex-ager.lock` is kept beside
-it). Staging folders that a killed run left beside `DIR` are removed by the next
-run into it. Cells that this release cannot characterise are refused with exit 2
+a `DIR` that a run is writing (a lock file `.DIR.ilex-ager.lock` is held beside
+it while the run lasts, and removed at its end; a run stopped while it takes the
+lock can leave the file, which the next run takes). Staging folders that a killed
+run left beside `DIR` are removed by the next run into it. Cells that this release cannot characterise are refused with exit 2
 before any simulation: sequential cells and cells without a grid in the grids
 file. A three-state cell whose grid holds a load index at or below its output's
 measured capacitance is left out after the capacitance run, with exit 1 (section 3). An `--only` name that is not in the list, or
 that is given twice, is refused the same way. A missing grids file or table is refused with
-the refinement command and `--grids` named as remedies.
+the refinement command as the remedy. It writes the searched grids into a grids
+file of the user's own, given with `--grids`, never into the grids file installed
+with the package, and the next run takes that file with `--grids`. A run into an
+earlier output folder names what it replaced in one line.
 
 A `DIR` that a rename cannot replace is refused with exit 2 before any simulation
 as well: a mount point, a folder whose parent fails a trial rename of the new
@@ -156,7 +167,9 @@ on the committed grids and merges the per-cell files into `libraries/tt_1v80_25C
 
 `merge` refuses with exit 2, before it reads anything, an output that is one of its
 inputs, by name, symbolic link or hard link. The merged header takes the first
-input's, with the largest `default_max_transition` of the inputs.
+input's, with the least `default_max_transition` of the inputs, because a larger
+limit would let STA extrapolate a cell past its own grid. An input without one
+takes no part, and every pin keeps its own `max_transition`.
 
 ## 3 Libraries
 
@@ -410,11 +423,13 @@ in the table below.
 | the point of every sign-off arcs item that stands as a `tool:` row, read from that run's `report.json` | the item's load less the written capacitance |
 | `--at SLEW:LOAD`, any number, in library units | LOAD |
 
-A missing or unreadable library, table, netlist, OpenSTA or ngspice result, an
-output that did not settle within 2 % of its rail, a point whose external load is
-not above 0, or a `tool:` row whose item is not in `report.json` fails the check.
-A sign-off configuration that would make sign-off simulate another netlist or
-stimulus than the check's deck (`[spice]`, `models.waveform`, a `[[cell]]`
+A missing or unreadable library, table, OpenSTA or ngspice result, an output that
+did not settle within 2 % of its rail, a point whose external load is not above 0,
+or a `tool:` row whose item is not in `report.json` fails the check. Its inputs
+are read before OpenSTA or ngspice runs. A netlist that is missing, not UTF-8 text
+or garbled, a `report.json` that is not UTF-8 text or not JSON, and a garbled
+pending list are refused with exit 2. A sign-off configuration that would make
+sign-off simulate another netlist or stimulus than the check's deck (`[spice]`, `models.waveform`, a `[[cell]]`
 netlist, the schematic, parasitics, bias, fixture, levels or start keys, or corner
 params) is refused with exit 2. Items at a sharp bend (`.../bend1`) are taken like
 grid items.
@@ -428,7 +443,9 @@ by its SHA-256).
 
 ## 6 Measured figures
 
-The figures below name the run that made them.
+The figures below describe the committed libraries, seven cells made on the code
+of commit 1d373e7, and the CI, each with the run that made it. The figures of
+earlier libraries, decks and CI runs are kept in the history of measured figures.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -438,45 +455,24 @@ The figures below name the run that made them.
 | Sign-off, load check and second simulations in CI | SIGNOFF OPEN on `ilex:liberty:tt_1v80_25C_aged/present` and the 14 `tool:` rows; load check 186 of 186 points, worst 0.186 of the bound; 27 of 27 second simulations pass | the same run |
 | Kit median error of delays and slews, tt_1v80_25C, plain netlists, seven cells | 11.85 % (limit 25 %) | `signoff run signoff/ilex.toml` on the libraries of commit 1d373e7 |
 | Sign-off's arcs check, seven cells | 204 of 218 items passed; the 14 that failed are sign-off's items on ebufn_4 Z, which stand as `tool:` rows (section 5); the worst of the others 0.81 of the bound (ebufn_4 TE_B to Z three_state_enable fall_transition at 23.05 ps and an index of 155.9 fF, 278.3 ps against 289.9 ps with the index placed as the external load), the worst of the other cells 0.44 (fa_1 B to SUM rise_transition, 40.55 ps against 41.46 ps) | the same run, report of the arcs check |
-| Own load check of the ebufn_4 Z tables, OpenSTA against ngspice at the drawn load | 186 of 186 points pass (172 fixed points and the 14 points of the tool rows), worst 0.186 of the bound (A to Z fall_transition at 242.35 ps and 5.471 fF external) | `python -m ilex_ager.checks.load signoff/ilex.toml --report build/signoff/ilex/report.json` after that run |
-| The same check on the ebufn_4 library of commit 322d6b0 | 14 of 164 points pass, worst 16.7 of the bound (A to Z rise_transition at 10 ps and 2.824 fF external, 67.61 ps against 34.29 ps); the 80 points whose index is not above the Z capacitance fail as such | `python -m ilex_ager.checks.load` on a copy of the project at commit 322d6b0 with the netlists of that run |
+| `make libraries`, seven cells, on 2 cores | 1,240 s wall, 2,415.8 CPU-s of ngspice; every per-cell file and the merged library came out byte for byte the committed ones | `make libraries JOBS=2` under `taskset -c 6,7` in a fresh clone of commit d431d30, while test runs with ngspice used other cores of the machine |
+| Own load check of the ebufn_4 Z tables, OpenSTA against ngspice at the drawn load | 186 of 186 points pass (172 fixed points and the 14 points of the tool rows), worst 0.186 of the bound (A to Z fall_transition at 242.35 ps and 5.471 fF external) | `python -m ilex_ager.checks.load signoff/ilex.toml --report build/signoff/ilex/report.json` after the sign-off run on the libraries of commit 1d373e7 |
 | ebufn_4 Z capacitance with the driver off, A = 1 | 6.181 fF against 6.211 fF as the mean AC capacitance over 0 to 1.8 V (0.5 %, bound 5 %) | `python -m ilex_ager.checks.three_state build/tt_1v80_25C --cell sky130_fd_sc_hd__ebufn_4` after `make libraries` on the code of commit 1d373e7 |
 | ebufn_4 disable delay against the gate crossing, 1.5 ns and an index of 6.681 fF (0.5 fF external) | 66.98 ps against 66.07 ps from 0 (foot, threshold 0.8330 V at 86.85 nA), −50.75 ps against −55.86 ps from 1 (head, −0.9402 V at 25.72 nA), bound 20 % or 2 ps | the same run |
 | ebufn_4 disable delay against the gate crossing, the nine other slews at 6.681 fF | worst 0.92 of the bound from the head at 0.202 ns (−5.45 against −7.54 ps, bound 2.26 ps), worst 0.49 ps from the foot; 27 of 27 lines pass | the same run |
 | ebufn_4 disable delay with the pull three times weaker, 1.5 ns and 6.681 fF | 66.98 to 66.97 ps from 0, −50.75 to −50.10 ps from 1 (bounds 3.35 ps and 2.54 ps) | the same run |
-| ebufn_4 disable tables against the kit's at its 49 points | median 40.28 % from 0 (worst −55.94 %), 102.12 % from 1 (worst −346.00 %); all classes pooled with sign-off's points 12.01 % over 12,326 points | `python -m ilex_ager.report.disable` on the libraries of commit 1d373e7 with the reference CSV of the sign-off run above |
+| ebufn_4 disable tables against the kit's at its 49 points | worst −55.94 % from 0 and −346.00 % from 1 (medians in the table of arc classes below); all classes pooled with sign-off's points 12.01 % over 12,326 points | `python -m ilex_ager.report.disable` on the libraries of commit 1d373e7 with the reference CSV of the sign-off run above |
 | Grid search of ebufn_4 alone, from the shipped external grid plus the Z capacitance | 516.4 CPU-s of ngspice, 194 s wall on four workers; A to Z 10 x 10 at 0.68 and TE_B to Z 10 x 13 at 0.98 of half the bound | `ilex-ager char cells.toml --corner tt_1v80_25C -o build/refine/tt_1v80_25C --refine --grids src/ilex_ager/grids/tt_1v80_25C.toml --only sky130_fd_sc_hd__ebufn_4 --jobs 4` on the code of commit 1d373e7 |
-| `make libraries`, seven cells | 395 s wall, 1,913.4 CPU-s of ngspice on six workers; only ebufn_4's file changed | `make libraries JOBS=6` on the code of commit 1d373e7 |
-| Kit median error of delays and slews, tt_1v80_25C, plain netlists, clkinv_8 and a21oi_2 | 9.41 % (limit 25 %) | `.ci/run` on commit 10d9a30 under `taskset -c 0,1`, sign-off figure `kit_median_error_tt_1v80_25C_plain_pct` |
-| Worst delay or slew error against sign-off's ngspice runs, clkinv_8 and a21oi_2 | 0.34 of the bound (clkinv_8 A to Y rise between grid points, 42.93 ps against 43.68 ps) | the same run, report of the arcs check |
-| ngspice CPU time per table point, one pulse a point with a 5 ps step (commit aa8d94a) | 0.195 CPU-s (962 points in 4 arc decks, 187.2 CPU-s, model loads included) | `bench/char_cpu.sh aa8d94a 926fc7d 8` on commit 25fd11b, both on the committed grids |
-| ngspice CPU time per table point, each edge from DC with the step tied to the edge (commit 926fc7d) | 0.275 CPU-s (264.3 CPU-s), 1.41 times the above | the same run |
-| ngspice CPU time per table point as `char` prints it, CI sample | 0.158 CPU-s (151.6 CPU-s) | `.ci/run` on commit 10d9a30 under `taskset -c 0,1` |
-| CI wall time on 8 cores | 327 s | `.ci/run` on commit 73f82d3 |
-| CI wall time on 2 cores | 351 s | `.ci/run` on commit c3b2fed under `taskset -c 0,1` |
-| vth, largest recovered-shift difference, four devices at 125 °C, shifts of 10, 30 and 50 mV | below 0.005 µV (printed as +0.00000 mV on every device; bound 1 mV) | the same run |
-| CI wall time on 2 cores, CI sample of clkinv_8, ebufn_4 and o2bb2ai_1 (16 side states) | 1,221 s (limit 3,600 s) | `.ci/run` in a fresh clone of commit 3f5854a under `taskset -c 0,1`, with `CI=true` and an empty HOME |
-| Test suite wall time on 2 cores | 763 s for 669 tests | the same run |
-| Characterisation of the CI sample on 2 cores | 312 s wall, 559.4 CPU-s of ngspice, 1,946 table points (0.265 CPU-s a point with model loads) | the same run |
-| Second simulations of ebufn_4 in CI, and sign-off | 27 of 27 lines pass; kit median 10.77 %, 218 of 218 arcs items passed | the same run |
-| vth, largest recovered-shift difference, five devices at 125 °C (the four pMOS and nfet_01v8), shifts of 10, 12.3456, 30 and 50 mV | 0.18 µV (pfet_01v8 at the 12.3456 mV shift; nfet_01v8 0.06 µV; bound 1 mV) | the same run |
-| CI wall time on 2 cores, CI sample of clkinv_8, a21oi_2 and o2bb2ai_1 | 1,168 s (limit 3,600 s) | `.ci/run` in a fresh clone of commit 9963fe8 under `taskset -c 0,1`, with `CI=true` and an empty HOME |
-| Test suite wall time on 2 cores | 685 s for 351 tests | the same run |
-| Characterisation of the CI sample on 2 cores | 372 s wall, 682.8 CPU-s of ngspice, 2,399 table points (0.270 CPU-s a point with model loads) | the same run |
-| Kit median error and arcs check in CI, six cells | 10.87 %, 200 of 200 arcs items passed | the same run |
-| vth, largest recovered-shift difference, four devices at 125 °C, default shifts of 10, 12.3456, 30 and 50 mV | 0.18 µV (printed as −0.00018 mV, pfet_01v8 at the 12.3456 mV shift; bound 1 mV) | the same run |
-| vth, largest recovered-shift difference, shifts between sweep points (0.4 to 4999.9 mV) | 0.30 µV (999.5 mV on pfet_01v8 at 25 °C) | the runs in row 2 of section 7 of the design review, on the code of commit c3b2fed |
-| vth, four devices at 125 °C, whole commands one after another | 16.3 CPU-s (budget 1 CPU-min) | `/usr/bin/time` on commit c3b2fed, one core |
 
-The kit median error of the seven-cell libraries per arc class is given in the
+The kit median error of the committed libraries per arc class is given in the
 table below, from `signoff run signoff/ilex.toml` on the libraries of commit
-1d373e7 (sign-off figure `kit_median_error_tt_1v80_25C_plain_pct` 11.85 %, limit
-25 %), and for the disable tables from `python -m ilex_ager.report.disable` in the
-same `make figures`. The medians are those that `make figures` printed from that
-run's reference CSV, and each class has its histogram in `doc/figures/`. The
-reference CSV holds no three_state_disable entries, because sign-off does not
-simulate them. The error of a point is (own − kit) / |kit|, because the kit ships
-negative delays for a21oi_2 B1 to Y.
+1d373e7 (sign-off figure `kit_median_error_tt_1v80_25C_plain_pct`), and for the
+disable tables from `python -m ilex_ager.report.disable` in the same `make
+figures`. The medians are those that `make figures` printed from that run's
+reference CSV, and each class has its histogram in `doc/figures/`. The reference
+CSV holds no three_state_disable entries, because sign-off does not simulate
+them. The error of a point is (own − kit) / |kit|, because the kit ships negative
+delays for a21oi_2 B1 to Y.
 
 | Arc class | Median error | Points | Histogram |
 |---|---|---|---|
@@ -488,12 +484,20 @@ negative delays for a21oi_2 B1 to Y.
 | three_state_disable cell_rise (0 to Z) | 40.28 % | 49 | `doc/figures/kit_error.tt_1v80_25C.disable_cell_rise.png` |
 | three_state_disable cell_fall (1 to Z) | 102.12 % | 49 | `doc/figures/kit_error.tt_1v80_25C.disable_cell_fall.png` |
 
+In the arcs check of that sign-off run, the 14 failed items on ebufn_4 Z are
+those whose index sign-off places as the external load. The two items on Z that
+passed are the enable fall items at 155.9 fF, where one pin capacitance more is
+within 5 %. The worst case of the other cells, fa_1 B to SUM rise_transition
+(negative_unate), lies at a grid point of 23.05 ps and 2.345 fF and compares the
+table with sign-off's slowest side state. At the same point sign-off's B to SUM
+cell_rise was 350.1 ps against the table's 356.1 ps. A stand-alone run of that
+edge from DC gave 356.1 ps with maximum steps of 3.1, 1 and 0.1 ps alike, so the
+1.7 % lies in how the two start the edge and not in the step.
+
 The load check's lines of ebufn_4 A to Z at the three drawn loads of the probe
 that found the double count are given in the table below, from `python -m
 ilex_ager.checks.load signoff/ilex.toml --at 0.02:0.0005 --at 0.5:0.005 --at
-0.02:0.05` on the libraries of commit 1d373e7 (times in ps). On the library of
-commit 322d6b0 the same check reads 94.88 ps in OpenSTA against 65.88 ps from
-ngspice for cell_rise at 20 ps and 0.5 fF (`tests/test_load_check.py`).
+0.02:0.05` on the libraries of commit 1d373e7 (times in ps).
 
 | Table | Slew, drawn load | OpenSTA | ngspice | Difference | Bound |
 |---|---|---|---|---|---|
@@ -510,45 +514,34 @@ ngspice for cell_rise at 20 ps and 0.5 fF (`tests/test_load_check.py`).
 | fall_transition | 500 ps, 5 fF | 37.73 | 37.83 | −0.10 | 2.00 |
 | fall_transition | 20 ps, 50 fF | 103.57 | 102.97 | 0.60 | 5.15 |
 
-The kit median of ebufn_4 alone per arc class is given in the table below, before
-the three-state load rule (`signoff run signoff/ilex.toml` on the libraries of
-commit 322d6b0) and after it (the run above), each from `python -m
-ilex_ager.report.histograms` with `--cell sky130_fd_sc_hd__ebufn_4` on that run's
-reference CSV. The histograms after the rule are
-`doc/figures/kit_error.tt_1v80_25C.sky130_fd_sc_hd__ebufn_4.*.png`.
+The kit median of ebufn_4 alone per arc class is given in the table below, from
+`python -m ilex_ager.report.histograms` with `--cell sky130_fd_sc_hd__ebufn_4` on
+the reference CSV of the sign-off run on the libraries of commit 1d373e7. Its
+histograms are `doc/figures/kit_error.tt_1v80_25C.sky130_fd_sc_hd__ebufn_4.*.png`.
+The medians of the libraries before the three-state load rule are kept in section
+2 of the history of measured figures.
 
-| Arc class | Before | After | Points before, after |
-|---|---|---|---|
-| cell_rise | 10.49 % | 24.14 % | 210, 230 |
-| cell_fall | 5.77 % | 11.70 % | 210, 230 |
-| rise_transition | 14.01 % | 26.34 % | 210, 230 |
-| fall_transition | 9.82 % | 24.06 % | 210, 230 |
-| all four | 9.92 % | 22.24 % | 840, 920 |
+| Arc class | Median error | Points |
+|---|---|---|
+| cell_rise | 24.14 % | 230 |
+| cell_fall | 11.70 % | 230 |
+| rise_transition | 26.34 % | 230 |
+| fall_transition | 24.06 % | 230 |
+| all four | 22.24 % | 920 |
 
-The ebufn_4 tables now lie below the kit's at every point of the histograms. The
+The ebufn_4 tables lie below the kit's at every point of the histograms. The
 kit's A to Z rise at 10 ps and its smallest index of 5.7039 fF is 93.12 ps with a
-rise_transition of 39.29 ps. Here the same index is 0.48 fF below the first, and
-the first index (0.5 fF external) gives 62.19 ps, while the earlier libraries, which
-placed 5.7039 fF itself as the external load, gave 86.85 ps. The kit's values thus
-lie between an external load of 0.5 fF and one of 5.7 fF of the plain netlist. The
-kit's netlist with parasitics is not in the PDK, so whether the kit's index holds
-more capacitance at Z than the plain netlist has was not measured. The library's
-median stays inside the specification's 25 %.
-
-In the sign-off run on commit 1d373e7 the arcs check passed 204 of 218 items. The
-14 that failed are sign-off's items on ebufn_4 Z, whose index it places as the
-external load, and they stand as `tool:` rows (section 5). The two that passed are
-the enable fall items at 155.9 fF, where one pin capacitance more is within 5 %.
-Of the other cells the worst was fa_1 B to SUM rise_transition (negative_unate) at
-a grid point of 23.05 ps and 2.345 fF, 40.55 ps in the table against 41.46 ps for
-sign-off's slowest side state, and at the same point sign-off's B to SUM cell_rise
-was 350.1 ps against the table's 356.1 ps. A stand-alone run of that edge from DC
-gave 356.1 ps with maximum steps of 3.1, 1 and 0.1 ps alike, so the 1.7 % lies in
-how the two start the edge and not in the step.
+rise_transition of 39.29 ps. In the committed library the same index is 0.48 fF
+below the first, and the first index (0.5 fF external) gives 62.19 ps. For the
+same edge the plain netlist with 5.7039 fF placed as the external load also stays
+below the kit's value (section 2 of the history of measured figures). The kit's
+netlist with parasitics is not in the PDK, so whether the kit's index holds more
+capacitance at Z than the plain netlist has was not measured. The library's median
+stays inside the specification's 25 %.
 
 The points of each table whose delay and transition came from different side
-states are counted in the table below, from `manifest.toml` of `make libraries` on
-the grids of commit c17bfe0, and for ebufn_4 on those of commit 1d373e7.
+states are counted in the table below, from `manifest.toml` of the `make
+libraries JOBS=2` run on commit d431d30 in the first table of this section.
 
 | Table | Sense | Side states | Points | Rise split | Fall split |
 |---|---|---|---|---|---|
@@ -578,22 +571,14 @@ the grids of commit c17bfe0, and for ebufn_4 on those of commit 1d373e7.
 | nand2_1 A to Y | negative_unate | 1 | 169 | 0 | 0 |
 | nand2_1 B to Y | negative_unate | 1 | 169 | 0 | 0 |
 
-The fresh Vth of that CI run at 125 °C, W = 1 µm and minimum L is −1.118605 V
-for pfet_01v8, −0.748778 V for pfet_01v8_lvt, −1.270501 V for pfet_01v8_hvt and
-−1.407836 V for pfet_g5v0d10v5.
-
-The CPU time per point that `char` prints rises with the load on the machine (the
-two runs of the bench were made one after the other for that reason), so only the
-bench's ratio compares two methods.
-
-The grid search, `make grids JOBS=7` on the decks of commit ba645c7 and for ebufn_4
-the search on the code of commit 1d373e7, simulated every edge midpoint and cell centre of each
-final grid. Its worst errors between points are given in the table below, as they
-stand in `src/ilex_ager/grids/tt_1v80_25C.toml`. The TE_B table of ebufn_4 holds its
-enable and disable tables on one grid.
-Half the bound (2.5 % or 1 ps) is the target of the search, and three tables stay
-above it within the plan's two rounds and six added points per axis. All three are
-inside the whole bound and listed on the pending list.
+The grid search, `make grids JOBS=7` on the decks of commit ba645c7 and for
+ebufn_4 the search on the code of commit 1d373e7, simulated every edge midpoint
+and cell centre of each final grid. Its worst errors between points are given in
+the table below, as they stand in `src/ilex_ager/grids/tt_1v80_25C.toml`. The
+TE_B table of ebufn_4 holds its enable and disable tables on one grid. Half the
+bound (2.5 % or 1 ps) is the target of the search, and three tables stay above it
+within the plan's two rounds and six added points per axis. All three are inside
+the whole bound and listed on the pending list.
 
 | Table | Grid | Worst error | Share of half the bound |
 |---|---|---|---|
