@@ -252,9 +252,10 @@ def test_unknown_key_of_an_inline_cell_array_names_its_line(tmp_path, capsys):
 
 
 def test_grids_file_entry_lines_are_found_in_one_pass(monkeypatch):
+    from ilex_ager import errors
     from ilex_ager.char import grid
     calls = []
-    monkeypatch.setattr(grid, "key_line", lambda *arguments: calls.append(arguments))
+    monkeypatch.setattr(errors, "key_line", lambda *arguments: calls.append(arguments))
     assert grid.read_grids(CHAR / "small_grid.toml")
     assert calls == []
 

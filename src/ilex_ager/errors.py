@@ -98,6 +98,27 @@ def entry_lines(text, table):
     return lines
 
 
+def read_entries(path, what, table, keys, each=""):
+    """The [[table]] entries of one of the project's TOML files, each with the line of its header.
+
+    A key that the file or an entry does not take, and a table that is not [[table]]
+    entries, is bad input at its line.
+    """
+    path = Path(path)
+    data = read_toml(path, what)
+    text = read_text(path)
+    refuse_unknown(path, text, data, (table,))
+    entries = data.get(table, [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        line = key_line(text, table)
+        raise InputError(f"{f'{path}:{line}' if line else path}: {table} must be [[{table}]] entries{each}")
+    heads = entry_lines(text, table)
+    for position, entry in enumerate(entries):
+        refuse_unknown(path, text, entry, keys, table, position)
+    return [(entry, f"{path}:{heads[position]}" if position < len(heads) else str(path))
+            for position, entry in enumerate(entries)]
+
+
 def refuse_unknown(path, text, entry, known, table=None, position=0):
     """Refuse a key of a TOML table that its reader does not take, at its line; the top level of
     the project's files holds [[table]] entries only, and the message names them so."""

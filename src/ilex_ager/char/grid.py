@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ilex_ager.errors import InputError, entry_lines, key_line, read_text, read_toml, refuse_unknown
+from ilex_ager.errors import InputError, read_entries
 from ilex_ager.liberty.interpolate import interpolate
 from ilex_ager.liberty.writer import write_text
 
@@ -180,19 +180,8 @@ def packaged(corner_name):
 
 
 def read_grids(path):
-    path = Path(path)
-    data = read_toml(path, "grids file")
-    text = read_text(path)
-    refuse_unknown(path, text, data, ("table",))
-    entries = data.get("table", [])
-    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-        line = key_line(text, "table")
-        raise InputError(f"{f'{path}:{line}' if line else path}: table must be [[table]] entries")
-    heads = entry_lines(text, "table")
     grids = {}
-    for position, entry in enumerate(entries):
-        where = f"{path}:{heads[position]}" if position < len(heads) else str(path)
-        refuse_unknown(path, text, entry, TABLE_KEYS, "table", position)
+    for entry, where in read_entries(path, "grids file", "table", TABLE_KEYS):
         try:
             key = table_key(entry["cell"], entry["output"], entry["related_pin"])
         except KeyError as error:

@@ -20,7 +20,7 @@ from ilex_ager.char.library import (Arc, Cell, Pin, cell_group, header, library_
                                    written_capacitance)
 from ilex_ager.char.logic import (enable_senses, enable_states, enabled_states, parse_function, side_states,
                                   slowest, vectors)
-from ilex_ager.errors import CheckError, InputError, Interrupted, key_line, read_text, read_toml, refuse_unknown
+from ilex_ager.errors import CheckError, InputError, Interrupted, read_entries, read_text
 from ilex_ager.kit.header import read_shipped
 from ilex_ager.liberty.writer import write_file
 from ilex_ager.options import counted
@@ -64,16 +64,7 @@ def where_listed(path, name, occurrence=0):
 
 def read_cells(path):
     path = Path(path)
-    data = read_toml(path, "cell list")
-    text = read_text(path)
-    refuse_unknown(path, text, data, ("cell",))
-    entries = data.get("cell", [])
-    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-        line = key_line(text, "cell")
-        raise InputError(f"{f'{path}:{line}' if line else path}: cell must be [[cell]] entries, each with a name")
-    for position, entry in enumerate(entries):
-        refuse_unknown(path, text, entry, CELL_KEYS, "cell", position)
-    names = [entry.get("name") for entry in entries]
+    names = [entry.get("name") for entry, _ in read_entries(path, "cell list", "cell", CELL_KEYS, ", each with a name")]
     if not names or not all(isinstance(name, str) and name for name in names):
         raise InputError(f"{path}: needs [[cell]] entries, each with a name")
     for position, name in enumerate(names):
