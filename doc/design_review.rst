@@ -1219,6 +1219,17 @@ reviewer, who ran each case marked as run below in a clone and reasoned about th
 rest. The findings of the repair are given in the table below, with the
 reviewer's as rows R1 to R10.
 
+The committed libraries, unchanged since commit 1d373e7, were probed again for
+this review, outside the repository, with the probe decks of section 11 and a new
+seed (49745762, five slews by five loads a timing group, every side state of each
+sense, 2,500 values over the 25 timing groups of the seven cells, ebufn_4's
+disable group left out). OpenSTA's net capacitance was the set load plus
+6.181 fF on every ebufn_4 Z point. None was over the bound. The worst was 0.448
+of it, a21oi_2 A1 to Y cell_fall at 879.5 ps and 0.667 fF (60.69 ps in OpenSTA
+against 62.08 ps), and the worst of ebufn_4 was 0.212 (A to Z fall_transition at
+507.0 ps and 43.07 fF). OpenSTA's delay lay below ngspice's in 1,112 of the 1,250
+delay values, by 0.14 % to 0.87 % in the mean of a group.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
