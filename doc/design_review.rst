@@ -1329,7 +1329,9 @@ delay values, by 0.14 % to 0.87 % in the mean of a group.
        been put back, or when a stop came during the install.
      - minor
      - The replaced run is read after the put-back, and the line is also printed
-       when the install ends in a stop or an error once the output is in place.
+       when a stop ends the install once the output is in place. An install error
+       after that point keeps its one line, which names the earlier output only
+       where it cannot be removed.
      - ``test_failed_undo_leaves_the_earlier_output_for_the_next_run`` and
        ``test_stop_while_the_output_is_put_in_place``.
    * - R3

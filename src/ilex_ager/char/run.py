@@ -24,8 +24,8 @@ from ilex_ager.errors import CheckError, InputError, Interrupted, read_entries, 
 from ilex_ager.kit.header import read_shipped
 from ilex_ager.liberty.writer import write_file
 from ilex_ager.options import counted
-from ilex_ager.outputs import (MANIFEST_TITLE, InstallError, check_target, discard, earlier_run, failure,
-                               install, keep, locked, make_staging, probe_rename)
+from ilex_ager.outputs import (MANIFEST_TITLE, check_target, discard, earlier_run, failure, install, keep,
+                               locked, make_staging, probe_rename)
 from ilex_ager.spice import default_workers, ngspice, read_results, run_jobs
 
 SIGNIFICANT     = 7
@@ -616,7 +616,7 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
             raise
         try:
             install(staging, out, grids_path if refine_grid else None)
-        except (Interrupted, InstallError):
+        except Interrupted:
             if earlier and not staging.exists():
                 print(f"char: replaced the earlier output in {out} ({earlier})", file=sys.stderr)
             raise
