@@ -180,6 +180,17 @@ oldest first.
    * - ``make libraries``, seven cells, on six workers
      - 395 s wall, 1,913.4 CPU-s of ngspice. Only the file of ebufn_4 changed.
      - ``make libraries JOBS=6`` on the code of commit 1d373e7
+   * - CI wall time on 2 cores, CI sample of clkinv_8, ebufn_4 and o2bb2ai_1
+     - 1,418 s (limit 3,600 s)
+     - ``.ci/run`` in a fresh clone of commit a5242ac under ``taskset -c 0,1``,
+       with ``CI=true`` and an empty HOME
+   * - Test suite wall time on 2 cores
+     - 903 s for 820 tests
+     - The same run as the row above
+   * - Characterisation of the CI sample on 2 cores
+     - 303 s wall, 531.9 CPU-s of ngspice, 1,966 table points (0.253 CPU-s a
+       point with model loads)
+     - The same run as the row above
 
 5. Threshold figures of earlier commits
 =======================================

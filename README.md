@@ -37,7 +37,7 @@ need the environment to be active (`. .venv/bin/activate`). Without it, call
 `.venv/bin/ilex-ager` and `.venv/bin/python`, as the targets of the Makefile do
 (`make test` runs the tests above). On two cores the main job (`make libraries`)
 took 1,240 s wall and 2,415.8 CPU-s of ngspice for the seven cells, and the test
-suite took 903 s for 820 tests (section 6).
+suite took 978 s for 921 tests (section 6).
 
 CI runs `.ci/run`, which installs into a fresh environment, runs the tests,
 characterises the CI sample (clkinv_8, ebufn_4 and o2bb2ai_1) on the committed
@@ -449,10 +449,12 @@ earlier libraries, decks and CI runs are kept in the history of measured figures
 
 | Figure | Value | Run |
 |---|---|---|
-| CI wall time on 2 cores, CI sample of clkinv_8, ebufn_4 and o2bb2ai_1 | 1,418 s (limit 3,600 s) | `.ci/run` in a fresh clone of commit a5242ac under `taskset -c 0,1`, with `CI=true` and an empty HOME |
-| Test suite wall time on 2 cores | 903 s for 820 tests | the same run |
-| Characterisation of the CI sample on 2 cores | 303 s wall, 531.9 CPU-s of ngspice, 1,966 table points (0.253 CPU-s a point with model loads) | the same run |
-| Sign-off, load check and second simulations in CI | SIGNOFF OPEN on `ilex:liberty:tt_1v80_25C_aged/present` and the 14 `tool:` rows; load check 186 of 186 points, worst 0.186 of the bound; 27 of 27 second simulations pass | the same run |
+| CI wall time on 2 cores, CI sample of clkinv_8, ebufn_4 and o2bb2ai_1 | 1,532 s (limit 3,600 s) | `.ci/run` in a fresh clone of commit 6bfd46d under `taskset -c 0,1`, with `CI=true` and an empty HOME |
+| Test suite wall time on 2 cores | 978 s for 921 tests | the same run |
+| Characterisation of the CI sample on 2 cores | 343 s wall, 592.9 CPU-s of ngspice, 1,966 table points (0.279 CPU-s a point with model loads) | the same run |
+| Sign-off, load check and second simulations in CI | SIGNOFF OPEN on `ilex:liberty:tt_1v80_25C_aged/present` and the 14 `tool:` rows; kit median 11.85 %; load check 186 of 186 points, worst 0.186 of the bound; 27 of 27 second simulations pass | the same run |
+| vth, largest recovered-shift difference, five devices at 125 °C (the four pMOS and nfet_01v8), shifts of 10, 12.3456, 30 and 50 mV | 0.18 µV (pfet_01v8 at the 12.3456 mV shift; bound 1 mV) | the same run |
+| Fresh constant-current Vth at 125 °C, W = 1 µm and minimum L | −1.118605 V (pfet_01v8), −0.748778 V (pfet_01v8_lvt), −1.270501 V (pfet_01v8_hvt), −1.407836 V (pfet_g5v0d10v5), 0.832808 V (nfet_01v8) | the same run |
 | Kit median error of delays and slews, tt_1v80_25C, plain netlists, seven cells | 11.85 % (limit 25 %) | `signoff run signoff/ilex.toml` on the libraries of commit 1d373e7 |
 | Sign-off's arcs check, seven cells | 204 of 218 items passed; the 14 that failed are sign-off's items on ebufn_4 Z, which stand as `tool:` rows (section 5); the worst of the others 0.81 of the bound (ebufn_4 TE_B to Z three_state_enable fall_transition at 23.05 ps and an index of 155.9 fF, 278.3 ps against 289.9 ps with the index placed as the external load), the worst of the other cells 0.44 (fa_1 B to SUM rise_transition, 40.55 ps against 41.46 ps) | the same run, report of the arcs check |
 | `make libraries`, seven cells, on 2 cores | 1,240 s wall, 2,415.8 CPU-s of ngspice; every per-cell file and the merged library came out byte for byte the committed ones | `make libraries JOBS=2` under `taskset -c 6,7` in a fresh clone of commit d431d30, while test runs with ngspice used other cores of the machine |
