@@ -40,17 +40,23 @@ def read_text(path):
     return text.replace("\r\n", "\n").replace("\r", "\n")
 
 
-def read_toml(path, what):
-    """Contents of a TOML input file; a missing or garbled file is bad input."""
+def _toml(path, what):
+    """Text and contents of a TOML input file; a missing or garbled file is bad input."""
     path = Path(path)
     if path.is_dir():
         raise InputError(f"{path}: is a folder, not a {what}")
     if not path.is_file():
         raise InputError(f"{what} not found: {path}")
+    text = read_text(path)
     try:
-        return tomllib.loads(read_text(path))
+        return text, tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"{path}: {error}") from None
+
+
+def read_toml(path, what):
+    """Contents of a TOML input file; a missing or garbled file is bad input."""
+    return _toml(path, what)[1]
 
 
 # ------------------------------------------------------------------------------
@@ -105,8 +111,7 @@ def read_entries(path, what, table, keys, each=""):
     entries, is bad input at its line.
     """
     path = Path(path)
-    data = read_toml(path, what)
-    text = read_text(path)
+    text, data = _toml(path, what)
     refuse_unknown(path, text, data, (table,))
     entries = data.get(table, [])
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):

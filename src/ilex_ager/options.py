@@ -46,17 +46,27 @@ def positive_int(text):
     return value
 
 
+def beyond_float(text, value):
+    """'overflows' or 'underflows' for a written number that a float cannot hold, else None."""
+    if math.isinf(value) and text.strip().lower().lstrip("+-") not in ("inf", "infinity"):
+        return "overflows"
+    if value == 0 and re.search(r"[1-9]", MANTISSA.match(text).group(1)):
+        return "underflows"
+    return None
+
+
 def finite_float(text):
     """A float that is a finite number; a literal beyond the range of a float is named as such."""
     try:
         value = float(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"not a number: {text}") from None
-    if value == 0 and re.search(r"[1-9]", MANTISSA.match(text).group(1)):
+    beyond = beyond_float(text, value)
+    if beyond == "underflows":
         raise argparse.ArgumentTypeError(f"{text} underflows to 0 as a float")
     if math.isfinite(value):
         return value
-    if math.isnan(value) or text.strip().lower().lstrip("+-") in ("inf", "infinity"):
+    if beyond is None:
         raise argparse.ArgumentTypeError(f"not a finite number: {text}")
     raise argparse.ArgumentTypeError(f"not a finite number: {text} overflows to {value:g} as a float")
 

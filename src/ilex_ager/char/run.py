@@ -64,7 +64,8 @@ def where_listed(path, name, occurrence=0):
 
 def read_cells(path):
     path = Path(path)
-    names = [entry.get("name") for entry, _ in read_entries(path, "cell list", "cell", CELL_KEYS, ", each with a name")]
+    entries = read_entries(path, "cell list", "cell", CELL_KEYS, ", each with a name")
+    names = [entry.get("name") for entry, _ in entries]
     if not names or not all(isinstance(name, str) and name for name in names):
         raise InputError(f"{path}: needs [[cell]] entries, each with a name")
     for position, name in enumerate(names):

@@ -10,6 +10,7 @@ from ilex_ager.errors import InputError
 from ilex_ager.liberty.model import Attribute, Complex, Group, compare
 from ilex_ager.liberty.parser import parse_library
 from ilex_ager.liberty.writer import format_statement, format_value
+from ilex_ager.options import beyond_float
 
 UNITS = (
     "time_unit",
@@ -150,9 +151,9 @@ def _max_transition(source):
             return statement, value
 
         # A literal beyond the range of a float is shown as written
-        if math.isinf(value) or (value == 0 and any(digit in "123456789" for digit in
-                                                     statement.value.lower().partition("e")[0])):
-            shown = f"{statement.value} ({'over' if value else 'under'}flows to {value:g} as a float)"
+        beyond = beyond_float(statement.value, value)
+        if beyond:
+            shown = f"{statement.value} ({beyond} to {value:g} as a float)"
     raise InputError(f"{source.label}: {MAX_TRANSITION} is {shown}, not a number above 0")
 
 
