@@ -86,8 +86,6 @@ def test_argument_error_is_one_line(arguments, message, tmp_path, monkeypatch, c
 
 
 @pytest.mark.parametrize("arguments, step", [
-    (["age", "build/fresh", "--model", "models/nbti.toml", "--years", "10", "--temp", "125", "--duty", "0.5",
-      "-o", "build/aged/"], 4),
     (["subset", "build/aged", "--cells", "sky130_fd_sc_hd__fa_1", "-o", "fa.lib"], 5),
     (["scale", "fresh.lib", "--arc-class", "cell_rise", "--by", "1.03", "-o", "check.lib"], 5),
     (["roundtrip", "fresh.lib"], 5),

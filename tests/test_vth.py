@@ -504,3 +504,81 @@ def test_stop_ends_ngspice_and_removes_the_run_folder(number, tmp_path):
     assert err.strip() == (f"ilex-ager vth: stopped by {signal.Signals(number).name}; every ngspice run was "
                            "ended and no output was written")
     assert out == "" and ngspice_under(tmp_path) == [] and list(tmp_path.iterdir()) == []
+
+
+# ------------------------------------------------------------------------------
+# Shift from the NBTI model
+# ------------------------------------------------------------------------------
+
+MODEL = Path(__file__).resolve().parents[1] / "models" / "nbti.toml"
+AGED  = ["--device", HVT, "--temp", "125", "--model", str(MODEL), "--years", "10"]
+
+
+def test_model_sum_injected_and_recovered_at_125_c(capsys):
+    from ilex_ager.aging import model as nbti
+    assert main(["vth", *AGED, "--duty", "0.5"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    shift = nbti.load(MODEL).shift(1.8, 125.0, 10 * nbti.YEAR_S, 0.5, 4.23e-9)
+    assert lines[0] == f"nbti: {MODEL}, |Vgs| 1.8 V, 125 C, 10 years, duty 0.5, toxe 4.23 nm"
+    printed = {line.split()[0]: float(line.split()[1]) for line in lines[2:7]}
+    expected = {"A": shift.a, "B1": shift.b1, "B2": shift.b2, "C": shift.c, "sum": shift.total}
+    assert printed == {name: pytest.approx(value * 1e3, abs=5e-5) for name, value in expected.items()}
+    assert 20 < printed["sum"] < 30
+
+    # Only the sum is injected, and it lies between sweep points
+    assert lines[7].startswith(f"vth: {HVT}, tt, 125 C, W 1 um, L 0.15 um")
+    (row,) = lines[10:-1]
+    injected, _, recovered, difference, within = row.split()
+    assert float(injected) == pytest.approx(shift.total * 1e3, rel=1e-5)
+    assert float(recovered) == pytest.approx(shift.total * 1e3, abs=1.0)
+    assert abs(float(difference)) <= 1.0 and within == "yes"
+
+
+def test_model_sum_joins_the_given_shifts(monkeypatch, capsys):
+    from ilex_ager.aging import model as nbti
+    measured = []
+
+    def measure(item):
+        measured.append(item)
+        return result_of([0.0] * len(item.shifts))
+    monkeypatch.setattr(vth, "measure", measure)
+    assert main(["vth", *AGED, "--duty", "1", "--vgs", "1.5", "--shift", "30"]) == 0
+    shift = nbti.load(MODEL).shift(1.5, 125.0, 10 * nbti.YEAR_S, 1.0, 4.23e-9)
+    assert measured[0].shifts == (pytest.approx(0.03), shift.total)
+    assert "|Vgs| 1.5 V, 125 C, 10 years, duty 1," in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--device", HVT, "--temp", "125", "--years", "10"], "--years needs --model"),
+    (["--device", HVT, "--temp", "125", "--duty", "0.5"], "--duty needs --model"),
+    (["--device", HVT, "--temp", "125", "--vgs", "1.8"], "--vgs needs --model"),
+    (["--device", HVT, "--temp", "125", "--model", str(MODEL), "--duty", "0.5"], "--model needs --years and --duty"),
+    ([*AGED], "--model needs --years and --duty"),
+    ([*AGED, "--duty", "0"], "--duty 0 gives exactly no shift"),
+    ([*AGED, "--duty", "1.001"], "--duty must lie above 0 and at most 1, not 1.001"),
+    ([*AGED, "--duty", "-0.5"], "--duty must lie above 0 and at most 1, not -0.5"),
+    ([*AGED, "--duty", "nan"], "argument --duty: not a finite number: nan"),
+    ([*AGED[:-1], "0", "--duty", "0.5"], "--years must be above 0, not 0"),
+    ([*AGED, "--duty", "0.5", "--vgs", "1.801"], "--vgs must lie above 0 and at most 1.8 V"),
+    ([*AGED, "--duty", "0.5", "--vgs", "0"], "--vgs must lie above 0 and at most 1.8 V"),
+    (["--device", NFET, *AGED[2:], "--duty", "0.5"], "--model takes a kit pMOS"),
+    (["--device", HVT, "--temp", "125", "--model", "nokit.toml", "--years", "10", "--duty", "0.5"],
+     "model file not found: nokit.toml"),
+])
+def test_bad_model_options_exit_2(arguments, message, monkeypatch, capsys):
+    monkeypatch.setattr(vth, "run_one", lambda job, root: pytest.fail("ngspice was started"))
+    assert main(["vth", *arguments]) == 2
+    captured = capsys.readouterr()
+    assert message in captured.err and captured.out == ""
+    assert len(captured.err.splitlines()) == 1
+
+
+def test_model_sum_above_the_gate_range_exits_1_before_ngspice(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "nbti.toml"
+    text = MODEL.read_text().replace("prefactor  = { value = 0.394,", "prefactor  = { value = 394.0,")
+    assert "394.0" in text
+    path.write_text(text)
+    monkeypatch.setattr(vth, "run_one", lambda job, root: pytest.fail("ngspice was started"))
+    assert main(["vth", "--device", HVT, "--temp", "125", "--model", str(path), "--years", "10", "--duty", "1"]) == 1
+    captured = capsys.readouterr()
+    assert f"ilex-ager vth: {HVT}: computed shift" in captured.err and "is above VDD 1.8 V" in captured.err

@@ -12,7 +12,7 @@ from ilex_ager.errors import CheckError, InputError, Interrupted, stop
 from ilex_ager.options import ArgumentError, Parser, finite_float, positive_int
 
 STOPS   = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
-UNBUILT = {"age": 4, "subset": 5, "scale": 5, "roundtrip": 5}
+UNBUILT = {"subset": 5, "scale": 5, "roundtrip": 5}
 
 
 class _Once(argparse.Action):
@@ -35,7 +35,7 @@ def _parser():
     parser = Parser(prog="ilex-ager", description="Fresh and aged sky130 Liberty.")
     parser.add_argument("--version", action="version", version=f"%(prog)s {__version__}")
     commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND",
-                                     help=f"vth, char or merge; {', '.join(UNBUILT)} are not built yet")
+                                     help=f"vth, char, age or merge; {', '.join(UNBUILT)} are not built yet")
 
     # vth
     vth = commands.add_parser(
@@ -49,7 +49,15 @@ def _parser():
     vth.add_argument("--w", type=finite_float, metavar="UM", help=f"width in um (default {WIDTH:g})")
     vth.add_argument("--l", type=finite_float, metavar="UM", help="length in um (default: the device's minimum)")
     vth.add_argument("--shift", type=finite_float, nargs="+", metavar="MV",
-                     help=f"shifts to inject in mV (default {' '.join(f'{shift:g}' for shift in SHIFTS_MV)})")
+                     help=f"shifts to inject in mV (default {' '.join(f'{shift:g}' for shift in SHIFTS_MV)}, "
+                          "none with --model)")
+    vth.add_argument("--model", metavar="FILE",
+                     help="NBTI model file, whose trap-type sum for the stress given is printed and injected too")
+    vth.add_argument("--years", type=finite_float, metavar="Y", help="stress time in years, with --model")
+    vth.add_argument("--duty", type=finite_float, metavar="D",
+                     help="stress duty above 0 and at most 1, with --model")
+    vth.add_argument("--vgs", type=finite_float, metavar="V",
+                     help="stress |Vgs| in V, with --model (default: the device's gate range)")
 
     # char
     char = commands.add_parser(
@@ -71,6 +79,28 @@ def _parser():
                       help="simulate only these cells of the list, comma-separated; the netlist of every "
                            "listed cell is still written")
 
+    # age
+    age = commands.add_parser(
+        "age", help="aged netlists and the ageing report of a char output folder",
+        description="NBTI threshold shift of every pMOS of the cells of a char output folder, written as "
+                    "aged netlists, aging.csv and aging_report.md. Re-characterisation is not built yet "
+                    "(step 4b), so --netlists-only must be given.")
+    age.add_argument("fresh", metavar="DIR", help="output folder of a char run")
+    age.add_argument("--model", required=True, metavar="FILE", help="NBTI model file (models/nbti.toml)")
+    age.add_argument("--years", required=True, type=finite_float, metavar="Y", help="stress time in years, above 0")
+    age.add_argument("--temp", required=True, type=finite_float, metavar="C",
+                     help=f"stress temperature in C, {TEMP_MIN:g} to {TEMP_MAX:g}")
+    age.add_argument("--duty", type=finite_float, metavar="D",
+                     help="stress duty, 0 to 1, of every pMOS that some input vector stresses")
+    age.add_argument("--signal-probability", type=finite_float, metavar="P",
+                     help="probability, 0 to 1, that each input is high; instead of --duty")
+    age.add_argument("-o", "--output", required=True, metavar="DIR2",
+                     help="output folder, new, empty or written by an earlier age run, which it replaces")
+    age.add_argument("--netlists-only", action="store_true",
+                     help="write the aged netlists and the ageing report without re-characterising")
+    age.add_argument("--jobs", type=positive_int, metavar="N",
+                     help="ngspice processes at once (default: the cores this process may use)")
+
     # merge
     merge = commands.add_parser(
         "merge", help="join libraries of one corner",
@@ -87,13 +117,21 @@ def _parser():
 
 def _vth(arguments):
     from ilex_ager.device.vth import run
-    return run(arguments.device, arguments.temp, arguments.w, arguments.l, arguments.shift)
+    return run(arguments.device, arguments.temp, arguments.w, arguments.l, arguments.shift,
+               arguments.model, arguments.years, arguments.duty, arguments.vgs)
 
 
 def _char(arguments):
     from ilex_ager.char.run import characterise
     return characterise(arguments.cells, arguments.corner, arguments.output, arguments.refine,
                         arguments.jobs, arguments.grids, only=arguments.only)
+
+
+def _age(arguments):
+    from ilex_ager.aging.run import age
+    return age(arguments.fresh, arguments.model, arguments.years, arguments.temp, arguments.output,
+               duty=arguments.duty, probability=arguments.signal_probability,
+               netlists_only=arguments.netlists_only, workers=arguments.jobs)
 
 
 def _merge(arguments):
@@ -108,7 +146,7 @@ def _unbuilt(arguments):
     raise InputError(f"not built yet (step {UNBUILT[arguments.command]})")
 
 
-COMMANDS = {"vth": _vth, "char": _char, "merge": _merge, **{name: _unbuilt for name in UNBUILT}}
+COMMANDS = {"vth": _vth, "char": _char, "age": _age, "merge": _merge, **{name: _unbuilt for name in UNBUILT}}
 
 
 def _stop(number, frame):
@@ -138,7 +176,7 @@ def main(argv=None):
     except Interrupted as stopped:
         if stopped.finished:
             outcome = "the run had ended and its output is in place"
-        elif arguments.command in ("char", "vth"):
+        elif arguments.command in ("char", "age", "vth"):
             outcome = "every ngspice run was ended and no output was written"
         else:
             outcome = "no output was written"

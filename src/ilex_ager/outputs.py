@@ -11,10 +11,14 @@ import tempfile
 from contextlib import contextmanager
 from pathlib import Path
 
-from ilex_ager.errors import CheckError, InputError, read_toml, stops_held
+from ilex_ager.errors import CheckError, InputError, Interrupted, read_toml, stops_held
 
-MANIFEST_TITLE = "# manifest.toml: written by ilex-ager char"
-OWN_ENTRIES    = ("manifest.toml", "netlists", "runs", "grids.toml")
+TITLE          = "# manifest.toml: written by ilex-ager {command}"
+MANIFEST_TITLE = TITLE.format(command="char")
+OWN_ENTRIES    = {
+    "char": ("manifest.toml", "netlists", "runs", "grids.toml"),
+    "age":  ("manifest.toml", "netlists", "aging.csv", "aging_report.md", "runs"),
+}
 KEPT           = "install-failed.txt"
 EARLIER        = ".old"
 LOCK_TRIES     = 3
@@ -34,38 +38,55 @@ def failure(error):
 # Targets
 # ------------------------------------------------------------------------------
 
-def is_output_folder(folder):
-    """True for a folder that an earlier char run wrote, told by its manifest's title."""
-    title = MANIFEST_TITLE.encode()
+def manifest_title(command):
+    return TITLE.format(command=command)
+
+
+def a_run(command):
+    return f"{'an' if command[0] in 'aeiou' else 'a'} {command} run"
+
+
+def writer(folder):
+    """Command whose run wrote a folder, told by its manifest's title; None for any other folder."""
+    titles = {manifest_title(command).encode(): command for command in OWN_ENTRIES}
     try:
         with open(Path(folder) / "manifest.toml", "rb") as manifest:
-            return manifest.readline(len(title) + 2).rstrip(b"\r\n") == title
+            line = manifest.readline(max(map(len, titles)) + 2).rstrip(b"\r\n")
     except OSError:
-        return False
+        return None
+    return titles.get(line)
 
 
-def foreign_entries(folder):
+def is_output_folder(folder, command):
+    """True for a folder that an earlier run of the command wrote."""
+    return writer(folder) == command
+
+
+def foreign_entries(folder, command):
     """Entries of an earlier output folder that its run did not write."""
     written = read_toml(folder / "manifest.toml", "manifest").get("written", [])
-    own = set(OWN_ENTRIES) | {f"{name}.lib" for name in written if isinstance(name, str)}
+    own = set(OWN_ENTRIES[command]) | {f"{name}.lib" for name in written if isinstance(name, str)}
     return sorted(entry.name for entry in folder.iterdir() if entry.name not in own)
 
 
-def earlier_run(out):
-    """What an earlier char run left in an output folder, for the line that says it was replaced."""
-    if not is_output_folder(out):
+def earlier_run(out, command):
+    """What an earlier run of the command left in an output folder, for the line that says it was
+    replaced."""
+    if not is_output_folder(out, command):
         return None
     manifest = read_toml(out / "manifest.toml", "manifest")
     written = manifest.get("written", [])
     cells = manifest.get("cells", [])
     count = len(written) if isinstance(written, list) else 0
     listed = len(cells) if isinstance(cells, list) else 0
-    return (f"a char run of corner {manifest.get('corner', 'unknown')} with {count} of {listed} listed "
-            f"cell{'' if listed == 1 else 's'} written")
+    run = f"{a_run(command)} of corner {manifest.get('corner', 'unknown')}"
+    if manifest.get("netlists_only") is True:
+        return f"{run} with the aged netlists of {listed} listed cell{'' if listed == 1 else 's'}"
+    return f"{run} with {count} of {listed} listed cell{'' if listed == 1 else 's'} written"
 
 
-def check_target(out):
-    """Refuse an output path that a run cannot replace whole."""
+def check_target(out, command):
+    """Refuse an output path that a run of the command cannot replace whole."""
     if out.is_symlink():
         raise InputError(f"{out}: is a symbolic link; give the folder it points to")
     if out.exists() and not out.is_dir():
@@ -80,12 +101,16 @@ def check_target(out):
     if here == target or target in here.parents:
         raise InputError(f"{out}: holds the current folder, which a run cannot replace; run from outside it")
     if out.is_dir() and any(out.iterdir()):
-        if not is_output_folder(out):
-            raise InputError(f"{out}: holds files that no char run wrote (no ilex-ager manifest.toml); "
+        other = writer(out)
+        if other is None:
+            raise InputError(f"{out}: holds files that no {command} run wrote (no ilex-ager manifest.toml); "
                              f"give a new or empty folder")
-        extra = foreign_entries(out)
+        if other != command:
+            raise InputError(f"{out}: holds the output of {a_run(other)}, which {command} never replaces; "
+                             f"give another folder")
+        extra = foreign_entries(out, command)
         if extra:
-            raise InputError(f"{out}: holds {', '.join(extra)} beside an earlier char run's files; "
+            raise InputError(f"{out}: holds {', '.join(extra)} beside an earlier {command} run's files; "
                              f"move them out first, because a run replaces the whole folder")
 
 
@@ -102,7 +127,7 @@ def lock_path(out):
     return target.with_name(f".{target.name}.ilex-ager.lock")
 
 
-def _take_lock(out, path):
+def _take_lock(out, path, command):
     """Open and lock the lock file, or None when a run that was ending removed it meanwhile."""
     try:
         out.resolve().parent.mkdir(parents=True, exist_ok=True)
@@ -114,7 +139,7 @@ def _take_lock(out, path):
         same = os.stat(path).st_ino == os.fstat(handle.fileno()).st_ino
     except BlockingIOError:
         handle.close()
-        raise InputError(f"{out}: another char run is writing this folder") from None
+        raise InputError(f"{out}: another {command} run is writing this folder") from None
     except FileNotFoundError:
         same = False
     except BaseException:
@@ -127,19 +152,19 @@ def _take_lock(out, path):
 
 
 @contextmanager
-def locked(out):
-    """One char run at a time into one output folder, or exit 2.
+def locked(out, command):
+    """One run at a time into one output folder, or exit 2.
 
     The lock file is removed while it is still held, so a run that opened it just before
     finds another file or none under its name and opens it again.
     """
     path = lock_path(out)
     for _ in range(LOCK_TRIES):
-        handle = _take_lock(out, path)
+        handle = _take_lock(out, path, command)
         if handle is not None:
             break
     else:
-        raise InputError(f"{out}: another char run is writing this folder")
+        raise InputError(f"{out}: another {command} run is writing this folder")
     with handle:
         try:
             yield
@@ -147,10 +172,10 @@ def locked(out):
             try:
                 path.unlink(missing_ok=True)
             except OSError as error:
-                print(f"char: left the lock file {path} in place ({failure(error)})", file=sys.stderr)
+                print(f"{command}: left the lock file {path} in place ({failure(error)})", file=sys.stderr)
 
 
-def clear_stale(out):
+def clear_stale(out, command):
     """Put back an earlier output left aside by a broken install, and remove killed runs' folders."""
     target = out.resolve()
     stale = sorted(folder for folder in target.parent.glob(f"{glob.escape(staging_prefix(out))}*")
@@ -165,19 +190,20 @@ def clear_stale(out):
         except OSError as error:
             raise InputError(f"{out}: the earlier output is in {newest} and cannot be put back "
                              f"({failure(error)}); move it back first") from None
-        print(f"char: put the earlier output back in place from {newest}", file=sys.stderr)
+        print(f"{command}: put the earlier output back in place from {newest}", file=sys.stderr)
         stale.remove(newest)
 
     for folder in stale:
         try:
             shutil.rmtree(folder)
         except OSError as error:
-            print(f"char: left {folder} in place, it cannot be removed ({failure(error)})", file=sys.stderr)
+            print(f"{command}: left {folder} in place, it cannot be removed ({failure(error)})",
+                  file=sys.stderr)
 
 
-def make_staging(out):
+def make_staging(out, command):
     """New staging folder beside the output, after clearing what earlier runs left."""
-    clear_stale(out)
+    clear_stale(out, command)
     staging = Path(tempfile.mkdtemp(prefix=staging_prefix(out), dir=out.resolve().parent))
 
     # mkdtemp gives 0700, and the folder becomes the output
@@ -230,14 +256,14 @@ def keep(staging, message):
     return InstallError(kept)
 
 
-def install(staging, out, grids_path=None):
+def install(staging, out, command, grids_path=None):
     """Put a finished run in place of the earlier output; a stop waits until it is done.
 
     With grids_path, the run's grids.toml then replaces that file.
     """
     with stops_held():
         try:
-            check_target(out)
+            check_target(out, command)
         except InputError as error:
             raise keep(staging, f"cannot put the run in place: {error}") from None
         earlier = staging.with_name(f"{staging.name}{EARLIER}")
@@ -275,3 +301,66 @@ def _replace_grids(searched, grids_path):
             temporary.unlink()
         raise InstallError(f"the output is in place, but the grids file cannot be written: {failure(error)}; "
                            f"the searched grids are in {searched}") from None
+
+
+# ------------------------------------------------------------------------------
+# Staged run
+# ------------------------------------------------------------------------------
+
+class Staging:
+    """Staging folder of one locked run and the earlier output it replaces."""
+
+    def __init__(self, out, command, folder, earlier):
+        self.out     = out
+        self.command = command
+        self.folder  = folder
+        self.earlier = earlier
+
+    def install(self, grids_path=None):
+        try:
+            install(self.folder, self.out, self.command, grids_path)
+        except Interrupted:
+            if not self.folder.exists():
+                self.report_replaced()
+            raise
+
+    def report_replaced(self):
+        if self.earlier:
+            print(f"{self.command}: replaced the earlier output in {self.out} ({self.earlier})", file=sys.stderr)
+
+
+@contextmanager
+def staged(out, command):
+    """Lock the output, refuse what a run cannot replace and give a staging folder beside it.
+
+    The staging folder is removed on any error or stop that leaves the block, except an InstallError,
+    whose message names the folder where the results are kept.
+    """
+    with locked(out, command):
+        check_target(out, command)
+        staging = make_staging(out, command)
+        try:
+            run = Staging(out, command, staging, earlier_run(out, command))
+            probe_rename(out, staging)
+            yield run
+        except InstallError:
+            raise
+        except BaseException:
+            discard(staging)
+            raise
+
+
+# ------------------------------------------------------------------------------
+# Manifest text
+# ------------------------------------------------------------------------------
+
+def pair(values):
+    return f"{{ rise = {values['rise']!r}, fall = {values['fall']!r} }}"
+
+
+def quote(text):
+    return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'
+
+
+def quoted_list(texts):
+    return f"[{', '.join(quote(text) for text in texts)}]"

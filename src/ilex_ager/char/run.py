@@ -20,12 +20,11 @@ from ilex_ager.char.library import (Arc, Cell, Pin, cell_group, header, library_
                                    written_capacitance)
 from ilex_ager.char.logic import (enable_senses, enable_states, enabled_states, parse_function, side_states,
                                   slowest, vectors)
-from ilex_ager.errors import CheckError, InputError, Interrupted, read_entries, read_text
+from ilex_ager.errors import CheckError, InputError, read_entries, read_text
 from ilex_ager.kit.header import read_shipped
 from ilex_ager.liberty.writer import write_file
 from ilex_ager.options import counted
-from ilex_ager.outputs import (MANIFEST_TITLE, check_target, discard, earlier_run, failure, install, keep,
-                               locked, make_staging, probe_rename)
+from ilex_ager.outputs import MANIFEST_TITLE, check_target, failure, keep, pair, quote, staged
 from ilex_ager.spice import default_workers, ngspice, read_results, run_jobs
 
 SIGNIFICANT     = 7
@@ -564,7 +563,7 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
                          f"searched again with `make grids CORNER={corner.name}` in a clone")
     grids_path = Path(grids_path) if grids_path else grids.packaged(corner.name)
     out = Path(out_dir)
-    check_target(out)
+    check_target(out, "char")
     ngspice()
 
     # Refusals, before anything is simulated or written
@@ -590,18 +589,11 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
     plans_by_cell = {name: arc_plans(context.facts[name], stored, grids_path, remedy, context.subcircuits[name])
                      for name in simulated}
 
-    with locked(out):
-        check_target(out)
-        staging = make_staging(out)
-        try:
-            earlier = earlier_run(out)
-            probe_rename(out, staging)
-            context.runs = staging / "runs"
-            failures, written = _run(simulated, corner, context, plans_by_cell, staging, refine_grid,
-                                     grids_path, variant)
-        except BaseException:
-            discard(staging)
-            raise
+    with staged(out, "char") as run:
+        staging = run.folder
+        context.runs = staging / "runs"
+        failures, written = _run(simulated, corner, context, plans_by_cell, staging, refine_grid,
+                                 grids_path, variant)
         failures = {name: message.replace(str(staging), str(out.resolve())) for name, message in failures.items()}
 
         # Results are kept from here on, because a search may have cost hours
@@ -612,19 +604,10 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
                                                                        {**kept, **context.searched}))
         except OSError as error:
             raise keep(staging, f"cannot finish the run: {failure(error)}") from None
-        except BaseException:
-            discard(staging)
-            raise
-        try:
-            install(staging, out, grids_path if refine_grid else None)
-        except Interrupted:
-            if earlier and not staging.exists():
-                print(f"char: replaced the earlier output in {out} ({earlier})", file=sys.stderr)
-            raise
+        run.install(grids_path if refine_grid else None)
 
     # Summary
-    if earlier:
-        print(f"char: replaced the earlier output in {out} ({earlier})", file=sys.stderr)
+    run.report_replaced()
     for name, message in failures.items():
         print(f"char: {name} left out: {message}", file=sys.stderr)
     for name in written:
@@ -787,27 +770,27 @@ def write_manifest(out, corner, header_facts, names, simulated, written, failure
         f"temperature  = {corner.temp!r}",
         f'ngspice      = "{ngspice_version()}"',
         f"time_unit_s  = {header_facts.time_unit!r}",
-        f"input_pct    = {_pair(header_facts.input_threshold)}",
-        f"output_pct   = {_pair(header_facts.output_threshold)}",
-        f"slew_low_pct = {_pair(header_facts.slew_lower)}",
-        f"slew_top_pct = {_pair(header_facts.slew_upper)}",
+        f"input_pct    = {pair(header_facts.input_threshold)}",
+        f"output_pct   = {pair(header_facts.output_threshold)}",
+        f"slew_low_pct = {pair(header_facts.slew_lower)}",
+        f"slew_top_pct = {pair(header_facts.slew_upper)}",
         f"slew_derate  = {header_facts.slew_derate!r}",
         f"cells        = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in names)}]",
         f"simulated    = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in simulated)}]",
         f"written      = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in written)}]",
     ]
     for name, message in failures.items():
-        lines += ["", "[[failure]]", f'cell    = "{name}"', f"message = {_quote(message)}"]
+        lines += ["", "[[failure]]", f'cell    = "{name}"', f"message = {quote(message)}"]
     for plan in plans:
         lines += ["", "[[arc]]", f'table   = "{plan.key}"',
                   f"index_1 = [{', '.join(repr(value) for value in plan.grid.index_1)}]",
                   f"index_2 = [{', '.join(repr(value) for value in plan.grid.index_2)}]",
-                  f"states  = [{', '.join(_quote(state.description()) for state in plan.states)}]"]
+                  f"states  = [{', '.join(quote(state.description()) for state in plan.states)}]"]
         if plan.own:
             # The deck placed each load index less this, the output's own written capacitance
             lines.append(f"own_capacitance = {plan.own!r}")
         if plan.key in tables:
-            lines.append(f"slowest = [{', '.join(_quote(line) for line in state_summary(plan, tables[plan.key]))}]")
+            lines.append(f"slowest = [{', '.join(quote(line) for line in state_summary(plan, tables[plan.key]))}]")
     for plan in plans:
         if plan.kind != THREE_STATE:
             continue
@@ -815,15 +798,15 @@ def write_manifest(out, corner, header_facts, names, simulated, written, failure
             fingers = plan.stages[state.level]
             lines += ["", "[[disable]]", f'table    = "{plan.key}"',
                       f'liberty  = "{"cell_fall" if state.level else "cell_rise"}"',
-                      f"start    = {int(state.level)}", f"state    = {_quote(state.label())}",
-                      f"devices  = [{', '.join(_quote(device) for device in fingers.devices)}]",
-                      f'model    = "{fingers.model}"', f"gate     = {_quote(fingers.gate)}",
+                      f"start    = {int(state.level)}", f"state    = {quote(state.label())}",
+                      f"devices  = [{', '.join(quote(device) for device in fingers.devices)}]",
+                      f'model    = "{fingers.model}"', f"gate     = {quote(fingers.gate)}",
                       f'rail     = "{fingers.rail}"', f"pull_ohm = {decks.PULL_OHM!r}"]
     for name, pins in capacitances.items():
         for pin, (_, rise, fall, others) in pins.items():
             state = " ".join(f"{other}={int(level)}" for other, level in others.items()) or "-"
             lines += ["", "[[capacitance]]", f'pin   = "{name}/{pin}"', f"rise  = {rise!r}",
-                      f"fall  = {fall!r}", f"state = {_quote(state)}"]
+                      f"fall  = {fall!r}", f"state = {quote(state)}"]
     for set_index, shifts in enumerate(context.shift_sets):
         lines += ["", "[[gate_source_set]]", f"index  = {set_index}"]
         if shifts is None:
@@ -832,11 +815,3 @@ def write_manifest(out, corner, header_facts, names, simulated, written, failure
             lines.append("shifts = { " + ", ".join(f"{device} = {value!r}" for device, value in
                                                    sorted(shifts.items())) + " }")
     (out / "manifest.toml").write_text("\n".join(lines) + "\n")
-
-
-def _pair(values):
-    return f"{{ rise = {values['rise']!r}, fall = {values['fall']!r} }}"
-
-
-def _quote(text):
-    return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'

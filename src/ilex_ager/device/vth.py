@@ -2,6 +2,7 @@
 # vth.py: constant-current threshold and injected-shift recovery
 # ==============================================================================
 
+import dataclasses
 import math
 import shutil
 import tempfile
@@ -12,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from ilex_ager import kit
+from ilex_ager.aging import model as nbti
 from ilex_ager.errors import CheckError, InputError
 from ilex_ager.spice import Job, number, read_results, run_one, template
 
@@ -380,8 +382,77 @@ def check(result):
                          f"at the {worst.shift * 1e3:g} mV shift")
 
 
-def run(device, temp, width=None, length=None, shifts_mv=None):
-    result = measure(request(device, temp, width, length, shifts_mv))
+# ------------------------------------------------------------------------------
+# Shift from the NBTI model
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Stress:
+    path:  Path
+    vgs:   float
+    years: float
+    duty:  float
+    toxe:  float
+    shift: nbti.Shift
+
+
+def stress_options(model, years, duty, vgs):
+    """Refuse a stress option without --model, and --model without the stress."""
+    for option, value in (("--years", years), ("--duty", duty), ("--vgs", vgs)):
+        if value is not None and model is None:
+            raise InputError(f"{option} needs --model")
+    if model is not None and (years is None or duty is None):
+        raise InputError("--model needs --years and --duty")
+
+
+def stress(item, model, years, duty, vgs=None):
+    """Trap-type shift of the requested device after years at stress duty duty and |Vgs| vgs, at its temperature."""
+    if item.sign != PMOS:
+        raise InputError(f"--model takes a kit pMOS, NBTI shifts no nMOS such as {item.device}")
+    vgs = item.supply if vgs is None else vgs
+    for name, value in (("--years", years), ("--duty", duty), ("--vgs", vgs)):
+        if not math.isfinite(value):
+            raise InputError(f"{name} must be a finite number, not {value:g}")
+    if not years > 0:
+        raise InputError(f"--years must be above 0, not {years:g}")
+    if duty == 0:
+        raise InputError("--duty 0 gives exactly no shift, so there is nothing to inject; give a duty above 0")
+    if not 0 < duty <= 1:
+        raise InputError(f"--duty must lie above 0 and at most 1, not {duty:g}")
+    if not 0 < vgs <= item.supply:
+        raise InputError(f"--vgs must lie above 0 and at most {item.supply:g} V on {item.device}, not {vgs:g}")
+
+    loaded = nbti.load(model)
+    toxe = kit.device_toxe(item.device, item.width, item.length)
+    shift = loaded.shift(vgs, item.temp, years * nbti.YEAR_S, duty, toxe)
+    return Stress(loaded.path, float(vgs), float(years), float(duty), toxe, shift)
+
+
+def stress_report(item, stressed):
+    shift = stressed.shift
+    lines = [f"nbti: {stressed.path}, |Vgs| {stressed.vgs:g} V, {item.temp:g} C, {stressed.years:g} years, "
+             f"duty {stressed.duty:g}, toxe {stressed.toxe * 1e9:g} nm",
+             f"  {'type':>4}  {'shift (mV)':>10}"]
+    for name, value in (("A", shift.a), ("B1", shift.b1), ("B2", shift.b2), ("C", shift.c), ("sum", shift.total)):
+        lines.append(f"  {name:>4}  {value * 1e3:>10.4f}")
+    return "\n".join(lines)
+
+
+def run(device, temp, width=None, length=None, shifts_mv=None, model=None, years=None, duty=None, vgs=None):
+    stress_options(model, years, duty, vgs)
+    if model is None:
+        item = request(device, temp, width, length, shifts_mv)
+    else:
+        # With --model the trap-type sum joins the given shifts, or stands alone
+        item = request(device, temp, width, length, () if shifts_mv is None else shifts_mv)
+        stressed = stress(item, model, years, duty, vgs)
+        if not stressed.shift.total > 0:
+            raise InputError(f"{stressed.path}: the model gives no shift on {item.device} to inject")
+        print(stress_report(item, stressed), flush=True)
+        nbti.check_supply(stressed.shift, item.supply, item.device)
+        item = dataclasses.replace(item, shifts=(*item.shifts, stressed.shift.total))
+
+    result = measure(item)
     print(report(result), flush=True)
     check(result)
     return 0

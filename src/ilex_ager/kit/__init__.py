@@ -152,6 +152,28 @@ def device_bins(device, path=None):
 
 
 @functools.cache
+def device_toxe(device, width, length, path=None):
+    """Electrical oxide thickness toxe in m of the model bin that holds W, L (µm)."""
+    path = Path(path) if path else device_models_fet()
+    body, _, model_name = _mosfet(device, path)
+    for model in re.finditer(rf"^\.model\s+({re.escape(model_name)}\.\d+)\s+\w+(.*?)(?=^\.model|\Z)",
+                             body, re.M | re.S | re.I):
+        limits = {}
+        for key in ("lmin", "lmax", "wmin", "wmax"):
+            value = re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", model.group(2))
+            if not value:
+                raise InputError(f"{device}: model bin {model.group(1)} has no {key}")
+            limits[key] = round(float(value.group(1)) * 1e6, 6)
+        if not Bin(limits["lmin"], limits["lmax"], limits["wmin"], limits["wmax"]).holds(width, length):
+            continue
+        toxe = re.search(r"\btoxe\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?=\s|$)", model.group(2), re.M)
+        if not toxe or not float(toxe.group(1)) > 0:
+            raise InputError(f"{device}: model bin {model.group(1)} has no plain toxe above 0")
+        return float(toxe.group(1))
+    raise InputError(f"no model bin of {device} holds W = {width:g} um, L = {length:g} um")
+
+
+@functools.cache
 def device_instance(device, path=None):
     """Name of the MOSFET inside one kit device's subcircuit, as ngspice spells it."""
     _, name, _ = _mosfet(device, Path(path) if path else device_models_fet())

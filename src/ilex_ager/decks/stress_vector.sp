@@ -1,0 +1,5 @@
+* ---- vector @index: @label
+@alters
+op
+@echoes
+destroy all

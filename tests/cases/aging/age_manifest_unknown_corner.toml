@@ -1,0 +1,5 @@
+# manifest.toml: written by ilex-ager char
+
+kit    = "sky130A/sky130_fd_sc_hd"
+corner = "nokit_1v80_25C"
+cells  = ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__a21oi_2"]

@@ -56,14 +56,16 @@ describes each of its options.
 
 | Command | Does |
 |---|---|
-| `ilex-ager vth --device D --temp T [--w UM] [--l UM] [--shift MV...]` | extracts the constant-current Vth of one kit pMOS or nfet_01v8 at tt and recovers each injected shift |
+| `ilex-ager vth --device D --temp T [--w UM] [--l UM] [--shift MV...] [--model FILE --years Y --duty D [--vgs V]]` | extracts the constant-current Vth of one kit pMOS or nfet_01v8 at tt and recovers each injected shift, with `--model` also the trap-type NBTI shift of a pMOS, which is printed and injected |
 | `ilex-ager char CELLS --corner C -o DIR [--refine] [--grids FILE] [--jobs N] [--only CELLS]` | characterises the listed cells, one Liberty file per cell, the simulated netlists and `manifest.toml` |
+| `ilex-ager age DIR --model FILE --years Y --temp T (--duty D \| --signal-probability P) -o DIR2 --netlists-only [--jobs N]` | computes the NBTI shift of every pMOS of a char output folder and writes the aged netlists, `aging.csv` and `aging_report.md` |
 | `ilex-ager merge LIB... -o FILE` | joins libraries of one corner whose cells do not repeat |
 
-The commands `age` (step 4), `subset`, `scale` and `roundtrip` (step 5) are not
-built yet and answer so, with exit 2. A command line that the parser refuses (an
-unknown option, a missing argument, `--jobs 0`) is named in one line on stderr,
-also with exit 2.
+The re-characterisation of `age` (step 4b) is not built yet, so `age` without
+`--netlists-only` exits 2. The commands `subset`, `scale` and `roundtrip` (step 5)
+are not built yet and answer so, with exit 2. A command line that the parser
+refuses (an unknown option, a missing argument, `--jobs 0`) is named in one line
+on stderr, also with exit 2.
 
 The options of `vth` are given in the table below.
 
@@ -73,7 +75,11 @@ The options of `vth` are given in the table below.
 | `--temp T` | temperature in °C, −40 to 150 |
 | `--w UM` | width in µm, by default 1 |
 | `--l UM` | length in µm, by default the device's minimum (0.15, 0.35, 0.15 and 0.5 µm) |
-| `--shift MV...` | shifts to inject in mV, above 0 and below the device's gate range, by default 10, 12.3456, 30 and 50 |
+| `--shift MV...` | shifts to inject in mV, above 0 and below the device's gate range, by default 10, 12.3456, 30 and 50, none with `--model` |
+| `--model FILE` | NBTI model file such as models/nbti.toml, pMOS only. Its A, B1, B2 and C terms for the stress at `--temp` are printed, and their sum is injected as one more shift |
+| `--years Y` | stress time in years, above 0, with `--model` |
+| `--duty D` | stress duty, above 0 and at most 1, with `--model` |
+| `--vgs V` | stress \|Vgs\| in V, above 0 and at most the device's gate range, by default the range, with `--model` |
 
 `vth` prints a table per device with Vth, each injected shift, the recovered
 shift, their difference and whether it is within the bound of 1 mV, and it exits 1
@@ -82,7 +88,9 @@ with exit 2, as are a device that is not one of the five (the message lists them
 a temperature outside the range, a W, L or shift that is not above 0, and a value
 that is not a finite number (`inf`, `nan`). The 12.3456 mV shift lies between sweep
 points, so its recovery tests the interpolation as well as the injection path,
-while a whole number of millivolts comes back exactly by construction.
+while a whole number of millivolts comes back exactly by construction. With `--model`,
+the oxide thickness is the `toxe` of the device's model bin, and a trap-type sum above the
+device's gate range stops the command with exit 1 before ngspice runs.
 
 The options of `char` are given in the table below.
 
