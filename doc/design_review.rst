@@ -561,9 +561,14 @@ are given in the table below.
        stressed when \|Vgs\| is above the fresh \|Vth\|, so a stacked device near
        1.1 V would count as unstressed.
      - none now
-     - None for this step, because the specification sets the method. The README
-       says what the figure is, and the stress criterion is left to the ageing step.
-     - The row ``ilex-ager:build:age`` of the pending list.
+     - None for this step, because the specification sets the method. Closed in
+       step 4a: the stress criterion uses the threshold at 100 nA × W/L, 0.699 V for
+       W = 1 µm at tt and 125 °C, and leaves at least 1.101 V of margin to a stressed
+       state and 0.344 V to an unstressed one at tt and 1.8 V, and 0.458 V and
+       0.466 V at ss and 1.28 V (section 14, finding 29). ``vth`` keeps the
+       specification's 1 µA × W/L figure.
+     - ``test_a21oi_2_b1_pmos_in_two_vectors``, ``test_state_levels`` and
+       ``test_every_pmos_stressed_at_ss_1v28`` of ``tests/test_aging_stress.py``.
    * - 7
      - Reasoned: the test fixture started all four ngspice sessions at once.
      - minor
@@ -1136,9 +1141,10 @@ step.
 12. Findings of the plan's review whose part is not built
 =========================================================
 
-The plan's findings on ageing (23 to 31, 26 aside, which is in section 10) and on
-the Liberty core (33, 35, 38 and 39) concern steps not built yet. Each is given in
-the table below with its row of the pending list.
+The plan's findings on the aged corner (25, and 35 below) and on the Liberty core
+(33, 38 and 39) concern steps not built yet. Each is given in the table below with
+its row of the pending list. The ageing findings of step 4a (23, 24 and 27 to 31)
+are in section 14, and finding 26 is in section 10.
 
 .. list-table::
    :header-rows: 1
@@ -1148,43 +1154,11 @@ the table below with its row of the pending list.
      - Finding
      - Severity
      - Pending row
-   * - 23
-     - The clkinv_8 duty check contradicted ``--duty``; it is exactly d under
-       ``--duty d`` and exactly 1 − p under ``--signal-probability p``.
-     - serious
-     - ``ilex-ager:build:age``
-   * - 24
-     - The pinned stress vector of a21oi_2 stresses no device; X4 is pinned in two
-       vectors.
-     - serious
-     - ``ilex-ager:build:age``
    * - 25
      - Aged-not-faster fails on a correct three_state_disable table; the check
        covers combinational and three_state_enable cell_rise tables only.
      - serious
      - ``ilex-ager:build:aged-corner``
-   * - 27
-     - Sign-off needs the aged netlists of every listed cell, not only the CI
-       sample's.
-     - minor
-     - ``ilex-ager:build:aged-corner``
-   * - 28
-     - The model loader must refuse zero exponents, τ, β and period.
-     - minor
-     - ``ilex-ager:build:nbti-model``
-   * - 29
-     - The stress criterion uses the 100 nA × W/L threshold, which keeps margin at
-       the lower supplies.
-     - minor
-     - ``ilex-ager:build:age``
-   * - 30
-     - The device-state counts are 159, 180 and 13 under the pull.
-     - minor
-     - ``ilex-ager:build:age``
-   * - 31
-     - What held in the ageing review.
-     - none
-     - ``ilex-ager:build:age``
    * - 33
      - The merge allowance applies at every point that only one of the two arcs
        simulated.
@@ -1384,3 +1358,145 @@ delay values, by 0.14 % to 0.87 % in the mean of a group.
      - minor
      - Both lines were corrected with the README of the repair.
      - The README, section 2.
+
+14. Ageing step 4a
+==================
+
+Step 4a built the NBTI model, the stress analysis, ``vth --model``, the aged
+netlists and the ageing report (commit c48b62e). The plan's findings on these
+parts are given in the table below with the test or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - ``age --duty 0.8`` gave clkinv_8's pMOS the stress duty 0.8 while the check
+       of the plan asked for 1 − duty, and at the CI's duty of 0.5 both rules agree.
+     - serious
+     - Exactly d under ``--duty d`` and exactly 1 − p under
+       ``--signal-probability p``, each at 0, 0.8 and 1.
+     - ``test_clkinv_8_duty`` of ``tests/test_aging_stress.py``.
+   * - 24
+     - a21oi_2 with A1 = A2 = 1 and B1 = 0 stresses no pMOS, so a test expecting a
+       stressed device there would pass a "gate low" rule.
+     - serious
+     - X4 (gate B1) is pinned in two vectors. Run: 0.343 V and unstressed with
+       A1 = A2 = 1 and B1 = 0, with every pMOS of that vector unstressed, and
+       1.80 V and stressed with A1 = 0, A2 = 1 and B1 = 0.
+     - ``test_a21oi_2_b1_pmos_in_two_vectors``.
+   * - 27
+     - Sign-off judges every listed cell from its netlist, while CI characterises
+       only its sample.
+     - minor
+     - ``age`` writes the aged netlist of every cell that the fresh manifest lists,
+       from the DC stress analysis alone, and CI runs it on the fresh folder of its
+       sample. The aged corner enters sign-off with step 4b.
+     - ``test_every_listed_cell_gets_an_aged_netlist`` and the ``age`` run of
+       ``.ci/run``.
+   * - 28
+     - An exponent of 0 gives a shift at d = 0, and β = 0 a survival of exp(−1) at
+       d = 1.
+     - minor
+     - The loader refuses an exponent, τ, β, period, Gaussian width or attempt
+       frequency that is not above 0, and the code returns exactly 0 at d = 0 and a
+       survival of exactly 1 at d = 1.
+     - ``test_zero_or_negative_exponent_time_or_width_is_refused``,
+       ``test_duty_0_gives_exactly_no_shift`` and
+       ``test_duty_1_equals_the_dc_shift_exactly`` of ``tests/test_aging_model.py``.
+   * - 29
+     - At ss and 1.6 V the 1 µA × W/L threshold leaves 87 mV of margin, and none
+       at the kit's 1.28 to 1.40 V corners.
+     - minor
+     - The criterion uses 100 nA × W/L. Run: at ss, 1.28 V and 125 °C the
+       thresholds are 0.7789 to 0.8224 V, every pMOS of the seven cells is stressed
+       in at least one vector, and the least margins are 0.458 V (stressed) and
+       0.466 V (unstressed).
+     - ``test_every_pmos_stressed_at_ss_1v28``.
+   * - 30
+     - The plan's state counts added up to 348, not 352.
+     - minor
+     - Run at tt, 1.8 V and 125 °C with the pull to VDD: 159 states at 1.79994 to
+       1.80001 V, 180 at 40 µV or below and 13 at 0.3186 to 0.3531 V. The test
+       counts the bands of the plan (1.75 to 1.80 V and 0.32 to 0.35 V) on levels
+       rounded to 10 mV, because five levels lie within 2 mV outside them.
+     - ``test_state_levels``.
+   * - 31
+     - What held in the ageing review.
+     - none
+     - Run: 0.6990 V at 100 nA × W/L for W = 1 µm at tt and 125 °C (0.6958 V for
+       0.94 µm and 0.6975 V for 0.42 µm), the same within 0.1 mV as a second
+       extraction through ``vth``; toxe 4.23 nm in every bin of pfet_01v8_hvt. The
+       shared sweep and seven cell decks took 65.8 CPU-s in ``age``.
+     - ``test_shared_sweep_threshold_matches_a_second_extraction`` and
+       ``test_toxe_of_pfet_01v8_hvt``.
+
+The two planted faults of this step were applied to copies of the repository
+with the commands of their ``[[fault]]`` entries. The Type-C exponent of 1.7
+failed ``test_type_c_slope_over_each_decade``. The flipped gate source failed
+``test_shift_between_sweep_points_recovered_at_125_c`` on pfet_01v8_hvt and
+``test_aged_netlist_gate_offsets_equal_the_report_sums`` (X1 of a21oi_2 at
+−27.27 mV against +27.27 mV), and the clean copies passed both commands.
+
+One fresh reviewer read commit c48b62e against the plan, the specification and
+the issue, in a clone with at most two ngspice processes at once, and ran each
+case marked as run below. The reviewer found no serious fault. The findings, with
+what was done about each, are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Run: an ``ngspice`` that exits 1 made ``age`` name a run folder inside the
+       staging folder, which it had already removed.
+     - minor
+     - A failed stress analysis keeps the staging folder and names it, as an
+       install that fails does, so the named run folder exists.
+     - ``test_failed_ngspice_run_keeps_the_folder_it_names``.
+   * - R2
+     - Read: at commit c48b62e the README had no ageing section, and this table
+       had no rows for findings 23, 24 and 27 to 31.
+     - minor
+     - README section 7 and the table above were written with the step.
+     - The README, section 7.
+   * - R3
+     - Run: under ``--signal-probability`` a device that every vector stresses got
+       a duty of 0.9999999999999999 at 17 of the probabilities 0.01 to 0.99, so its
+       survival was 0.9999918 and not exactly 1.
+     - minor
+     - Such a device gets the duty 1 exactly, and the others the sum of the
+       weights of their stressing vectors.
+     - ``test_device_stressed_in_every_vector_has_duty_exactly_1``.
+   * - R4
+     - Run: ``source = "Section"`` was taken as a document source, and a missing
+       table is refused without a line.
+     - minor
+     - A document source must give a title, a comma and a section
+       (``Title, Section IV-A``). A missing table has no line to name, so its
+       refusal names the file and the table.
+     - ``test_bad_parameter_is_refused_at_its_line`` and
+       ``test_missing_table_is_refused``.
+   * - R5
+     - What held, as run: the four terms against the reviewer's own calculation,
+       the units of Eox, toxe of 4.23 nm in every bin of pfet_01v8_hvt and
+       11.75 nm for pfet_g5v0d10v5, Type C at d·t without recovery, a survival of
+       0.66558 at duty 0.5, exact values at duty 0 and 1, 16 loader cases, 13
+       refusals of ``age``, a full ``age`` run of the seven cells (54 pMOS), ``vth
+       --model`` (24.1961 mV back within 0.00004 mV), and both planted faults
+       caught on copies whose clean twins passed. The stress criterion, the duty
+       rules and the move of the output-folder code were read and not run.
+     - none
+     - None needed.
+     - ``tests/test_aging_model.py``, ``tests/test_aging_stress.py`` and
+       ``tests/test_age.py``.

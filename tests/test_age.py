@@ -351,6 +351,21 @@ def test_shift_above_vdd_stops_the_run(clkinv_fresh, tmp_path, capsys):
     assert not out.exists() and leftovers(tmp_path) == []
 
 
+def test_failed_ngspice_run_keeps_the_folder_it_names(clkinv_fresh, tmp_path, monkeypatch, capsys):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\nexit 1\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{shutil.os.environ['PATH']}")
+    out = tmp_path / "out"
+    assert age(clkinv_fresh, out) == 1
+    message = capsys.readouterr().err.strip().splitlines()[-1]
+    named = re.search(r"ngspice exited 1 in ([^\s;]+)", message)
+    assert named, message
+    assert Path(named.group(1)).is_dir() and not out.exists()
+
+
 # ------------------------------------------------------------------------------
 # Refusals before any simulation
 # ------------------------------------------------------------------------------

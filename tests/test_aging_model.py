@@ -203,6 +203,8 @@ def test_zero_prefactor_and_small_exponent_are_taken(tmp_path):
     ('tau = { value = 0.01, unit = "s" }', "recovery.tau has no source"),
     ('tau = { value = 0.01, unit = "s", source = " " }', "recovery.tau has an empty source"),
     ('tau = { value = 0.01, unit = "s", source = "a paper" }', "source must be 'assumption' or a document title"),
+    ('tau = { value = 0.01, unit = "s", source = "Section" }', "source must be 'assumption' or a document title"),
+    ('tau = { value = 0.01, unit = "s", source = "Section IV-A" }', "source must be 'assumption' or a document title"),
     ('tau = { value = 0.01, unit = "ms", source = "assumption" }', "recovery.tau has the unknown unit 'ms'"),
     ('tau = { value = 0.01, unit = "eV", source = "assumption" }', "recovery.tau takes the unit s, not eV"),
     ('tau = { value = 0.01, unit = 1, source = "assumption" }', "recovery.tau has the unknown unit 1"),

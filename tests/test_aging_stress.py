@@ -111,7 +111,13 @@ def test_probability_sums_the_stressing_vectors_in_both_orders():
     assert found["Q"] == pytest.approx(0.8 * 0.8, abs=1e-15)
     assert found["R"] == pytest.approx(2 * 0.2 * 0.8, abs=1e-15)
     assert found["S"] == 0.0
-    assert found["T"] == pytest.approx(1.0, abs=1e-15) and found["T"] <= 1.0
+    assert found["T"] == 1.0
+
+
+def test_device_stressed_in_every_vector_has_duty_exactly_1():
+    # The rounded products of 0.02 and 0.98 sum to 0.9999999999999999
+    for percent in range(1, 100):
+        assert stress.duties(two_input_cell(), probability=percent / 100)["T"] == 1.0
 
 
 @pytest.mark.parametrize("options", [{}, {"duty": 0.5, "probability": 0.5}])

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -25,10 +26,11 @@ TABLES = {
     "type_c":   POWER_LAW,
     "recovery": {"tau": "s", "beta": "1", "period": "s"},
 }
-UNITS        = ("mV", "eV", "nm", "1/s", "cm/MV", "1", "s")
-FIELDS       = ("value", "unit", "source")
-POSITIVE     = {"exponent", "tau", "beta", "period", "level_sigma", "relaxation_sigma", "attempt_frequency"}
-NOT_NEGATIVE = {"prefactor", "amplitude"}
+UNITS           = ("mV", "eV", "nm", "1/s", "cm/MV", "1", "s")
+FIELDS          = ("value", "unit", "source")
+POSITIVE        = {"exponent", "tau", "beta", "period", "level_sigma", "relaxation_sigma", "attempt_frequency"}
+NOT_NEGATIVE    = {"prefactor", "amplitude"}
+DOCUMENT_SOURCE = re.compile(r"^\S.*\S, Section \S")
 
 
 # ------------------------------------------------------------------------------
@@ -232,9 +234,9 @@ def _parameter(path, text, table, key, entry, unit):
     source = entry["source"]
     if not isinstance(source, str) or not source.strip():
         raise InputError(f"{where}: {table}.{key} has an empty source")
-    if source != "assumption" and "Section" not in source:
-        raise InputError(f"{where}: {table}.{key} source must be 'assumption' or a document title and section, "
-                         f"not '{source}'")
+    if source != "assumption" and not DOCUMENT_SOURCE.match(source):
+        raise InputError(f"{where}: {table}.{key} source must be 'assumption' or a document title and its "
+                         f"section ('Title, Section IV-A'), not '{source}'")
 
     # Unit
     given = entry["unit"]

@@ -16,7 +16,8 @@ from ilex_ager.device.vth import TEMP_MAX, TEMP_MIN
 from ilex_ager.errors import CheckError, InputError, read_text, read_toml
 from ilex_ager.kit.header import read_shipped
 from ilex_ager.options import counted
-from ilex_ager.outputs import check_target, failure, manifest_title, quote, quoted_list, staged, writer
+from ilex_ager.outputs import (check_target, failure, keep, manifest_title, quote, quoted_list, staged,
+                               writer)
 from ilex_ager.report.aging import Conditions, Row, csv_text, report_text
 from ilex_ager.spice import default_workers, ngspice
 
@@ -196,8 +197,12 @@ def age(fresh_dir, model_path, years, temp, out_dir, duty=None, probability=None
     _, facts = read_shipped(kit.shipped_liberty(corner), cells)
 
     with staged(out, "age") as run:
-        analysed = stress_analysis.analyse(subcircuits, facts, corner.section, corner.vdd, temp,
-                                           workers or default_workers(), root=run.folder / "runs")
+        # A failed ngspice run names its folder, so the staging folder is kept with it
+        try:
+            analysed = stress_analysis.analyse(subcircuits, facts, corner.section, corner.vdd, temp,
+                                               workers or default_workers(), root=run.folder / "runs")
+        except CheckError as error:
+            raise keep(run.folder, f"the stress analysis failed: {error}") from None
         rows = []
         for cell in cells:
             rows += device_rows(cell, subcircuits[cell], analysed[cell], model, temp, years * nbti.YEAR_S, duty,

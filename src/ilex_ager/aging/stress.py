@@ -4,8 +4,6 @@
 
 import math
 import re
-import shutil
-import tempfile
 from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
@@ -305,15 +303,8 @@ def run_folder(root):
         Path(root).mkdir(parents=True, exist_ok=True)
         yield Path(root)
         return
-    folder = Path(tempfile.mkdtemp(prefix="ilex-ager-stress-"))
-    try:
+    with vth.run_folder("ilex-ager-stress-") as folder:
         yield folder
-    except CheckError as error:
-        raise CheckError(f"{error} (run folder kept: {folder})") from None
-    except BaseException:
-        shutil.rmtree(folder, ignore_errors=True)
-        raise
-    shutil.rmtree(folder, ignore_errors=True)
 
 
 def _check_conditions(section, vdd, temp):
@@ -389,8 +380,14 @@ def duties(cell_stress, duty=None, probability=None):
                for vector in cell_stress.vectors]
     found = {}
     for device in cell_stress.devices:
-        total = math.fsum(weight for weight, stressed in zip(weights, device.stressed, strict=True) if stressed)
+        stressed = device.stressed
+        if len(stressed) != len(weights):
+            raise CheckError(f"{cell_stress.cell} {device.device}: {len(stressed)} levels for "
+                             f"{len(weights)} input vectors")
 
-        # Rounded products can sum a hair above 1 when every vector stresses the device
-        found[device.device] = min(total, 1.0)
+        # Rounded products sum a hair off 1, so a device that every vector stresses is given 1 exactly
+        if all(stressed):
+            found[device.device] = 1.0
+        else:
+            found[device.device] = math.fsum(weight for weight, level in zip(weights, stressed) if level)
     return found

@@ -315,9 +315,9 @@ def evaluate(item, outcome):
 
 
 @contextmanager
-def run_folder():
+def run_folder(prefix="ilex-ager-vth-"):
     """A scratch folder, removed after a run and kept, with its name given, after a failed one."""
-    folder = Path(tempfile.mkdtemp(prefix="ilex-ager-vth-"))
+    folder = Path(tempfile.mkdtemp(prefix=prefix))
     try:
         yield folder
     except CheckError as error:

@@ -131,31 +131,10 @@ def _mosfet(device, path):
     return body, instance.group(1), instance.group(2)
 
 
-@functools.cache
-def device_bins(device, path=None):
-    """Model bins of one kit device, read from its subcircuit in the FET models."""
-    path = Path(path) if path else device_models_fet()
+def _model_bins(device, path):
+    """Name, limits and parameter text of each model bin of one kit device."""
     body, _, model_name = _mosfet(device, path)
     bins = []
-    for model in re.finditer(rf"^\.model\s+{re.escape(model_name)}\.\d+\s+\w+(.*?)(?=^\.model|\Z)",
-                             body, re.M | re.S | re.I):
-        limits = {}
-        for key in ("lmin", "lmax", "wmin", "wmax"):
-            value = re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", model.group(1))
-            if not value:
-                raise InputError(f"{device}: a model bin of {model_name} has no {key}")
-            limits[key] = round(float(value.group(1)) * 1e6, 6)
-        bins.append(Bin(limits["lmin"], limits["lmax"], limits["wmin"], limits["wmax"]))
-    if not bins:
-        raise InputError(f"{device}: no model bins of {model_name} in {path.name}")
-    return tuple(bins)
-
-
-@functools.cache
-def device_toxe(device, width, length, path=None):
-    """Electrical oxide thickness toxe in m of the model bin that holds W, L (µm)."""
-    path = Path(path) if path else device_models_fet()
-    body, _, model_name = _mosfet(device, path)
     for model in re.finditer(rf"^\.model\s+({re.escape(model_name)}\.\d+)\s+\w+(.*?)(?=^\.model|\Z)",
                              body, re.M | re.S | re.I):
         limits = {}
@@ -164,11 +143,30 @@ def device_toxe(device, width, length, path=None):
             if not value:
                 raise InputError(f"{device}: model bin {model.group(1)} has no {key}")
             limits[key] = round(float(value.group(1)) * 1e6, 6)
-        if not Bin(limits["lmin"], limits["lmax"], limits["wmin"], limits["wmax"]).holds(width, length):
+        bins.append((model.group(1), Bin(limits["lmin"], limits["lmax"], limits["wmin"], limits["wmax"]),
+                     model.group(2)))
+    if not bins:
+        raise InputError(f"{device}: no model bins of {model_name} in {path.name}")
+    return bins
+
+
+@functools.cache
+def device_bins(device, path=None):
+    """Model bins of one kit device, read from its subcircuit in the FET models."""
+    path = Path(path) if path else device_models_fet()
+    return tuple(limits for _, limits, _ in _model_bins(device, path))
+
+
+@functools.cache
+def device_toxe(device, width, length, path=None):
+    """Electrical oxide thickness toxe in m of the model bin that holds W, L (µm)."""
+    path = Path(path) if path else device_models_fet()
+    for name, limits, text in _model_bins(device, path):
+        if not limits.holds(width, length):
             continue
-        toxe = re.search(r"\btoxe\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?=\s|$)", model.group(2), re.M)
+        toxe = re.search(r"\btoxe\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?=\s|$)", text, re.M)
         if not toxe or not float(toxe.group(1)) > 0:
-            raise InputError(f"{device}: model bin {model.group(1)} has no plain toxe above 0")
+            raise InputError(f"{device}: model bin {name} has no plain toxe above 0")
         return float(toxe.group(1))
     raise InputError(f"no model bin of {device} holds W = {width:g} um, L = {length:g} um")
 

@@ -179,6 +179,29 @@ input's, with the least `default_max_transition` of the inputs, because a larger
 limit would let STA extrapolate a cell past its own grid. An input without one
 takes no part, and every pin keeps its own `max_transition`.
 
+The options of `age` are given in the table below.
+
+| Option | Meaning |
+|---|---|
+| `DIR` | output folder of a `char` run, whose `manifest.toml` gives the corner and the listed cells |
+| `--model FILE` | NBTI model file, `models/nbti.toml` in the repository (section 7) |
+| `--years Y` | stress time in years, above 0 |
+| `--temp T` | stress temperature in °C, −40 to 150; the aged netlists keep the corner of `DIR` |
+| `--duty D` | stress duty of every pMOS that at least one input vector stresses, 0 to 1 |
+| `--signal-probability P` | instead of `--duty`, each input high with probability P, independent of the others; a pMOS gets the summed probability of the vectors that stress it |
+| `-o DIR2` | output folder, new, empty or written by an earlier `age` run |
+| `--netlists-only` | write the aged netlists and the ageing report only; without it `age` exits 2, because the re-characterisation is step 4b |
+| `--jobs N` | ngspice processes at once, as for `char` |
+
+`age` reads the netlists of every listed cell from `DIR/netlists`, refuses one
+that is not the netlist `char` writes from the kit, and writes `DIR2/netlists`,
+`DIR2/aging.csv`, `DIR2/aging_report.md` and `DIR2/manifest.toml` through the same
+staging folder, lock and install as `char`. Bad input is refused with exit 2
+before any simulation and nothing is written: a folder that `char` did not write,
+a missing or garbled manifest or model file, `--years` not above 0, a duty or
+probability outside 0 to 1, both of them or neither, and `DIR2` inside `DIR`. A
+computed shift above VDD stops the run with exit 1, naming the cell and device.
+
 ## 3 Libraries
 
 Only the corner tt_1v80_25C (typical models, 1.80 V, 25 °C) is built so far. The
@@ -616,3 +639,84 @@ the whole bound and listed on the pending list.
 
 Sign-off compares one point between grid points of each table, so the search above
 covers far more points than its arcs check.
+
+## 7 Ageing
+
+The threshold shift of a pMOS is the sum of four trap types of the NBTI study
+("On the understanding of PMOS NBTI degradation in advance nodes", Sections IV and
+V), evaluated for each device and reported for each type. Types B1, B2 and C follow
+A·t^n·e^(ΓEox)·e^(−Ea/kT), with t in seconds and Eox the stress |Vgs| divided by the
+`toxe` of the device's model bin in the kit (4.23 nm in every bin of
+pfet_01v8_hvt). Type A is the two-state NMP occupancy of oxide traps, averaged
+over a Gaussian trap level and a Gaussian relaxation energy by Gauss–Hermite
+quadrature of order 16 in each, and it saturates within seconds at 125 °C. Below
+duty 1, types A, B1 and B2 are evaluated at the stress time d·t and multiplied by
+the survival exp(−((1−d)·P/τ)^β) of one relaxation phase of the period P. Type C is
+evaluated at d·t without recovery. The shift is exactly zero at duty 0, and the
+survival is exactly 1 at duty 1.
+
+The kits carry no ageing data, so every parameter of `models/nbti.toml` is an
+assumption except the Type-C time exponent of 0.17, which the study gives in Fig. 4
+and its abstract (the text of Section IV-A gives 0.16). The study's devices are
+7 nm high-k metal-gate FinFETs. The sky130 1.8 V devices have a single silicon-oxide
+gate dielectric and no high-k layer, so the Type-B terms are assumptions carried
+because the specification names the trap types. The assumed values are given in
+the table below, chosen so that ten years of DC stress at 125 °C and |Vgs| = 1.8 V
+on pfet_01v8_hvt give a sum between 20 and 80 mV with B2 the largest term and
+Type A saturated at a few millivolts, as the study reports for its devices.
+
+| Type | Parameter | Value |
+|---|---|---|
+| A | amplitude, trap level (mean, sigma), relaxation energy (mean, sigma) | 3.0 mV, −0.1 and 0.1 eV, 4.0 and 0.4 eV |
+| A | trap depth, attempt frequency | 0.5 nm, 1e13 1/s |
+| B1 | A, n, Γ, Ea | 0.05 mV, 0.2, 0.6 cm/MV, 0.1 eV |
+| B2 | A, n, Γ, Ea | 0.18 mV, 0.25, 0.6 cm/MV, 0.08 eV |
+| C | A, n, Γ, Ea | 0.394 mV, 0.17, 0.5 cm/MV, 0.1 eV |
+| recovery | τ, β, period | 0.01 s, 0.3, 0.001 s |
+
+The four terms at that condition and at the CI's duty of 0.5 are given in the table
+below, from `ilex-ager vth --device sky130_fd_pr__pfet_01v8_hvt --temp 125 --model
+models/nbti.toml --years 10 --duty 1` (and `--duty 0.5`) on commit c48b62e. Each
+sum was injected through the gate source and came back within 0.11 µV (bound 1 mV).
+
+| Duty | A (mV) | B1 (mV) | B2 (mV) | C (mV) | Sum (mV) |
+|---|---|---|---|---|---|
+| 1 | 2.9868 | 1.7451 | 29.9396 | 4.9955 | 39.6670 |
+| 0.5 | 1.9880 | 1.0112 | 16.7568 | 4.4402 | 24.1961 |
+
+A pMOS is under stress in an input vector when its |Vgs|, from the inner gate to
+the higher of its two diffusions, is above its constant-current |Vth| at
+100 nA × W/L for its own model, W and L at the stress temperature. That current
+marks inversion, whereas the 1 µA × W/L figure that `vth` reports lies in strong
+inversion and would leave little margin at the lower supplies. One ngspice session
+at the stress temperature sweeps a shared gate over every pMOS size of the cells,
+and one deck per cell runs a DC operating point in every input vector. A disabled
+three-state output is held at VDD through the 3 MΩ pull of the disable deck, the
+pessimistic bus level (the output-stage pMOS of ebufn_4 then see 1.80 V, against
+0.32 V with the bus held low), and the report says so. The stress |Vgs| of a device
+is the mean over its stressing vectors, and a device that no vector stresses, or
+whose duty is 0, has no shift.
+
+The stress criterion has wide margins on the seven cells, as given in the table
+below, from `ilex_ager.aging.stress.analyse` of the seven cells at 125 °C on commit
+c48b62e. Every pMOS is stressed in at least one vector and unstressed in at least
+one in both runs. At tt, the 352 device states lie at 1.79994 to 1.80001 V (159),
+at 40 µV or below (180) and at 0.3186 to 0.3531 V (13), and none in between.
+
+| Section, supply | \|Vth\| at 100 nA × W/L (W 1, 0.94, 0.42 µm) | Least margin, stressed | Least margin, unstressed |
+|---|---|---|---|
+| tt, 1.8 V | 0.6990, 0.6958, 0.6975 V | 1.101 V (ebufn_4 X18) | 0.344 V (fa_1 X19 at 0.3531 V) |
+| ss, 1.28 V | 0.7809, 0.7789, 0.8224 V | 0.458 V (fa_1 X19) | 0.466 V (fa_1 X10 at 0.3563 V) |
+
+`age DIR --netlists-only` writes each listed cell's aged netlist, whose
+`dvth_<device>` parameters default to the shifts, so a tool that includes it as it
+is simulates the aged cell, together with `aging.csv` and `aging_report.md`, one
+row per pMOS with its gate net, stress duty, stress |Vgs| and the A, B1, B2 and C
+terms and sum in mV. On the committed fresh netlists at ten years, 125 °C and duty
+0.5 (the CI's run), every one of the 54 pMOS of the seven cells has a stressing
+vector at 1.800 V and a shift of 24.1961 mV, and the stress analysis took 66.3
+CPU-s of ngspice (`ilex-ager age build/tt_1v80_25C --model models/nbti.toml --years 10
+--temp 125 --duty 0.5 -o build/tt_1v80_25C_aged --netlists-only --jobs 4` on the code of
+commit COMMIT).
+The re-characterisation of the aged corner with these netlists is step 4b, and it
+stands on the pending list.
