@@ -717,6 +717,6 @@ terms and sum in mV. On the committed fresh netlists at ten years, 125 °C and d
 vector at 1.800 V and a shift of 24.1961 mV, and the stress analysis took 66.3
 CPU-s of ngspice (`ilex-ager age build/tt_1v80_25C --model models/nbti.toml --years 10
 --temp 125 --duty 0.5 -o build/tt_1v80_25C_aged --netlists-only --jobs 4` on the code of
-commit COMMIT).
+commit f24cecc).
 The re-characterisation of the aged corner with these netlists is step 4b, and it
 stands on the pending list.
