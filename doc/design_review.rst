@@ -1443,6 +1443,17 @@ failed ``test_type_c_slope_over_each_decade``. The flipped gate source failed
 ``test_aged_netlist_gate_offsets_equal_the_report_sums`` (X1 of a21oi_2 at
 −27.27 mV against +27.27 mV), and the clean copies passed both commands.
 
+The committed libraries, unchanged since commit 1d373e7, were probed again for
+this review, outside the repository, with the probe decks of section 11 and a new
+seed (1017131213, five slews by five loads a timing group, every side state of
+each sense, 2,500 values over the 25 timing groups of the seven cells, ebufn_4's
+disable group left out). OpenSTA's net capacitance was the set load plus the
+written pin capacitance at every point. None was over the bound. The worst was
+0.388 of it, nand2_1 B to Y rise_transition at 1379.3 ps and 116.97 fF (1286.30 ps
+in OpenSTA against 1261.79 ps), and the worst of ebufn_4 was 0.326 (TE_B to Z
+three_state_enable rise_transition at 87.9 ps and 4.873 fF, 48.05 ps against
+47.28 ps).
+
 One fresh reviewer read commit c48b62e against the plan, the specification and
 the issue, in a clone with at most two ngspice processes at once, and ran each
 case marked as run below. The reviewer found no serious fault. The findings, with

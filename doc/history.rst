@@ -191,6 +191,17 @@ oldest first.
      - 303 s wall, 531.9 CPU-s of ngspice, 1,966 table points (0.253 CPU-s a
        point with model loads)
      - The same run as the row above
+   * - CI wall time on 2 cores, CI sample of clkinv_8, ebufn_4 and o2bb2ai_1
+     - 1,532 s (limit 3,600 s)
+     - ``.ci/run`` in a fresh clone of commit 6bfd46d under ``taskset -c 0,1``,
+       with ``CI=true`` and an empty HOME
+   * - Test suite wall time on 2 cores
+     - 978 s for 921 tests
+     - The same run as the row above
+   * - Characterisation of the CI sample on 2 cores
+     - 343 s wall, 592.9 CPU-s of ngspice, 1,966 table points (0.279 CPU-s a
+       point with model loads)
+     - The same run as the row above
 
 5. Threshold figures of earlier commits
 =======================================

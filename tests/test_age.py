@@ -220,7 +220,7 @@ def test_report_gives_the_conditions_and_every_device(aged):
     assert "held at VDD through the 3 MΩ pull" in text and "no listed cell has a three-state output" in text
     devices = [line for line in lines if line.startswith(f"| {CLKINV} |") or line.startswith(f"| {A21OI} |")]
     assert len(devices) == len(read_csv(aged))
-    assert lines[-1].endswith("except the Type-C time exponent.")
+    assert lines[-1] == "The model file gives the source of every parameter of the Type-A, B1, B2 and C terms."
 
 
 def test_manifest_names_the_run(aged, small_char):

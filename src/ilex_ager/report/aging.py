@@ -90,8 +90,8 @@ def report_text(rows, conditions):
     lines = [
         f"# Ageing report of corner {conditions.corner}",
         "",
-        "The threshold shift of every pMOS of the listed cells was computed from its stress, which DC "
-        "operating points of every input vector at the stress temperature gave. Each aged netlist carries "
+        "The threshold shift of every pMOS of the listed cells follows from its stress, which DC operating "
+        "points of every input vector at the stress temperature give. Each aged netlist carries "
         "the shift of each pMOS as the default of the source in series with its gate, which raises |Vth| "
         "by the shift. aging.csv holds the rows of section 2 with more digits.",
         "",
@@ -123,7 +123,6 @@ def report_text(rows, conditions):
         lines.append(f"| {row.cell} | {row.device} | {row.gate} | {row.duty:.4g} | {vgs} | {terms} |")
     lines += [
         "",
-        "Every parameter of the Type-A, B1, B2 and C terms is an assumption of the model file except the "
-        "Type-C time exponent.",
+        "The model file gives the source of every parameter of the Type-A, B1, B2 and C terms.",
     ]
     return "\n".join(lines) + "\n"

@@ -37,12 +37,14 @@ need the environment to be active (`. .venv/bin/activate`). Without it, call
 `.venv/bin/ilex-ager` and `.venv/bin/python`, as the targets of the Makefile do
 (`make test` runs the tests above). On two cores the main job (`make libraries`)
 took 1,240 s wall and 2,415.8 CPU-s of ngspice for the seven cells, and the test
-suite took 978 s for 921 tests (section 6).
+suite took 1,040 s for 1,126 tests (section 6).
 
 CI runs `.ci/run`, which installs into a fresh environment, runs the tests,
 characterises the CI sample (clkinv_8, ebufn_4 and o2bb2ai_1) on the committed
 grids with the netlist of every listed cell, runs the second simulations of
-ebufn_4 (section 4), runs `signoff run signoff/ilex.toml`, checks the three-state
+ebufn_4 (section 4), injects the model's trap-type sum with `vth --model`, writes
+the aged netlists and the ageing report of every listed cell with `age
+--netlists-only` (section 7), runs `signoff run signoff/ilex.toml`, checks the three-state
 tables through OpenSTA against ngspice at the load a design draws (section 5),
 prints `signoff/pending` with a verdict on each accuracy row, and draws the
 kit-error histograms of that run into `build/figures/`.
@@ -472,6 +474,17 @@ starts with `tool:`, whose key holds no `*` and names one delay or slew item, an
 whose point the load check passed on the very `report.json` of that run (compared
 by its SHA-256).
 
+The planted faults of the specification are `[[fault]]` entries of
+`signoff/ilex.toml`, each a patch in `tests/faults/` that sign-off applies to a copy
+of the project, whose command runs a short test of that copy (`PYTHONPATH=src`, so
+the copy's sources are imported). They are given in the table below. The third,
+merge keeping the better arc, comes with step 5.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| the Type-C time exponent 0.17 turned into 1.7 | `type_c_exponent.patch` on `models/nbti.toml` | `test_type_c_slope_over_each_decade` |
+| the pMOS gate source flipped in the netlist writer, so an aged cell speeds up | `shift_sign.patch` on `src/ilex_ager/kit/__init__.py` | `test_shift_between_sweep_points_recovered_at_125_c` (pfet_01v8_hvt) and `test_aged_netlist_gate_offsets_equal_the_report_sums` |
+
 ## 6 Measured figures
 
 The figures below describe the committed libraries, seven cells made on the code
@@ -480,10 +493,12 @@ earlier libraries, decks and CI runs are kept in the history of measured figures
 
 | Figure | Value | Run |
 |---|---|---|
-| CI wall time on 2 cores, CI sample of clkinv_8, ebufn_4 and o2bb2ai_1 | 1,532 s (limit 3,600 s) | `.ci/run` in a fresh clone of commit 6bfd46d under `taskset -c 0,1`, with `CI=true` and an empty HOME |
-| Test suite wall time on 2 cores | 978 s for 921 tests | the same run |
-| Characterisation of the CI sample on 2 cores | 343 s wall, 592.9 CPU-s of ngspice, 1,966 table points (0.279 CPU-s a point with model loads) | the same run |
-| Sign-off, load check and second simulations in CI | SIGNOFF OPEN on `ilex:liberty:tt_1v80_25C_aged/present` and the 14 `tool:` rows; kit median 11.85 %; load check 186 of 186 points, worst 0.186 of the bound; 27 of 27 second simulations pass | the same run |
+| CI wall time on 2 cores, CI sample of clkinv_8, ebufn_4 and o2bb2ai_1 | 1,745 s (limit 3,600 s) | `.ci/run` in a fresh clone of commit e936fc1 under `taskset -c 0,1`, with `CI=true` and an empty HOME |
+| Test suite wall time on 2 cores | 1,040 s for 1,126 tests | the same run |
+| Characterisation of the CI sample on 2 cores | 287 s wall, 526.6 CPU-s of ngspice, 1,966 table points (0.244 CPU-s a point with model loads) | the same run |
+| Sign-off, load check and second simulations in CI | SIGNOFF OPEN on `ilex:liberty:tt_1v80_25C_aged/present` and the 14 `tool:` rows; kit median 11.85 %; load check 186 of 186 points, worst 0.186 of the bound; 27 of 27 second simulations pass; both planted faults caught (2 of 2 fault items, 185 s) | the same run |
+| `vth --model` on pfet_01v8_hvt, ten years at 125 °C and duty 0.5 | sum 24.1961 mV (A 1.9880, B1 1.0112, B2 16.7568, C 4.4402 mV), recovered within 0.04 µV | the same run |
+| `age --netlists-only` of the seven listed cells, ten years at 125 °C and duty 0.5 | 54 pMOS, each stressed in at least one vector and shifted by 24.196 mV; 33 s wall and 61.5 CPU-s of ngspice on 2 cores | the same run |
 | vth, largest recovered-shift difference, five devices at 125 °C (the four pMOS and nfet_01v8), shifts of 10, 12.3456, 30 and 50 mV | 0.18 µV (pfet_01v8 at the 12.3456 mV shift; bound 1 mV) | the same run |
 | Fresh constant-current Vth at 125 °C, W = 1 µm and minimum L | −1.118605 V (pfet_01v8), −0.748778 V (pfet_01v8_lvt), −1.270501 V (pfet_01v8_hvt), −1.407836 V (pfet_g5v0d10v5), 0.832808 V (nfet_01v8) | the same run |
 | Kit median error of delays and slews, tt_1v80_25C, plain netlists, seven cells | 11.85 % (limit 25 %) | `signoff run signoff/ilex.toml` on the libraries of commit 1d373e7 |
