@@ -664,7 +664,8 @@ A·t^n·e^(ΓEox)·e^(−Ea/kT), with t in seconds and Eox the stress |Vgs| divi
 `toxe` of the device's model bin in the kit (4.23 nm in every bin of
 pfet_01v8_hvt). Type A is the two-state NMP occupancy of oxide traps, averaged
 over a Gaussian trap level and a Gaussian relaxation energy by Gauss–Hermite
-quadrature of order 16 in each, and it saturates within seconds at 125 °C. Below
+quadrature of order 16 in each, and it saturates early: from 10^4 s to 10^8 s it grows by
+less than 1 % (`test_type_a_saturates_early`). Below
 duty 1, types A, B1 and B2 are evaluated at the stress time d·t and multiplied by
 the survival exp(−((1−d)·P/τ)^β) of one relaxation phase of the period P. Type C is
 evaluated at d·t without recovery. The shift is exactly zero at duty 0, and the
