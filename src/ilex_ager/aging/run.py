@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import math
-import resource
 import sys
 import time
 from pathlib import Path
@@ -19,7 +18,7 @@ from ilex_ager.options import counted
 from ilex_ager.outputs import (check_target, failure, keep, manifest_title, quote, quoted_list, staged,
                                writer)
 from ilex_ager.report.aging import Conditions, Row, csv_text, report_text
-from ilex_ager.spice import default_workers, ngspice
+from ilex_ager.spice import child_cpu, default_workers, ngspice
 
 UNBUILT = ("re-characterisation is not built yet (step 4b); --netlists-only writes the aged netlists and the "
            "ageing report")
@@ -168,11 +167,6 @@ def write_outputs(folder, subcircuits, rows, conditions, manifest):
         raise CheckError(f"cannot write the run: {failure(error)}") from None
 
 
-def _child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 # ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
@@ -180,7 +174,7 @@ def _child_cpu():
 def age(fresh_dir, model_path, years, temp, out_dir, duty=None, probability=None, netlists_only=False,
         workers=None):
     started = time.monotonic()
-    cpu_before = _child_cpu()
+    cpu_before = child_cpu()
     fresh = Path(fresh_dir)
     out = Path(out_dir)
 
@@ -223,5 +217,5 @@ def age(fresh_dir, model_path, years, temp, out_dir, duty=None, probability=None
     print(f"age: wrote {out / 'aging.csv'} and {out / 'aging_report.md'}", file=sys.stderr)
     print(f"age: wrote {out / 'manifest.toml'}, {counted(len(cells), 'aged netlist')} in {out / 'netlists'} "
           f"and the run folders in {out / 'runs'}; {time.monotonic() - started:.0f} s wall, "
-          f"{_child_cpu() - cpu_before:.1f} CPU-s of ngspice", file=sys.stderr)
+          f"{child_cpu() - cpu_before:.1f} CPU-s of ngspice", file=sys.stderr)
     return 0

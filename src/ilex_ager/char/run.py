@@ -4,7 +4,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -24,8 +23,9 @@ from ilex_ager.errors import CheckError, InputError, read_entries, read_text
 from ilex_ager.kit.header import read_shipped
 from ilex_ager.liberty.writer import write_file
 from ilex_ager.options import counted
-from ilex_ager.outputs import MANIFEST_TITLE, check_target, failure, keep, pair, quote, staged
-from ilex_ager.spice import default_workers, ngspice, read_results, run_jobs
+from ilex_ager.outputs import (MANIFEST_TITLE, check_target, failure, keep, pair, quote, quoted_list,
+                               staged)
+from ilex_ager.spice import child_cpu, default_workers, ngspice, read_results, run_jobs
 
 SIGNIFICANT     = 7
 LEVEL_TOLERANCE = 0.02
@@ -485,11 +485,6 @@ def miss_message(plan):
 # Command
 # ------------------------------------------------------------------------------
 
-def _child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def ngspice_version():
     try:
         text = subprocess.run(["ngspice", "-v"], capture_output=True, text=True,
@@ -554,7 +549,7 @@ def grid_remedy(cells_path, corner_name, grids_path, missing="cells"):
 def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=None, grids_path=None,
                  shifts=None, variant="fresh", only=None):
     started = time.monotonic()
-    cpu_before = _child_cpu()
+    cpu_before = child_cpu()
     names = read_cells(cells_path)
     simulated = chosen_cells(names, only, cells_path)
     corner = kit.corner(corner_name)
@@ -617,7 +612,7 @@ def characterise(cells_path, corner_name, out_dir, refine_grid=False, workers=No
     print(f"char: simulated {len(simulated)} of {counted(len(names), 'listed cell')}", file=sys.stderr)
     print(f"char: wrote {out / 'manifest.toml'}, {counted(len(names), 'netlist')} in {out / 'netlists'} "
           f"and the run folders in {out / 'runs'}; {time.monotonic() - started:.0f} s wall, "
-          f"{_child_cpu() - cpu_before:.1f} CPU-s of ngspice", file=sys.stderr)
+          f"{child_cpu() - cpu_before:.1f} CPU-s of ngspice", file=sys.stderr)
     return 1 if failures else 0
 
 
@@ -682,11 +677,11 @@ def _run(names, corner, context, plans_by_cell, out, refine_grid, grids_path, va
     else:
         recorded = {plan.key: miss_message(plan) for plan in plans if plan.grid.verdict == "miss"}
         plans = [plan for plan in plans if plan.cell not in {key.split("/")[0] for key in recorded}]
-        before = _child_cpu()
+        before = child_cpu()
         tables, arc_failures = simulate_arcs(plans, context, "arc")
         arc_failures.update(recorded)
         points = sum(len(plan.states) * len(plan.grid.index_1) * len(plan.grid.index_2) for plan in plans)
-        seconds = _child_cpu() - before
+        seconds = child_cpu() - before
         print(f"char: {counted(points, 'table point')} in {counted(len(plans), 'arc deck')}, "
               f"{seconds:.1f} CPU-s of ngspice, "
               f"{seconds / max(points, 1):.3f} CPU-s per point with model loads", file=sys.stderr)
@@ -775,9 +770,9 @@ def write_manifest(out, corner, header_facts, names, simulated, written, failure
         f"slew_low_pct = {pair(header_facts.slew_lower)}",
         f"slew_top_pct = {pair(header_facts.slew_upper)}",
         f"slew_derate  = {header_facts.slew_derate!r}",
-        f"cells        = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in names)}]",
-        f"simulated    = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in simulated)}]",
-        f"written      = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in written)}]",
+        f"cells        = {quoted_list(names)}",
+        f"simulated    = {quoted_list(simulated)}",
+        f"written      = {quoted_list(written)}",
     ]
     for name, message in failures.items():
         lines += ["", "[[failure]]", f'cell    = "{name}"', f"message = {quote(message)}"]

@@ -4,6 +4,7 @@
 
 import math
 import os
+import resource
 import shutil
 import string
 import subprocess
@@ -134,6 +135,12 @@ class Progress:
             self.done[job.name] = job.points
             done = f", {self.points()}/{self.total} points" if self.total else ""
             self.line(f"{count}/{decks} decks{done}", job.name)
+
+
+def child_cpu():
+    """CPU seconds of the finished ngspice processes of this process."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def default_workers():
